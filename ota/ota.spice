@@ -59,8 +59,8 @@ XRD3 vcmr d3 VSS rppd w=0.5u l=28.8u b=0 m=1
 XRD4 d3 VSS VSS rppd w=0.5u l=28.8u b=0 m=1
 * error amplifier: NMOS pair, PMOS diode loads; e2 drives M7P/M7N
 XM13 et IBIAS VSS VSS sg13_lv_nmos w=20u l=1u ng=4 m=1
-XM9 e1 cms et VSS sg13_lv_nmos w=20u l=0.5u ng=4 m=1
-XM10 e2 vcmr et VSS sg13_lv_nmos w=20u l=0.5u ng=4 m=1
+XM9 e1 cms et VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+XM10 e2 vcmr et VSS sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 XM11 e1 e1 VDD VDD sg13_lv_pmos w=7.5u l=0.5u ng=1 m=1
 XM12 e2 e2 VDD VDD sg13_lv_pmos w=7.5u l=0.5u ng=1 m=1
 .ends ota

@@ -66,7 +66,7 @@ set toprow {
     {CS2 cap 8} {CB2 cap 11.5} {CC2 cap 22}
 }
 set botrow {
-    {MB1 n 5 1 2} {MB2 n 5 1 2} {M13 n 5 1 4} {M9 n 5 0.5 4} {M10 n 5 0.5 4}
+    {MB1 n 5 1 2} {MB2 n 5 1 2} {M13 n 5 1 4} {M9 n 5 0.5 2} {M10 n 5 0.5 2}
     {M6P n 8 0.5 8} {M3 n 8 0.5 4} {M5A n 2 1 1} {M5B n 2 1 1} {M4 n 8 0.5 4} {M6N n 8 0.5 8}
 }
 set x 0.0
@@ -112,6 +112,9 @@ foreach r $resistors { ll::rppd_fix $r }
 # goes to the net's track (dir ch) or rail (dir up: VDD rail, dn: VSS rail).
 set terms {}
 proc addterm {net x1 x2 y {lev 3}} { lappend ::terms [list $net $x1 $x2 $y $lev] }
+# metal3 shapes already drawn, with their nets: {x1 y1 x2 y2 net}
+set m3obs {}
+proc m3rect {net x1 y1 x2 y2} { ll::rect metal3 $x1 $y1 $x2 $y2; lappend ::m3obs [list $x1 $y1 $x2 $y2 $net] }
 
 # MOS source/drain strap: join the columns whose label starts with CLS (D or S) on metal3 at y.
 proc mos_strap {name cls y net {extl 0.3} {extr 0.3}} {
@@ -123,7 +126,7 @@ proc mos_strap {name cls y net {extl 0.3} {extr 0.3}} {
     if {![llength $xs]} { error "$name has no $cls columns" }
     set xs [lsort -real $xs]
     set x1 [expr {[lindex $xs 0] - $extl}]; set x2 [expr {[lindex $xs end] + $extr}]
-    ll::rect metal3 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
+    m3rect $net $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
     foreach xc $xs { ll::via_stack 2 3 $xc $y 0 }
     addterm $net [expr {$x1+0.15}] [expr {$x2-0.15}] $y
 }
@@ -145,8 +148,9 @@ proc mos_gate {name net} {
     dict for {side pads} $groups {
         lassign [ll::bbox_of $pads] x1 y1 x2 y2
         set y [expr {($y1+$y2)/2.0}]
-        if {$x2 - $x1 < 0.6} { set xm [expr {($x1+$x2)/2.0}]; set x1 [expr {$xm-0.3}]; set x2 [expr {$xm+0.3}] }
-        ll::rect metal3 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+        # a single-finger gate strap reaches 2 um into the gap right of the device: room to drop
+        if {[llength $pads] == 1} { set x2 [expr {$x2+2.0}] }
+        m3rect $net $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
         foreach pd $pads {
             lassign $pd a b cc d
             # grow each pad away from the S/D stubs to the metal2 minimum area (M2.d)
@@ -185,6 +189,7 @@ proc ring_to_rail {name side raily} {
     set y [expr {$side eq "up" ? $y2 - 0.08 : $y1 + 0.08}]
     ll::via_stack 1 3 $x $y 0.5
     ll::wire metal3 0.3 $x $y $x $raily
+    lappend ::m3obs [list [expr {$x-0.15}] [expr {min($y,$raily)-0.15}] [expr {$x+0.15}] [expr {max($y,$raily)+0.15}] [expr {$side eq "up" ? "VDD" : "VSS"}]]
 }
 # MOS: D, G, S nets; PMOS source to VDD (up), NMOS source to VSS (dn)
 proc mos {name d g s} {
@@ -215,9 +220,9 @@ proc mos1 {name d g s} {
 proc rhead {name head net {jog 0}} {
     lassign [ll::center [ll::term $name $head 2]] x y
     ll::via_stack 2 3 $x $y 0
-    ll::rect metal3 [expr {$x-0.2}] [expr {$y-0.25}] [expr {$x+0.2}] [expr {$y+0.25}]
+    m3rect $net [expr {$x-0.2}] [expr {$y-0.25}] [expr {$x+0.2}] [expr {$y+0.25}]
     if {$jog != 0} {
-        ll::rect metal3 $x [expr {$y-0.2}] [expr {$x+$jog}] [expr {$y+0.2}]
+        m3rect $net $x [expr {$y-0.2}] [expr {$x+$jog}] [expr {$y+0.2}]
         addterm $net [expr {$x+$jog-0.1}] [expr {$x+$jog-0.1}] $y
     } else {
         addterm $net $x $x $y
@@ -353,6 +358,22 @@ foreach t $order {
     set ty [target $net $y]
     set ylo [expr {min($y,$ty)}]; set yhi [expr {max($y,$ty)}]
     set xd [free_x $x1 $x2 $ylo $yhi $net]
+    if {$xd eq "" && $lev == 3} {
+        # no room above the strap: extend it on metal3 sideways (up to 4 um) to a free x
+        for {set k 0.5} {$k <= 4.0 && $xd eq ""} {set k [expr {$k+0.5}]} {
+            foreach {ea eb} [list [expr {$x1-$k}] [expr {$x1-$k+0.5}] [expr {$x2+$k-0.5}] [expr {$x2+$k}]] {
+                set cand [free_x $ea $eb $ylo $yhi $net]
+                if {$cand eq ""} continue
+                set ra [expr {min($cand,$x1)-0.15}]; set rb [expr {max($cand,$x2)+0.15}]
+                set clash 0
+                foreach o $::m3obs {
+                    lassign $o a b c d onet
+                    if {$onet ne $net && $rb + 0.3 > $a && $ra - 0.3 < $c && $y + 0.15 + 0.3 > $b && $y - 0.15 - 0.3 < $d} { set clash 1; break }
+                }
+                if {!$clash} { m3rect $net $ra [expr {$y-0.15}] $rb [expr {$y+0.15}]; set xd $cand; break }
+            }
+        }
+    }
     if {$xd eq ""} {
         foreach o $m4obs { lassign $o a b c d onet; if {$c > $x1-1 && $a < $x2+1} { puts "  obstacle $o" } }
         error "no room for the metal4 drop of $net at x $x1..$x2 y $y -> $ty"
