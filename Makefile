@@ -4,7 +4,7 @@ SHELL := /bin/bash
 export PDK := ihp-sg13g2
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PYTHON_EXE ?= $(shell command -v python3)
+PYTHON_EXE := $(shell flow/setup.sh)
 export PYTHON_EXE
 KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -78,7 +78,7 @@ signoff: kit
 	$(MAKE) sim
 	$(MAKE) gate
 
-test: kit
+test:
 	bash tests/run.sh
 
 clean:

@@ -1,0 +1,136 @@
+#!/usr/bin/env bash
+# tests/run.sh -- the project's tests (README: `make test`).
+#  1 kit and tools present                 6 the OTA's full sign-off (make signoff): DRC, LVS,
+#  2 flow scripts on a tiny cell             extraction, benches at 7 corners x 2 views, spec gate
+#  3 loop-probe arithmetic vs closed form  7 planted fault: second stage halved -> PM gate red
+#  4 probe_split / spice2cdl on the OTA    8 planted fault: metal3 space cut    -> DRC red
+#  5 spec gate logic on fixed cases        9 planted fault: one net opened      -> LVS red
+# 10 no kit: every tool wrapper says nokit and fails
+# Ends with "N passed, N failed"; exit 0 only if none failed.
+set -u
+cd "$(dirname "$0")/.."
+repo=$(pwd)
+export PDK=ihp-sg13g2
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+PYTHON_EXE=$(flow/setup.sh) || { echo "FAIL setup: no Python with the klayout module"; echo "0 passed, 1 failed"; exit 1; }
+export PYTHON_EXE
+J=$(nproc 2>/dev/null || echo 2)
+R=${TESTS_RUN:-$repo/run/tests}
+rm -rf "$R"; mkdir -p "$R"
+pass=0; fail=0
+ok()  { echo "PASS $*"; pass=$((pass+1)); }
+bad() { echo "FAIL $*"; fail=$((fail+1)); }
+MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+
+if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+    for t in kit flowcell tian probe_split specgate signoff fault-pm fault-drc fault-lvs; do
+        echo "nokit $t: \$PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT=$PDK_ROOT)"; fail=$((fail+1))
+    done
+    echo "0 passed, $fail failed" | tee "$R/summary.txt"; exit 1
+fi
+
+echo "== 1 kit and tools"
+if tclsh flow/kitcheck.tcl; then ok "kit: $PDK_ROOT/ihp-sg13g2, ngspice, magic, klayout module"; else bad "kit check"; fi
+
+echo "== 2 flow scripts on the test cell (tests/cases/flowcell)"
+if bash tests/cases/flowcell/run.sh "$R/flowcell" > "$R/flowcell.log" 2>&1; then
+    ok "flowcell: $(tail -1 $R/flowcell.log)"
+else
+    sed 's/^/   /' "$R/flowcell.log" | tail -30; bad "flowcell: $(tail -1 $R/flowcell.log)"
+fi
+
+echo "== 3 loop-probe arithmetic (tb_loop.sp formula vs a loop known in closed form)"
+mkdir -p "$R/tian"
+dm=$(grep -E '^let (tvd|iwd|tid|tdm) ' ota/bench/tb_loop.sp)
+if [ "$(echo "$dm" | wc -l)" -ne 4 ]; then bad "tian: tb_loop.sp formula lines not found"; else
+    awk -v r="$dm" '{ if ($0 == "@TIAN_DM@") print r; else print }' tests/cases/tian/tian_check.sp > "$R/tian/deck.sp"
+    (cd "$R/tian" && ngspice -b deck.sp > ngspice.log 2>&1)
+    t0=$(awk '/^RESULT t0_db/{print $3}' "$R/tian/ngspice.log"); er=$(awk '/^RESULT max_rel_err/{print $3}' "$R/tian/ngspice.log")
+    if [ -n "$t0" ] && [ -n "$er" ] && awk -v a="$t0" -v e="$er" 'BEGIN{exit !((a-47.9588)^2 < 1e-4 && e < 1e-6)}'; then
+        ok "tian: T0 = $t0 dB (closed form 47.96), max relative error $er over 1 Hz-1 GHz"
+    else bad "tian: T0 = '$t0', max relative error '$er'"; fi
+fi
+
+echo "== 4 netlist tools on the OTA"
+mkdir -p "$R/net"
+out=$(tclsh flow/probe_split.tcl ota/ota.spice "$R/net/p.spice" ota 22 OUTP=DP OUTN=DN 2>&1)
+if echo "$out" | grep -q "outp: 4 terminal" && echo "$out" | grep -q "outn: 4 terminal" \
+   && grep -q '^\.subckt ota .* DP DN' "$R/net/p.spice"; then ok "probe_split: M6, M7, M8 drains and Cc moved per side"
+else bad "probe_split: $out"; fi
+if tclsh flow/probe_split.tcl ota/ota.spice "$R/net/q.spice" ota 22 NOSUCH=X > /dev/null 2>&1; then bad "probe_split accepted a net with nothing on it"
+else ok "probe_split: a net with nothing to move is an error"; fi
+tclsh flow/spice2cdl.tcl ota/ota.spice "$R/net/ota.cdl" && nm=$(grep -c '^M' "$R/net/ota.cdl") && nc=$(grep -c '^C' "$R/net/ota.cdl") && nr=$(grep -c '^R' "$R/net/ota.cdl")
+if [ "${nm:-0}" -eq 21 ] && [ "${nc:-0}" -eq 6 ] && [ "${nr:-0}" -eq 22 ] && ! grep -q '^X' "$R/net/ota.cdl"; then ok "spice2cdl: 21 M, 6 C, 22 R lines, no X"
+else bad "spice2cdl: M=$nm C=$nc R=$nr"; fi
+printf '.subckt bad a b\nXQ1 a b 0 sg13_hv_nmos w=1u l=1u\n.ends\n' > "$R/net/bad.spice"
+if tclsh flow/spice2cdl.tcl "$R/net/bad.spice" "$R/net/bad.cdl" 2>/dev/null; then bad "spice2cdl accepted a device outside the kit list"
+else ok "spice2cdl: a device outside the allowed list is an error"; fi
+
+echo "== 5 spec gate logic (tests/cases/specgate)"
+g=tests/cases/specgate
+sg() { tclsh flow/specgate.tcl $g/sim $g/spec.tsv "$1" schematic "$2" > "$R/sg.log" 2>&1; }
+sg $g/pending_ok.tsv "tt:27 ff:85";        [ $? -eq 0 ] && ok "specgate: all rows met, unmeasured row pending -> pass" || bad "specgate: clean case"
+sg $g/pending_ok.tsv "tt:27 ff:85 ss:85";  [ $? -eq 1 ] && grep -q "^fig_a .*ss:85.*FAIL" "$R/sg.log" && ok "specgate: a miss at one corner -> fail" || bad "specgate: miss not caught"
+sg $g/pending_ok.tsv "tt:27 ss:-40";       [ $? -eq 1 ] && grep -q "FAIL(no figure)" "$R/sg.log" && ok "specgate: a missing figure -> fail" || bad "specgate: missing figure not caught"
+sg $g/pending_stale.tsv "tt:27 ff:85";     [ $? -eq 1 ] && grep -q "now passes" "$R/sg.log" && ok "specgate: a pending row that passes -> fail" || bad "specgate: stale pending row not caught"
+sg $g/pending_missing_c.tsv "tt:27 ff:85"; [ $? -eq 1 ] && grep -q "not in the pending list" "$R/sg.log" && ok "specgate: unmeasured row not pending -> fail" || bad "specgate: unlisted unmeasured row not caught"
+
+echo "== 6 sign-off of the OTA (make signoff)"
+if make -s -j"$J" signoff > "$R/signoff.log" 2>&1; then
+    grep -E "^(DRC|LVS|extract) " "$R/signoff.log"; sed -n '/^row /,$p' "$R/signoff.log"
+    ok "signoff: DRC clean, LVS match, extracted, spec gate pass (schematic + extracted, 7 corners)"
+else
+    tail -60 "$R/signoff.log"; bad "signoff"
+fi
+
+echo "== 7 planted fault: OTA second stage (M6, M7, M8) at half width -> phase-margin gate"
+F=$R/fault-pm; mkdir -p "$F/sim/schematic"
+sed -e '/^XM6[PN] /s/w=64u/w=32u/' -e '/^XM8[PN] /s/w=210u/w=105u/' -e '/^XM7[PN] /s/w=45u/w=22.5u/' ota/ota.spice > "$F/ota.spice"
+if cmp -s ota/ota.spice "$F/ota.spice"; then bad "fault-pm: the fault did not change the netlist"; else
+    tclsh flow/probe_split.tcl "$F/ota.spice" "$F/ota_probe.spice" ota 22 OUTP=DP OUTN=DN > /dev/null
+    for c in tt:27 ss:27 ff:27 ss:-40 ss:85 ff:-40 ff:85; do
+        echo "tclsh flow/run_bench.tcl ota/bench/tb_loop.sp $F/ota_probe.spice ${c%:*} ${c#*:} $F/sim/schematic/tb_loop-${c%:*}-${c#*:} > /dev/null"
+    done | xargs -P "$J" -I{} sh -c "{}"
+    { sed -n '1,/^# id/p' spec/spec.tsv; grep -P '^pm\t' spec/spec.tsv; } > "$F/spec.tsv"
+    : > "$F/pending.tsv"
+    tclsh flow/specgate.tcl "$F/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "tt:27 ss:27 ff:27 ss:-40 ss:85 ff:-40 ff:85" > "$F/gate.log" 2>&1; rc=$?
+    grep -E "^pm " "$F/gate.log"
+    if [ $rc -eq 1 ] && grep -qE "^pm .* FAIL" "$F/gate.log"; then ok "fault-pm caught by the phase-margin gate ($(grep -cE '^pm .* FAIL' $F/gate.log) corner(s) below 55 deg)"
+    else bad "fault-pm NOT caught (gate exit $rc)"; fi
+fi
+
+echo "== 8 planted fault: a metal3 space cut below its rule -> DRC"
+F=$R/fault-drc; mkdir -p "$F"
+(cd "$F" && OUT_GDS=ota.gds OTA_FAULT=m3space $MAGIC "$repo/ota/layout/ota_layout.tcl" > layout.log 2>&1 < /dev/null)
+if [ ! -s "$F/ota.gds" ]; then bad "fault-drc: layout not written"; else
+    flow/drc.sh "$F/ota.gds" ota "$F/drc" > "$F/drc.out" 2>&1; rc=$?; cat "$F/drc.out"
+    if [ $rc -eq 1 ] && grep -q "M3.b" "$F/drc.out"; then ok "fault-drc caught by DRC (M3.b)"; else bad "fault-drc NOT caught (drc.sh exit $rc)"; fi
+fi
+
+echo "== 9 planted fault: the x1 net opened in the layout -> LVS"
+F=$R/fault-lvs; mkdir -p "$F"
+(cd "$F" && OUT_GDS=ota.gds OTA_FAULT=open $MAGIC "$repo/ota/layout/ota_layout.tcl" > layout.log 2>&1 < /dev/null)
+if [ ! -s "$F/ota.gds" ]; then bad "fault-lvs: layout not written"; else
+    tclsh flow/spice2cdl.tcl ota/ota.spice "$F/ota.cdl"
+    flow/lvs.sh "$F/ota.gds" "$F/ota.cdl" ota "$F/lvs" > "$F/lvs.out" 2>&1; rc=$?; head -5 "$F/lvs.out"
+    if [ $rc -eq 1 ] && grep -q "MISMATCH" "$F/lvs.out"; then ok "fault-lvs caught by LVS (mismatch)"; else bad "fault-lvs NOT caught (lvs.sh exit $rc)"; fi
+fi
+
+echo "== 10 no kit: each wrapper must say nokit and fail"
+nk=0
+for cmd in "tclsh flow/kitcheck.tcl" \
+           "tclsh flow/run_bench.tcl ota/bench/tb_gain.sp ota/ota.spice tt 27 $R/nokit-bench" \
+           "flow/drc.sh x.gds ota $R/nokit-drc" "flow/lvs.sh x.gds x.cdl ota $R/nokit-lvs" \
+           "flow/extract.sh x.gds ota $R/nokit-pex" "bash tests/cases/flowcell/run.sh $R/nokit-flowcell"; do
+    o=$(PDK_ROOT=$R/no-such-kit $cmd 2>&1); rc=$?
+    if [ $rc -ne 0 ] && echo "$o" | grep -q nokit; then nk=$((nk+1)); else echo "   '$cmd' without kit: exit $rc: $o"; fi
+done
+o=$(PDK_ROOT=$R/no-such-kit TESTS_RUN=$R/nokit-runner bash tests/run.sh 2>&1); rc=$?
+if [ $rc -ne 0 ] && echo "$o" | grep -q "^nokit signoff"; then nk=$((nk+1)); else echo "   tests/run.sh without kit: exit $rc"; fi
+[ $nk -eq 7 ] && ok "nokit: 6 wrappers and the test runner say nokit and fail" || bad "nokit: only $nk of 7 said nokit and failed"
+
+echo
+echo "PENDING LIST (spec/pending.tsv):"; grep -v '^#' spec/pending.tsv | sed 's/\t/: /; s/^/  /'
+echo
+echo "$pass passed, $fail failed" | tee "$R/summary.txt"
+[ $fail -eq 0 ]
