@@ -64,8 +64,12 @@ Topology: fully differential two-stage Miller OTA.
   the left half plane near p2; tuned for phase margin with the 1.8 pF load.
 - CMFB: resistive output-CM sense (2 x 60 kOhm, bypassed by 96 fF),
   reference VDD/2 from an rppd divider inside the block (so the block takes
-  one reference, the current IBIAS), NMOS error pair M9/M10, diode loads
-  M11/M12, e2 drives M7.
+  one reference, the current IBIAS), NMOS error pair M9/M10 (10/0.5 um),
+  diode loads M11/M12, e2 drives M7. The error pair was halved from 20 um
+  after extraction: the e2 node (M7 gates plus ~100 um of route) cost the
+  common-mode loop ~10 deg, and a smaller pair lowers its crossover from
+  35 to 31 MHz; CM loop gain is then 13-16 dB, enough to hold the output
+  common mode within 10 mV of VDD/2 at every corner.
 - Bias: IBIAS = 50 uA into the NMOS diode MB1; MB2/MB3 make vbp for M0, M8.
 
 Hand sizing, then checked by the benches (`make sim`):
@@ -87,6 +91,54 @@ Hand sizing, then checked by the benches (`make sim`):
 - Current: 600 uA (first stage) + 2 x 640 uA (second) + 100 uA (CMFB) + 100 uA
   (bias) + 20 uA (divider) = 2.1 mA; the 3 mA row leaves ~0.8 mA for the
   three dynamic comparators and their preamps.
+
+## Design rows beside the brief's (spec/spec.tsv, kind "design")
+
+- `cm_pm` >= 50 deg: common-mode loop phase margin (the brief binds only the
+  differential loop). 50 deg rather than 55: the CM loop carries no signal
+  whose settling is specified, and 50 deg keeps its step overshoot under
+  ~20 %; the OTA reaches 58-72 deg after extraction.
+- `out_cm` <= 30 mV: output common mode error; the residue swing of
+  +-0.25 V per side leaves ~0.1 V of headroom to each output device at 30 mV.
+
+## Layout (ota/layout/ota_layout.tcl)
+
+Two device rows around one routing channel: PMOS and the six caps above,
+NMOS and the 22 rppd resistors below; VDD and VSS metal3 rails outside the
+rows, a ptap guard ring (tied to VSS) around the whole OTA, and each MOS in
+its own generator guard ring. Each terminal is strapped on metal3 inside its
+device; a metal4 drop takes it to its net's metal3 track (a small occupancy
+search keeps drops of different nets 0.6 um apart). Generator defects fixed
+in the script: the gate strap of `conn_gates 1` fails M2.b against the S/D
+stubs (gates are strapped on metal3 instead), short-L devices get undersized
+gate pads (grown to M2.d), rppd lacks EXTBlock and pSD (mask hints, from
+flow/layout_lib.tcl). Area 271 x 87 um; the spine favours a clean script over
+density, and matching-critical placement (common centroid of the input pair)
+comes with the MDAC issue.
+
+## Extraction
+
+Magic, parasitic C only (flat, `flow/extract.sh`): ~330 capacitors to
+substrate and coupling. R extraction ran on the flow's test cell but is not
+used: Magic's extresist adds ~24 Ohm to each rppd head that the rppd model
+already holds (a 3 % error on Rz) and its coupling-cap order changes run to
+run, which would make the same command give different numbers.
+Post-layout the differential phase margin drops by ~5 deg (C at x1/x2 and
+at the outputs), the common-mode margin by ~10 deg (e2 node); gain and
+current are unchanged.
+
+## Planted faults (tests/run.sh)
+
+- Second stage at half width (M6, M7 and M8 together, i.e. half the
+  second-stage device width and current): p2 halves, phase margin falls to
+  51.7-57.8 deg and the phase-margin gate fails at ff/27, ss/85 and ff/85.
+  Halving M6 alone does not reach the PM gate: M6 then cannot sink the
+  fixed M8 current, the CMFB turns M7 off and the output common mode
+  leaves its range (measured: 1.06 V, 462 mV off, and 39.7 dB of gain at
+  tt: the out_cm and gain gates fail), so the fault is planted on the
+  whole stage as the brief's wording ("second-stage width") reads.
+- A metal3 space cut to 0.1 um (tail track against INP): DRC M3.b.
+- The x1 track cut open: LVS mismatch.
 
 ## Loop probe
 
