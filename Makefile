@@ -38,6 +38,7 @@ $(R)/netlist/%_probe.spice: $(R)/netlist/%.spice flow/probe_split.tcl
 netlists: $(R)/netlist/$(CELL).cdl $(R)/netlist/schematic_probe.spice
 
 # ---- layout, DRC, LVS, extraction
+# OTA_FAULT=m3space|open in the environment plants a CI fault (use with R=<own run folder>)
 $(R)/layout/$(CELL).gds: ota/layout/ota_layout.tcl flow/layout_lib.tcl | kit
 	@rm -rf $(@D); mkdir -p $(@D)
 	cd $(@D) && OUT_GDS=$(CELL).gds $(MAGIC) $(CURDIR)/ota/layout/ota_layout.tcl > layout.log 2>&1 < /dev/null; \

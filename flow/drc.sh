@@ -8,13 +8,8 @@ usage() { echo "usage: $0 GDS TOPCELL RUNDIR" >&2; exit 64; }
 [ $# -eq 3 ] || usage
 gds=$1; top=$2; rundir=$3
 here=$(cd "$(dirname "$0")" && pwd)
-kit=${PDK_ROOT:-}/ihp-sg13g2
-if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$kit" ]; then echo "nokit"; echo "ERROR: \$PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT='${PDK_ROOT:-}')" >&2; exit 3; fi
-py=${PYTHON_EXE:-python3}
-deck=$kit/libs.tech/klayout/tech/drc/run_drc.py
-[ -f "$deck" ] || { echo "nokit"; echo "ERROR: $deck missing" >&2; exit 3; }
-[ -f "$gds" ] || { echo "ERROR: GDS file '$gds' not found" >&2; exit 64; }
-"$py" "$here/kl_util.py" cells "$gds" "$top" || { echo "ERROR: wrong top cell '$top' for $gds" >&2; exit 64; }
+. "$here/kl_common.sh"
+kl_prepare drc/run_drc.py "$gds" "$top"
 mkdir -p "$rundir" || { echo "ERROR: cannot create run dir '$rundir'" >&2; exit 2; }
 rm -f "$rundir"/*.lyrdb
 gds_abs=$(cd "$(dirname "$gds")" && pwd)/$(basename "$gds")

@@ -9,14 +9,9 @@ usage() { echo "usage: $0 GDS CDL TOPCELL RUNDIR" >&2; exit 64; }
 [ $# -eq 4 ] || usage
 gds=$1; cdl=$2; top=$3; rundir=$4
 here=$(cd "$(dirname "$0")" && pwd)
-kit=${PDK_ROOT:-}/ihp-sg13g2
-if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$kit" ]; then echo "nokit"; echo "ERROR: \$PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT='${PDK_ROOT:-}')" >&2; exit 3; fi
-py=${PYTHON_EXE:-python3}
-deck=$kit/libs.tech/klayout/tech/lvs/run_lvs.py
-[ -f "$deck" ] || { echo "nokit"; echo "ERROR: $deck missing" >&2; exit 3; }
-[ -f "$gds" ] || { echo "ERROR: GDS file '$gds' not found" >&2; exit 64; }
+. "$here/kl_common.sh"
+kl_prepare lvs/run_lvs.py "$gds" "$top"
 [ -f "$cdl" ] || { echo "ERROR: netlist '$cdl' not found" >&2; exit 64; }
-"$py" "$here/kl_util.py" cells "$gds" "$top" || { echo "ERROR: wrong top cell '$top' for $gds" >&2; exit 64; }
 if ! grep -qiE "^\s*\.subckt\s+$top(\s|$)" "$cdl"; then
     echo "ERROR: netlist '$cdl' has no .subckt $top" >&2; exit 64
 fi

@@ -20,7 +20,6 @@ rm -rf "$R"; mkdir -p "$R"
 pass=0; fail=0
 ok()  { echo "PASS $*"; pass=$((pass+1)); }
 bad() { echo "FAIL $*"; fail=$((fail+1)); }
-MAGIC="magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     for t in kit flowcell tian probe_split specgate signoff fault-pm fault-drc fault-lvs; do
@@ -100,21 +99,16 @@ if cmp -s ota/ota.spice "$F/ota.spice"; then bad "fault-pm: the fault did not ch
 fi
 
 echo "== 8 planted fault: a metal3 space cut below its rule -> DRC"
-F=$R/fault-drc; mkdir -p "$F"
-(cd "$F" && OUT_GDS=ota.gds OTA_FAULT=m3space $MAGIC "$repo/ota/layout/ota_layout.tcl" > layout.log 2>&1 < /dev/null)
-if [ ! -s "$F/ota.gds" ]; then bad "fault-drc: layout not written"; else
-    flow/drc.sh "$F/ota.gds" ota "$F/drc" > "$F/drc.out" 2>&1; rc=$?; cat "$F/drc.out"
-    if [ $rc -eq 1 ] && grep -q "M3.b" "$F/drc.out"; then ok "fault-drc caught by DRC (M3.b)"; else bad "fault-drc NOT caught (drc.sh exit $rc)"; fi
-fi
+F=$R/fault-drc
+OTA_FAULT=m3space make -s R="$F" drc > "$F.out" 2>&1; rc=$?; grep -E "^(DRC|  )" "$F.out"
+if [ $rc -ne 0 ] && grep -q "^DRC ota: [1-9]" "$F.out" && grep -q "M3.b" "$F.out"; then ok "fault-drc caught by DRC (M3.b)"
+else tail -5 "$F.out"; bad "fault-drc NOT caught (make drc exit $rc)"; fi
 
 echo "== 9 planted fault: the x1 net opened in the layout -> LVS"
-F=$R/fault-lvs; mkdir -p "$F"
-(cd "$F" && OUT_GDS=ota.gds OTA_FAULT=open $MAGIC "$repo/ota/layout/ota_layout.tcl" > layout.log 2>&1 < /dev/null)
-if [ ! -s "$F/ota.gds" ]; then bad "fault-lvs: layout not written"; else
-    tclsh flow/spice2cdl.tcl ota/ota.spice "$F/ota.cdl"
-    flow/lvs.sh "$F/ota.gds" "$F/ota.cdl" ota "$F/lvs" > "$F/lvs.out" 2>&1; rc=$?; head -5 "$F/lvs.out"
-    if [ $rc -eq 1 ] && grep -q "MISMATCH" "$F/lvs.out"; then ok "fault-lvs caught by LVS (mismatch)"; else bad "fault-lvs NOT caught (lvs.sh exit $rc)"; fi
-fi
+F=$R/fault-lvs
+OTA_FAULT=open make -s R="$F" lvs > "$F.out" 2>&1; rc=$?; grep -E "^(LVS|circuit|  ota)" "$F.out" | head -5
+if [ $rc -ne 0 ] && grep -q "MISMATCH" "$F.out"; then ok "fault-lvs caught by LVS (mismatch)"
+else tail -5 "$F.out"; bad "fault-lvs NOT caught (make lvs exit $rc)"; fi
 
 echo "== 10 no kit: each wrapper must say nokit and fail"
 nk=0

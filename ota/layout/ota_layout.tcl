@@ -212,10 +212,6 @@ proc mos {name d g s} {
     }
     mos_gate $name $g
 }
-proc mos1 {name d g s} {
-    # nf = 1: columns are labelled D and S
-    mos $name $d $g $s
-}
 # rppd head to a net: via2 on the head pad; a metal3 jog of JOG um to the right for the drop.
 proc rhead {name head net {jog 0}} {
     lassign [ll::center [ll::term $name $head 2]] x y
@@ -255,11 +251,11 @@ proc cap {name plus minus} {
 mos MB3 vbp vbp VDD
 mos M8P OUTP vbp VDD
 mos M7P OUTP e2 VDD
-mos1 M11 e1 e1 VDD
+mos M11 e1 e1 VDD
 mos M1 x1 INP tail
 mos M0 tail vbp VDD
 mos M2 x2 INN tail
-mos1 M12 e2 e2 VDD
+mos M12 e2 e2 VDD
 mos M7N OUTN e2 VDD
 mos M8N OUTN vbp VDD
 mos MB1 IBIAS IBIAS VSS
@@ -269,8 +265,8 @@ mos M9 e1 cms et
 mos M10 e2 vcmr et
 mos M6P OUTP x1 VSS
 mos M3 x1 g3 VSS
-mos1 M5A x1 x2 VSS
-mos1 M5B x2 x1 VSS
+mos M5A x1 x2 VSS
+mos M5B x2 x1 VSS
 mos M4 x2 g3 VSS
 mos M6N OUTN x2 VSS
 cap CC1 z1 OUTP
