@@ -10,8 +10,9 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 R := run
 CELL := ota
-# corners held against the spec: typical and the extremes at both temperatures
-CORNERS := tt:27 ss:27 ff:27 ss:-40 ss:85 ff:-40 ff:85
+# corners held against the spec: spec/corners.tsv (typical, the extremes at both temperatures, and
+# the combinations that bound a row in the corner sweep), as NAME:TEMP
+CORNERS := $(shell awk -F'\t' '!/^\#/ && NF==6 {print $$1":"$$5}' spec/corners.tsv)
 # short form for quick loops: make sim CORNERS_SHORT=1
 ifdef CORNERS_SHORT
 CORNERS := tt:27 ss:85 ff:-40

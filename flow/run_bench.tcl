@@ -5,7 +5,9 @@
 # RUNDIR/results.tsv from the deck's "RESULT name value" lines.
 # Exit 0: every RESULT is a number.  1: a figure is missing or not a number
 # (non-convergence counts here).  2: usage or tool error.  3: no kit (nokit).
-# CORNER: tt | ss | ff (mos, cap and res corners together).
+# CORNER: a name of spec/corners.tsv (tt | ss | ff: its mos, cap and res sections) or a triple
+# MOS.CAP.RES of the kit's sections, e.g. sf.bcs.wcs (mos_sf of cornerMOSlv.lib, cap_bcs of
+# cornerCAP.lib, res_wcs of cornerRES.lib).
 proc die {code msg} { puts stderr "run_bench: $msg"; exit $code }
 if {[llength $argv] != 5} { die 2 "usage: run_bench.tcl BENCH NETLIST CORNER TEMP RUNDIR" }
 lassign $argv bench netlist corner temp rundir
@@ -16,10 +18,28 @@ set kit $::env(PDK_ROOT)/ihp-sg13g2
 foreach {f what} [list $bench bench $netlist netlist] {
     if {![file readable $f]} { die 2 "cannot read $what '$f'" }
 }
-set corners {tt {mos_tt cap_typ res_typ} ss {mos_ss cap_wcs res_wcs} ff {mos_ff cap_bcs res_bcs}}
-if {![dict exists $corners $corner]} { die 2 "unknown corner '$corner' (tt ss ff)" }
-if {![string is double -strict $temp]} { die 2 "temperature '$temp' is not a number" }
-lassign [dict get $corners $corner] mos cap res
+# named corners: spec/corners.tsv (name mos cap res temp why)
+set corners {}
+set ctab [file join [file dirname [file normalize [info script]]] .. spec corners.tsv]
+if {![file readable $ctab]} { die 2 "cannot read the corner table $ctab" }
+set f [open $ctab]
+foreach line [split [read $f] \n] {
+    if {[string trim $line] eq "" || [string index $line 0] eq "#"} continue
+    set r [split $line \t]
+    if {[llength $r] != 6} { die 2 "$ctab: expected 6 tab-separated fields: '$line'" }
+    lassign $r n m c rr
+    if {[dict exists $corners $n] && [dict get $corners $n] ne [list $m $c $rr]} { die 2 "$ctab: corner '$n' maps to two section sets" }
+    dict set corners $n [list $m $c $rr]
+}
+close $f
+if {[dict exists $corners $corner]} {
+    lassign [dict get $corners $corner] mos cap res
+} elseif {[regexp {^(tt|ss|ff|sf|fs)\.(typ|bcs|wcs)\.(typ|bcs|wcs)$} $corner -> m c r]} {
+    lassign [list mos_$m cap_$c res_$r] mos cap res
+} else {
+    die 2 "unknown corner '$corner' (tt ss ff, or MOS.CAP.RES with MOS in tt ss ff sf fs, CAP and RES in typ bcs wcs)"
+}
+if {![string is double -strict $temp] || $temp < -60 || $temp > 175} { die 2 "temperature '$temp' is not a number in -60..175 C" }
 file mkdir $rundir
 set f [open $bench]; set deck [read $f]; close $f
 set deck [string map [list @MOS@ $mos @CAP@ $cap @RES@ $res @TEMP@ $temp \

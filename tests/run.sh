@@ -6,7 +6,10 @@
 #  4 probe_split / spice2cdl on the OTA    8 planted fault: metal3 space cut    -> DRC red
 #  5 spec gate logic on fixed cases        9 planted fault: one net opened      -> LVS red
 # 10 no kit: every tool wrapper says nokit and fails
+# 11 the suites tests/suite_*.sh, in name order: each is called as `bash SUITE RUNDIR`, prints one
+#    "PASS ..." or "FAIL ..." line per check (counted here) and exits non-zero if any failed.
 # Ends with "N passed, N failed"; exit 0 only if none failed.
+# `tests/run.sh SUITE...` (e.g. `tests/run.sh drc_cases`) runs only those suites (a quick loop).
 set -u
 cd "$(dirname "$0")/.."
 repo=$(pwd)
@@ -21,11 +24,37 @@ pass=0; fail=0
 ok()  { echo "PASS $*"; pass=$((pass+1)); }
 bad() { echo "FAIL $*"; fail=$((fail+1)); }
 
+suites=()
+if [ $# -gt 0 ]; then for a in "$@"; do suites+=("tests/suite_$a.sh"); done
+else for f in tests/suite_*.sh; do [ -f "$f" ] && suites+=("$f"); done; fi
+run_suites() {
+    for s in "${suites[@]}"; do
+        n=$(basename "$s" .sh); n=${n#suite_}
+        echo "== suite $n ($s)"
+        if [ ! -f "$s" ]; then bad "suite $n: $s not found"; continue; fi
+        bash "$s" "$R/suite-$n" > "$R/suite-$n.log" 2>&1; rc=$?
+        grep -E '^(PASS|FAIL|nokit|  )' "$R/suite-$n.log"
+        np=$(grep -c '^PASS' "$R/suite-$n.log"); nf=$(grep -cE '^(FAIL|nokit)' "$R/suite-$n.log")
+        pass=$((pass+np)); fail=$((fail+nf))
+        if [ $rc -ne 0 ] && [ $nf -eq 0 ]; then bad "suite $n: exit $rc with no FAIL line (see $R/suite-$n.log)"; tail -5 "$R/suite-$n.log"; fi
+        if [ $rc -eq 0 ] && [ $nf -gt 0 ]; then bad "suite $n: FAIL lines but exit 0"; fi
+        if [ $np -eq 0 ] && [ $nf -eq 0 ]; then bad "suite $n: no check ran"; fi
+    done
+}
+
 if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
+    for s in "${suites[@]}"; do n=$(basename "$s" .sh); echo "nokit suite ${n#suite_}: \$PDK_ROOT/ihp-sg13g2 not found"; fail=$((fail+1)); done
+    [ $# -gt 0 ] && { echo "0 passed, $fail failed" | tee "$R/summary.txt"; exit 1; }
     for t in kit flowcell tian probe_split specgate signoff fault-pm fault-drc fault-lvs; do
         echo "nokit $t: \$PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT=$PDK_ROOT)"; fail=$((fail+1))
     done
     echo "0 passed, $fail failed" | tee "$R/summary.txt"; exit 1
+fi
+
+if [ $# -gt 0 ]; then
+    run_suites
+    echo "$pass passed, $fail failed" | tee "$R/summary.txt"
+    [ $fail -eq 0 ]; exit
 fi
 
 echo "== 1 kit and tools"
@@ -122,6 +151,9 @@ done
 o=$(PDK_ROOT=$R/no-such-kit TESTS_RUN=$R/nokit-runner bash tests/run.sh 2>&1); rc=$?
 if [ $rc -ne 0 ] && echo "$o" | grep -q "^nokit signoff"; then nk=$((nk+1)); else echo "   tests/run.sh without kit: exit $rc"; fi
 [ $nk -eq 7 ] && ok "nokit: 6 wrappers and the test runner say nokit and fail" || bad "nokit: only $nk of 7 said nokit and failed"
+
+echo "== 11 suites"
+run_suites
 
 echo
 echo "PENDING LIST (spec/pending.tsv):"; grep -v '^#' spec/pending.tsv | sed 's/\t/: /; s/^/  /'
