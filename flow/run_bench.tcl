@@ -55,7 +55,8 @@ set res {}
 set bad 0
 foreach line [split $log \n] {
     if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v]} {
-        if {![string is double -strict $v]} { puts stderr "run_bench: $k = '$v' is not a number"; set bad 1; continue }
+        # Tcl's 'string is double' takes nan and inf: a figure must be a finite number
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { puts stderr "run_bench: $k = '$v' is not a finite number"; set bad 1; continue }
         lappend res $k $v
     }
 }
