@@ -3,8 +3,9 @@
 # Fills a bench deck's @MOS@ @CAP@ @RES@ @NETLIST@ @TEMP@ fields, copies the
 # kit's .spiceinit beside it, runs ngspice (one thread) in RUNDIR and writes
 # RUNDIR/results.tsv from the deck's "RESULT name value" lines.
-# Exit 0: every RESULT is a number.  1: a figure is missing or not a number
-# (non-convergence counts here).  2: usage or tool error.  3: no kit (nokit).
+# Exit 0: every RESULT is a finite number, printed once.  1: a figure is missing, malformed or
+# not a finite number, or ngspice failed or did not converge (RUNDIR/results.failed.tsv then
+# holds what it printed; no results.tsv is left).  2: usage or tool error.  3: no kit (nokit).
 # CORNER: a name of spec/corners.tsv (tt | ss | ff: its mos, cap and res sections) or a triple
 # MOS.CAP.RES of the kit's sections, e.g. sf.bcs.wcs (mos_sf of cornerMOSlv.lib, cap_bcs of
 # cornerCAP.lib, res_wcs of cornerRES.lib).
@@ -41,6 +42,7 @@ if {[dict exists $corners $corner]} {
 }
 if {![string is double -strict $temp] || $temp < -60 || $temp > 175} { die 2 "temperature '$temp' is not a number in -60..175 C" }
 file mkdir $rundir
+file delete -force $rundir/results.tsv $rundir/results.failed.tsv
 set f [open $bench]; set deck [read $f]; close $f
 set deck [string map [list @MOS@ $mos @CAP@ $cap @RES@ $res @TEMP@ $temp \
     @NETLIST@ [file normalize $netlist]] $deck]
@@ -54,19 +56,23 @@ set f [open $rundir/ngspice.log]; set log [read $f]; close $f
 set res {}
 set bad 0
 foreach line [split $log \n] {
-    if {[regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v]} {
-        # Tcl's 'string is double' takes nan and inf: a figure must be a finite number
-        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { puts stderr "run_bench: $k = '$v' is not a finite number"; set bad 1; continue }
-        lappend res $k $v
-    }
+    if {![regexp {^RESULT} $line]} continue
+    if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v]} { puts stderr "run_bench: malformed line '$line' in $rundir/ngspice.log"; set bad 1; continue }
+    # Tcl's 'string is double' takes nan and inf: a figure must be a finite number
+    if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { puts stderr "run_bench: $k = '$v' is not a finite number"; set bad 1; continue }
+    if {[dict exists $res $k]} { puts stderr "run_bench: $k printed twice in $rundir/ngspice.log"; set bad 1; continue }
+    dict set res $k $v
 }
-set out [open $rundir/results.tsv w]
-foreach {k v} $res { puts $out "$k\t$v" }
-close $out
-if {$rc} { puts stderr "run_bench: ngspice failed in $rundir: see ngspice.log" }
-if {[llength $res] == 0} { die 1 "no RESULT lines from $bench (see $rundir/ngspice.log)" }
-if {$bad} { exit 1 }
+if {$rc} { puts stderr "run_bench: ngspice failed in $rundir: see ngspice.log"; set bad 1 }
+if {[dict size $res] == 0} { puts stderr "run_bench: no RESULT lines from $bench (see $rundir/ngspice.log)"; set bad 1 }
 if {[regexp -nocase {(timestep too small|singular matrix|no convergence|iteration limit reached)} $log m]} {
-    die 1 "ngspice reported '$m' in $rundir/ngspice.log"
+    puts stderr "run_bench: ngspice reported '$m' in $rundir/ngspice.log"; set bad 1
 }
-foreach {k v} $res { puts [format "%-18s %s" $k $v] }
+# results.tsv is written only for a run that passed every check above; a failed run leaves its
+# figures in results.failed.tsv, so nothing downstream takes them for a good run
+set out [open $rundir/results.tmp w]
+dict for {k v} $res { puts $out "$k\t$v" }
+close $out
+if {$bad} { file rename -force $rundir/results.tmp $rundir/results.failed.tsv; exit 1 }
+file rename -force $rundir/results.tmp $rundir/results.tsv
+dict for {k v} $res { puts [format "%-18s %s" $k $v] }

@@ -26,12 +26,25 @@ XCSP inn vcmi cap_cmim w=18.26u l=18.26u m=4
 XCSN inp vcmi cap_cmim w=18.26u l=18.26u m=4
 XCLP bp 0 cap_cmim w=27.08u l=27.08u m=1
 XCLN bn 0 cap_cmim w=27.08u l=27.08u m=1
-* DC path for the floating OTA inputs (bench only)
-RBP inp vcmi 1e9
-RBN inn vcmi 1e9
+* DC path for the floating OTA inputs (bench only): 1 MH to vcmi. A short at DC, so the input
+* pair's gate current (tens to hundreds of pA) cannot move the summing nodes off 0.35 V (a 1e9 ohm
+* path moved them to 0.38-0.60 V). With the ~3.3 pF on each summing node (CF + CS + Cin) it
+* resonates at f0 = 1/(2 pi sqrt(L C)) ~ 88 Hz; at the lowest AC frequency (1 kHz) it takes
+* (f0/f)^2 < 1 % of the feedback current, at the 10 kHz gain point < 0.01 %, at crossover nothing.
+LBP inp vcmi 1e6
+LBN inn vcmi 1e6
 .control
 set num_threads=1
 op
+* the input common mode the loop ran at; more than 2 mV off 0.35 V prints a non-numeric
+* figure, which run_bench.tcl fails
+let incm=(v(inp)+v(inn))/2
+let incm_err=abs(incm-0.35)*1000
+echo RESULT in_cm_v $&incm
+echo RESULT in_cm_err_mv $&incm_err
+if incm_err > 2
+  echo RESULT in_cm_check off_bias_by_more_than_2mV
+end
 alterparam ivp=1
 alterparam ivn=-1
 reset

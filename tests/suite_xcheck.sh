@@ -1,0 +1,121 @@
+#!/usr/bin/env bash
+# suite_xcheck.sh RUNDIR -- independent cross-checks (issue 5 items 5 and 7).
+#  A  `make xcheck` (R=RUNDIR/r): DC gain, supply current (and with the reference), output common
+#     mode (and its error), differential and common-mode loop gain, crossover and phase margin, each
+#     from its sign-off bench against a second bench (ota/bench/xc_*.sp), at the Makefile's XC_CORNERS
+#     (tt/27, ff/85, ss.bcs.bcs/85), in the schematic and the extracted view, held by flow/xcheck.tcl to spec/xcheck.tsv. One PASS/FAIL
+#     line per figure; every pair (A, B, difference, tolerance) is printed below it.
+#  B  the compare gate itself, fed by hand-made result trees: the true dm_pm and idd values pass; a
+#     doubled and a sign-swapped value fail (in A and in B); B exactly at +-tol passes and 1 % past
+#     it fails, for an abs row (dm_pm) and a rel row (idd); a missing figure, NaN and Inf fail; a
+#     malformed table row and a relative tolerance that would pass a factor of 2 are malformed (2).
+#  C  the benches' own gates: tb_loop.sp with the old 1e9 ohm DC path (input CM 0.6 V at ff/85) fails
+#     on its input-common-mode check, with the summing nodes 1.95 mV off 0.35 V passes and 2.05 mV
+#     off fails (2 mV limit); xc_gain_dc.sp on an OTA with INP and INN swapped fails on the sign.
+set -u
+cd "$(dirname "$0")/.."
+R=${1:?usage: suite_xcheck.sh RUNDIR}
+mkdir -p "$R"
+export PDK=ihp-sg13g2
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then echo "nokit xcheck: \$PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT=$PDK_ROOT)"; exit 1; fi
+J=$(nproc 2>/dev/null || echo 2)
+nf=0
+say() { if [ "$1" = PASS ]; then shift; echo "PASS $*"; else shift; echo "FAIL $*"; nf=$((nf+1)); fi; }
+rcname() { case $1 in 0) echo pass;; 1) echo fail;; 2) echo malformed;; 3) echo nokit;; *) echo "exit $1";; esac; }
+
+echo "== A cross-checks (make xcheck)"
+make -s -j"$J" R="$R/r" xcheck > "$R/xcheck.log" 2>&1; rc=$?
+if ! grep -q '^XCHECK:' "$R/xcheck.log"; then
+    tail -20 "$R/xcheck.log" | sed 's/^/  /'; say FAIL "xcheck: make xcheck exit $rc before the compare (see $R/xcheck.log)"
+else
+    for id in $(awk -F'\t' '!/^#/ && NF==10 {print $1}' spec/xcheck.tsv | awk '!s[$0]++'); do
+        lines=$(awk -v id="$id" '$1==id' "$R/xcheck.log")
+        nl=$(echo "$lines" | grep -c .); np=$(echo "$lines" | grep -c ' PASS$')
+        echo "$lines" | sed 's/^/  /'
+        if [ "$nl" -eq 6 ] && [ "$np" -eq 6 ]; then say PASS "xcheck $id: 2 views x 3 corners within tolerance"
+        else say FAIL "xcheck $id: $np of $nl pairs within tolerance (6 expected: 2 views x 3 corners)"; fi
+    done
+    grep '^XCHECK:' "$R/xcheck.log" | sed 's/^/  /'
+    [ $rc -eq 0 ] && say PASS "xcheck: make xcheck exit 0" || say FAIL "xcheck: make xcheck exit $rc"
+fi
+
+echo "== B the compare gate (flow/xcheck.tcl) on planted values"
+T=$R/gate; rm -rf "$T"; mkdir -p "$T"
+av() { awk -F'\t' -v k="$2" '$1==k {print $2}' "$1"; }
+A_pm=$(av "$R/r/sim/schematic/tb_loop-tt-27/results.tsv" dm_pm_deg)
+B_pm=$(av "$R/r/xcheck/schematic/xc_loop-tt-27/results.tsv" xc_dm_pm_deg)
+A_id=$(av "$R/r/sim/schematic/tb_current-tt-27/results.tsv" idd_a)
+B_id=$(av "$R/r/xcheck/schematic/xc_current-tt-27/results.tsv" isum_vdd_a)
+if [ -z "$A_pm" ] || [ -z "$B_pm" ] || [ -z "$A_id" ] || [ -z "$B_id" ]; then
+    say FAIL "gate: no real dm_pm / idd results from part A to plant from"
+else
+    grep -P '^(dm_pm|idd)\t' spec/xcheck.tsv > "$T/table.tsv"
+    tolpm=$(awk -F'\t' '$1=="dm_pm"{print $8}' "$T/table.tsv"); tolid=$(awk -F'\t' '$1=="idd"{print $8}' "$T/table.tsv")
+    k=0
+    # case NAME SIDE WANT A_PM B_PM A_ID B_ID [TABLE PATTERN]: builds SIM_A/SIM_B for schematic tt:27,
+    # runs the gate; passes when it exits WANT (and, given PATTERN, prints a line matching it)
+    case_() {
+        local name=$1 side=$2 want=$3 apm=$4 bpm=$5 aid=$6 bid=$7 tab=${8:-$T/table.tsv} pat=${9:-.}
+        k=$((k+1)); local d=$T/c$k
+        mkdir -p $d/a/schematic/tb_loop-tt-27 $d/a/schematic/tb_current-tt-27 $d/b/schematic/xc_loop-tt-27 $d/b/schematic/xc_current-tt-27
+        printf 'dm_pm_deg\t%s\n' "$apm" > $d/a/schematic/tb_loop-tt-27/results.tsv
+        printf 'idd_a\t%s\n' "$aid" > $d/a/schematic/tb_current-tt-27/results.tsv
+        [ "$bpm" != "-" ] && printf 'xc_dm_pm_deg\t%s\n' "$bpm" > $d/b/schematic/xc_loop-tt-27/results.tsv
+        [ "$bpm" = "-" ] && : > $d/b/schematic/xc_loop-tt-27/results.tsv
+        printf 'isum_vdd_a\t%s\n' "$bid" > $d/b/schematic/xc_current-tt-27/results.tsv
+        tclsh flow/xcheck.tcl "$tab" $d/a $d/b schematic tt:27 > $d/log 2>&1; local rc=$?
+        local why; why=$(grep -E 'FAIL|xcheck:' $d/log | head -2 | tr -s ' ' | tr '\n' ';' | cut -c1-220)
+        [ -z "$why" ] && why=$(grep '^XCHECK' $d/log)
+        local res="gate $name [$side]: expected $(rcname $want), got $(rcname $rc)"
+        if [ $rc -eq "$want" ] && grep -qE -- "$pat" $d/log; then say PASS "$res -- $why"; else say FAIL "$res -- $why (see $d/log)"; fi
+    }
+    p() { awk -v a="$1" -v f="$2" -v t="$3" 'BEGIN{printf "%.10g", a + f*t}'; }
+    pr() { awk -v a="$1" -v f="$2" -v t="$3" 'BEGIN{printf "%.10g", a*(1 + f*t)}'; }
+    case_ true inside 0 "$A_pm" "$B_pm" "$A_id" "$B_id"
+    case_ dm_pm-A-doubled "past, factor 2" 1 "$(awk -v a=$A_pm 'BEGIN{print 2*a}')" "$B_pm" "$A_id" "$B_id"
+    case_ dm_pm-A-sign-swapped "past, sign" 1 "-$A_pm" "$B_pm" "$A_id" "$B_id"
+    case_ dm_pm-B-doubled "past, factor 2" 1 "$A_pm" "$(awk -v a=$B_pm 'BEGIN{print 2*a}')" "$A_id" "$B_id"
+    case_ idd-A-doubled "past, factor 2" 1 "$A_pm" "$B_pm" "$(awk -v a=$A_id 'BEGIN{print 2*a}')" "$B_id"
+    case_ idd-B-sign-swapped "past, sign" 1 "$A_pm" "$B_pm" "$A_id" "-$B_id"
+    # at the limit: A = 64 deg and 1 mA (exact in binary), B = A +- tol (passes) and +- 1.01 tol (fails)
+    for s in 1 -1; do
+        case_ "dm_pm-abs-at-limit($s)" "at limit, abs" 0 64 "$(p 64 $s $tolpm)" 0.001 0.001
+        case_ "dm_pm-abs-past-limit($s)" "1 % past, abs" 1 64 "$(p 64 $(awk -v s=$s 'BEGIN{print 1.01*s}') $tolpm)" 0.001 0.001
+        case_ "idd-rel-at-limit($s)" "at limit, rel" 0 64 64 0.001 "$(pr 0.001 $s $tolid)"
+        case_ "idd-rel-past-limit($s)" "1 % past, rel" 1 64 64 0.001 "$(pr 0.001 $(awk -v s=$s 'BEGIN{print 1.01*s}') $tolid)"
+    done
+    case_ missing-figure "bad input" 1 "$A_pm" - "$A_id" "$B_id" "$T/table.tsv" 'no figure xc_dm_pm_deg'
+    case_ NaN "bad input" 1 NaN "$B_pm" "$A_id" "$B_id" "$T/table.tsv" "dm_pm_deg = 'NaN' is not a finite number"
+    case_ Inf "bad input" 1 "$A_pm" "$B_pm" "$A_id" Inf "$T/table.tsv" "isum_vdd_a = 'Inf' is not a finite number"
+    awk -F'\t' -v OFS='\t' '$1=="idd"{NF=9} {print}' "$T/table.tsv" > "$T/bad_row.tsv"
+    case_ "table-row-9-fields" "bad input" 2 "$A_pm" "$B_pm" "$A_id" "$B_id" "$T/bad_row.tsv" 'expected 10 tab-separated fields, got 9'
+    awk -F'\t' -v OFS='\t' '$1=="idd"{$8=0.5} {print}' "$T/table.tsv" > "$T/bad_tol.tsv"
+    case_ "table-rel-tol-0.5" "bad input" 2 "$A_pm" "$B_pm" "$A_id" "$B_id" "$T/bad_tol.tsv" 'would pass a factor of 2'
+fi
+
+echo "== C the benches' own gates"
+N=$R/r/netlist
+bench() { # NAME WANT PATTERN DECK NETLIST CORNER TEMP WHAT
+    local name=$1 want=$2 pat=$3 deck=$4 net=$5 c=$6 t=$7 what=$8 d=$R/bench-$1
+    tclsh flow/run_bench.tcl "$deck" "$net" "$c" "$t" "$d" > "$d.log" 2>&1; local rc=$?
+    local hit; hit=$(grep -E -m1 -- "$pat" "$d.log" "$d/ngspice.log" 2>/dev/null | sed 's/^[^:]*://' | tr -s ' ' | cut -c1-160)
+    local res="bench $name: expected $(rcname $want), got $(rcname $rc)"
+    if [ $rc -eq "$want" ] && [ -n "$hit" ]; then say PASS "$res: $what -- $hit"; else say FAIL "$res: $what (see $d.log)"; fi
+}
+mkdir -p "$R/decks"
+sed -e 's/^LB\([PN]\) \(.*\) 1e6$/RB\1 \2 1e9/' ota/bench/tb_loop.sp > "$R/decks/loop_1e9.sp"
+if cmp -s ota/bench/tb_loop.sp "$R/decks/loop_1e9.sp"; then say FAIL "bench loop-1e9: the 1 MH lines were not found in tb_loop.sp"; else
+    bench loop-1e9-path 1 'in_cm_check|RESULT in_cm_v' "$R/decks/loop_1e9.sp" $N/schematic_probe.spice ff 85 "old 1e9 ohm DC path, summing nodes pulled by gate current"
+fi
+for v in 0.35195:0:inside 0.35205:1:past; do
+    # the 1 MH lines go to a node at ${v%%:*} V instead of vcmi (0.35 V)
+    awk -v o="${v%%:*}" '/^LB[PN] /{ $3="vofs" } {print} /^VCMI /{ print "VOFS vofs 0 " o }' ota/bench/tb_loop.sp > "$R/decks/loop_${v%%:*}.sp"
+    w=${v#*:}; w=${w%%:*}
+    bench "loop-incm-${v%%:*}" "$w" 'in_cm_err_mv|in_cm_check' "$R/decks/loop_${v%%:*}.sp" $N/schematic_probe.spice tt 27 \
+        "summing nodes at ${v%%:*} V, $(awk -v o=${v%%:*} 'BEGIN{printf "%.2f", (o-0.35)*1000}') mV off, ${v##*:} the 2 mV limit"
+done
+awk 'tolower($1)==".subckt" && tolower($2)=="ota" { t=$5; $5=$6; $6=t } {print}' $N/schematic.spice > "$R/decks/ota_swapped_inputs.spice"
+bench gain-dc-swapped-inputs 1 'dc_gain_db|dc_slope' ota/bench/xc_gain_dc.sp "$R/decks/ota_swapped_inputs.spice" tt 27 "INP and INN swapped: DC slope negative"
+
+[ $nf -eq 0 ]
