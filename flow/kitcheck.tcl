@@ -9,10 +9,11 @@ if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg
 }
 set kit $::env(PDK_ROOT)/ihp-sg13g2
 foreach f [list libs.tech/ngspice/.spiceinit libs.tech/magic/ihp-sg13g2.magicrc \
-        libs.tech/klayout/tech/drc/run_drc.py libs.tech/klayout/tech/lvs/run_lvs.py] {
+        libs.tech/klayout/tech/drc/run_drc.py libs.tech/klayout/tech/lvs/run_lvs.py \
+        libs.tech/netgen/ihp-sg13g2_setup.tcl] {
     if {![file exists $kit/$f]} { puts "nokit: $kit/$f missing"; exit 3 }
 }
-foreach t {ngspice magic} {
+foreach t {ngspice magic netgen} {
     if {[auto_execok $t] eq ""} { puts stderr "kitcheck: tool '$t' not on PATH"; exit 2 }
 }
 set py [expr {[info exists ::env(PYTHON_EXE)] ? $::env(PYTHON_EXE) : "python3"}]

@@ -8,5 +8,6 @@ kl_prepare() {
     deck=$kit/libs.tech/klayout/tech/$1
     [ -f "$deck" ] || { echo "nokit"; echo "ERROR: $deck missing" >&2; exit 3; }
     [ -f "$2" ] || { echo "ERROR: GDS file '$2' not found" >&2; exit 64; }
-    "$py" "$here/kl_util.py" cells "$2" "$3" || { echo "ERROR: wrong top cell '$3' for $2" >&2; exit 64; }
+    # kl_util.py prints the one-line error (file and missing cell, or unreadable file)
+    "$py" "$here/kl_util.py" cells "$2" "$3" || exit 64
 }

@@ -1,15 +1,29 @@
 #!/usr/bin/env python3
-"""Read a KLayout .lvsdb and report the cross-reference status (run with $PYTHON_EXE).
+"""Read a KLayout .lvsdb (and run_lvs.py's log) and give the LVS verdict (run with $PYTHON_EXE).
 
-usage: lvsdb_check.py FILE.lvsdb TOPCELL
+usage: lvsdb_check.py FILE.lvsdb TOPCELL [RUN_LOG]
 Prints 'LVS TOPCELL: match' or 'LVS TOPCELL: MISMATCH' plus one line per offending item.
-Any circuit/net/device/pin/subcircuit pair whose status is not Match (Mismatch, NoMatch,
-MatchWithWarning = parameter mismatch, Skipped) counts as a failure.
-Exit: 0 clean match, 1 mismatch, 2 unreadable/empty database, 64 usage.
+Three sources, each must be clean (recipes.md 7: a pin swap leaves every xref pair at Match):
+ 1. the cross-reference: any circuit/net/device/pin/subcircuit pair whose status is not Match
+    (Mismatch, NoMatch, MatchWithWarning = parameter mismatch, Skipped) fails;
+ 2. the database's log entries: the comparer's per-circuit log (e.g. "Port mismatch 'INN' vs.
+    'INP'") and the extraction log (LayoutVsSchematic.each_log_entry): any error or warning
+    entry fails (info entries are listed, not counted);
+ 3. RUN_LOG (run_lvs.py's output), if given: its summary line "| Status | PASS |" must be
+    present and say PASS.
+Exit: 0 clean match, 1 mismatch, 2 unreadable/empty database or log, 64 usage.
 """
+import re
 import sys
 
 import klayout.db as kdb
+
+# per-circuit comparer log inside the lvsdb text (short keys M/B, long keys message/description);
+# the Python API (0.30) gives no access to these entries through xref(), so they are read as text
+LOG_RE = re.compile(r"^\s*(?:M|message)\(\s*(\w+)\b(.*)$")
+SEV = {"E": "error", "error": "error", "W": "warning", "warning": "warning",
+       "I": "info", "info": "info"}
+STATUS_RE = re.compile(r"\|\s*Status\s*\|\s*(\S+)\s*\|")
 
 
 def name_of(obj):
@@ -27,11 +41,27 @@ def name_of(obj):
     return "(unnamed)"
 
 
+def log_entries_text(path):
+    """(severity, message) of every comparer log entry written in the lvsdb file."""
+    out = []
+    with open(path, encoding="utf-8", errors="replace") as fh:
+        for line in fh:
+            m = LOG_RE.match(line)
+            if not m:
+                continue
+            sev = SEV.get(m.group(1), f"unknown severity '{m.group(1)}'")
+            msg = re.search(r"(?:B|description)\('((?:[^'\\]|\\.)*)'\)", m.group(2))
+            text = msg.group(1).replace("\\'", "'") if msg else m.group(2).strip()
+            out.append((sev, text))
+    return out
+
+
 def main(argv):
-    if len(argv) != 3:
+    if len(argv) not in (3, 4):
         print(__doc__, file=sys.stderr)
         return 64
     path, top = argv[1], argv[2]
+    runlog = argv[3] if len(argv) == 4 else None
     lvs = kdb.LayoutVsSchematic()
     try:
         lvs.read(path)
@@ -69,12 +99,38 @@ def main(argv):
         return 2
     if not top_seen:
         bad.append(f"top circuit {top} not found in the comparison")
+    # log entries: comparer (text of the database) and extractor (API)
+    infos = []
+    entries = log_entries_text(path)
+    for e in lvs.each_log_entry():
+        sev = {kdb.LogEntryData.Error: "error", kdb.LogEntryData.Warning: "warning"}.get(
+            e.severity, "info")
+        entries.append((sev, f"extraction: {e.message}"))
+    for sev, text in entries:
+        if sev == "info":
+            infos.append(f"  info: {text}")
+        else:
+            bad.append(f"  log {sev}: {text}")
+    if runlog is not None:
+        try:
+            with open(runlog, encoding="utf-8", errors="replace") as fh:
+                st = [m.group(1) for m in map(STATUS_RE.search, fh) if m]
+        except OSError as e:
+            print(f"LVS {top}: ERROR cannot read run log {runlog}: {e}")
+            return 2
+        if not st:
+            print(f"LVS {top}: ERROR no 'Status' line in run log {runlog}")
+            return 2
+        if st[-1] != "PASS":
+            bad.append(f"  run_lvs.py Status: {st[-1]} ({runlog})")
     if bad:
         print(f"LVS {top}: MISMATCH")
-        for line in bad:
+        for line in bad + infos:
             print(line)
         return 1
     print(f"LVS {top}: match")
+    for line in infos:
+        print(line)
     return 0
 
 

@@ -1,0 +1,160 @@
+#!/usr/bin/env bash
+# suite_lvs.sh RUNDIR -- LVS with two tools (flow/lvs.sh = the kit's KLayout deck, flow/lvs_netgen.sh =
+# netgen with the kit's setup on Magic's extraction), on the OTA and planted faults just past the limit.
+#  A  layouts built once each (make R=RUNDIR/lay-VARIANT layout, in parallel): the unchanged OTA and
+#     the OTA_FAULT variants of ota/layout/ota_layout.tcl: open (x1 track cut), swap_in (INP/INN pin
+#     labels swapped), swap_out (OUTP/OUTN), short (0.2 um metal3 strip x1-tail).
+#  B  reference faults: a modified copy of ota/ota.spice per case (sed, written here), converted by
+#     flow/spice2cdl.tcl for KLayout, used as is for netgen, against the unchanged GDS: a finger short
+#     (ng 12 -> 11, W per finger kept), a finger short with the total W kept, W +2 %, L +2 %, cap_cmim
+#     area +2 %, rppd length +2 %; and tolerance probes (inside netgen's 1 % tolerance, exact in
+#     KLayout): W +0.5 % and +0.01 %, cap area +1.0 % (netgen's limit), one rppd unit of a 4-unit series chain +2.1 %
+#     (0.52 % of the chain netgen merges); and an equivalent rewrite (the tail device split in two
+#     parallel halves) that both tools must pass.
+#  C  bad input: GDS without the named top cell, X-form netlist to KLayout, M/C/R netlist to netgen,
+#     missing netlist: one-line error naming the file, exit 64, no result left in the run folder
+#     (each run folder first holds a copy of a passing run's results); no kit: nokit, exit 3.
+# Each case: which tool caught it (KLayout / netgen exit 1 = mismatch) and by how much.
+# Expected per tool: 1 = must catch, 0 = must pass, x = may miss (tolerance; reported, the combined
+# gate must still fail). Every fault must fail the combined gate (either tool); unchanged and
+# equivalent netlists must pass both.
+set -u
+cd "$(dirname "$0")/.."
+repo=$(pwd)
+R=${1:?usage: suite_lvs.sh RUNDIR}
+mkdir -p "$R"; R=$(cd "$R" && pwd)
+export PDK=ihp-sg13g2
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then echo "nokit lvs: \$PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT=$PDK_ROOT)"; exit 1; fi
+PYTHON_EXE=$(flow/setup.sh) || { echo "FAIL lvs: no Python with the klayout module"; exit 1; }
+export PYTHON_EXE
+J=$(nproc 2>/dev/null || echo 2)
+nf=0
+say() { if [ "$1" = PASS ]; then shift; echo "PASS $*"; else shift; echo "FAIL $*"; nf=$((nf+1)); fi; }
+
+# ---------------------------------------------------------------- A: layouts
+echo "== A layouts (OTA_FAULT variants, built in parallel)"
+LAYS="base open swap_in swap_out short"
+for v in $LAYS; do echo $v; done | xargs -P "$J" -I{} bash -c '
+    v={}; f=$v; [ $v = base ] && f=
+    OTA_FAULT=$f make -s R="'"$R"'/lay-$v" layout > "'"$R"'/lay-$v.log" 2>&1 || echo "layout $v failed" >> "'"$R"'/lay-$v.log"'
+for v in $LAYS; do
+    if [ -s "$R/lay-$v/layout/ota.gds" ] && ! grep -q "failed" "$R/lay-$v.log"; then :; else
+        say FAIL "lvs layout $v: not built (see $R/lay-$v.log)"; tail -3 "$R/lay-$v.log" | sed 's/^/  /'; fi
+done
+GDS=$R/lay-base/layout/ota.gds
+
+# ---------------------------------------------------------------- B: reference variants
+mkdir -p "$R/ref"
+# case table: NAME KIND KL NG SED DESCRIPTION   (KIND layout: SED names the layout variant)
+cases=$(cat <<'EOF'
+base|layout|0|0|base|unchanged layout and schematic
+open|layout|1|1|open|one net opened: the x1 track cut (1 um gap)
+swap_in|layout|1|1|swap_in|input pins swapped: INP/INN labels on each other's tracks
+swap_out|layout|1|1|swap_out|output pins swapped: OUTP/OUTN labels on each other's tracks
+short|layout|1|1|short|two nets shorted: 0.2 um metal3 strip between the x1 and tail tracks
+finger|ref|1|1|/^XM1 /s/w=180u l=0.3u ng=12/w=165u l=0.3u ng=11/|M1 a finger short (ng 12 -> 11, W 180 -> 165 um)
+finger_w|ref|x|1|/^XM1 /s/ng=12/ng=11/|M1 a finger short, total W kept (ng 12 -> 11, W 180 um)
+w2|ref|1|1|/^XM1 /s/w=180u/w=183.6u/|M1 W +2.0 % (180 -> 183.6 um)
+l2|ref|1|1|/^XM6P /s/l=0.5u/l=0.51u/|M6P L +2.0 % (0.5 -> 0.51 um)
+cap2|ref|1|1|/^XCC1 /s/w=22u/w=22.44u/|CC1 cap_cmim w +2.0 % (area +2.0 %)
+rz2|ref|1|1|/^XRZ1 /s/l=3u/l=3.06u/|RZ1 rppd l +2.0 % (3 -> 3.06 um)
+w05|ref|1|x|/^XM1 /s/w=180u/w=180.9u/|M1 W +0.5 % (inside netgen's 1 % tolerance)
+w001|ref|1|x|/^XM1 /s/w=180u/w=180.018u/|M1 W +0.01 % (KLayout's compare is exact)
+cap1|ref|1|x|/^XCC1 /s/w=22u/w=22.22u/|CC1 cap_cmim w +1.0 % (area +1.0 %: at netgen's 1 % limit)
+rb_unit|ref|1|x|/^XRB1 /s/l=28.8u/l=29.4u/|RB1 rppd l +2.1 % (one unit of the 4-unit chain: +0.52 % of the chain)
+split|ref|0|0|s/^XM0 tail vbp VDD VDD sg13_lv_pmos w=360u l=1u ng=24 m=1$/XM0A tail vbp VDD VDD sg13_lv_pmos w=180u l=1u ng=12 m=1\nXM0B VDD vbp tail VDD sg13_lv_pmos w=180u l=1u ng=12 m=1/|equivalent: M0 as two parallel halves (ng 12 + 12, S/D swapped on one)
+EOF
+)
+tclsh flow/spice2cdl.tcl ota/ota.spice "$R/ref/base.cdl" || say FAIL "lvs: spice2cdl failed on ota/ota.spice"
+jobs=$R/jobs.txt; : > "$jobs"
+while IFS='|' read -r name kind kl ng sedx what; do
+    if [ "$kind" = layout ]; then
+        gds=$R/lay-$sedx/layout/ota.gds; sp=$repo/ota/ota.spice; cdl=$R/ref/base.cdl
+    else
+        gds=$GDS; sp=$R/ref/$name.spice; cdl=$R/ref/$name.cdl
+        sed -e "$sedx" ota/ota.spice > "$sp"
+        if cmp -s ota/ota.spice "$sp"; then say FAIL "lvs $name: the edit '$sedx' did not change the netlist"; continue; fi
+        tclsh flow/spice2cdl.tcl "$sp" "$cdl" || { say FAIL "lvs $name: spice2cdl failed"; continue; }
+    fi
+    [ -f "$gds" ] || continue
+    echo "kl $name flow/lvs.sh $gds $cdl ota $R/$name/kl" >> "$jobs"
+    echo "ng $name flow/lvs_netgen.sh $gds $sp ota $R/$name/ng" >> "$jobs"
+done <<< "$cases"
+echo "== B LVS runs: $(wc -l < "$jobs") tool runs, $J in parallel"
+# each job: TOOL NAME CMD... -> RUNDIR/NAME/TOOL.out, TOOL.rc
+xargs -P "$J" -L1 bash -c 'mkdir -p "'"$R"'/$1"; t=$0; n=$1; shift; "$@" > "'"$R"'/$n/$t.out" 2>&1; echo $? > "'"$R"'/$n/$t.rc"' < "$jobs"
+
+verdict() { case $1 in 0) echo match;; 1) echo MISMATCH;; 3) echo nokit;; 64) echo "bad input";; *) echo "tool failure (exit $1)";; esac; }
+# how much: KLayout's first reason, netgen's property delta or first reason
+kl_why() { grep -m1 -E "log error|device layout|net layout|Status|fingers" "$1" | sed 's/^ *//' | cut -c1-110; }
+ng_why() { local l; l=$(grep -m1 -E "delta=" "$1" | sed 's/^ *//; s/  */ /g')
+           [ -z "$l" ] && l=$(grep -m1 -E "^  (fingers|netgen)" "$1" | sed 's/^ *//; s/  */ /g'); echo "$l" | cut -c1-110; }
+printf '  %-9s %-6s %-10s %-10s %s\n' case kind KLayout netgen "result"
+table=$R/cases.tsv; printf 'case\tkind\tklayout\tnetgen\tresult\n' > "$table"
+while IFS='|' read -r name kind kl ng sedx what; do
+    [ -f "$R/$name/kl.rc" ] && [ -f "$R/$name/ng.rc" ] || { say FAIL "lvs $name: not run"; continue; }
+    k=$(cat "$R/$name/kl.rc"); g=$(cat "$R/$name/ng.rc")
+    ok=1; notes=""
+    for t in kl ng; do
+        rc=$k; want=$kl; tool=KLayout; [ $t = ng ] && { rc=$g; want=$ng; tool=netgen; }
+        case $rc in 0|1) ;; *) ok=0; notes="$notes; $tool $(verdict $rc): $(tail -1 "$R/$name/$t.out")";; esac
+        [ "$want" = x ] && continue
+        [ "$rc" = "$want" ] || { ok=0; notes="$notes; $tool expected $(verdict $want)"; }
+    done
+    if [ "$kl$ng" = 00 ]; then
+        side="must pass"; [ $k -eq 0 ] && [ $g -eq 0 ] || ok=0
+    else
+        side="must fail"; [ $k -eq 1 ] || [ $g -eq 1 ] || { ok=0; notes="$notes; NOT CAUGHT by either tool"; }
+    fi
+    by=""; [ $k -eq 1 ] && by="KLayout"; [ $g -eq 1 ] && by="${by:+$by + }netgen"
+    res=$([ $ok -eq 1 ] && echo PASS || echo FAIL)
+    printf '  %-9s %-6s %-10s %-10s %s\n' "$name" "$kind" "$(verdict $k)" "$(verdict $g)" "$res"
+    printf '%s\t%s\t%s\t%s\t%s\n' "$name" "$kind" "$(verdict $k)" "$(verdict $g)" "$res" >> "$table"
+    msg="lvs $name [$kind, $side]: $what: KLayout $(verdict $k), netgen $(verdict $g)"
+    [ -n "$by" ] && msg="$msg; caught by $by"
+    [ "$kl" = x ] && [ $k -eq 0 ] && msg="$msg; KLayout blind to it (fingers combined into one device, ng not compared)"
+    [ "$ng" = x ] && [ $g -eq 0 ] && msg="$msg; netgen blind to it (kit setup tolerance 1 %)"
+    [ "$ng" = x ] && [ $g -eq 1 ] && msg="$msg; NOTE netgen now catches a change inside its documented tolerance (update DESIGN.md)"
+    say $res "$msg${notes}"
+    [ $k -eq 1 ] && echo "    KLayout: $(kl_why "$R/$name/kl.out")"
+    [ $g -eq 1 ] && echo "    netgen:  $(ng_why "$R/$name/ng.out")"
+done <<< "$cases"
+# the pin swap is caught by the database's log (every xref pair says Match): prove it is that source
+if grep -q "log error: Port mismatch" "$R/swap_in/kl.out" 2>/dev/null; then
+    say PASS "lvs swap_in: KLayout verdict comes from the lvsdb log entries ('Port mismatch' errors) and run_lvs.py's Status"
+else say FAIL "lvs swap_in: no 'Port mismatch' log entry reported by flow/lvsdb_check.py (see $R/swap_in/kl.out)"; fi
+
+# ---------------------------------------------------------------- C: bad input, nokit
+echo "== C bad input and no kit"
+sed 's/\bota\b/ota_x/' ota/ota.spice > "$R/ref/ota_x.spice"
+tclsh flow/spice2cdl.tcl "$R/ref/ota_x.spice" "$R/ref/ota_x.cdl"
+# bad NAME TOOL PATTERN CMD...: exit 64, exactly one line of output matching PATTERN (names the
+# file), and the run folder (seeded with a passing run's results) holds no result afterwards
+bad() {
+    local name=$1 tool=$2 pat=$3; shift 3
+    local d=$R/bad-$name
+    rm -rf "$d"; cp -r "$R/base/$tool" "$d"
+    "$@" "$d" > "$d.out" 2>&1; local rc=$?
+    local n; n=$(grep -c . "$d.out")
+    local left; left=$(cd "$d" && ls *.lvsdb lvs.log lvs_run_*.log netgen.out netgen.json *_lay.spice 2>/dev/null | tr '\n' ' ')
+    if [ $rc -eq 64 ] && [ "$n" -eq 1 ] && grep -qE -- "$pat" "$d.out" && [ -z "$left" ]; then
+        say PASS "lvs bad input $name [$tool]: exit 64, one line: $(head -1 "$d.out" | cut -c1-150)"
+    else
+        say FAIL "lvs bad input $name [$tool]: exit $rc, $n line(s), left in run folder: '${left}' (see $d.out)"
+    fi
+}
+bad notop_kl kl "ota_x.*not in .*ota\.gds" flow/lvs.sh "$GDS" "$R/ref/ota_x.cdl" ota_x
+bad notop_ng ng "ota\.gds.*no cell 'ota_x'" flow/lvs_netgen.sh "$GDS" "$R/ref/ota_x.spice" ota_x
+bad xform_kl kl "ota\.spice.*X instances" flow/lvs.sh "$GDS" ota/ota.spice ota
+bad mcr_ng ng "base\.cdl.*M/C/R lines" flow/lvs_netgen.sh "$GDS" "$R/ref/base.cdl" ota
+bad nonet_kl kl "no_such\.cdl.*not found" flow/lvs.sh "$GDS" "$R/no_such.cdl" ota
+bad nonet_ng ng "no_such\.spice.*not found" flow/lvs_netgen.sh "$GDS" "$R/no_such.spice" ota
+bad nogds_ng ng "no_such\.gds.*not found" flow/lvs_netgen.sh "$R/no_such.gds" ota/ota.spice ota
+for w in "flow/lvs.sh $GDS $R/ref/base.cdl ota $R/nokit-kl" "flow/lvs_netgen.sh $GDS ota/ota.spice ota $R/nokit-ng"; do
+    o=$(PDK_ROOT=$R/no-such-kit $w 2>&1); rc=$?
+    if [ $rc -eq 3 ] && echo "$o" | grep -q '^nokit'; then say PASS "lvs nokit: '${w%% *}' without the kit says nokit, exit 3"
+    else say FAIL "lvs nokit: '${w%% *}' without the kit: exit $rc: $o"; fi
+done
+
+[ $nf -eq 0 ]
