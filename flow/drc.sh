@@ -1,10 +1,14 @@
 #!/usr/bin/env bash
-# drc.sh GDS TOPCELL RUNDIR -- KLayout sign-off DRC of the IHP SG13G2 kit (main + maximal decks,
+# drc.sh [--mp=N] GDS TOPCELL RUNDIR -- KLayout sign-off DRC of the IHP SG13G2 kit (main + maximal decks,
 # flat, no density), violations counted from RUNDIR/*.lyrdb (not from run_drc.py's exit code).
 # Prints "DRC TOPCELL: N violations" and "  RULE: COUNT" per violated rule.
 # Exit: 0 clean, 1 violations, 2 tool failure / no lyrdb, 3 no kit (prints nokit), 64 bad usage/input.
+# --mp=N: run_drc.py's worker count (default $DRC_MP, else 2): your share of the cores.
 set -u
-usage() { echo "usage: $0 GDS TOPCELL RUNDIR" >&2; exit 64; }
+usage() { echo "usage: $0 [--mp=N] GDS TOPCELL RUNDIR" >&2; exit 64; }
+mp=${DRC_MP:-2}
+case "${1:-}" in --mp=*) mp=${1#--mp=}; shift ;; esac
+[[ "$mp" =~ ^[1-9][0-9]*$ ]] || usage
 [ $# -eq 3 ] || usage
 gds=$1; top=$2; rundir=$3
 here=$(cd "$(dirname "$0")" && pwd)
@@ -13,7 +17,7 @@ kl_prepare drc/run_drc.py "$gds" "$top"
 mkdir -p "$rundir" || { echo "ERROR: cannot create run dir '$rundir'" >&2; exit 2; }
 rm -f "$rundir"/*.lyrdb
 gds_abs=$(cd "$(dirname "$gds")" && pwd)/$(basename "$gds")
-"$py" "$deck" --path="$gds_abs" --topcell="$top" --run_dir="$rundir" --no_density --run_mode=flat \
+"$py" "$deck" --path="$gds_abs" --topcell="$top" --run_dir="$rundir" --no_density --run_mode=flat --mp="$mp" \
     > "$rundir/drc.log" 2>&1
 rc=$?
 shopt -s nullglob

@@ -3,8 +3,11 @@
 # Run in a fresh run folder (the Makefile's `layout` target does):
 #   OUT_GDS=ota.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ota_layout.tcl
 # Env: OUT_GDS (default ota.gds); OTA_FAULT (planted faults for CI, on a copy):
-#   m3space -> one metal3 track widened to 0.1 um from its neighbour (DRC must fail)
+#   m3space -> the e2 track widened to 0.235 um from cms: M3.e (wide lines, 0.24) just past (DRC must fail)
 #   open    -> the x1 track cut in the middle (LVS must fail)
+#   swap_in  -> the INP and INN pin labels on each other's tracks (LVS must fail: pin swap)
+#   swap_out -> the OUTP and OUTN pin labels on each other's tracks (LVS must fail: pin swap)
+#   short    -> a 0.2 um metal3 strip bridges the adjacent x1 and tail tracks (LVS must fail: short)
 #
 # Floorplan: two device rows around one horizontal routing channel.
 #   top row   : caps (Cc, Cb, Cs) left | PMOS (bias, second-stage loads, CMFB loads, pair, tail) | caps right
@@ -19,7 +22,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. flow layout_lib.tcl]
 set out_gds [expr {[info exists env(OUT_GDS)] ? $env(OUT_GDS) : "ota.gds"}]
 set fault [expr {[info exists env(OTA_FAULT)] ? $env(OTA_FAULT) : ""}]
-if {$fault ni {"" m3space open}} { puts "ota_layout: unknown OTA_FAULT '$fault'"; exit 2 }
+if {$fault ni {"" m3space open swap_in swap_out short}} { puts "ota_layout: unknown OTA_FAULT '$fault'"; exit 2 }
 
 if {[catch {
 ll::start ota
@@ -234,13 +237,24 @@ proc rbridge {r1 h1 r2 h2} {
 # strapped down past the plate to a TopVia1 + via4 stack below the cap.
 set m4obs {}
 proc cap {name plus minus} {
+    # C2: the metal5 bottom plate, 0.6 um beyond the MIM on each side (MIM edge at y1 + 0.6).
     lassign [ll::term $name C2 5] x1 y1 x2 y2
-    set xm [expr {$x1 + 1.2}]; set ym [expr {$y1 + 0.6}]
+    # MINUS: via4 wholly outside the MIM, 0.9 um below its edge (Magic MIM.i: via4 >= 0.81 um from
+    # MIM), on a metal5 tab hanging from the plate. (A via4 straddling the MIM edge passes KLayout.)
+    set xm [expr {$x1 + 1.2}]; set ym [expr {$y1 - 0.4}]
+    ll::rect metal5 [expr {$xm-0.3}] [expr {$ym-0.3}] [expr {$xm+0.3}] [expr {$y1+0.1}]
     ll::via_stack 4 5 $xm $ym 0
     addterm $minus $xm $xm $ym 4
-    set xp [expr {$x2 - 1.6}]; set yp [expr {$y1 - 1.6}]
-    lassign [ll::term $name C1 6] a b c d
-    ll::rect metal6 [expr {$xp-0.82}] [expr {$yp}] [expr {$xp+0.82}] [expr {($b+$d)/2.0}]
+    # PLUS: no TopMetal1 leaves the plate (Magic flags any metal6 within 0.6 um of the MIM, same net
+    # or not: MIM.e). TopVia2 on the top plate, a TopMetal2 strap (2 um) down past the cap, TopVia2 to
+    # a TopMetal1 pad 1.75 um clear of the top plate (TM1.b 1.64), TopVia1 + metal5 + via4 below it.
+    set xp [expr {$x2 - 2.0}]; set yt [expr {$y1 + 2.0}]; set yq [expr {$y1 - 1.9}]; set yp [expr {$y1 - 3.4}]
+    foreach yv [list $yt $yq] {
+        ll::setbox [expr {$xp-0.95}] [expr {$yv-0.95}] [expr {$xp+0.95}] [expr {$yv+0.95}]
+        paint via6
+    }
+    ll::rect metal7 [expr {$xp-1.0}] [expr {$yq-1.0}] [expr {$xp+1.0}] [expr {$yt+1.0}]
+    ll::rect metal6 [expr {$xp-0.82}] [expr {$yp-0.82}] [expr {$xp+0.82}] [expr {$yq}]
     ll::via_stack 5 6 $xp $yp 0
     ll::rect metal5 [expr {$xp-0.5}] [expr {$yp-0.5}] [expr {$xp+0.5}] [expr {$yp+0.5}]
     ll::via_stack 4 5 $xp $yp 0
@@ -413,9 +427,14 @@ foreach net $chnets {
     set trk_span($net) [list $a $b]
 }
 if {$fault eq "m3space"} {
-    # planted fault: widen the tail track towards INP, leaving 0.1 um of metal3 space (M3.b 0.21)
-    lassign $trk_span(tail) a b
-    ll::rect metal3 $a $track(tail) $b [expr {$track(INP) - $CH_W/2 - 0.1}]
+    # planted fault (m3space = the wide-track space M3.e just past its rule): widen the e2 track
+    # towards the cms track where both run (144 um), leaving 0.235 um of metal3 between two lines
+    # wider than 0.39 um (M3.e 0.24 um: rule minus 5 nm). The kit's KLayout deck misses this shape
+    # (wide beside wide); Magic's drc(full) flags it, so the two-deck DRC gate must fail.
+    set a [expr {max([lindex $trk_span(e2) 0], [lindex $trk_span(cms) 0])}]
+    set b [expr {min([lindex $trk_span(e2) 1], [lindex $trk_span(cms) 1])}]
+    if {$b - $a < 2.0} { error "m3space fault: e2 and cms tracks run side by side for less than 2 um" }
+    ll::rect metal3 $a $track(e2) $b [expr {$track(cms) - $CH_W/2 - 0.235}]
 }
 
 # ---------------------------------------------------------------- outer guard ring (ptap, VSS)
@@ -436,12 +455,25 @@ foreach xr [list [expr {$rail_x1 + 1.0}] [expr {($rail_x1+$rail_x2)/2.0}] [expr 
 }
 
 # ---------------------------------------------------------------- pins
+if {$fault eq "short"} {
+    # planted fault: a minimum-width (0.2 um) metal3 strip between the adjacent x1 and tail tracks
+    set xa [expr {max([lindex $trk_span(x1) 0], [lindex $trk_span(tail) 0])}]
+    set xb [expr {min([lindex $trk_span(x1) 1], [lindex $trk_span(tail) 1])}]
+    if {$xb - $xa < 0.2} { error "short fault: x1 and tail tracks do not overlap" }
+    set xm [expr {round(($xa+$xb)*10)/20.0}]
+    ll::rect metal3 [expr {$xm-0.1}] $track(x1) [expr {$xm+0.1}] $track(tail)
+}
+# planted faults swap_in / swap_out: a pin's label goes on the other pin's track (same port index)
+set pin_trk [dict create INP INP INN INN OUTP OUTP OUTN OUTN IBIAS IBIAS]
+if {$fault eq "swap_in"}  { dict set pin_trk INP INN; dict set pin_trk INN INP }
+if {$fault eq "swap_out"} { dict set pin_trk OUTP OUTN; dict set pin_trk OUTN OUTP }
 ll::pin VDD metal3 $rail_x1 [expr {$y_vdd-1.0}] $rail_x2 [expr {$y_vdd+1.0}] 1
 ll::pin VSS metal3 $rail_x1 [expr {$y_vss-1.0}] $rail_x2 [expr {$y_vss+1.0}] 2
 set idx 3
 foreach p {INP INN OUTP OUTN IBIAS} {
-    lassign $trk_span($p) a b
-    ll::pin $p metal3 $a [expr {$track($p)-$CH_W/2}] $b [expr {$track($p)+$CH_W/2}] $idx
+    set t [dict get $pin_trk $p]
+    lassign $trk_span($t) a b
+    ll::pin $p metal3 $a [expr {$track($t)-$CH_W/2}] $b [expr {$track($t)+$CH_W/2}] $idx
     incr idx
 }
 # plain labels name the internal nets in extraction
