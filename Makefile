@@ -22,7 +22,7 @@ BENCHES := tb_gain tb_current tb_loop
 # Miller cap width (um): how probe_split.tcl tells Cc from the other caps
 CC_W := 22
 
-.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-extracted gate clean
+.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-extracted gate clean print-corners
 all: signoff
 
 kit:
@@ -39,7 +39,7 @@ $(R)/netlist/%_probe.spice: $(R)/netlist/%.spice flow/probe_split.tcl
 netlists: $(R)/netlist/$(CELL).cdl $(R)/netlist/schematic_probe.spice
 
 # ---- layout, DRC, LVS, extraction
-# OTA_FAULT=m3space|open in the environment plants a CI fault (use with R=<own run folder>)
+# OTA_FAULT=m3space|open|swap_in|swap_out|short in the environment plants a CI fault (use with R=<own run folder>)
 $(R)/layout/$(CELL).gds: ota/layout/ota_layout.tcl flow/layout_lib.tcl | kit
 	@rm -rf $(@D); mkdir -p $(@D)
 	cd $(@D) && OUT_GDS=$(CELL).gds $(MAGIC) $(CURDIR)/ota/layout/ota_layout.tcl > layout.log 2>&1 < /dev/null; \
@@ -47,10 +47,22 @@ $(R)/layout/$(CELL).gds: ota/layout/ota_layout.tcl flow/layout_lib.tcl | kit
 	  tail -20 layout.log; echo "layout: FAILED (see $(@D)/layout.log)"; exit 1; fi
 layout: $(R)/layout/$(CELL).gds
 
+# DRC with two decks, both must report 0 (DESIGN.md "DRC: two decks"): the kit's KLayout deck (main +
+# maximal, flat; DRC_MP workers) and Magic's drc(full) on the same GDS. Both always run and print
+# their reports; the target fails if either reports a violation or fails.
+DRC_MP ?= 2
 drc: $(R)/layout/$(CELL).gds
-	flow/drc.sh $< $(CELL) $(R)/drc
+	@flow/drc.sh --mp=$(DRC_MP) $< $(CELL) $(R)/drc; k=$$?; \
+	  flow/magic_drc.sh $< $(CELL) $(R)/drc-magic; m=$$?; \
+	  if [ $$k -ne 0 ] || [ $$m -ne 0 ]; then echo "DRC-GATE $(CELL): FAILED (KLayout exit $$k, Magic exit $$m)"; exit 1; fi; \
+	  echo "DRC-GATE $(CELL): clean (KLayout 0, Magic 0)"
+# LVS with two tools, both must match (DESIGN.md "LVS: two tools"): the kit's KLayout deck against
+# the M/C/R reference, then netgen (kit setup) on Magic's extraction against the X-form schematic.
+# Both always run; the target fails if either fails.
 lvs: $(R)/layout/$(CELL).gds $(R)/netlist/$(CELL).cdl
-	flow/lvs.sh $< $(R)/netlist/$(CELL).cdl $(CELL) $(R)/lvs
+	@flow/lvs.sh $< $(R)/netlist/$(CELL).cdl $(CELL) $(R)/lvs; k=$$?; \
+	  flow/lvs_netgen.sh $< ota/$(CELL).spice $(CELL) $(R)/lvs-netgen; n=$$?; \
+	  if [ $$k -ne 0 ] || [ $$n -ne 0 ]; then echo "LVS $(CELL): FAILED (KLayout exit $$k, netgen exit $$n)"; exit 1; fi
 
 $(R)/netlist/extracted.spice: $(R)/layout/$(CELL).gds flow/extract.tcl
 	@mkdir -p $(R)/pex
@@ -70,8 +82,57 @@ sim-schematic: $(SIM_schematic)
 sim-extracted: $(SIM_extracted)
 sim: sim-schematic sim-extracted
 
+# gate: the spec table, corner table and views held against the brief and the kit, then every
+# figure against the spec table (specgate.tcl exit 0 pass, 1 a miss, 2 malformed input)
 gate: 
+	tclsh flow/spec_vs_brief.tcl
 	tclsh flow/specgate.tcl $(R)/sim spec/spec.tsv spec/pending.tsv "$(VIEWS)" "$(CORNERS)"
+
+# ---- corner sweep (issue 5 item 6): every MOS x CAP x RES section x temperature, both views, one
+# run folder each: $(R)/sweep/VIEW/BENCH-MOS.CAP.RES-TEMP.  flow/corner_sweep.tcl names the
+# combination that bounds each row (-> $(R)/sweep/bounds.tsv), fails when spec/corners.tsv lacks
+# one, and checks DESIGN.md's generated figures block (`make figures` rewrites it).
+SWEEP_MOS := tt ss ff sf fs
+SWEEP_CAP := typ bcs wcs
+SWEEP_RES := typ bcs wcs
+SWEEP_TEMPS := -40 27 85
+SWEEP_GRID := -mos "$(SWEEP_MOS)" -cap "$(SWEEP_CAP)" -res "$(SWEEP_RES)" -temps "$(SWEEP_TEMPS)" -views "$(VIEWS)"
+define sweeprule
+$(R)/sweep/$(1)/$(2)-$(3)-$(4)/results.tsv: ota/bench/$(2).sp $(R)/netlist/$(1)$(if $(filter tb_loop,$(2)),_probe).spice flow/run_bench.tcl
+	@tclsh flow/run_bench.tcl ota/bench/$(2).sp $(R)/netlist/$(1)$(if $(filter tb_loop,$(2)),_probe).spice $(3) $(4) $$(@D) > /dev/null || { rm -f $$@; echo "sweep $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
+SWEEP_RUNS += $(R)/sweep/$(1)/$(2)-$(3)-$(4)/results.tsv
+endef
+$(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach m,$(SWEEP_MOS),$(foreach c,$(SWEEP_CAP),$(foreach r,$(SWEEP_RES),$(foreach t,$(SWEEP_TEMPS),$(eval $(call sweeprule,$(v),$(b),$(m).$(c).$(r),$(t)))))))))
+.PHONY: sweep sweep-sims figures
+sweep-sims: $(SWEEP_RUNS)
+sweep: sweep-sims
+	tclsh flow/corner_sweep.tcl $(SWEEP_GRID) check $(R)/sweep
+	tclsh flow/corner_sweep.tcl $(SWEEP_GRID) design $(R)/sweep DESIGN.md
+figures: sweep-sims
+	tclsh flow/corner_sweep.tcl $(SWEEP_GRID) design $(R)/sweep DESIGN.md -write
+
+# ---- cross-checks (issue 5 item 5): each figure of tb_gain, tb_current and tb_loop against a second
+# method (ota/bench/xc_*.sp) at tt/27, ff/85 (bounds gain, current and out_cm) and ss.bcs.bcs/85
+# (bounds the differential PM), both views; flow/xcheck.tcl holds each pair to spec/xcheck.tsv.
+# Netlists: flow/xcheck_net.tcl.
+XC_CORNERS := tt:27 ff:85 ss.bcs.bcs:85
+XC_BENCHES := xc_gain_dc: xc_outcm_tran: xc_current:_sense xc_loop:_e2
+$(R)/netlist/%_sense.spice: $(R)/netlist/%.spice flow/xcheck_net.tcl
+	tclsh flow/xcheck_net.tcl sense $< $@ $(CELL) VDD ISUM
+$(R)/netlist/%_e2.spice: $(R)/netlist/%.spice flow/xcheck_net.tcl
+	tclsh flow/xcheck_net.tcl gate $< $@ $(CELL) e2 E2G OUTP,OUTN
+define xcrule
+$(R)/xcheck/$(1)/$(2)-$(3)-$(4)/results.tsv: ota/bench/$(2).sp $(R)/netlist/$(1)$(5).spice flow/run_bench.tcl
+	@tclsh flow/run_bench.tcl ota/bench/$(2).sp $(R)/netlist/$(1)$(5).spice $(3) $(4) $$(@D) > /dev/null || { rm -f $$@; echo "xcheck bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
+XC_RUNS += $(R)/xcheck/$(1)/$(2)-$(3)-$(4)/results.tsv
+endef
+$(foreach v,$(VIEWS),$(foreach b,$(XC_BENCHES),$(foreach c,$(XC_CORNERS),$(eval $(call xcrule,$(v),$(word 1,$(subst :, ,$(b))),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(b))))))))
+# method A: the sign-off runs; corners outside CORNERS (CORNERS_SHORT) get their rules here
+$(foreach c,$(filter-out $(CORNERS),$(XC_CORNERS)),$(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(eval $(call simrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
+XC_A := $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/$(v)/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv)))
+.PHONY: xcheck
+xcheck: $(XC_RUNS) $(XC_A)
+	tclsh flow/xcheck.tcl spec/xcheck.tsv $(R)/sim $(R)/xcheck "$(VIEWS)" "$(XC_CORNERS)"
 
 # ---- the main job: full sign-off of the OTA
 signoff: kit
@@ -79,9 +140,14 @@ signoff: kit
 	$(MAKE) lvs
 	$(MAKE) sim
 	$(MAKE) gate
+	$(MAKE) xcheck
+	$(MAKE) sweep
 
 test:
 	bash tests/run.sh
+
+print-corners:
+	@echo $(CORNERS)
 
 clean:
 	rm -rf $(R)

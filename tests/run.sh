@@ -3,8 +3,8 @@
 #  1 kit and tools present                 6 the OTA's full sign-off (make signoff): DRC, LVS,
 #  2 flow scripts on a tiny cell             extraction, benches at 7 corners x 2 views, spec gate
 #  3 loop-probe arithmetic vs closed form  7 planted fault: second stage halved -> PM gate red
-#  4 probe_split / spice2cdl on the OTA    8 planted fault: metal3 space cut    -> DRC red
-#  5 spec gate logic on fixed cases        9 planted fault: one net opened      -> LVS red
+#  4 probe_split / spice2cdl on the OTA    8 planted fault: M3.e space - 5 nm   -> DRC red
+#  5 spec gate: tests/suite_spec.sh (11)   9 planted fault: one net opened      -> LVS red
 # 10 no kit: every tool wrapper says nokit and fails
 # 11 the suites tests/suite_*.sh, in name order: each is called as `bash SUITE RUNDIR`, prints one
 #    "PASS ..." or "FAIL ..." line per check (counted here) and exits non-zero if any failed.
@@ -18,6 +18,8 @@ export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
 PYTHON_EXE=$(flow/setup.sh) || { echo "FAIL setup: no Python with the klayout module"; echo "0 passed, 1 failed"; exit 1; }
 export PYTHON_EXE
 J=$(nproc 2>/dev/null || echo 2)
+# the gated corners (spec/corners.tsv), as the Makefile reads them
+CORNERS=$(make -s --no-print-directory print-corners)
 R=${TESTS_RUN:-$repo/run/tests}
 rm -rf "$R"; mkdir -p "$R"
 pass=0; fail=0
@@ -45,7 +47,7 @@ run_suites() {
 if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then
     for s in "${suites[@]}"; do n=$(basename "$s" .sh); echo "nokit suite ${n#suite_}: \$PDK_ROOT/ihp-sg13g2 not found"; fail=$((fail+1)); done
     [ $# -gt 0 ] && { echo "0 passed, $fail failed" | tee "$R/summary.txt"; exit 1; }
-    for t in kit flowcell tian probe_split specgate signoff fault-pm fault-drc fault-lvs; do
+    for t in kit flowcell tian probe_split signoff fault-pm fault-drc fault-lvs; do
         echo "nokit $t: \$PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT=$PDK_ROOT)"; fail=$((fail+1))
     done
     echo "0 passed, $fail failed" | tee "$R/summary.txt"; exit 1
@@ -94,19 +96,13 @@ printf '.subckt bad a b\nXQ1 a b 0 sg13_hv_nmos w=1u l=1u\n.ends\n' > "$R/net/ba
 if tclsh flow/spice2cdl.tcl "$R/net/bad.spice" "$R/net/bad.cdl" 2>/dev/null; then bad "spice2cdl accepted a device outside the kit list"
 else ok "spice2cdl: a device outside the allowed list is an error"; fi
 
-echo "== 5 spec gate logic (tests/cases/specgate)"
-g=tests/cases/specgate
-sg() { tclsh flow/specgate.tcl $g/sim $g/spec.tsv "$1" schematic "$2" > "$R/sg.log" 2>&1; }
-sg $g/pending_ok.tsv "tt:27 ff:85";        [ $? -eq 0 ] && ok "specgate: all rows met, unmeasured row pending -> pass" || bad "specgate: clean case"
-sg $g/pending_ok.tsv "tt:27 ff:85 ss:85";  [ $? -eq 1 ] && grep -q "^fig_a .*ss:85.*FAIL" "$R/sg.log" && ok "specgate: a miss at one corner -> fail" || bad "specgate: miss not caught"
-sg $g/pending_ok.tsv "tt:27 ss:-40";       [ $? -eq 1 ] && grep -q "FAIL(no figure)" "$R/sg.log" && ok "specgate: a missing figure -> fail" || bad "specgate: missing figure not caught"
-sg $g/pending_stale.tsv "tt:27 ff:85";     [ $? -eq 1 ] && grep -q "now passes" "$R/sg.log" && ok "specgate: a pending row that passes -> fail" || bad "specgate: stale pending row not caught"
-sg $g/pending_missing_c.tsv "tt:27 ff:85"; [ $? -eq 1 ] && grep -q "not in the pending list" "$R/sg.log" && ok "specgate: unmeasured row not pending -> fail" || bad "specgate: unlisted unmeasured row not caught"
+# 5 spec gate logic: tests/suite_spec.sh (section 11), with the spec held against the brief
 
 echo "== 6 sign-off of the OTA (make signoff)"
 if make -s -j"$J" signoff > "$R/signoff.log" 2>&1; then
-    grep -E "^(DRC|LVS|extract) " "$R/signoff.log"; sed -n '/^row /,$p' "$R/signoff.log"
-    ok "signoff: DRC clean, LVS match, extracted, spec gate pass (schematic + extracted, 7 corners)"
+    grep -E "^(DRC|DRC-GATE|MAGIC_DRC|LVS|LVS-netgen|extract|SPEC|CORNER CHECK|FIGURES CHECK|XCHECK)[ :]" "$R/signoff.log"
+    sed -n '/^row /,/^SPEC GATE/p' "$R/signoff.log"
+    ok "signoff: DRC clean (KLayout, Magic), LVS match (KLayout, netgen), extracted, spec gate pass (2 views x $(echo $CORNERS | wc -w) corners), cross-checks, corner sweep"
 else
     tail -60 "$R/signoff.log"; bad "signoff"
 fi
@@ -116,41 +112,54 @@ F=$R/fault-pm; mkdir -p "$F/sim/schematic"
 sed -e '/^XM6[PN] /s/w=64u/w=32u/' -e '/^XM8[PN] /s/w=210u/w=105u/' -e '/^XM7[PN] /s/w=45u/w=22.5u/' ota/ota.spice > "$F/ota.spice"
 if cmp -s ota/ota.spice "$F/ota.spice"; then bad "fault-pm: the fault did not change the netlist"; else
     tclsh flow/probe_split.tcl "$F/ota.spice" "$F/ota_probe.spice" ota 22 OUTP=DP OUTN=DN > /dev/null
-    for c in tt:27 ss:27 ff:27 ss:-40 ss:85 ff:-40 ff:85; do
+    for c in $CORNERS; do
         echo "tclsh flow/run_bench.tcl ota/bench/tb_loop.sp $F/ota_probe.spice ${c%:*} ${c#*:} $F/sim/schematic/tb_loop-${c%:*}-${c#*:} > /dev/null"
     done | xargs -P "$J" -I{} sh -c "{}"
     { sed -n '1,/^# id/p' spec/spec.tsv; grep -P '^pm\t' spec/spec.tsv; } > "$F/spec.tsv"
     : > "$F/pending.tsv"
-    tclsh flow/specgate.tcl "$F/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "tt:27 ss:27 ff:27 ss:-40 ss:85 ff:-40 ff:85" > "$F/gate.log" 2>&1; rc=$?
+    tclsh flow/specgate.tcl "$F/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "$CORNERS" > "$F/gate.log" 2>&1; rc=$?
     grep -E "^pm " "$F/gate.log"
-    if [ $rc -eq 1 ] && grep -qE "^pm .* FAIL" "$F/gate.log"; then ok "fault-pm caught by the phase-margin gate ($(grep -cE '^pm .* FAIL' $F/gate.log) corner(s) below 55 deg)"
+    caught=$(awk '/^pm .* FAIL/{printf "%s%s (%s deg)", sep, $3, $4; sep=", "}' "$F/gate.log")
+    if [ $rc -eq 1 ] && [ -n "$caught" ]; then ok "fault-pm caught by the phase-margin gate (>= 55 deg) at $caught"
     else bad "fault-pm NOT caught (gate exit $rc)"; fi
 fi
 
-echo "== 8 planted fault: a metal3 space cut below its rule -> DRC"
+echo "== 8 planted fault: two wide metal3 tracks 0.235 um apart (M3.e 0.24, rule - 5 nm) -> make drc (KLayout and Magic)"
+# OTA_FAULT=m3space widens the e2 track to 0.235 um from the cms track (144 um side by side). The gate must fail and both
+# decks' reports must be printed; the kit's KLayout deck misses wide-wide M3.e, Magic's drc(full)
+# catches it (DESIGN.md "DRC: two decks"). The other DRC cases are in tests/suite_drc.sh.
 F=$R/fault-drc
-OTA_FAULT=m3space make -s R="$F" drc > "$F.out" 2>&1; rc=$?; grep -E "^(DRC|  )" "$F.out"
-if [ $rc -ne 0 ] && grep -q "^DRC ota: [1-9]" "$F.out" && grep -q "M3.b" "$F.out"; then ok "fault-drc caught by DRC (M3.b)"
-else tail -5 "$F.out"; bad "fault-drc NOT caught (make drc exit $rc)"; fi
+OTA_FAULT=m3space make -s R="$F" drc > "$F.out" 2>&1; rc=$?; grep -E "^(DRC|MAGIC_DRC|  )" "$F.out"
+kn=$(sed -n 's/^DRC ota: \([0-9]*\) violations.*/\1/p' "$F.out"); mn=$(sed -n 's/^MAGIC_DRC ota: \([0-9]*\) violations.*/\1/p' "$F.out")
+if [ -z "$kn" ] || [ -z "$mn" ]; then tail -5 "$F.out"; bad "fault-drc: a deck's report is missing (KLayout '${kn}', Magic '${mn}', make drc exit $rc)"
+elif ke=$(awk '/^DRC ota:/{s=1;next} /^MAGIC_DRC/{s=0} s && /^  M3\.e:/{print $2}' "$F.out"); \
+     me=$(awk '/^MAGIC_DRC ota:/{s=1;next} /^DRC-GATE/{s=0} s && /^  M3\.e:/{print $2}' "$F.out"); \
+     [ $rc -ne 0 ] && grep -q "^DRC-GATE ota: FAILED" "$F.out" && [ $(( ${ke:-0} + ${me:-0} )) -gt 0 ]; then
+    ok "fault-drc (M3.e space 0.235 um, 5 nm under 0.24) caught by the DRC gate: M3.e from KLayout ${ke:-0} (of $kn), Magic ${me:-0} (of $mn)"
+else tail -5 "$F.out"; bad "fault-drc NOT caught (make drc exit $rc; KLayout $kn, Magic $mn)"; fi
 
-echo "== 9 planted fault: the x1 net opened in the layout -> LVS"
+echo "== 9 planted fault: the x1 net opened in the layout -> make lvs (KLayout and netgen)"
+# the other LVS cases (pin swaps, short, device parameters, bad input) are in tests/suite_lvs.sh
 F=$R/fault-lvs
-OTA_FAULT=open make -s R="$F" lvs > "$F.out" 2>&1; rc=$?; grep -E "^(LVS|circuit|  ota)" "$F.out" | head -5
-if [ $rc -ne 0 ] && grep -q "MISMATCH" "$F.out"; then ok "fault-lvs caught by LVS (mismatch)"
-else tail -5 "$F.out"; bad "fault-lvs NOT caught (make lvs exit $rc)"; fi
+OTA_FAULT=open make -s R="$F" lvs > "$F.out" 2>&1; rc=$?; grep -E "^(LVS|circuit|  ota|  netgen)" "$F.out" | head -8
+if [ $rc -ne 0 ] && grep -q "^LVS ota: MISMATCH" "$F.out" && grep -q "^LVS-netgen ota: MISMATCH" "$F.out" \
+   && grep -q "^LVS ota: FAILED (KLayout exit 1, netgen exit 1)" "$F.out"; then ok "fault-lvs caught by both LVS tools (KLayout and netgen mismatch; make lvs fails)"
+else tail -5 "$F.out"; bad "fault-lvs NOT caught by both tools (make lvs exit $rc)"; fi
 
 echo "== 10 no kit: each wrapper must say nokit and fail"
 nk=0
 for cmd in "tclsh flow/kitcheck.tcl" \
            "tclsh flow/run_bench.tcl ota/bench/tb_gain.sp ota/ota.spice tt 27 $R/nokit-bench" \
            "flow/drc.sh x.gds ota $R/nokit-drc" "flow/lvs.sh x.gds x.cdl ota $R/nokit-lvs" \
-           "flow/extract.sh x.gds ota $R/nokit-pex" "bash tests/cases/flowcell/run.sh $R/nokit-flowcell"; do
+           "flow/extract.sh x.gds ota $R/nokit-pex" "bash tests/cases/flowcell/run.sh $R/nokit-flowcell" \
+           "flow/magic_drc.sh x.gds ota $R/nokit-mdrc" "flow/lvs_netgen.sh x.gds ota/ota.spice ota $R/nokit-netgen" \
+           "tclsh flow/spec_vs_brief.tcl"; do
     o=$(PDK_ROOT=$R/no-such-kit $cmd 2>&1); rc=$?
     if [ $rc -ne 0 ] && echo "$o" | grep -q nokit; then nk=$((nk+1)); else echo "   '$cmd' without kit: exit $rc: $o"; fi
 done
 o=$(PDK_ROOT=$R/no-such-kit TESTS_RUN=$R/nokit-runner bash tests/run.sh 2>&1); rc=$?
 if [ $rc -ne 0 ] && echo "$o" | grep -q "^nokit signoff"; then nk=$((nk+1)); else echo "   tests/run.sh without kit: exit $rc"; fi
-[ $nk -eq 7 ] && ok "nokit: 6 wrappers and the test runner say nokit and fail" || bad "nokit: only $nk of 7 said nokit and failed"
+[ $nk -eq 10 ] && ok "nokit: 9 wrappers and the test runner say nokit and fail" || bad "nokit: only $nk of 10 said nokit and failed"
 
 echo "== 11 suites"
 run_suites

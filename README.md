@@ -10,8 +10,9 @@ cap_cmim and rppd only.
 
 ## Two commands (fresh machine with the chip image: ngspice, Magic, KLayout, the kit in $PDK_ROOT)
 
-    make signoff     # main job: OTA layout -> KLayout DRC -> KLayout LVS -> Magic extraction
-                     # -> benches (schematic and extracted, 7 corners) -> spec table and pending list
+    make signoff     # main job: OTA layout -> KLayout DRC -> LVS (KLayout and netgen) -> Magic extraction
+                     # -> benches (schematic and extracted, the corners of spec/corners.tsv) -> spec table
+                     # and pending list -> corner sweep (bounds, DESIGN.md figures)
     make test        # the tests (what .ci/run runs): flow checks, sign-off, planted faults, nokit
 
 Both install what they need: `flow/setup.sh` uses `$PYTHON_EXE` when it has the klayout
@@ -28,14 +29,21 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `ota/bench/tb_gain.sp` | open-loop differential DC gain, CMFB closed; output common mode |
 | `ota/bench/tb_loop.sp` | loop gain and phase margin at beta = 1/3 (cap_cmim CF/CS/CL), Tian double injection, differential and common-mode loops |
 | `ota/bench/tb_current.sp` | supply current (with the reference current) |
-| `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators; `OTA_FAULT=m3space|open` plants the CI faults |
-| `spec/spec.tsv` | spec table: every binding row of the brief (figure, limit in force, unit, bench) plus design rows |
-| `spec/pending.tsv` | the one pending list (rows not yet measured or met); CI prints it |
-| `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `drc.sh`, `lvs.sh` (+ `lvsdb_check.py`), `extract.sh`/`extract.tcl`, `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh` |
+| `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators; `OTA_FAULT=m3space|open|swap_in|swap_out|short` plants the CI faults |
+| `spec/spec.tsv` | spec table: every binding row of the brief (its line text, figure, limit in force, unit, valid range, bench) plus design rows; format in `flow/spectab.tcl` |
+| `spec/pending.tsv` | the one pending list (rows not yet measured or met; `ID` for every view, `ID@VIEW` for one); CI prints it |
+| `flow/specgate.tcl` | the spec gate: every figure against `spec/spec.tsv` (exit 0 pass, 1 a miss, 2 malformed input: NaN, Inf, impossible figure, bad row or results file) |
+| `flow/spec_vs_brief.tcl` | holds `spec/spec.tsv` against the brief's binding rows, `spec/corners.tsv` against the kit's corner libraries, and the gated views; run by `make gate` |
+| `flow/corner_sweep.tcl` | the corner sweep's reporter: the combination that bounds each row (`$(R)/sweep/bounds.tsv`), the check that spec/corners.tsv gates it, and DESIGN.md's generated figures block |
+| `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `spectab.tcl`, `spec_vs_brief.tcl`, `drc.sh` (KLayout) + `magic_drc.sh` (+ `magic_drc.tcl`, Magic drc(full)), `lvs.sh` (+ `lvsdb_check.py`), `lvs_netgen.sh` (+ `lvs_extract.tcl`, `lvs_netgen_check.tcl`), `extract.sh`/`extract.tcl`, `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh` |
 | `tests/run.sh` | the test runner (ends with `N passed, N failed`) |
-| `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases) |
+| `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted spec and corner tables in `spec_vs_brief/`) |
+| `tests/suite_spec.sh` | spec gate at and just past each limit, malformed figures, pending entries; the spec against the brief with planted tables |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
 ## Make targets
 `make layout | drc | lvs | pex | sim-schematic | sim-extracted | gate`; `CORNERS_SHORT=1` runs
-three corners only (quick loop while editing).
+three corners only (quick loop while editing). `make sweep`: every corner-section combination
+(5 MOS x 3 CAP x 3 RES x 3 temperatures, both views) and the combination that bounds each row
+(`flow/corner_sweep.tcl`; fails when spec/corners.tsv lacks one or DESIGN.md's figures block is
+stale); `make figures` rewrites that block. `make signoff` runs `sweep`.
