@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# lvs_netgen.sh GDS SCHEMATIC TOPCELL RUNDIR -- second LVS: Magic extraction (flow/lvs_extract.tcl:
-# `extract style ngspice()`, `ext2spice lvs`, flat) against the schematic in simulation form (X
+# lvs_netgen.sh GDS SCHEMATIC TOPCELL RUNDIR -- second LVS: Magic extraction (flow/extract.tcl in
+# mode lvs: `extract style ngspice()`, no parasitics, `ext2spice lvs`, flat) against the schematic in simulation form (X
 # instances of the kit's models, e.g. ota/ota.spice, used as is) with netgen and the kit's setup
 # $PDK_ROOT/ihp-sg13g2/libs.tech/netgen/ihp-sg13g2_setup.tcl (used where it lies).
 # netgen exits 0 whatever it finds: flow/lvs_netgen_check.tcl reads its report (final result,
@@ -33,16 +33,16 @@ mkdir -p "$rundir" || { echo "ERROR: cannot create run dir '$rundir'" >&2; exit 
 abs() { echo "$(cd "$(dirname "$1")" && pwd)/$(basename "$1")"; }
 gds_abs=$(abs "$gds"); sch_abs=$(abs "$sch"); run_abs=$(abs "$rundir")
 # ---- extraction
-LVSX_GDS=$gds_abs LVSX_TOP=$top LVSX_DIR=$run_abs/magic PDK=ihp-sg13g2 \
-    magic -dnull -noconsole -rcfile "$rc_magic" "$here/lvs_extract.tcl" > "$run_abs/magic.log" 2>&1 < /dev/null
+EXTRACT_GDS=$gds_abs EXTRACT_TOP=$top EXTRACT_RUNDIR=$run_abs/magic EXTRACT_MODE=lvs PDK=ihp-sg13g2 \
+    magic -dnull -noconsole -rcfile "$rc_magic" "$here/extract.tcl" > "$run_abs/magic.log" 2>&1 < /dev/null
 rc=$?
-if [ $rc -eq 64 ] || grep -q "^LVSX: ERROR .*no cell" "$run_abs/magic.log"; then
-    msg=$(grep -m1 "^LVSX: ERROR" "$run_abs/magic.log" | sed 's/^LVSX: ERROR //')
+if [ $rc -eq 64 ] || grep -q "^EXTRACT: ERROR cell .* not in" "$run_abs/magic.log"; then
+    msg=$(grep -m1 "^EXTRACT: ERROR" "$run_abs/magic.log" | sed 's/^EXTRACT: ERROR //')
     echo "ERROR: ${msg:-$gds: extraction input rejected (see $run_abs/magic.log)}" >&2
     rm -rf "$run_abs/magic" "$run_abs/magic.log"; exit 64
 fi
 lay=$run_abs/magic/${top}_lvs.spice
-if [ $rc -ne 0 ] || ! grep -q "^LVSX $top: OK" "$run_abs/magic.log" || [ ! -s "$lay" ]; then
+if [ $rc -ne 0 ] || ! grep -q "^EXTRACT $top: OK" "$run_abs/magic.log" || [ ! -s "$lay" ]; then
     tail -5 "$run_abs/magic.log" >&2
     echo "LVS-netgen $top: TOOL FAILURE (Magic extraction exit $rc; see $run_abs/magic.log)"; exit 2
 fi

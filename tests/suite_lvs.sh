@@ -145,7 +145,7 @@ bad() {
     fi
 }
 bad notop_kl kl "ota_x.*not in .*ota\.gds" flow/lvs.sh "$GDS" "$R/ref/ota_x.cdl" ota_x
-bad notop_ng ng "ota\.gds.*no cell 'ota_x'" flow/lvs_netgen.sh "$GDS" "$R/ref/ota_x.spice" ota_x
+bad notop_ng ng "cell 'ota_x' not in .*ota\.gds" flow/lvs_netgen.sh "$GDS" "$R/ref/ota_x.spice" ota_x
 bad xform_kl kl "ota\.spice.*X instances" flow/lvs.sh "$GDS" ota/ota.spice ota
 bad mcr_ng ng "base\.cdl.*M/C/R lines" flow/lvs_netgen.sh "$GDS" "$R/ref/base.cdl" ota
 bad nonet_kl kl "no_such\.cdl.*not found" flow/lvs.sh "$GDS" "$R/no_such.cdl" ota

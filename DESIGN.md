@@ -203,7 +203,7 @@ current are unchanged.
   +0.52 %). It does not see ng: a device with a finger fewer but the same
   total W matches.
 - netgen (`flow/lvs_netgen.sh`): Magic's flat `ext2spice lvs` netlist
-  (`flow/lvs_extract.tcl`, one device per finger) against the X-form
+  (`flow/extract.tcl` in mode lvs, one device per finger) against the X-form
   schematic `ota/ota.spice`, with the kit's setup file where it lies.
   netgen exits 0 whatever it finds; `flow/lvs_netgen_check.tcl` requires
   `Final result: Circuits match uniquely.`, no property error (netgen can

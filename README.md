@@ -35,7 +35,7 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `flow/specgate.tcl` | the spec gate: every figure against `spec/spec.tsv` (exit 0 pass, 1 a miss, 2 malformed input: NaN, Inf, impossible figure, bad row or results file) |
 | `flow/spec_vs_brief.tcl` | holds `spec/spec.tsv` against the brief's binding rows, `spec/corners.tsv` against the kit's corner libraries, and the gated views; run by `make gate` |
 | `flow/corner_sweep.tcl` | the corner sweep's reporter: the combination that bounds each row (`$(R)/sweep/bounds.tsv`), the check that spec/corners.tsv gates it, and DESIGN.md's generated figures block |
-| `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `spectab.tcl`, `spec_vs_brief.tcl`, `drc.sh` (KLayout) + `magic_drc.sh` (+ `magic_drc.tcl`, Magic drc(full)), `lvs.sh` (+ `lvsdb_check.py`), `lvs_netgen.sh` (+ `lvs_extract.tcl`, `lvs_netgen_check.tcl`), `extract.sh`/`extract.tcl`, `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh` |
+| `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `spectab.tcl`, `spec_vs_brief.tcl`, `drc.sh` (KLayout) + `magic_drc.sh` (+ `magic_drc.tcl`, Magic drc(full)), `lvs.sh` (+ `lvsdb_check.py`), `lvs_netgen.sh` (+ `lvs_netgen_check.tcl`), `extract.sh`/`extract.tcl` (modes pex and lvs), `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh` |
 | `tests/run.sh` | the test runner (ends with `N passed, N failed`) |
 | `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted spec and corner tables in `spec_vs_brief/`) |
 | `tests/suite_spec.sh` | spec gate at and just past each limit, malformed figures, pending entries; the spec against the brief with planted tables |
