@@ -29,16 +29,19 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `ota/bench/tb_gain.sp` | open-loop differential DC gain, CMFB closed; output common mode |
 | `ota/bench/tb_loop.sp` | loop gain and phase margin at beta = 1/3 (cap_cmim CF/CS/CL), Tian double injection, differential and common-mode loops |
 | `ota/bench/tb_current.sp` | supply current (with the reference current) |
+| `ota/bench/xc_*.sp` | second methods for each figure (DC-sweep gain, branch-sum current, transient output CM, loop gain broken at other nodes); `flow/xcheck.tcl` holds each pair to `spec/xcheck.tsv` |
 | `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators; `OTA_FAULT=m3space|open|swap_in|swap_out|short` plants the CI faults |
 | `spec/spec.tsv` | spec table: every binding row of the brief (its line text, figure, limit in force, unit, valid range, bench) plus design rows; format in `flow/spectab.tcl` |
+| `spec/corners.tsv` | the gated corners: tt, ss, ff and the section combinations that bound a row in the corner sweep (mos/cap/res sections, temperature, why) |
+| `spec/xcheck.tsv` | cross-check pairs (figure, method A, method B, tolerance, why) |
 | `spec/pending.tsv` | the one pending list (rows not yet measured or met; `ID` for every view, `ID@VIEW` for one); CI prints it |
 | `flow/specgate.tcl` | the spec gate: every figure against `spec/spec.tsv` (exit 0 pass, 1 a miss, 2 malformed input: NaN, Inf, impossible figure, bad row or results file) |
 | `flow/spec_vs_brief.tcl` | holds `spec/spec.tsv` against the brief's binding rows, `spec/corners.tsv` against the kit's corner libraries, and the gated views; run by `make gate` |
 | `flow/corner_sweep.tcl` | the corner sweep's reporter: the combination that bounds each row (`$(R)/sweep/bounds.tsv`), the check that spec/corners.tsv gates it, and DESIGN.md's generated figures block |
 | `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `spectab.tcl`, `spec_vs_brief.tcl`, `drc.sh` (KLayout) + `magic_drc.sh` (+ `magic_drc.tcl`, Magic drc(full)), `lvs.sh` (+ `lvsdb_check.py`), `lvs_netgen.sh` (+ `lvs_netgen_check.tcl`), `extract.sh`/`extract.tcl` (modes pex and lvs), `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh` |
-| `tests/run.sh` | the test runner (ends with `N passed, N failed`) |
+| `tests/run.sh` | the test runner (ends with `N passed, N failed`); `bash tests/run.sh SUITE` runs one suite |
 | `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted spec and corner tables in `spec_vs_brief/`) |
-| `tests/suite_spec.sh` | spec gate at and just past each limit, malformed figures, pending entries; the spec against the brief with planted tables |
+| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, short, open, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures; the spec against the brief and the kit's corners), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances) |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
 ## Make targets
@@ -46,4 +49,5 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 three corners only (quick loop while editing). `make sweep`: every corner-section combination
 (5 MOS x 3 CAP x 3 RES x 3 temperatures, both views) and the combination that bounds each row
 (`flow/corner_sweep.tcl`; fails when spec/corners.tsv lacks one or DESIGN.md's figures block is
-stale); `make figures` rewrites that block. `make signoff` runs `sweep`.
+stale); `make figures` rewrites that block. `make xcheck`: the cross-checks. `make signoff` runs
+drc, lvs, sim, gate, xcheck and sweep.
