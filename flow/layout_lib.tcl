@@ -132,6 +132,14 @@ proc ll::read_cell {c} {
     cd $here
     set f [file join $ll::tmpdir $c.mag]
     if {$err || ![file exists $f]} {error "layout_lib: could not dump cell $c: $msg"}
+    set cache($c) [ll::parse_mag $f]
+    return $cache($c)
+}
+
+# ll::parse_mag FILE -- parse a Magic .mag file; returns a dict
+# {rects {layer {{x1 y1 x2 y2} ...}} labels {{text layer x y} ...}} in microns (cell coords).
+# Needs no Magic session (flow/magic_drc.tcl uses it too).
+proc ll::parse_mag {f} {
     set fh [open $f]; set txt [read $fh]; close $fh
     set scale 0.01 ;# magscale 1 2 -> internal unit 0.005 um; lambda 0.01 um
     set rects [dict create]; set labels {}
@@ -146,8 +154,7 @@ proc ll::read_cell {c} {
             lappend labels [list $txt2 $ll [expr {($a+$cc)*$scale/2.0}] [expr {($b+$dd)*$scale/2.0}]]
         }
     }
-    set cache($c) [dict create rects $rects labels $labels]
-    return $cache($c)
+    return [dict create rects $rects labels $labels]
 }
 
 # ll::component RECTS SEEDS -- the rects of RECTS connected (touching) to any rect in SEEDS.

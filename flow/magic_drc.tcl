@@ -30,20 +30,8 @@ if {[lsearch -exact $cells $top] < 0} {
     exit 64
 }
 
-# ---- dump the cells (microns) to find the MIM top plates to restore
-proc parse_mag {f} {
-    set fh [open $f]; set txt [read $fh]; close $fh
-    set scale 0.01; set lay ""; set rects [dict create]
-    foreach line [split $txt \n] {
-        if {[regexp {^magscale\s+(\d+)\s+(\d+)} $line -> a b]} {
-            set scale [expr {0.01*$a/double($b)}]
-        } elseif {[regexp {^<< (\S+) >>} $line -> lay]} {
-        } elseif {[regexp {^rect\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)\s+(-?\d+)} $line -> a b c d]} {
-            dict lappend rects $lay [list [expr {$a*$scale}] [expr {$b*$scale}] [expr {$c*$scale}] [expr {$d*$scale}]]
-        }
-    }
-    return $rects
-}
+# ---- dump the cells (microns) to find the MIM top plates to restore (ll::parse_mag)
+source [file join [file dirname [file normalize [info script]]] layout_lib.tcl]
 set dump [file join [pwd] mag_dump]
 file delete -force $dump
 file mkdir $dump
@@ -55,7 +43,7 @@ set nfix 0
 foreach c $cells {
     set f [file join $dump $c.mag]
     if {![file exists $f]} continue
-    set r [parse_mag $f]
+    set r [dict get [ll::parse_mag $f] rects]
     if {![dict exists $r mimcapcontact] || ![dict exists $r mimcap] || ![dict exists $r metal6]} continue
     set boxes {}
     foreach m [dict get $r metal6] {
