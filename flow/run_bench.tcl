@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# run_bench.tcl BENCH NETLIST CORNER TEMP RUNDIR
+# run_bench.tcl BENCH NETLIST CORNER TEMP RUNDIR [NAME=VALUE ...]
 # Fills a bench deck's @MOS@ @CAP@ @RES@ @NETLIST@ @TEMP@ fields, copies the
 # kit's .spiceinit beside it, runs ngspice (one thread) in RUNDIR and writes
 # RUNDIR/results.tsv from the deck's "RESULT name value" lines.
@@ -9,9 +9,19 @@
 # CORNER: a name of spec/corners.tsv (tt | ss | ff: its mos, cap and res sections) or a triple
 # MOS.CAP.RES of the kit's sections, e.g. sf.bcs.wcs (mos_sf of cornerMOSlv.lib, cap_bcs of
 # cornerCAP.lib, res_wcs of cornerRES.lib).
+# Bench parameters: a deck declares each one in a header line
+#   * PARAM NAME TYPE LO HI DEFAULT what it is
+# TYPE int | real (one value) or ints | reals (a comma-separated list, at least one value); every
+# value must lie in LO..HI. NAME=VALUE on the command line overrides DEFAULT; the deck's @NAME@
+# field gets the value (a list: each value in parentheses, blanks between: for compose V values). A value that is not of its type or
+# lies outside LO..HI, or a NAME the deck does not declare, stops the run (exit 2) with a message
+# naming the parameter and the value. A deck that finds a stimulus it cannot run prints a line
+# "ERROR: ..." (e.g. a residue step whose input lies outside the full scale): the run fails (exit 1)
+# and the line is printed.
 proc die {code msg} { puts stderr "run_bench: $msg"; exit $code }
-if {[llength $argv] != 5} { die 2 "usage: run_bench.tcl BENCH NETLIST CORNER TEMP RUNDIR" }
+if {[llength $argv] < 5} { die 2 "usage: run_bench.tcl BENCH NETLIST CORNER TEMP RUNDIR [NAME=VALUE ...]" }
 lassign $argv bench netlist corner temp rundir
+set overrides [lrange $argv 5 end]
 if {![info exists ::env(PDK_ROOT)] || ![file isdirectory $::env(PDK_ROOT)/ihp-sg13g2]} {
     puts "nokit: \$PDK_ROOT/ihp-sg13g2 not found"; exit 3
 }
@@ -44,8 +54,51 @@ if {![string is double -strict $temp] || $temp < -60 || $temp > 175} { die 2 "te
 file mkdir $rundir
 file delete -force $rundir/results.tsv $rundir/results.failed.tsv
 set f [open $bench]; set deck [read $f]; close $f
+# declared parameters: NAME -> {type lo hi default what}
+set decl [dict create]
+foreach line [split $deck \n] {
+    if {![regexp {^\*\s*PARAM\s+(.*)$} $line -> rest]} continue
+    if {![regexp {^([A-Z][A-Z0-9_]*)\s+(int|real|ints|reals)\s+(\S+)\s+(\S+)\s+(\S+)\s*(.*)$} $rest -> n ty lo hi df what]} {
+        die 2 "$bench: malformed PARAM line '$line' (* PARAM NAME int|real|ints|reals LO HI DEFAULT what)"
+    }
+    dict set decl $n [list $ty $lo $hi $df $what]
+}
+# check one parameter value against its declaration; returns the value for the deck
+proc param_value {n v} {
+    lassign [dict get $::decl $n] ty lo hi df what
+    # (if, not expr ?: -- expr would read a value "nan" as a number and fail)
+    if {$ty in {ints reals}} { set vals [split $v ,] } else { set vals [list $v] }
+    if {[llength $vals] == 0 || ($ty in {int real} && [string first , $v] >= 0)} {
+        die 2 "$n = '$v': expected [expr {$ty in {ints reals} ? {a comma-separated list} : {one value}}] ($what)"
+    }
+    foreach x $vals {
+        set x [string trim $x]
+        set isint [regexp {^[+-]?[0-9]+$} $x]
+        set isreal [expr {[regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $x]}]
+        if {($ty in {int ints} && !$isint) || ($ty in {real reals} && !$isreal)} {
+            die 2 "$n = '$v': '$x' is not [expr {$ty in {int ints} ? {an integer} : {a number}}] ($what)"
+        }
+        if {$x < $lo || $x > $hi} { die 2 "$n = '$v': $x is outside $lo..$hi ($what)" }
+    }
+    if {$ty in {int real}} { return [string trim $v] }
+    # a list: each value in parentheses, so that ngspice's "compose V values ..." does not read
+    # "0.5 -0.5" as one difference
+    return [join [lmap x $vals {format (%s) [string trim $x]}] " "]
+}
+set pmap {}
+set given [dict create]
+foreach o $overrides {
+    if {![regexp {^([A-Z][A-Z0-9_]*)=(.*)$} $o -> n v]} { die 2 "bench parameter '$o' is not NAME=VALUE" }
+    if {![dict exists $decl $n]} { die 2 "$bench declares no parameter $n (it has: [lsort [dict keys $decl]])" }
+    dict set given $n $v
+}
+dict for {n d} $decl {
+    if {[dict exists $given $n]} { set v [dict get $given $n] } else { set v [lindex $d 3] }
+    lappend pmap @$n@ [param_value $n $v]
+}
 set deck [string map [list @MOS@ $mos @CAP@ $cap @RES@ $res @TEMP@ $temp \
     @NETLIST@ [file normalize $netlist]] $deck]
+set deck [string map $pmap $deck]
 if {[regexp {@[A-Z_]+@} $deck m]} { die 2 "bench field $m not filled" }
 set f [open $rundir/deck.sp w]; puts -nonewline $f $deck; close $f
 file copy -force $kit/libs.tech/ngspice/.spiceinit $rundir/.spiceinit
@@ -56,6 +109,9 @@ set f [open $rundir/ngspice.log]; set log [read $f]; close $f
 set res {}
 set bad 0
 foreach line [split $log \n] {
+    if {[regexp {^ERROR:} $line]} { puts stderr "run_bench: $bench: $line"; set bad 1; continue }
+    # ngspice's own control-script errors (a vector it could not evaluate, a bad command)
+    if {[regexp {^Error[: ]} $line]} { puts stderr "run_bench: ngspice: $line"; set bad 1; continue }
     if {![regexp {^RESULT} $line]} continue
     if {![regexp {^RESULT\s+(\S+)\s+(\S+)\s*$} $line -> k v]} { puts stderr "run_bench: malformed line '$line' in $rundir/ngspice.log"; set bad 1; continue }
     # Tcl's 'string is double' takes nan and inf: a figure must be a finite number

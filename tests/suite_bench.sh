@@ -1,0 +1,77 @@
+#!/usr/bin/env bash
+# suite_bench: bench parameters and bad stimulus (flow/run_bench.tcl PARAM lines; the MDAC benches'
+# own checks). Each check at its limit must pass and just past it (each side) must fail with a message
+# naming the value. Called as `bash tests/suite_bench.sh RUNDIR`; one PASS/FAIL line per check.
+set -u
+cd "$(dirname "$0")/.."
+R=${1:-run/tests/suite-bench}; rm -rf "$R"; mkdir -p "$R"
+export PDK=ihp-sg13g2 PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then echo "nokit suite bench: \$PDK_ROOT/ihp-sg13g2 not found"; exit 1; fi
+fails=0
+ok()  { echo "PASS $*"; }
+bad() { echo "FAIL $*"; fails=$((fails+1)); }
+D=tests/cases/bench/params.sp
+n=0
+
+# ---- generic parameters (tiny deck)
+t() { local kind=$1 what=$2 pat=$3; shift 3; n=$((n+1)); local d=$R/c$n
+    out=$(tclsh flow/run_bench.tcl $D $D tt 27 "$d" "$@" 2>&1); rc=$?
+    echo "$out" > "$d.out"
+    if [ "$kind" = pass ]; then
+        if [ $rc -eq 0 ] && [ -f "$d/results.tsv" ] && { [ -z "$pat" ] || grep -qP "$pat" "$d/results.tsv"; }; then ok "$what: accepted"
+        else bad "$what: refused or wrong (exit $rc): $(echo "$out" | tail -1)"; fi
+    else
+        if [ $rc -ne 0 ] && [ ! -f "$d/results.tsv" ] && echo "$out" | grep -q -- "$pat"; then ok "$what: refused: $(echo "$out" | grep -- "$pat" | head -1)"
+        else bad "$what: exit $rc: '$(echo "$out" | tail -1)' (expected a message with '$pat')"; fi
+    fi; }
+t pass "int at its low limit (CODE=0)" '^va\t0$' CODE=0
+t pass "int at its high limit (CODE=127)" '^va\t63.5$' CODE=127
+t fail "int one past its low limit (CODE=-1)" "CODE = '-1': -1 is outside 0..127" CODE=-1
+t fail "int one past its high limit (CODE=128)" "CODE = '128': 128 is outside 0..127" CODE=128
+t fail "int given a fraction (CODE=64.5)" "'64.5' is not an integer" CODE=64.5
+t fail "int given a word (CODE=abc)" "'abc' is not an integer" CODE=abc
+t pass "real at its limits (GAIN=-1)" '^va\t-64$' GAIN=-1
+t fail "real just past its high limit (GAIN=1.001)" "1.001 is outside -1..1" GAIN=1.001
+t fail "real just past its low limit (GAIN=-1.001)" "-1.001 is outside -1..1" GAIN=-1.001
+t fail "real given NaN" "'nan' is not a number" GAIN=nan
+t pass "list of ints at both limits (SEGS=0,3)" '^nseg\t2$' SEGS=0,3
+t fail "list of ints, one value past the high limit (SEGS=1,4)" "4 is outside 0..3" SEGS=1,4
+t fail "list of ints, one value past the low limit (SEGS=-1,2)" "-1 is outside 0..3" SEGS=-1,2
+t pass "list of reals with a negative first value (VALS=-1,1: not read as 0)" '^val0\t-1$' VALS=-1,1
+t fail "list of reals past the limit (VALS=0.5,-1.01)" "-1.01 is outside -1..1" VALS=0.5,-1.01
+t fail "a single-value parameter given a list (CODE=1,2)" "expected one value" CODE=1,2
+t fail "an undeclared parameter (FOO=1)" "declares no parameter FOO" FOO=1
+t fail "not NAME=VALUE (code=1)" "is not NAME=VALUE" code=1
+
+# ---- the MDAC benches' own stimulus checks (need the MDAC netlist)
+NET=$R/mdac_schematic.spice; cat ota/ota.spice mdac/mdac.spice > "$NET"
+S=mdac/bench/tb_settle.sp
+m() { local kind=$1 what=$2 pat=$3 deck=$4; shift 4; n=$((n+1)); local d=$R/m$n
+    out=$(tclsh flow/run_bench.tcl $deck $NET tt 27 "$d" "$@" 2>&1); rc=$?
+    echo "$out" > "$d.out"
+    if [ "$kind" = pass ]; then
+        if [ $rc -eq 0 ] && [ -f "$d/results.tsv" ]; then ok "$what: accepted ($(grep -P "$pat" $d/results.tsv | tr '\t' '=' | tr '\n' ' '))"
+        else bad "$what: refused (exit $rc): $(echo "$out" | tail -1)"; fi
+    else
+        if [ $rc -ne 0 ] && [ ! -f "$d/results.tsv" ] && echo "$out" | grep -q -- "$pat"; then ok "$what: refused: $(echo "$out" | grep -- "$pat" | head -1 | sed 's/^run_bench: //')"
+        else bad "$what: exit $rc: '$(echo "$out" | tail -1)' (expected '$pat')"; fi
+    fi; }
+m pass "settling step at the top of the full scale (+0.5 V residue in segment 3: Vin = +1 V)" '^res_0' $S RESID=0.5 SEGS=3
+m fail "settling step past the top of the full scale (+0.75 V in segment 3: Vin = +1.125 V)" "needs the input 1.125 V outside the full scale" $S RESID=0.75 SEGS=3
+m pass "settling step at the bottom of the full scale (-0.5 V residue in segment 0: Vin = -1 V)" '^res_0' $S RESID=-0.5 SEGS=0
+m fail "settling step past the bottom of the full scale (-0.75 V in segment 0: Vin = -1.125 V)" "needs the input -1.125 V outside the full scale" $S RESID=-0.75 SEGS=0
+m fail "residue step outside the back end's full scale (RESID=1.01)" "1.01 is outside -1..1" $S RESID=1.01 SEGS=1
+m fail "DAC select that is not a defined level (segment 4)" "4 is outside 0..3" $S RESID=0.5 SEGS=4
+m fail "DAC select that is not a defined level (segment 1.5)" "'1.5' is not an integer" $S RESID=0.5 SEGS=1.5
+m fail "steps and segments of different counts" "has 2 steps but SEGS has a different count" $S RESID=0.5,-0.5 SEGS=1
+m fail "trim code past the top (CODE=128)" "128 is outside 0..127" $S CODE=128 RESID=0.5 SEGS=1
+m fail "trim code past the bottom (CODE=-1)" "-1 is outside 0..127" $S CODE=-1 RESID=0.5 SEGS=1
+for b in tb_noise tb_stage_current; do
+    m fail "$b: trim code past the top (CODE=128)" "128 is outside" mdac/bench/$b.sp CODE=128
+done
+m fail "tb_noise: DAC select outside its defined levels (SEG=3: the bench holds segment 1 or 2)" "3 is outside 1..2" mdac/bench/tb_noise.sp SEG=3
+# a transient that does not reach its measurement time must fail: tb_settle with the run cut at 60 ns
+sed 's/^    tran 10p 91n 0 @TMAX@/    tran 10p 60n 0 @TMAX@/' $S > $R/tb_settle_short.sp
+if cmp -s $S $R/tb_settle_short.sp; then bad "truncated-transient case: the sed did not change tb_settle.sp"
+else m fail "a transient that stops before its measurement time (tb_settle cut at 60 ns)" "stopped at" $R/tb_settle_short.sp RESID=0.5 SEGS=1; fi
+[ $fails -eq 0 ]
