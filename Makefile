@@ -1,4 +1,4 @@
-# oppipe-sg13 -- stage-1 OTA sign-off.  `make signoff` is the main job, `make test` the tests.
+# oppipe-sg13 -- stage-1 OTA and MDAC sign-off.  `make signoff` is the main job, `make test` the tests.
 # Everything is built under run/ (git-ignored).  Parallel: make -j$(nproc); one ngspice thread per run.
 SHELL := /bin/bash
 export PDK := ihp-sg13g2
@@ -19,10 +19,14 @@ CORNERS := tt:27 ss:85 ff:-40
 endif
 VIEWS := schematic extracted
 BENCHES := tb_gain tb_current tb_loop
+# stage-1 MDAC network (mdac/): benches in mdac/bench, schematic view only until the MDAC is laid out
+# (the pending list names the rows and views that wait for it)
+MDAC_BENCHES := tb_settle tb_noise tb_trim tb_stage_current
+MDAC_VIEWS := schematic
 # Miller cap width (um): how probe_split.tcl tells Cc from the other caps
 CC_W := 22
 
-.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-extracted gate clean print-corners
+.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-extracted sim-mdac gate clean print-corners
 all: signoff
 
 kit:
@@ -36,7 +40,10 @@ $(R)/netlist/schematic.spice: ota/ota.spice
 	@mkdir -p $(@D); cp $< $@
 $(R)/netlist/%_probe.spice: $(R)/netlist/%.spice flow/probe_split.tcl
 	tclsh flow/probe_split.tcl $< $@ $(CELL) $(CC_W) OUTP=DP OUTN=DN
-netlists: $(R)/netlist/$(CELL).cdl $(R)/netlist/schematic_probe.spice
+netlists: $(R)/netlist/$(CELL).cdl $(R)/netlist/schematic_probe.spice $(R)/netlist/mdac_schematic.spice
+# the MDAC's simulation netlist: the OTA subckt and the MDAC network
+$(R)/netlist/mdac_schematic.spice: ota/ota.spice mdac/mdac.spice
+	@mkdir -p $(@D); cat $^ > $@
 
 # ---- layout, DRC, LVS, extraction
 # OTA_FAULT=m3space|open|swap_in|swap_out|short in the environment plants a CI fault (use with R=<own run folder>)
@@ -78,9 +85,18 @@ SIM_$(1) += $(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv
 endef
 $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call simrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
 
+# MDAC benches: $(R)/sim/VIEW/BENCH-CORNER-TEMP, netlist $(R)/netlist/mdac_VIEW.spice
+define mdacrule
+$(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv: mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice flow/run_bench.tcl
+	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice $(3) $(4) $$(@D) > /dev/null || { echo "bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
+SIM_mdac += $(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv
+endef
+$(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(foreach c,$(CORNERS),$(eval $(call mdacrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
+
 sim-schematic: $(SIM_schematic)
 sim-extracted: $(SIM_extracted)
-sim: sim-schematic sim-extracted
+sim-mdac: $(SIM_mdac)
+sim: sim-schematic sim-extracted sim-mdac
 
 # gate: the spec table, corner table and views held against the brief and the kit, then every
 # figure against the spec table (specgate.tcl exit 0 pass, 1 a miss, 2 malformed input)
@@ -130,6 +146,20 @@ $(foreach v,$(VIEWS),$(foreach b,$(XC_BENCHES),$(foreach c,$(XC_CORNERS),$(eval 
 # method A: the sign-off runs; corners outside CORNERS (CORNERS_SHORT) get their rules here
 $(foreach c,$(filter-out $(CORNERS),$(XC_CORNERS)),$(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(eval $(call simrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
 XC_A := $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/$(v)/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv)))
+# MDAC cross-checks (schematic view): xc_noise (the same OTA in a plain cap_cmim network, switches as
+# resistors at their op), xc_gain (static gain from A0 and beta by AC), xc_settle (tb_settle itself
+# at a 10x tighter reltol and a 5x smaller maximum step, on its first three steps)
+XC_SETTLE_ARGS := RELTOL=1e-5 TMAX=1e-11 RESID=0.5,-0.5,0.75 SEGS=1,2,1
+define xcmdacrule
+$(R)/xcheck/schematic/$(1)-$(3)-$(4)/results.tsv: mdac/bench/$(2).sp $(R)/netlist/mdac_schematic.spice flow/run_bench.tcl
+	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_schematic.spice $(3) $(4) $$(@D) $(5) > /dev/null || { rm -f $$@; echo "xcheck bench $(1) schematic $(3) $(4): FAILED (see $$(@D))"; exit 1; }
+XC_RUNS += $(R)/xcheck/schematic/$(1)-$(3)-$(4)/results.tsv
+endef
+$(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_noise,xc_noise,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),)))
+$(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_gain,xc_gain,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),)))
+$(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_settle,tb_settle,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(XC_SETTLE_ARGS))))
+$(foreach c,$(filter-out $(CORNERS),$(XC_CORNERS)),$(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(eval $(call mdacrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c)))))))) 
+XC_A += $(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/$(v)/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv)))
 .PHONY: xcheck
 xcheck: $(XC_RUNS) $(XC_A)
 	tclsh flow/xcheck.tcl spec/xcheck.tsv $(R)/sim $(R)/xcheck "$(VIEWS)" "$(XC_CORNERS)"

@@ -265,26 +265,35 @@ foreach l [split $out \n] {
         dict set runs $view [file rootname [file tail $deck]] $c:$t [list $deck $net]
     }
 }
+# a row's bench may be absent from a view only while the row is pending in that view (ID or ID@VIEW)
+if {[catch {set pend [spectab::read_pending $opt(-pending)]} e]} { die 2 "MALFORMED $e" }
+set pview [dict create]
+foreach p $pend { lassign $p pid pv; dict lappend pview $pid [expr {$pv eq "" ? "*" : $pv}] }
 foreach r $spec {
     dict with r {}
     if {$bench eq "-"} continue
-    set bad 0; set deck {}
+    set bad 0; set deck {}; set waits {}
     foreach view $gviews {
         set miss {}
         foreach ct $gcorners {
             if {![dict exists $runs $view $bench $ct]} { lappend miss $ct; continue }
             lassign [dict get $runs $view $bench $ct] deck net
-            if {![string match ${view}* [file tail $net]]} { fail "row '$id': make sim runs $bench for view $view on netlist '$net'"; set bad 1 }
+            # the netlist a view's bench runs on carries the view's name (schematic.spice, mdac_schematic.spice)
+            if {![string match *${view}* [file tail $net]]} { fail "row '$id': make sim runs $bench for view $view on netlist '$net'"; set bad 1 }
+        }
+        if {[llength $miss] == [llength $gcorners] && [dict exists $pview $id] && ("*" in [dict get $pview $id] || $view in [dict get $pview $id])} {
+            lappend waits $view; continue
         }
         if {[llength $miss]} { fail "row '$id': make sim does not run $bench in view $view at [join $miss {, }]"; set bad 1 }
     }
+    if {[llength $waits]} { puts "note row '$id': $bench does not run in view [join $waits {, }], where the row is pending" }
     if {$deck ne ""} {
         set txt [join [lines $repo/$deck] \n]
         if {![regexp "(?n)^\\s*echo\\s+RESULT\\s+$result\\s" $txt]} { fail "row '$id': bench deck $deck prints no 'RESULT $result'"; set bad 1 }
     }
-    if {!$bad} { ok "row '$id': $bench runs in views '$gviews' at all [llength $gcorners] corners; $deck prints RESULT $result" }
+    set ran [lmap v $gviews {expr {$v in $waits ? [continue] : $v}}]
+    if {!$bad} { ok "row '$id': $bench runs in views '$ran' at all [llength $gcorners] corners; $deck prints RESULT $result" }
 }
-if {[catch {set pend [spectab::read_pending $opt(-pending)]} e]} { die 2 "MALFORMED $e" }
 set ids {}; foreach r $spec { lappend ids [dict get $r id] }
 foreach p $pend {
     lassign $p id view why n

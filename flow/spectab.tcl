@@ -24,7 +24,7 @@
 namespace eval spectab {
     variable columns {id kind brief_row brief_limit limit sense unit valid bench result scale}
     # the units a row may carry (extend here when a new kind of figure arrives)
-    variable units {dB deg mV V uV uVrms nVrtHz mA uA A Hz kHz MHz GHz ps ns us LSB % fF pF ohm kohm}
+    variable units {dB deg mV V uV uVrms nVrtHz mA uA A Hz kHz MHz GHz ps ns us LSB % fF pF ohm kohm code}
 }
 
 # a finite decimal number (no hex, no blanks, no NaN/Inf)

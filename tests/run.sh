@@ -3,7 +3,8 @@
 #  1 kit and tools present                 6 the OTA's full sign-off (make signoff): DRC, LVS,
 #  2 flow scripts on a tiny cell             extraction, benches at 7 corners x 2 views, spec gate
 #  3 loop-probe arithmetic vs closed form  7 planted fault: second stage halved -> PM gate red
-#  4 probe_split / spice2cdl on the OTA    8 planted fault: M3.e space - 5 nm   -> DRC red
+#  4 probe_split / spice2cdl on the OTA   7b planted fault: Cc deleted (MDAC)   -> settling gate red
+#                                          8 planted fault: M3.e space - 5 nm   -> DRC red
 #  5 spec gate: tests/suite_spec.sh (11)   9 planted fault: one net opened      -> LVS red
 # 10 no kit: every tool wrapper says nokit and fails
 # 11 the suites tests/suite_*.sh, in name order: each is called as `bash SUITE RUNDIR`, prints one
@@ -122,6 +123,30 @@ if cmp -s ota/ota.spice "$F/ota.spice"; then bad "fault-pm: the fault did not ch
     caught=$(awk '/^pm .* FAIL/{printf "%s%s (%s deg)", sep, $3, $4; sep=", "}' "$F/gate.log")
     if [ $rc -eq 1 ] && [ -n "$caught" ]; then ok "fault-pm caught by the phase-margin gate (>= 55 deg) at $caught"
     else bad "fault-pm NOT caught (gate exit $rc)"; fi
+fi
+
+echo "== 7b planted fault: Cc (the Miller caps XCC1, XCC2) deleted -> settling gate, in the MDAC"
+# The settling row is pending (DESIGN.md "Milestone 1"): the gate is run here as it will stand at release,
+# with an empty pending list, on the nominal +-0.5 V residue steps. The intact OTA must pass there (so the
+# check can fail), the OTA without Cc must fail it.
+F=$R/fault-cc; mkdir -p "$F/ok/sim/schematic" "$F/cut/sim/schematic"
+CC_CORNERS="tt:27 ss:85 ff:-40"
+sed -e '/^XCC[12] /d' ota/ota.spice > "$F/ota_nocc.spice"
+if [ "$(grep -c '^XCC[12] ' ota/ota.spice)" -ne 2 ] || grep -q '^XCC[12] ' "$F/ota_nocc.spice"; then bad "fault-cc: the fault did not remove the two Miller caps"; else
+    cat "$F/ota_nocc.spice" mdac/mdac.spice > "$F/cut/mdac.spice"; cat ota/ota.spice mdac/mdac.spice > "$F/ok/mdac.spice"
+    for v in ok cut; do for c in $CC_CORNERS; do
+        echo "tclsh flow/run_bench.tcl mdac/bench/tb_settle.sp $F/$v/mdac.spice ${c%:*} ${c#*:} $F/$v/sim/schematic/tb_settle-${c%:*}-${c#*:} RESID=0.5,-0.5 SEGS=1,2 > /dev/null"
+    done; done | xargs -P "$J" -I{} sh -c "{}"
+    { sed -n '1,/^# id/p' spec/spec.tsv; grep -P '^settling\t' spec/spec.tsv; } > "$F/spec.tsv"
+    : > "$F/pending.tsv"
+    for v in ok cut; do
+        tclsh flow/specgate.tcl "$F/$v/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "$CC_CORNERS" > "$F/$v/gate.log" 2>&1; echo $? > "$F/$v/rc"
+        grep -E "^settling " "$F/$v/gate.log" | sed "s/^/   $v: /"
+    done
+    caught=$(awk '/^settling .* FAIL/{printf "%s%s (%s mV)", sep, $3, $4; sep=", "}' "$F/cut/gate.log")
+    if [ "$(cat $F/ok/rc)" -ne 0 ]; then bad "fault-cc: the intact MDAC does not pass the settling gate on the nominal steps (exit $(cat $F/ok/rc)): the check cannot tell"
+    elif [ "$(cat $F/cut/rc)" -eq 1 ] && [ -n "$caught" ]; then ok "fault-cc (Cc deleted) caught by the settling gate (<= 0.49 mV, nominal +-0.5 V steps) at $caught; intact: pass"
+    else bad "fault-cc NOT caught (gate exit $(cat $F/cut/rc))"; fi
 fi
 
 echo "== 8 planted fault: two wide metal3 tracks 0.235 um apart (M3.e 0.24, rule - 5 nm) -> make drc (KLayout and Magic)"
