@@ -23,6 +23,8 @@ BENCHES := tb_gain tb_current tb_loop
 # (the pending list names the rows and views that wait for it)
 MDAC_BENCHES := tb_settle tb_noise tb_trim tb_stage_current
 MDAC_VIEWS := schematic
+# cross-check corners (make xcheck): typical, ff/85 (bounds gain, current, out_cm), ss.bcs.bcs/85 (bounds the PM)
+XC_CORNERS := tt:27 ff:85 ss.bcs.bcs:85
 # Miller cap width (um): how probe_split.tcl tells Cc from the other caps
 CC_W := 22
 
@@ -85,10 +87,12 @@ SIM_$(1) += $(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv
 endef
 $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call simrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
 
-# MDAC benches: $(R)/sim/VIEW/BENCH-CORNER-TEMP, netlist $(R)/netlist/mdac_VIEW.spice
+# MDAC benches: $(R)/sim/VIEW/BENCH-CORNER-TEMP, netlist $(R)/netlist/mdac_VIEW.spice. tb_trim measures the
+# long-sampling gain (gain_code64_ls, 2 more transients) only where the cross-check reads it (XC_CORNERS).
+mdac_args = $(if $(filter tb_trim,$(1)),LSXC=$(if $(filter $(2),$(XC_CORNERS)),1,0))
 define mdacrule
 $(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv: mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice flow/run_bench.tcl
-	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice $(3) $(4) $$(@D) > /dev/null || { echo "bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
+	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice $(3) $(4) $$(@D) $(call mdac_args,$(2),$(3):$(4)) > /dev/null || { echo "bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
 SIM_mdac += $(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv
 endef
 $(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(foreach c,$(CORNERS),$(eval $(call mdacrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
@@ -96,7 +100,20 @@ $(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(foreach c,$(CORNERS),$(e
 sim-schematic: $(SIM_schematic)
 sim-extracted: $(SIM_extracted)
 sim-mdac: $(SIM_mdac)
-sim: sim-schematic sim-extracted sim-mdac
+sim: sim-schematic sim-extracted sim-mdac mc
+
+# ---- Monte Carlo of the MDAC (device mismatch, tt/27: the kit's *_mismatch sections): one run folder
+# per seed, $(R)/sim/schematic/tb_mc-tt-27/s<SEED>; flow/mc_stats.tcl sums up seeds 1..MC_N into that
+# folder's results.tsv (KEY_worst, KEY_mean, KEY_sigma), which the gate reads for the rows whose bench is
+# tb_mc@tt:27. MC_N = 40 for sign-off; the test runner's short form uses 8 (same seeds, same numbers).
+MC_N ?= 40
+MC_DIR := $(R)/sim/schematic/tb_mc-tt-27
+MC_RUNS := $(foreach s,$(shell seq 1 $(MC_N)),$(MC_DIR)/s$(s)/results.tsv)
+$(MC_DIR)/s%/results.tsv: mdac/bench/tb_mc.sp $(R)/netlist/mdac_schematic.spice flow/run_bench.tcl
+	@tclsh flow/run_bench.tcl mdac/bench/tb_mc.sp $(R)/netlist/mdac_schematic.spice tt 27 $(@D) SEED=$* > /dev/null || { echo "mc seed $*: FAILED (see $(@D))"; exit 1; }
+.PHONY: mc
+mc: $(MC_RUNS)
+	@tclsh flow/mc_stats.tcl $(MC_DIR) s $(MC_N) $(MC_DIR)/mc_stats.tsv $(MC_DIR)/results.tsv
 
 # gate: the spec table, corner table and views held against the brief and the kit, then every
 # figure against the spec table (specgate.tcl exit 0 pass, 1 a miss, 2 malformed input)
@@ -131,7 +148,6 @@ figures: sweep-sims
 # method (ota/bench/xc_*.sp) at tt/27, ff/85 (bounds gain, current and out_cm) and ss.bcs.bcs/85
 # (bounds the differential PM), both views; flow/xcheck.tcl holds each pair to spec/xcheck.tsv.
 # Netlists: flow/xcheck_net.tcl.
-XC_CORNERS := tt:27 ff:85 ss.bcs.bcs:85
 XC_BENCHES := xc_gain_dc: xc_outcm_tran: xc_current:_sense xc_loop:_e2
 $(R)/netlist/%_sense.spice: $(R)/netlist/%.spice flow/xcheck_net.tcl
 	tclsh flow/xcheck_net.tcl sense $< $@ $(CELL) VDD ISUM
@@ -164,12 +180,21 @@ XC_A += $(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(foreach c,$(XC_C
 xcheck: $(XC_RUNS) $(XC_A)
 	tclsh flow/xcheck.tcl spec/xcheck.tsv $(R)/sim $(R)/xcheck "$(VIEWS)" "$(XC_CORNERS)"
 
-# ---- the main job: full sign-off of the OTA
+# ---- DESIGN.md's table of the MDAC's figures per corner (flow/mdac_figures.tcl): written by
+# `make mdac-figures`, checked against the results by `make mdac-figures-check` (in signoff)
+.PHONY: mdac-figures mdac-figures-check
+mdac-figures: sim-mdac
+	tclsh flow/mdac_figures.tcl $(R)/sim "$(CORNERS)" DESIGN.md -write
+mdac-figures-check: sim-mdac
+	tclsh flow/mdac_figures.tcl $(R)/sim "$(CORNERS)" DESIGN.md
+
+# ---- the main job: full sign-off of the OTA and the MDAC network (schematic)
 signoff: kit
 	$(MAKE) drc
 	$(MAKE) lvs
 	$(MAKE) sim
 	$(MAKE) gate
+	$(MAKE) mdac-figures-check
 	$(MAKE) xcheck
 	$(MAKE) sweep
 

@@ -272,16 +272,23 @@ foreach p $pend { lassign $p pid pv; dict lappend pview $pid [expr {$pv eq "" ? 
 foreach r $spec {
     dict with r {}
     if {$bench eq "-"} continue
+    # a corner-restricted row (BENCH@NAME:TEMP,...: a Monte Carlo summary) is run at those corners only;
+    # its figure is a statistic KEY_worst|_mean|_sigma of the deck's RESULT KEY
+    set rcorners $gcorners; set dkey $result
+    if {[regexp {^([^@]+)@(.+)$} $bench -> bench only]} {
+        set rcorners [split $only ,]
+        regsub {_(worst|mean|sigma)$} $result {} dkey
+    }
     set bad 0; set deck {}; set waits {}
     foreach view $gviews {
         set miss {}
-        foreach ct $gcorners {
+        foreach ct $rcorners {
             if {![dict exists $runs $view $bench $ct]} { lappend miss $ct; continue }
             lassign [dict get $runs $view $bench $ct] deck net
             # the netlist a view's bench runs on carries the view's name (schematic.spice, mdac_schematic.spice)
             if {![string match *${view}* [file tail $net]]} { fail "row '$id': make sim runs $bench for view $view on netlist '$net'"; set bad 1 }
         }
-        if {[llength $miss] == [llength $gcorners] && [dict exists $pview $id] && ("*" in [dict get $pview $id] || $view in [dict get $pview $id])} {
+        if {[llength $miss] == [llength $rcorners] && [dict exists $pview $id] && ("*" in [dict get $pview $id] || $view in [dict get $pview $id])} {
             lappend waits $view; continue
         }
         if {[llength $miss]} { fail "row '$id': make sim does not run $bench in view $view at [join $miss {, }]"; set bad 1 }
@@ -289,10 +296,10 @@ foreach r $spec {
     if {[llength $waits]} { puts "note row '$id': $bench does not run in view [join $waits {, }], where the row is pending" }
     if {$deck ne ""} {
         set txt [join [lines $repo/$deck] \n]
-        if {![regexp "(?n)^\\s*echo\\s+RESULT\\s+$result\\s" $txt]} { fail "row '$id': bench deck $deck prints no 'RESULT $result'"; set bad 1 }
+        if {![regexp "(?n)^\\s*echo\\s+RESULT\\s+$dkey\\s" $txt]} { fail "row '$id': bench deck $deck prints no 'RESULT $dkey'"; set bad 1 }
     }
     set ran [lmap v $gviews {expr {$v in $waits ? [continue] : $v}}]
-    if {!$bad} { ok "row '$id': $bench runs in views '$ran' at all [llength $gcorners] corners; $deck prints RESULT $result" }
+    if {!$bad} { ok "row '$id': $bench runs in views '$ran' at [expr {$rcorners eq $gcorners ? "all [llength $gcorners] corners" : "$rcorners only"}]; $deck prints RESULT $dkey" }
 }
 set ids {}; foreach r $spec { lappend ids [dict get $r id] }
 foreach p $pend {

@@ -78,11 +78,19 @@ foreach r $spec {
         }
         continue
     }
+    # a row gated at some corners only (BENCH@NAME:TEMP,...): those corners, each of them gated here
+    set rcorners $corners
+    if {[regexp {^([^@]+)@(.+)$} $bench -> bench only]} {
+        set rcorners [split $only ,]
+        foreach ct $rcorners {
+            if {$ct ni $corners} { puts "FAIL $id: its corner $ct is not among the gated corners ($corners)"; incr fails }
+        }
+    }
     # scope -> all passed so far
     set allpass [dict create]
     foreach view $views {
         set pv [pending_in $id $view]
-        foreach ct $corners {
+        foreach ct $rcorners {
             lassign [split $ct :] corner temp
             set f $simdir/$view/$bench-$corner-$temp/results.tsv
             set res [results $f]

@@ -18,7 +18,9 @@
 #   valid       : LO:HI, the range a real measurement of this figure can take, in the unit shown
 #                 (after scale); -inf / inf for an open end. A figure outside it is impossible
 #                 (a bench fault) and the gate calls it malformed, not a miss.
-#   bench       : bench deck name (ota/bench/BENCH.sp) or - (no bench yet: the row must be pending)
+#   bench       : bench deck name (ota/bench/BENCH.sp, mdac/bench/BENCH.sp) or - (no bench yet: the row
+#                 must be pending); BENCH@NAME:TEMP[,NAME:TEMP...] gates the row at those corners only
+#                 (a Monte Carlo summary, run at tt/27 alone: its results file is that corner's)
 #   result      : the bench's RESULT key, - when bench is -
 #   scale       : factor from the RESULT value to the unit shown (> 0)
 namespace eval spectab {
@@ -117,7 +119,7 @@ proc spectab::read_spec {file} {
             if {$rg eq ""} { bad "$at: valid '$valid' is not LO:HI with LO < HI (numbers, -inf or inf)" }
             lassign $rg lo hi
             if {$limit < $lo || $limit > $hi} { bad "$at: limit $limit lies outside its valid range $valid" }
-            if {$bench ne "-" && ![regexp {^[A-Za-z0-9_]+$} $bench]} { bad "$at: bench '$bench' is not a deck name or -" }
+            if {$bench ne "-" && ![regexp {^[A-Za-z0-9_]+(@[A-Za-z0-9_.]+:-?[0-9]+(,[A-Za-z0-9_.]+:-?[0-9]+)*)?$} $bench]} { bad "$at: bench '$bench' is not a deck name (with @NAME:TEMP,... for a corner-restricted row) or -" }
             if {($bench eq "-") != ($result eq "-")} { bad "$at: bench and result must both be '-' or both be named" }
             if {$result ne "-" && ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $result]} { bad "$at: result key '$result' is not a name" }
             if {![isnum $scale] || $scale <= 0} { bad "$at: scale '$scale' is not a number > 0" }

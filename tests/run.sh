@@ -22,6 +22,7 @@ J=$(nproc 2>/dev/null || echo 2)
 # the gated corners (spec/corners.tsv), as the Makefile reads them
 CORNERS=$(make -s --no-print-directory print-corners)
 R=${TESTS_RUN:-$repo/run/tests}
+XC_R=
 rm -rf "$R"; mkdir -p "$R"
 pass=0; fail=0
 ok()  { echo "PASS $*"; pass=$((pass+1)); }
@@ -35,7 +36,8 @@ run_suites() {
         n=$(basename "$s" .sh); n=${n#suite_}
         echo "== suite $n ($s)"
         if [ ! -f "$s" ]; then bad "suite $n: $s not found"; continue; fi
-        bash "$s" "$R/suite-$n" > "$R/suite-$n.log" 2>&1; rc=$?
+        # the cross-check suite compares in the sign-off's run folder when the sign-off ran (section 6)
+        XC_R=$XC_R bash "$s" "$R/suite-$n" > "$R/suite-$n.log" 2>&1; rc=$?
         grep -E '^(PASS|FAIL|nokit|  )' "$R/suite-$n.log"
         np=$(grep -c '^PASS' "$R/suite-$n.log"); nf=$(grep -cE '^(FAIL|nokit)' "$R/suite-$n.log")
         pass=$((pass+np)); fail=$((fail+nf))
@@ -99,11 +101,13 @@ else ok "spice2cdl: a device outside the allowed list is an error"; fi
 
 # 5 spec gate logic: tests/suite_spec.sh (section 11), with the spec held against the brief
 
-echo "== 6 sign-off of the OTA (make signoff)"
-if make -s -j"$J" signoff > "$R/signoff.log" 2>&1; then
+echo "== 6 sign-off of the OTA and the MDAC network (make signoff)"
+XC_R=$repo/run
+# short form of the Monte Carlo (MC_N=8 seeds of the sign-off's 40, same seeds, same numbers)
+if make -s -j"$J" signoff MC_N=8 > "$R/signoff.log" 2>&1; then
     grep -E "^(DRC|DRC-GATE|MAGIC_DRC|LVS|LVS-netgen|extract|SPEC|CORNER CHECK|FIGURES CHECK|XCHECK)[ :]" "$R/signoff.log"
     sed -n '/^row /,/^SPEC GATE/p' "$R/signoff.log"
-    ok "signoff: DRC clean (KLayout, Magic), LVS match (KLayout, netgen), extracted, spec gate pass (2 views x $(echo $CORNERS | wc -w) corners), cross-checks, corner sweep"
+    ok "signoff: DRC clean (KLayout, Magic), LVS match (KLayout, netgen), extracted, spec gate pass (OTA: 2 views, MDAC: schematic; $(echo $CORNERS | wc -w) corners; Monte Carlo 8 seeds), cross-checks, corner sweep"
 else
     tail -60 "$R/signoff.log"; bad "signoff"
 fi
@@ -143,7 +147,15 @@ if [ "$(grep -c '^XCC[12] ' ota/ota.spice)" -ne 2 ] || grep -q '^XCC[12] ' "$F/o
         tclsh flow/specgate.tcl "$F/$v/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "$CC_CORNERS" > "$F/$v/gate.log" 2>&1; echo $? > "$F/$v/rc"
         grep -E "^settling " "$F/$v/gate.log" | sed "s/^/   $v: /"
     done
-    caught=$(awk '/^settling .* FAIL/{printf "%s%s (%s mV)", sep, $3, $4; sep=", "}' "$F/cut/gate.log")
+    # a faulted run whose output never settles fails its own bench (no results.tsv): its figures are in
+    # results.failed.tsv, printed here with the reason, and the gate fails it for want of a figure
+    caught=$(awk '/^settling .* FAIL/{printf "%s%s", sep, $3; sep=" "}' "$F/cut/gate.log")
+    detail=""
+    for ct in $caught; do d=$F/cut/sim/schematic/tb_settle-${ct%:*}-${ct#*:}
+        if [ -f $d/results.tsv ]; then detail="$detail $ct: $(awk -F'\t' '$1=="settle_err_mv"{print $2}' $d/results.tsv) mV;"
+        else detail="$detail $ct: $(awk -F'\t' '$1=="settle_err_mv"{print $2}' $d/results.failed.tsv 2>/dev/null) mV, bench failed (still moving $(awk -F'\t' '$1=="drift_max_uv"{print $2}' $d/results.failed.tsv 2>/dev/null) uV over its last 20 ns);"; fi
+    done
+    caught=$detail
     if [ "$(cat $F/ok/rc)" -ne 0 ]; then bad "fault-cc: the intact MDAC does not pass the settling gate on the nominal steps (exit $(cat $F/ok/rc)): the check cannot tell"
     elif [ "$(cat $F/cut/rc)" -eq 1 ] && [ -n "$caught" ]; then ok "fault-cc (Cc deleted) caught by the settling gate (<= 0.49 mV, nominal +-0.5 V steps) at $caught; intact: pass"
     else bad "fault-cc NOT caught (gate exit $(cat $F/cut/rc))"; fi

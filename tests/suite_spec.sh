@@ -102,6 +102,13 @@ n=$((n+1)); tclsh flow/specgate.tcl $g/sim $g/spec.tsv > "$R/gate-$n-usage.log" 
 [ $rc -eq 2 ] && grep -q "^specgate: usage" "$R/gate-$n-usage.log" && say PASS "specgate usage [bad input]: expected malformed, got $(rcname $rc): wrong argument count -- $(head -1 $R/gate-$n-usage.log)" \
     || say FAIL "specgate usage: wrong argument count gave exit $rc"
 
+# a row gated at some corners only (BENCH@NAME:TEMP: the Monte Carlo summary rows, run at tt/27 alone):
+# the other gated corners are not read (absent:27 has no results), its own corner is held to the limit
+gcase corner_at "at limit" "design/max, one corner" schematic 0 '^r_only +schematic +lim:27 .* PASS' schematic "lim:27 absent:27" pending_none.tsv spec_corner_lim.tsv "row gated at lim:27 only, exactly at 30 mV; absent:27 not read"
+gcase corner_past "past limit" "design/max, one corner" schematic 1 '^r_only +schematic +p_d_max_sch:27 .* FAIL' schematic "p_d_max_sch:27 absent:27" pending_none.tsv spec_corner_p_d_max_sch.tsv "row gated at one corner, 30.01 mV against 30"
+gcase corner_ungated "bad input" "corner restriction" schematic 1 'its corner zzz:27 is not among the gated corners' schematic "lim:27" pending_none.tsv spec_corner_zzz.tsv "a row restricted to a corner the gate does not run"
+gcase corner_malformed "bad input" "corner restriction" schematic 2 "bench 'tb_x@lim' is not a deck name" schematic "lim:27" pending_none.tsv bad_spec_corner.tsv "a restriction without its temperature"
+
 echo "== B the spec held against the brief, the kit's corners and the views (flow/spec_vs_brief.tcl)"
 d=tests/cases/spec_vs_brief
 # bcase NAME SIDE KIND RC PATTERN WHAT -- ARGS...
@@ -118,12 +125,12 @@ bcase real "real tables" all 0 "^SPEC VS BRIEF: PASS" "spec/spec.tsv, spec/corne
 grep -E '^  line ' "$R/svb-$n-real.log" | sed 's/^/  brief /'
 # spec tables
 bcase missing_row  planted spec 1 "^FAIL binding row 'Input-referred noise .*no row of" "the noise row deleted" -- -spec $d/spec_missing_row.tsv
-bcase x2p1         "past limit" spec 2 "MALFORMED $d/spec_x2p1.tsv:16: row 'current': limit 6.3 is 2.1x" "current limit 2.1x the brief's (reason given or not)" -- -spec $d/spec_x2p1.tsv -design $d/design_reasons.md
+bcase x2p1         "past limit" spec 2 "MALFORMED $d/spec_x2p1.tsv:17: row 'current': limit 6.3 is 2.1x" "current limit 2.1x the brief's (reason given or not)" -- -spec $d/spec_x2p1.tsv -design $d/design_reasons.md
 bcase x2p1_both    "past limit" spec 1 "^FAIL .*row 'current': limit in force 6.3 is 2.1x the brief's 3 mA" "limit and brief_limit both 6.3: 2.1x the brief's own figure" -- -spec $d/spec_x2p1_both.tsv -design $d/design_reasons.md
 bcase x2_at        "at limit" spec 0 "^ok +row 'current': limit 6 changed from the brief's 3 mA" "current limit exactly 2x, with its DESIGN.md reason" -- -spec $d/spec_x2_at.tsv -design $d/design_reasons.md
-bcase db_past      "past limit" spec 2 "MALFORMED $d/spec_db_past.tsv:12: row 'gain': limit 43.9 differs from the brief's 50 dB by 6.1 dB" "gain limit 6.1 dB below the brief's" -- -spec $d/spec_db_past.tsv -design $d/design_reasons.md
+bcase db_past      "past limit" spec 2 "MALFORMED $d/spec_db_past.tsv:13: row 'gain': limit 43.9 differs from the brief's 50 dB by 6.1 dB" "gain limit 6.1 dB below the brief's" -- -spec $d/spec_db_past.tsv -design $d/design_reasons.md
 bcase db_at        "at limit" spec 0 "^ok +row 'gain': limit 44 changed from the brief's 50 dB" "gain limit exactly 6 dB below, with its reason" -- -spec $d/spec_db_at.tsv -design $d/design_reasons.md
-bcase deg_past     "past limit" spec 2 "MALFORMED $d/spec_deg_past.tsv:13: row 'pm': limit 44.9 differs from the brief's 55 deg by 10.1 deg" "PM limit 10.1 deg below the brief's" -- -spec $d/spec_deg_past.tsv -design $d/design_reasons.md
+bcase deg_past     "past limit" spec 2 "MALFORMED $d/spec_deg_past.tsv:14: row 'pm': limit 44.9 differs from the brief's 55 deg by 10.1 deg" "PM limit 10.1 deg below the brief's" -- -spec $d/spec_deg_past.tsv -design $d/design_reasons.md
 bcase deg_at       "at limit" spec 0 "^ok +row 'pm': limit 45 changed from the brief's 55 deg" "PM limit exactly 10 deg below, with its reason" -- -spec $d/spec_deg_at.tsv -design $d/design_reasons.md
 bcase sense        planted spec 1 "^FAIL .*row 'gain': sense max, the brief's line says min" "gain's sense swapped to max" -- -spec $d/spec_sense.tsv
 bcase unit         planted spec 1 "^FAIL .*row 'current': unit uA, the brief's line says mA" "current's unit changed to uA" -- -spec $d/spec_unit.tsv
@@ -159,7 +166,7 @@ sed 's/^BENCHES := .*/BENCHES := tb_gain tb_loop/' Makefile > "$R/Makefile.bench
 sed 's/^CORNERS := \$(shell.*/CORNERS := tt:27 ss:85 ff:-40/' Makefile > "$R/Makefile.corners"
 for m in views benches corners; do cmp -s Makefile "$R/Makefile.$m" && say FAIL "spec_vs_brief views_$m: the sed did not change the Makefile"; done
 bcase views_one    planted views 1 "^FAIL .*the gate does not read the extracted view" "VIEWS := schematic" -- -makefile "$R/Makefile.views"
-bcase views_bench  planted views 1 "^FAIL row 'current': make sim does not run tb_current in view extracted" "tb_current dropped from BENCHES" -- -makefile "$R/Makefile.benches"
+bcase views_bench  planted views 1 "^FAIL row 'ota_current': make sim does not run tb_current in view extracted" "tb_current dropped from BENCHES" -- -makefile "$R/Makefile.benches"
 bcase views_corner planted views 1 "^FAIL .*the gate's corners \(tt:27 ss:85 ff:-40\) are not the rows of spec/corners.tsv" "the gate's corners not the corner table's" -- -makefile "$R/Makefile.corners"
 bcase pend_view    planted views 1 "^FAIL .*pending entry 'noise@layout' names a view the gate does not read" "a pending entry for an ungated view" -- -pending $d/pending_badview.tsv
 # no kit

@@ -25,16 +25,21 @@ say() { if [ "$1" = PASS ]; then shift; echo "PASS $*"; else shift; echo "FAIL $
 rcname() { case $1 in 0) echo pass;; 1) echo fail;; 2) echo malformed;; 3) echo nokit;; *) echo "exit $1";; esac; }
 
 echo "== A cross-checks (make xcheck)"
-make -s -j"$J" R="$R/r" xcheck > "$R/xcheck.log" 2>&1; rc=$?
+# XC_R: a run folder to build in; the test runner passes the sign-off's folder (its benches and
+# cross-check runs are then up to date and make only compares); alone, the suite builds its own
+XR=${XC_R:-$R/r}
+make -s -j"$J" R="$XR" xcheck > "$R/xcheck.log" 2>&1; rc=$?
 if ! grep -q '^XCHECK:' "$R/xcheck.log"; then
     tail -20 "$R/xcheck.log" | sed 's/^/  /'; say FAIL "xcheck: make xcheck exit $rc before the compare (see $R/xcheck.log)"
 else
     for id in $(awk -F'\t' '!/^#/ && NF==10 {print $1}' spec/xcheck.tsv | awk '!s[$0]++'); do
         lines=$(awk -v id="$id" '$1==id' "$R/xcheck.log")
         nl=$(echo "$lines" | grep -c .); np=$(echo "$lines" | grep -c ' PASS$')
+        # pairs expected: 3 corners per view the id's rows name (* = schematic and extracted)
+        ne=$(awk -F'\t' -v id="$id" '!/^#/ && $1==id {n += ($2=="*") ? 6 : 3} END {print n+0}' spec/xcheck.tsv)
         echo "$lines" | sed 's/^/  /'
-        if [ "$nl" -eq 6 ] && [ "$np" -eq 6 ]; then say PASS "xcheck $id: 2 views x 3 corners within tolerance"
-        else say FAIL "xcheck $id: $np of $nl pairs within tolerance (6 expected: 2 views x 3 corners)"; fi
+        if [ "$nl" -eq "$ne" ] && [ "$np" -eq "$ne" ]; then say PASS "xcheck $id: $ne pairs (views x 3 corners) within tolerance"
+        else say FAIL "xcheck $id: $np of $nl pairs within tolerance ($ne expected: views x 3 corners)"; fi
     done
     grep '^XCHECK:' "$R/xcheck.log" | sed 's/^/  /'
     [ $rc -eq 0 ] && say PASS "xcheck: make xcheck exit 0" || say FAIL "xcheck: make xcheck exit $rc"
@@ -43,10 +48,10 @@ fi
 echo "== B the compare gate (flow/xcheck.tcl) on planted values"
 T=$R/gate; rm -rf "$T"; mkdir -p "$T"
 av() { awk -F'\t' -v k="$2" '$1==k {print $2}' "$1"; }
-A_pm=$(av "$R/r/sim/schematic/tb_loop-tt-27/results.tsv" dm_pm_deg)
-B_pm=$(av "$R/r/xcheck/schematic/xc_loop-tt-27/results.tsv" xc_dm_pm_deg)
-A_id=$(av "$R/r/sim/schematic/tb_current-tt-27/results.tsv" idd_a)
-B_id=$(av "$R/r/xcheck/schematic/xc_current-tt-27/results.tsv" isum_vdd_a)
+A_pm=$(av "$XR/sim/schematic/tb_loop-tt-27/results.tsv" dm_pm_deg)
+B_pm=$(av "$XR/xcheck/schematic/xc_loop-tt-27/results.tsv" xc_dm_pm_deg)
+A_id=$(av "$XR/sim/schematic/tb_current-tt-27/results.tsv" idd_a)
+B_id=$(av "$XR/xcheck/schematic/xc_current-tt-27/results.tsv" isum_vdd_a)
 if [ -z "$A_pm" ] || [ -z "$B_pm" ] || [ -z "$A_id" ] || [ -z "$B_id" ]; then
     say FAIL "gate: no real dm_pm / idd results from part A to plant from"
 else
@@ -95,7 +100,7 @@ else
 fi
 
 echo "== C the benches' own gates"
-N=$R/r/netlist
+N=$XR/netlist
 bench() { # NAME WANT PATTERN DECK NETLIST CORNER TEMP WHAT
     local name=$1 want=$2 pat=$3 deck=$4 net=$5 c=$6 t=$7 what=$8 d=$R/bench-$1
     tclsh flow/run_bench.tcl "$deck" "$net" "$c" "$t" "$d" > "$d.log" 2>&1; local rc=$?

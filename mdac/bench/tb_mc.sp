@@ -79,7 +79,7 @@ strcmp cc $cap cap_typ
 strcmp cr $res res_typ
 let notyp = abs($cm) + abs($cc) + abs($cr)
 if notyp > 0
-  echo ERROR: tb_mc: mismatch needs the corner tt-typ-typ (the kit has no mismatch around process corners); got @MOS@ @CAP@ @RES@
+  echo ERROR: tb_mc: mismatch needs the corner tt-typ-typ (the kit has no mismatch around process corners), got @MOS@ @CAP@ @RES@
 else
   setseed @SEED@
   mc_source

@@ -1,0 +1,108 @@
+#!/usr/bin/env tclsh
+# mc_stats.tcl RUNROOT PREFIX N OUT.tsv SUMMARY.tsv
+# Statistics of a fixed-seed Monte Carlo run: one sample per run folder RUNROOT/PREFIX<seed>
+# for exactly the seeds 1..N (PREFIX includes its separator, e.g. "s" for RUNROOT/s1 .. s40); other
+# folders (a longer run's seeds) are not read, so a short form and a sign-off run can share RUNROOT.
+# Each folder must hold the results.tsv that flow/run_bench.tcl writes for a passed run; a
+# folder without it (a failed run: results.failed.tsv or nothing) stops the script.
+# Fails (exit 1, a message naming the folder or key) when: a seed folder of 1..N is missing; a
+# sample has no results.tsv; a value is not a finite number; samples print different key sets;
+# a results.tsv holds a "seed" figure different from its folder's seed.
+# Writes OUT.tsv: one line per key (the figure "seed" is not a statistic and is left out):
+#   key  n  mean  sigma  min  max       (sigma: sample standard deviation, n - 1)
+# and SUMMARY.tsv in results.tsv form for the spec gate:
+#   KEY_worst  max |x| over the samples      KEY_mean  mean      KEY_sigma  sigma
+#   mc_samples n
+# Prints a table. Exit 2: usage error or unreadable file.
+proc die {code msg} { puts stderr "mc_stats: $msg"; exit $code }
+if {[llength $argv] != 5} { die 2 "usage: mc_stats.tcl RUNROOT PREFIX N OUT.tsv SUMMARY.tsv" }
+lassign $argv root prefix nexp out summary
+if {![file isdirectory $root]} { die 2 "RUNROOT '$root' is not a folder" }
+if {![string is integer -strict $nexp] || $nexp < 2} { die 2 "N '$nexp' must be an integer >= 2" }
+
+proc finite {v} {
+    expr {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]}
+}
+# sample folders: PREFIX followed by the seed, seeds 1..N, each one required
+set seeds {}
+for {set i 1} {$i <= $nexp} {incr i} {
+    if {![file isdirectory [file join $root $prefix$i]]} { die 1 "$root: no folder $prefix$i (seed $i of 1..$nexp)" }
+    lappend seeds $i
+}
+set keys {}
+set vals [dict create]
+foreach s $seeds {
+    set dir [file join $root $prefix$s]
+    set rf [file join $dir results.tsv]
+    if {![file exists $rf]} {
+        set why [expr {[file exists [file join $dir results.failed.tsv]] ? "the run failed (results.failed.tsv)" : "no results.tsv"}]
+        die 1 "$dir: $why"
+    }
+    if {[catch {open $rf} f]} { die 2 "cannot read $rf" }
+    set got [dict create]
+    foreach line [split [read $f] \n] {
+        if {[string trim $line] eq ""} continue
+        set r [split $line \t]
+        if {[llength $r] != 2} { close $f; die 1 "$rf: malformed line '$line'" }
+        lassign $r k v
+        if {![finite $v]} { close $f; die 1 "$rf: $k = '$v' is not a finite number" }
+        if {[dict exists $got $k]} { close $f; die 1 "$rf: $k twice" }
+        dict set got $k $v
+    }
+    close $f
+    if {[dict size $got] == 0} { die 1 "$rf: no figures" }
+    if {[dict exists $got seed]} {
+        if {[dict get $got seed] != $s} { die 1 "$rf: seed [dict get $got seed] in a folder of seed $s" }
+        dict unset got seed
+    }
+    set ks [lsort [dict keys $got]]
+    if {$keys eq ""} {
+        set keys $ks
+    } elseif {$ks ne $keys} {
+        die 1 "$rf: keys {$ks} differ from the first sample's {$keys}"
+    }
+    dict for {k v} $got { dict lappend vals $k $v }
+}
+set n [llength $seeds]
+set rows {}
+foreach k $keys {
+    set xs [dict get $vals $k]
+    set sum 0.0
+    foreach x $xs { set sum [expr {$sum + $x}] }
+    set mean [expr {$sum / $n}]
+    set ss 0.0
+    foreach x $xs { set ss [expr {$ss + ($x - $mean) ** 2}] }
+    set sigma [expr {sqrt($ss / ($n - 1))}]
+    set mn [tcl::mathfunc::min {*}$xs]
+    set mx [tcl::mathfunc::max {*}$xs]
+    set worst [expr {max(abs($mn), abs($mx))}]
+    foreach v [list $mean $sigma $worst] {
+        if {![finite $v]} { die 1 "$k: statistic '$v' is not a finite number" }
+    }
+    lappend rows [list $k $n $mean $sigma $mn $mx $worst]
+}
+file mkdir [file dirname [file normalize $out]]
+set f [open $out w]
+puts $f "# key\tn\tmean\tsigma\tmin\tmax"
+foreach r $rows {
+    lassign $r k nn mean sigma mn mx
+    puts $f [format "%s\t%d\t%.6g\t%.6g\t%.6g\t%.6g" $k $nn $mean $sigma $mn $mx]
+}
+close $f
+file mkdir [file dirname [file normalize $summary]]
+set f [open $summary.tmp w]
+foreach r $rows {
+    lassign $r k nn mean sigma mn mx worst
+    puts $f [format "%s_worst\t%.6g" $k $worst]
+    puts $f [format "%s_mean\t%.6g" $k $mean]
+    puts $f [format "%s_sigma\t%.6g" $k $sigma]
+}
+puts $f "mc_samples\t$n"
+close $f
+file rename -force $summary.tmp $summary
+puts [format "Monte Carlo: %d samples, seeds %d..%d (%s%s)" $n [lindex $seeds 0] [lindex $seeds end] [file join $root $prefix] <seed>]
+puts [format "%-18s %4s %12s %12s %12s %12s %12s" key n mean sigma min max worst]
+foreach r $rows {
+    lassign $r k nn mean sigma mn mx worst
+    puts [format "%-18s %4d %12.5g %12.5g %12.5g %12.5g %12.5g" $k $nn $mean $sigma $mn $mx $worst]
+}

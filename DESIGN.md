@@ -20,24 +20,184 @@ commands below print the passages this record leans on.
 | stage-1 residue range | +-Vref/2 | +-0.5 V differential, 0.25 V per side around 0.6 V | same SHA-less 2-bit, gain-2 plan (half-swing margin) |
 | OTA DC gain | 46 dB typ, 41.8 dB worst (Table 2) | >= 50 dB at every corner | brief's binding row |
 | OTA topology | two-stage Miller, Rz, first-stage load with Rb in parallel (eq. 16) | the same, PMOS input pair, Rb self-biased NMOS loads bypassed by Cb, cross-coupled pair for gain, second-stage CMFB | see "Stage-1 OTA" |
-| sampling capacitance | 2 pF (sec. 2) | CS = 2 pF per side (4 units of 0.5 pF), CF = 1 pF | kT/C for the 140 uV noise row (below) |
+| sampling capacitance | 2 pF (sec. 2) | CS = 2 pF per side (4 units of 0.5 pF), CF = 0.85 pF + trim (0.99 pF at code 64) | kT/C for the 140 uV noise row; CF shrunk so the trim is centred ("Milestone 1") |
+| C_F trim | 7-bit binary, 64 "F" total, start at 1000000 | 7-bit binary, unit = the smallest cap_cmim (2.17 fF, 0.22 %/code) | no smaller MIM in this kit ("Milestone 1", trim) |
+| stage-1 DAC | eq. 2, 4 caps | units 1-3 to +-Vref by the three comparators, unit 4 to VCM | residue 2 Vin - (Vref/2)(2k - 3) with 4 units and 3 decisions |
 
-No limit of the brief's table has been changed: every row stands at the
+No limit of the brief's table has been changed ("Milestone 1" confirms each row): every row stands at the
 brief's figure (`spec/spec.tsv`, columns `brief_limit` and `limit`). A limit
 that is changed gets its reason here as a line
 ``- `ID` limit BRIEF -> LIMIT UNIT: reason``; `flow/spec_vs_brief.tcl` (run
 by `make gate`) fails a changed limit without one, or one changed by more
 than 2x (6 dB, 10 deg).
 
+## Milestone 1: the table from hand analysis, confirmed row by row
+
+The brief's first milestone: recompute the port from the paper's equations, then confirm or revise
+each binding row once (by 2x at most, with its reason); after this section the table is fixed.
+The paper's passages (print them; nothing is retyped here):
+
+    sed -n 72,76p ../shared/reference/000_bb5ae8205b02bbe9.txt    # eq. 1: SHA-less aperture bound
+    sed -n 84p ../shared/reference/000_bb5ae8205b02bbe9.txt       # 2-bit stage 1, residue within +-Vref/2
+    sed -n 86,92p ../shared/reference/000_bb5ae8205b02bbe9.txt    # eq. 2: residue of the 4-unit MDAC
+    sed -n 102,108p ../shared/reference/000_bb5ae8205b02bbe9.txt  # eq. 4-5: finite gain, beta
+    sed -n 110,112p ../shared/reference/000_bb5ae8205b02bbe9.txt  # eq. 6: third-order gain error
+    sed -n 133p ../shared/reference/000_bb5ae8205b02bbe9.txt      # CS = 2 pF, CF shrunk for gain 2
+    sed -n 164,166p ../shared/reference/000_bb5ae8205b02bbe9.txt  # 7-bit binary trim across CF, LMS
+    sed -n 179,181p ../shared/reference/000_bb5ae8205b02bbe9.txt  # eq. 13: segment offsets removed digitally
+    sed -n 200,212p ../shared/reference/000_bb5ae8205b02bbe9.txt  # eq. 14-15: OTA gain and GBW
+    grep -n "Binding rows" -A7 ../shared/reference/brief.md         # the six rows
+
+### Supply, reference, full scale
+- VDD = 1.2 V (paper 1.1 V). Vref = VRP - VRN = 1.1 V - 0.1 V = 1 V differential (paper 1.4 V);
+  full scale +-Vref = 2 Vpp differential (brief), input CM 0.6 V, each side 0.1-1.1 V.
+- 1 LSB (12 bits) = 2 V / 4096 = 0.488 mV; quantisation noise LSB/sqrt(12) = 141 uV rms.
+
+### The 2-bit stage: DAC levels, residue range, comparator budget
+- Eq. 2 with 4 unit caps CS (0.5 pF each) and CF = 2 units: gain CS/CF = 2. Three comparators at
+  -Vref/2, 0, +Vref/2 split the input into 4 segments k = 0..3 (thermometer D1..D3). In hold,
+  unit i = 1..3 goes to +Vref (P side VRP, N side VRN) when Di = 1, else to -Vref; unit 4 goes to VCM:
+  residue R = 2 Vin - (Vref/2)(2k - 3), i.e. DAC levels -1.5, -0.5, +0.5, +1.5 V; ideal R is within
+  +-Vref/2 = +-0.5 V (paper line 84: half the swing kept as margin, line 179).
+- Redundancy: the back end (stages 2-5 and the flash, 11 bits) digitises +-Vref, so a sub-ADC error
+  e (input referred) moves R by 2e and is corrected digitally while |R| <= Vref. The OTA must settle
+  and stay linear over that swing, so the budget is set by the OTA, not by the back end: the largest
+  residue is +-0.75 V (0.375 V per side around 0.6 V); a 1.0 V residue drives M6-M8 out of saturation
+  (issue 6's independent check). 0.75 V = 0.5 V + 2 x 110 mV (comparator error) + 30 mV (the MDAC's
+  own output offset, design row `mc_offset`, measured by the Monte Carlo).
+- Comparator budget (issue 8 designs to it), 110 mV input referred: offset 3 sigma <= 50 mV;
+  SHA-less aperture error (eq. 1): the MDAC samples at its top-plate switch, the comparators at their
+  own clock edge; a full-scale Nyquist input (25 MHz, 1 V peak) moves 0.157 V/ns, so a skew (clock
+  and RC mismatch of the two paths) of 0.19 ns costs 30 mV; threshold (reference ladder) error and
+  kickback <= 30 mV. Eq. 1 itself (2^M < 1/(2 pi f0 dt), M = 2) allows dt < 1.6 ns: the paper's
+  bound is looser than the budget because it counts only the redundancy of one bit.
+
+### Settling budget in the 8 ns hold phase (settling row)
+- Period 20 ns (50 MS/s): P1E (top-plate switch, output short, CF reset) 0-10 ns, P1 (input gates)
+  0-10.2 ns, gap 1 ns (comparator latch and DAC logic, issue 8), P2 (hold) 11-19 ns, gap 0.5 ns.
+  The 8 ns are counted from the P2 edge at the block's pin (the clock buffers' delay is inside).
+- Error <= 0.49 mV out of the largest 0.75 V step: ln(0.75/0.49e-3) = 7.3 time constants.
+  Slewing: the second stage sinks or sources 0.64 mA per side into ~1.8 pF (CL + CF(1 - beta)),
+  0.36 V/ns, about 1 ns for the 0.375 V single-ended step; DAC switch turn-on ~0.1 ns. Linear
+  settling gets ~6.9 ns: tau <= 0.94 ns, loop crossover beta*GBW >= 170 MHz (phase margin >= 55 deg
+  keeps the step response within a few % of one pole).
+- Eq. 15 with N - M + 1 = 12 - 2 + 1 = 11 bits, t_s = 6.9 ns, beta = 1/3: f_u > 11 ln2 /
+  (2 pi beta t_s) = 528 MHz, beta f_u = 176 MHz: the same bound. The OTA's measured loop crossover
+  (tb_loop at beta = 1/3) is 169-313 MHz schematic, 154-276 MHz extracted ("Measured figures"); in
+  the MDAC beta is lower (0.23-0.26 at 200 MHz, tb_noise beta_hf), so the real crossover is ~20 %
+  lower: settling is the row that sizes the OTA's GBW.
+
+### OTA gain from the gain-error equations (gain row)
+- Eq. 4: the finite gain scales the residue by 1/(1 + 1/(A beta)). Eq. 14 without calibration
+  (first-order error below one back-end LSB) would need A beta >= 2^11, A >= 76 dB at beta = 1/3:
+  out of reach of a two-stage OTA at 1.2 V in this kit (the NMOS intrinsic gain is 22-27). The
+  paper's way (eq. 14 text, line 200): the C_F trim removes the first-order error, so A only has to
+  keep the error small and steady: at 50 dB and beta = 0.17 (the low-frequency beta, with the input
+  pair's Miller capacitance, tb_noise beta_lf) 1/(A beta) = 1.9 %; measured static gain error
+  at code 64: see "Stage-1 MDAC network". What calibration cannot remove is the change of A over the
+  residue swing (eq. 6); that is counted by the INL row.
+- Row "OTA DC gain >= 50 dB": confirmed (measured 53.7-58.3 dB; the trim covers 1/(A beta)).
+
+### Sampling capacitance from kT/C, and the noise budget (noise row)
+- Row limit 140 uV rms = the 12-bit quantisation noise (141 uV): thermal noise equal to it costs
+  3 dB of SNR (71 dB instead of 74 dB).
+- Sampled noise (kT/C), input referred, per side kT Ct / CS^2, differential 2 kT Ct / CS^2: the
+  top-plate switch opens first and freezes the charge of the summing node, whose variance is kT Ct
+  with Ct every capacitance on that node with its other plate at AC ground: CS (4 units), CF, all
+  127 trim units (set ones reset with CF, clear ones on VCM), the OTA's input capacitance and the
+  switch junctions. In hold the charge appears at the output as q/CF and at the input as q/CS.
+- The OTA's input pair has a gain of ~30 to the opposite first-stage drain, so its Cgd adds ~2 pF to
+  the summing node below ~5 MHz (Miller). The switch's noise is sampled over the network's bandwidth
+  (top-plate switch ~70 ohm, Ct ~3.6 pF: ~0.6 GHz), where that extra capacitance is gone (it spans
+  ~1 % of the band), so Ct is taken at 100 MHz. Hand figure: CS 2.01 pF + CF 0.85 pF + trim
+  0.28 pF + OTA input ~0.5 pF = 3.6 pF, kT/C = sqrt(2 kT 3.6 pF)/2.01 pF = 86 uV at 27 C, 94 uV at
+  85 C. Ct at 1 MHz (5.1-6.4 pF) is printed beside it as an upper bound (91-125 uV).
+- That leaves sqrt(140^2 - 94^2) = 104 uV for the hold phase (OTA and switches), input referred,
+  i.e. 208 uV at the output. CS = 2 pF (paper line 133) is kept: doubling it halves the kT/C power but
+  doubles the OTA's load and current for the same settling; the OTA's hold noise is the larger term
+  (measured below) and is what the next issue re-sizes.
+- Measurement (tb_noise): hold-phase .noise of v(outp,outn) (transistor switches biased on,
+  summing nodes held at 0.35 V by 1 MH), the output density integrated over 1 kHz-10 GHz (1 kHz: a
+  1 ms record; the parts below 1 MHz and above 1 GHz are printed), divided by the stage gain G
+  measured in the same bench (AC through the DAC at 10 kHz); plus kT/C as above; total
+  sqrt(hold^2 + kTC^2).
+- Row "<= 140 uV": confirmed. It is missed today (the OTA's first stage: below); it stays pending
+  with its measured value until the OTA is re-sized.
+
+### Feedback factor with the OTA's input capacitance
+- beta = CF_eff / Ct = 0.99 pF / 3.6 pF = 0.27 at 100-200 MHz (measured beta_hf 0.23-0.26), and
+  0.15-0.19 at low frequency (measured beta_lf) with the Miller term: the static gain error follows
+  the low-frequency beta, the settling the high-frequency one. The loop-probe row (pm, at beta = 1/3
+  with CF = 1 pF, CS = 2 pF) stays as the brief states it; the MDAC's own loop is lower in beta and so
+  more stable.
+
+### C_F trim array: range and step
+- Step: the smallest cap_cmim (1.15 um square: MIM.a 1.14 um, MIM.f 1.30 um^2) is 2.17 fF, 0.22 %
+  of CF_eff (0.99 pF) per code; the binary array 1..64 units spans 127 codes, +17 % (code 0) to
+  -12 % (code 127) around gain 2 at code 64 (CF fixed part 2 x 16.79 um = 0.85 pF, shrunk from
+  1 pF as the paper does, line 133, so that the finite-gain error is centred).
+- What it must cover: the finite-gain error over corners and temperature, CS/CF mismatch (MC below)
+  and the area/perimeter ratio change of the cap corners: a few %, well inside; the design row
+  `trim_headroom` (codes left at either end) is gated.
+- Residual after trim: half a step, +-0.11 %, is a sawtooth of +-0.11 % x 0.25 V = +-0.27 mV
+  (+-0.56 LSB) across each segment, the largest term of the INL budget; a finer LSB needs a series
+  (bridge) cap or a digital residual-gain correction, to be decided with the calibration issue.
+
+### Current budget (current row)
+- OTA 2.02-2.28 mA with its reference (tb_current; design row `ota_current` <= 2.4 mA); switches,
+  clock buffers and DAC logic 0.35-0.52 mA (tb_stage_current minus the OTA, highest at ff/-40);
+  the MDAC without comparators draws 2.41-2.78 mA (tb_stage_current). That leaves 0.22 mA at the
+  worst corner for the three comparators and their clocking (issue 8: dynamic latches without
+  static preamplifiers, ~70 uA each at most). Row "<= 3 mA": confirmed.
+
+### INL and calibration (INL row)
+- Foreground calibration at power-up, at the operating temperature (paper fig. 6, lines 164-166 and
+  179-185): stages 5 to 1, the trim code found by LMS on the measured stage gain (the gain bench
+  finds the same code by bisection on the static gain), then the stage-1 segment offsets measured
+  at the three transitions and subtracted digitally (eq. 13). Re-calibrate when the temperature
+  moves enough to shift the gain by half a step (measured drift below).
+- Counted: the 12-bit transfer curve after calibration, endpoint fit, |INL| <= 1 LSB at every code
+  and no missing codes (DNL > -1 LSB), in the behavioural loop with extracted capacitor weights over
+  40 fixed-seed Monte Carlo samples, plus the stage-1 segment transitions at transistor level.
+- Row "|INL| <= 1 LSB": confirmed; pending until the comparators, the back end and the calibration
+  exist.
+
+### The rows
+| row | brief | in force | decision |
+|---|---|---|---|
+| OTA DC gain | >= 50 dB | 50 dB | confirmed: the trim removes 1/(A beta); 50 dB keeps it near 2 % |
+| loop PM at beta = 1/3 | >= 55 deg | 55 deg | confirmed: the step response of the settling budget |
+| settling in 8 ns | <= 0.49 mV | 0.49 mV | confirmed: 1 LSB at the residue (0.5 LSB at the input) |
+| noise | <= 140 uV | 140 uV | confirmed: the quantisation noise of 12 bits |
+| stage-1 current | <= 3 mA | 3 mA | confirmed: OTA + switches + comparators as above |
+| INL | <= 1 LSB | 1 LSB | confirmed |
+
+No limit is changed. The table is fixed from here on.
+
+### How each row is measured
+- settling (tb_settle): per step, cycle 0 samples the input giving the opposite residue and holds it
+  (the memory of the previous conversion), cycle 1 samples the step's input; outputs shorted and CF
+  reset during sampling. Steps: the nominal +-0.5 V at Vin = 0 (segments 1 and 2) and at the full-scale
+  ends Vin = -+1 V (segments 0 and 3), and the largest residue of the redundancy budget, +-0.75 V, in an
+  inner (Vin = +-0.125 V) and an outer segment (Vin = -+0.375 V). Error = |V(8 ns after the P2 edge) -
+  V(60 ns)|; the settled value must move less than 20 uV over its last 20 ns. The static error (settled
+  against the ideal residue) is reported apart, per step. Figure: the largest error.
+- noise (tb_noise): as above.
+- current (tb_stage_current): average VDD current over the fourth 20 ns period, clocked, with the
+  largest residue every cycle, plus IBIAS; reference currents printed apart.
+- gain, pm: the OTA's benches (tb_gain, tb_loop) as before.
+- INL: as above (later issues).
+
 ## Stage-1 MDAC load on the OTA (what the OTA is sized against)
 
-- Sampling capacitor CS (per side) from kT/C: differential sampled noise is
-  2kT/CS. With CS = 2 pF it is 64 uV rms, leaving sqrt(140^2 - 64^2) = 125 uV
-  rms for the OTA and switch noise in the hold phase. CS = 4 units of 0.5 pF
-  (cap_cmim 18.26 um square, 1.5 fF/um^2): the unit the CF trim array and the
-  segment caps are built from. CF = 2 units = 1 pF for gain 2.
-- Feedback factor beta = CF/(CF + CS + Cin) = 1/3 nominal (Cin, the PMOS
-  input gate capacitance, lowers it to ~0.30; the benches include it).
+- Sampling capacitor CS (per side) from kT/C: CS = 4 units of 0.5 pF (cap_cmim
+  18.26 um square, 1.5 fF/um^2). The sampled noise is 2kT Ct/CS^2 with Ct all
+  the summing node's capacitance (86 uV at 27 C, not the 2kT/CS = 64 uV first
+  written here): "Milestone 1" has the budget. CF = 0.85 pF + trim.
+- Feedback factor: the OTA's loop rows use beta = 1/3 (CF = 1 pF, CS = 2 pF, as
+  the brief's PM row states); in the MDAC beta is 0.23-0.26 at the crossover and
+  0.15-0.19 at low frequency (the input pair's Miller capacitance), measured by
+  tb_noise.
 - Load CL per side: stage-2 sampling capacitance 1 pF (stage 2 scaled by its
   interstage gain of 2) + 0.1 pF for stage-2 comparators and wiring = 1.1 pF
   (cap_cmim 27.08 um square in the benches).
@@ -88,14 +248,78 @@ Hand sizing, then checked by the benches (`make sim`):
   ~200 MHz). The measured crossover and phase margin of the loop at the
   corners are in "Measured figures" below (generated from the benches).
 - Noise (noise row): OTA thermal noise in the hold phase, output-referred,
-  is ~2kT(1 + g_m3/g_m1)gamma/(beta Cc); referred to the input through the
-  gain of 2 it is ~70-110 uV for Cc = 0.73 pF. A first .noise run of the
-  closed loop (1 MHz-10 GHz) gave 72 uV input-referred; with 64 uV of kT/C
-  the total is ~97 uV against 140 uV. The row stays pending until the MDAC
-  bench with its switches measures it.
+  is ~2kT gamma(1 + g_m3/g_m1)/(beta Cc). The figure first written here (72 uV
+  input referred from a .noise of the bare closed loop) does not reproduce:
+  the MDAC noise bench measures 158-181 uV of hold noise at the input and a
+  total of 177-206 uV with kT/C ("Milestone 1", "Stage-1 MDAC network"); the
+  hand formula with the measured gm, gamma (~1.35), beta and Cc gives 0.8-1.0
+  of the OTA's part. The OTA misses the row; the next issue re-sizes it.
 - Current: 600 uA (first stage) + 2 x 640 uA (second) + 100 uA (CMFB) + 100 uA
-  (bias) + 20 uA (divider) = 2.1 mA; the 3 mA row leaves ~0.8 mA for the
-  three dynamic comparators and their preamps.
+  (bias) + 20 uA (divider) = 2.1 mA; the stage-1 budget is in "Milestone 1"
+  (design row `ota_current` <= 2.4 mA).
+
+## Stage-1 MDAC network (mdac/mdac.spice)
+
+The network of eq. 2 around the OTA, per side (P shown; N mirrored), schematic view:
+- CS: 4 unit cap_cmim (18.26 um, 0.503 pF at cap_typ), bottom-plate sampled. Top plates on the
+  summing node (the OTA's inverting input for that side), held at VCMI (0.35 V) during P1E by an
+  NMOS top-plate switch (20/0.13 um, ~70-85 ohm) that opens first; bottom plates on the input through
+  CMOS transmission gates (NMOS 40 um + PMOS 80 um, no bootstrap: 100-150 ohm at mid-scale, 20-90 ohm at
+  the ends) during P1, opened 0.2 ns later, so their charge injection does not reach the sampled charge.
+- DAC in hold (P2): units 1-3 to VRP (PMOS 30/0.13 um, |Vgs| = 1.1 V, ~80-95 ohm) or VRN (NMOS
+  10/0.13 um, ~70-85 ohm) by D1-D3; unit 4 to VCM through a transmission gate (30 + 60 um, ~140-200 ohm).
+  The gating (NAND/NOR of P2 and Di) and the clock buffers are inside the block; D1-D3, the phases
+  and the references come in at pins (the comparators come in issue 8).
+- CF: 2 x cap_cmim 16.79 um (0.851 pF) from the summing node to the feedback plate fp, plus the trim
+  array: bit k = 2^k units of 1.15 um (2.17 fF), far plates switched statically (trim code T0-T6) to
+  fp (set) or VCM (clear). fp goes to VCM during P1E (CF reset) and to the output in hold through a
+  transmission gate (40 + 80 um, ~100-150 ohm: its pole with CF, ~1 GHz, costs a few degrees of the
+  MDAC loop's margin). Outside hold OUTP and OUTN are shorted together (10 + 20 um).
+  Why fp is switched, not the output: resetting the output to VCM with CF on it (the first draft) made
+  the reset switch fight the OTA's drive, and the output left 0.12 V of the previous residue on CF
+  (measured: a residue of 0.377 V for 0.5 V).
+- Switch sizes from the milestone: every hold-phase switch's R times its capacitance is <= 0.15 ns,
+  under a sixth of the 0.94 ns settling time constant; the sampling network (input gate + top
+  plate switch, ~230 ohm, ~1.2 pF) settles in 0.3 ns, 35 time constants in the 10 ns of P1.
+- Test pins SUMP/SUMN (the summing nodes) for the benches' DC paths and probes; left open in use.
+
+<!-- mdac figures: begin (generated by flow/mdac_figures.tcl; `make mdac-figures` rewrites it, `make signoff` checks it) -->
+Measured by the MDAC benches, schematic view, per gated corner (spec/corners.tsv); trim code 64 unless said; `make mdac-figures` rewrites this block from the results and `make signoff` checks it.
+
+| corner | settling, worst step (mV) | +0.5 V step at Vin 0 (mV) | static error, worst step (mV) | noise total (uV) | hold (uV) | kT/C (uV) | Ct 100 MHz (pF) | beta lf / hf | G code 64 | trim code | trimmed error (%) | current (mA) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt:27 | 0.899 | 0.186 | 13.4 | 185 | 164 | 86 | 3.63 | 0.172 / 0.256 | 1.9720 | 57 | +0.101 | 2.605 |
+| ss:27 | 5.267 | 0.258 | 16.4 | 184 | 166 | 79 | 3.68 | 0.178 / 0.251 | 1.9708 | 57 | +0.019 | 2.462 |
+| ff:27 | 0.341 | 0.122 | 11.0 | 193 | 170 | 92 | 3.39 | 0.165 / 0.252 | 1.9692 | 57 | -0.030 | 2.709 |
+| ss:-40 | 5.687 | 0.221 | 21.8 | 185 | 172 | 67 | 3.41 | 0.167 / 0.229 | 1.9503 | 53 | -0.085 | 2.515 |
+| ss:85 | 4.361 | 0.336 | 15.0 | 190 | 168 | 88 | 3.80 | 0.186 / 0.258 | 1.9705 | 57 | +0.013 | 2.427 |
+| ff:-40 | 0.425 | 0.108 | 12.1 | 177 | 158 | 82 | 3.40 | 0.154 / 0.249 | 1.9729 | 58 | -0.057 | 2.783 |
+| ff:85 | 0.476 | 0.135 | 10.7 | 206 | 179 | 101 | 3.38 | 0.174 / 0.254 | 1.9670 | 56 | +0.072 | 2.648 |
+| ss.bcs.bcs:85 | 0.712 | 0.252 | 17.0 | 206 | 181 | 99 | 3.25 | 0.172 / 0.252 | 1.9626 | 55 | +0.068 | 2.407 |
+| ss.bcs.bcs:-40 | 2.175 | 0.254 | 21.7 | 196 | 180 | 76 | 2.98 | 0.153 / 0.228 | 1.9507 | 53 | -0.072 | 2.490 |
+| ss.wcs.bcs:85 | 4.713 | 0.151 | 15.0 | 186 | 164 | 88 | 3.80 | 0.187 / 0.259 | 1.9704 | 57 | +0.006 | 2.429 |
+<!-- mdac figures: end -->
+
+### What the benches found: the OTA carries the previous conversion into the next
+The settling and gain benches sample and hold a previous cycle first (the opposite residue). With
+that, the OTA's first-stage differential node (x1 - x2) does not return to rest during the 10 ns
+sampling phase: shorting the outputs at the end of hold kicks it through Cc, and with the output
+held it relaxes only with R_I (Cc + Cx), ~10-20 ns (the cross-coupled pair raises R_I). At the end
+of sampling it still holds 18 mV (tt) to 244 mV (ss/27, the +0.75 V step), and the input pair's
+gate-drain charge that goes with it is sampled onto the summing node. Measured:
+- settling: the nominal +-0.5 V steps at Vin = 0 settle to 0.11-0.34 mV at every corner (inside
+  0.49 mV), but the +-0.75 V steps and the full-scale ends miss, most at ss (up to 5.7 mV at ss/-40):
+  the hold phase starts from a state that depends on the previous residue and the input;
+- static gain: the gain measured with 10 ns of sampling is 1.9-3.4 % lower than after 100 ns
+  (tb_trim `sampling_loss_pct`); with the previous cycle at the same input instead of the opposite
+  one the gain at tt is 2.040 instead of 1.972: ~1.7 % of the previous residue is carried over.
+  The trim absorbs the mean; the history-dependent part is an INL error no static trim removes.
+- what-if (scratch, not a gated bench): an ideal switch across x1-x2 during P1E removes it: all eight
+  steps settle to <= 0.47 mV at tt and the static errors become the same relative gain error for
+  every step (+0.55 to +0.66 %).
+The fix belongs to the OTA (a first-stage reset during sampling, and the cross-coupled pair's
+share of R_I): the next issue re-sizes the OTA against these benches. Until then the settling row
+stays pending in the schematic view with its measured figures.
 
 ## Measured figures, and the corners that bound them
 
@@ -139,6 +363,39 @@ Measured figures of the stage-1 OTA per view: the range over the gated corners (
   ~20 %; the measured range is in "Measured figures" below.
 - `out_cm` <= 30 mV: output common mode error; the residue swing of
   +-0.25 V per side leaves ~0.1 V of headroom to each output device at 30 mV.
+- `ota_current` <= 2.4 mA: the OTA's share of the 3 mA stage-1 row ("Milestone 1",
+  current budget), gated in both views while the MDAC's own current row waits for
+  its layout in the extracted view.
+- `trim_headroom` >= 16 codes: after calibration at a corner, codes left to the
+  nearer end of 0..127. The calibrated code moves by ~5 codes over the corners and
+  temperatures, capacitor and device mismatch by sigma ~0.6 code (Monte Carlo gain
+  error sigma / step); 16 codes (3.9 % of gain) leave room for both and for the
+  extracted view's parasitics.
+- `trim_residual` <= 0.125 %: |static gain error| at the calibrated code: half a
+  step (0.12-0.124 % at 0.24-0.25 %/code) plus 0.005 % for the measurement.
+- `mc_settle` <= 0.49 mV and `mc_offset` <= 30 mV: the worst of the Monte Carlo
+  samples (tt/27, the kit's mismatch sections, fixed seeds 1..40 in sign-off, the
+  first 8 in CI): settling of the nominal +-0.5 V steps, and the MDAC's output
+  offset (its share of the redundancy, "Milestone 1"). The rows are gated at tt/27
+  only (bench `tb_mc@tt:27`: the kit supports mismatch only around typical).
+
+## Monte Carlo (mdac/bench/tb_mc.sp, flow/mc_stats.tcl, `make mc`)
+
+One sample per run folder (`$(R)/sim/schematic/tb_mc-tt-27/s<SEED>`), `setseed SEED`
+then `mc_source`; the inputs and decisions are changed between the four transients
+with `alter`, because `alterparam` + `reset` re-reads the deck and draws a new circuit
+(measured: a drain current moved from 19.139 to 18.906 uA). The bench prints one
+drawn parameter of the input pair and one sampling cap before and after its
+transients and fails if they moved. The same seed gives the same numbers, bit for
+bit; the no-mismatch run gives the means. `flow/mc_stats.tcl` reads exactly seeds
+1..N and fails on a missing or failed sample.
+Measured (40 seeds, tt/27, code 64): output offset sigma 6.3 mV (worst 10.8 mV),
+almost all from the OTA (mismatch in the OTA alone: 6.8 mV; in the switches and caps
+alone: 0.38 mV). The OTA's own input offset is ~1.1 mV sigma (loads M3/M4 1.0 mV,
+input pair 0.6 mV) and the MDAC multiplies it by ~4.8 at the output (Ct/CF): bottom-plate
+sampling with the summing node held at VCMI does not cancel it. Gain error at code 64
+-1.96 % mean, sigma 0.14 % (0.6 code); settling of the nominal steps 0.18-0.26 mV;
+segment step error (DAC, 1 V apart) -7.6 mV mean, sigma 0.87 mV (removed digitally).
 
 ## Layout (ota/layout/ota_layout.tcl)
 
@@ -182,6 +439,11 @@ current are unchanged.
 - The x1 track cut open: LVS mismatch (both tools). The other LVS faults
   (pin swaps, a short, device parameters) are in tests/suite_lvs.sh: see
   "LVS: two tools".
+- Cc deleted (both Miller caps, XCC1 and XCC2, in the MDAC): the settling gate fails
+  on the nominal +-0.5 V steps (tests/run.sh section 7b, tt/27, ss/85 and ff/-40),
+  where the intact MDAC passes; the gate is run with an empty pending list, as it will
+  stand at release, because the settling row is pending today. Measured in
+  "Stage-1 MDAC network".
 
 ## LVS: two tools
 
@@ -318,7 +580,8 @@ figures" above.
 
 Each figure of the sign-off benches is held against a second bench that
 measures it another way, at tt/27, ff/85 (bounds gain, current and out_cm) and
-ss.bcs.bcs/85 (bounds the differential margin), schematic and extracted;
+ss.bcs.bcs/85 (bounds the differential margin), schematic and extracted (the
+MDAC's rows: schematic);
 `flow/xcheck.tcl` compares each pair with the tolerance of its row in
 spec/xcheck.tsv (which also says why), and fails on a missing, NaN or Inf
 figure. Every tolerance fails a factor of 2 and a swapped sign (the suite
@@ -332,6 +595,9 @@ past its tolerance).
 | output CM and its error | tb_gain: .op | xc_outcm_tran: end of a 3 us power-up transient (must have settled to 50 uV) | 0.5 mV | < 0.1 mV |
 | differential loop gain, crossover, PM | tb_loop: Tian at the second-stage drains | xc_loop: double injection at the OTA inputs (plain netlist) | 0.2 dB, 2 %, 0.5 deg | 0.03 dB, 0.73 %, 0.09 deg (extracted) |
 | CM loop gain, crossover, PM | tb_loop: Tian at the drains, symmetric | xc_loop: (1+Ta)(1+Tb) - 1, Ta at the M7 gates (`xcheck_net.tcl gate`), Tb (CM path through CF and the input pair, -20 dB, positive feedback) at the inputs with the M7 gates at AC ground | 0.1 dB; 2 %, 0.75 deg schematic; 7 %, 2.5 deg extracted | 0.0001 dB; 0.75 %, 0.40 deg; 4.4 %, 1.75 deg |
+| MDAC settling error (steps +0.5 V and +0.75 V), static error (+0.5 V) | tb_settle | tb_settle itself at reltol 1e-5 (10x tighter) and a 10 ps maximum step (5x smaller), first three steps | 5 %, 5 %, 2 % (schematic) | <= 0.32 %, <= 0.35 %, <= 0.02 % |
+| MDAC hold noise (input referred), stage gain | tb_noise: .noise of the MDAC in hold, output density integrated | xc_noise: the same OTA in a plain cap_cmim network, each switch a resistor of its op gds | 10 %, 0.5 % | 1.1-2.4 % (-0.7 to +2.6 % over 8 corners), < 1e-4 |
+| MDAC static gain at code 64 | tb_trim: transient slope of the settled residue after 100 ns of sampling | xc_gain: AC in hold, (CS/CF_eff)/(1 + 1/(A0 beta)) with A0 and beta measured, caps from the model formula | 0.2 % (the finite-gain term is 0.7-1.2 %, a factor 2 moves G by >= 0.36 %) | 0.02-0.03 % (0.09 % at ss/-40) |
 
 The extracted CM loop is the one pair that differs by more than rounding:
 route couplings from OUTP/OUTN to vbp (21 fF each), g3 and tail close loops
@@ -339,3 +605,9 @@ through the output break that neither gate break cuts, so Bode's
 factorisation leaves them out (removing the vbp couplings alone takes 0.5 deg
 of the 1.7 deg). Method B gives the lower margin (64.4 deg at ff/85 against
 66.2), still 14 deg above the cm_pm row.
+
+The MDAC's static gain is taken after 100 ns of sampling for the comparison: with
+the real 10 ns the OTA has not recovered from the previous conversion (the
+memory of "Stage-1 MDAC network"), which an AC analysis cannot see; the sign-off
+gain (10 ns) is 1.9-3.4 % below the AC prediction for that reason, and the trim
+takes it up (calibrated codes 53-58, where AC alone would say 66-69).
