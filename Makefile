@@ -28,7 +28,7 @@ XC_CORNERS := tt:27 ff:85 ss.bcs.bcs:85
 # Miller cap width (um): how probe_split.tcl tells Cc from the other caps
 CC_W := 22
 
-.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-extracted sim-mdac gate clean print-corners
+.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-extracted sim-mdac gate clean print-corners print-benches
 all: signoff
 
 kit:
@@ -129,7 +129,7 @@ SWEEP_MOS := tt ss ff sf fs
 SWEEP_CAP := typ bcs wcs
 SWEEP_RES := typ bcs wcs
 SWEEP_TEMPS := -40 27 85
-SWEEP_GRID := -mos "$(SWEEP_MOS)" -cap "$(SWEEP_CAP)" -res "$(SWEEP_RES)" -temps "$(SWEEP_TEMPS)" -views "$(VIEWS)"
+SWEEP_GRID := -mos "$(SWEEP_MOS)" -cap "$(SWEEP_CAP)" -res "$(SWEEP_RES)" -temps "$(SWEEP_TEMPS)" -views "$(VIEWS)" -benches "$(BENCHES)"
 define sweeprule
 $(R)/sweep/$(1)/$(2)-$(3)-$(4)/results.tsv: ota/bench/$(2).sp $(R)/netlist/$(1)$(if $(filter tb_loop,$(2)),_probe).spice flow/run_bench.tcl
 	@tclsh flow/run_bench.tcl ota/bench/$(2).sp $(R)/netlist/$(1)$(if $(filter tb_loop,$(2)),_probe).spice $(3) $(4) $$(@D) > /dev/null || { rm -f $$@; echo "sweep $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
@@ -203,6 +203,8 @@ test:
 
 print-corners:
 	@echo $(CORNERS)
+print-benches:
+	@echo $(BENCHES)
 
 clean:
 	rm -rf $(R)

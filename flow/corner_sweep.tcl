@@ -17,7 +17,8 @@
 #       SIMDIR/VIEW/BENCH-NAME-TEMP (make sim); the sweep columns are not checked.
 # OPTIONS: -spec FILE (spec/spec.tsv) -corners FILE (spec/corners.tsv) -views LIST
 #          -mos LIST -cap LIST -res LIST -temps LIST (the grid; default the full kit grid)
-# Rows: every row of the spec table that a bench measures, plus the differential loop crossover
+#          -benches LIST (the benches the sweep runs, e.g. the OTA's; default: every row's bench)
+# Rows: every row of the spec table that a bench of -benches measures, plus the differential loop crossover
 # (min; the settling row rests on it).  Rounding (= tolerance of every comparison): one unit of the
 # last digit shown: dB, deg: 0.01; MHz: 0.1; mA: 0.001; mV: 0.01.
 # Exit 0 pass; 1 a check failed, or a results file is missing, lacks a figure, or holds a
@@ -27,7 +28,7 @@ set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 set opt [dict create -spec spec/spec.tsv -corners spec/corners.tsv \
     -views {schematic extracted} -mos {tt ss ff sf fs} -cap {typ bcs wcs} -res {typ bcs wcs} \
-    -temps {-40 27 85}]
+    -temps {-40 27 85} -benches {}]
 set usage "usage: corner_sweep.tcl ?-spec F? ?-corners F? ?-views L? ?-mos L? ?-cap L? ?-res L? ?-temps L? report|check SWEEPDIR | design SWEEPDIR DESIGN.md ?-write? | design-gated SIMDIR DESIGN.md"
 while {[llength $argv] && [string index [lindex $argv 0] 0] eq "-"} {
     set o [lindex $argv 0]
@@ -81,6 +82,8 @@ set figs {}
 foreach r $spec {
     dict with r {
         if {$bench eq "-"} continue
+        # rows of benches the sweep does not run (the MDAC's: gated at the corners of spec/corners.tsv)
+        if {[llength [dict get $opt -benches]] && $bench ni [dict get $opt -benches]} continue
         if {![dict exists $units $unit]} { die 2 "$sfile: row $id: no rounding known for unit '$unit' (add it to corner_sweep.tcl)" }
         lappend figs [list $id $sense $unit $bench $result $scale $limit $lo $hi]
     }

@@ -105,7 +105,7 @@ echo "== 6 sign-off of the OTA and the MDAC network (make signoff)"
 XC_R=$repo/run
 # short form of the Monte Carlo (MC_N=8 seeds of the sign-off's 40, same seeds, same numbers)
 if make -s -j"$J" signoff MC_N=8 > "$R/signoff.log" 2>&1; then
-    grep -E "^(DRC|DRC-GATE|MAGIC_DRC|LVS|LVS-netgen|extract|SPEC|CORNER CHECK|FIGURES CHECK|XCHECK)[ :]" "$R/signoff.log"
+    grep -E "^(DRC|DRC-GATE|MAGIC_DRC|LVS|LVS-netgen|extract|SPEC|CORNER CHECK|FIGURES CHECK|MDAC FIGURES CHECK|XCHECK|Monte Carlo)[ :]" "$R/signoff.log"
     sed -n '/^row /,/^SPEC GATE/p' "$R/signoff.log"
     ok "signoff: DRC clean (KLayout, Magic), LVS match (KLayout, netgen), extracted, spec gate pass (OTA: 2 views, MDAC: schematic; $(echo $CORNERS | wc -w) corners; Monte Carlo 8 seeds), cross-checks, corner sweep"
 else

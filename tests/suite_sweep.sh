@@ -25,7 +25,7 @@ nf=0
 ok()  { echo "PASS $*"; }
 bad() { echo "FAIL $*"; nf=$((nf+1)); }
 C=tests/cases/sweep
-G=(-mos "tt ss sf" -cap "typ bcs" -res typ -temps "27 85")
+G=(-spec $C/spec.tsv -mos "tt ss sf" -cap "typ bcs" -res typ -temps "27 85")
 cs() { tclsh flow/corner_sweep.tcl "${G[@]}" "$@"; }
 
 echo "== 1 the Makefile's sweep target"
@@ -124,15 +124,16 @@ cs -corners $C/corners_full.tsv design "$S" "$RUN/dn.md" > "$RUN/dn.log" 2>&1; r
 
 echo "== 6 DESIGN.md's figures against the OTA as it stands (gated corners of spec/corners.tsv, make sim)"
 X=$RUN/ota
-if make -s -j"$J" R="$X" sim > "$RUN/sim.log" 2>&1; then
-    tclsh flow/corner_sweep.tcl design-gated "$X/sim" DESIGN.md > "$RUN/dreal.log" 2>&1; rc=$?
+OTA_BENCHES=$(make -s --no-print-directory print-benches)
+if make -s -j"$J" R="$X" sim-schematic sim-extracted > "$RUN/sim.log" 2>&1; then
+    tclsh flow/corner_sweep.tcl -benches "$OTA_BENCHES" design-gated "$X/sim" DESIGN.md > "$RUN/dreal.log" 2>&1; rc=$?
     sed 's/^/  /' "$RUN/dreal.log" | grep -v '^  FIGURES' | head -20
     [ $rc -eq 0 ] && ok "DESIGN.md: $(tail -1 "$RUN/dreal.log")" || bad "DESIGN.md figures block stale: $(tail -1 "$RUN/dreal.log")"
     # the same check on the real results must fail when a figure is two units off
     v=$(awk -F' [|] ' 'index($0, "| pm (deg) | >= 55 | extracted") == 1 {print $4}' DESIGN.md)
     if [ -n "$v" ]; then
         awk -F' [|] ' -v OFS=' | ' -v v="$(awk -v x="$v" 'BEGIN{printf "%.2f", x + 0.02}')" 'index($0, "| pm (deg) | >= 55 | extracted") == 1 { $4 = v } { print }' DESIGN.md > "$RUN/DESIGN-off.md"
-        tclsh flow/corner_sweep.tcl design-gated "$X/sim" "$RUN/DESIGN-off.md" > "$RUN/doff.log" 2>&1; rc=$?
+        tclsh flow/corner_sweep.tcl -benches "$OTA_BENCHES" design-gated "$X/sim" "$RUN/DESIGN-off.md" > "$RUN/doff.log" 2>&1; rc=$?
         [ $rc -eq 1 ] && ok "DESIGN.md with the extracted pm gated min 0.02 deg off -> fail ($(grep -m1 '^FAIL' "$RUN/doff.log" | sed 's/.*(\(off by [^)]*\)).*/\1/'))" || bad "DESIGN.md off by 0.02 deg not caught (exit $rc)"
     else bad "DESIGN.md: no extracted pm row in the figures block"; fi
 else

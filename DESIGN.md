@@ -152,10 +152,13 @@ The paper's passages (print them; nothing is retyped here):
 
 ### INL and calibration (INL row)
 - Foreground calibration at power-up, at the operating temperature (paper fig. 6, lines 164-166 and
-  179-185): stages 5 to 1, the trim code found by LMS on the measured stage gain (the gain bench
-  finds the same code by bisection on the static gain), then the stage-1 segment offsets measured
-  at the three transitions and subtracted digitally (eq. 13). Re-calibrate when the temperature
-  moves enough to shift the gain by half a step (measured drift below).
+  179-185): stages 5 to 1, the trim code found by LMS on the measured stage gain (tb_trim finds
+  the same code from the static gain at codes 0, 64 and 127, 1/G being linear in the code, and
+  checks the gain at the code it picks), then the stage-1 segment offsets measured at the three
+  transitions and subtracted digitally (eq. 13). The calibrated code moves with temperature by up
+  to 4 codes from -40 to 27 C (ss: 53 to 57; ff: 58, 57, 56 at -40, 27, 85 C), ~0.06 code per
+  degree at worst, so a trim holds within half a step for ~8 C: the calibration issue sets the
+  re-calibration trigger from that.
 - Counted: the 12-bit transfer curve after calibration, endpoint fit, |INL| <= 1 LSB at every code
   and no missing codes (DNL > -1 LSB), in the behavioural loop with extracted capacitor weights over
   40 fixed-seed Monte Carlo samples, plus the stage-1 segment transitions at transistor level.
@@ -345,12 +348,12 @@ Measured figures of the stage-1 OTA per view: the range over the gated corners (
 | gain (dB) | >= 50 | extracted | 53.67 | 58.29 | 53.67 | 58.29 | ff.bcs.bcs@85C |
 | pm (deg) | >= 55 | schematic | 67.07 | 72.36 | 67.07 | 73.08 | ss.bcs.bcs@85C |
 | pm (deg) | >= 55 | extracted | 61.98 | 66.81 | 61.98 | 67.89 | ss.bcs.bcs@85C |
-| current (mA) | <= 3 | schematic | 2.021 | 2.280 | 2.021 | 2.280 | ff.bcs.bcs@85C |
-| current (mA) | <= 3 | extracted | 2.021 | 2.280 | 2.021 | 2.280 | ff.bcs.bcs@85C |
 | cm_pm (deg) | >= 50 | schematic | 73.14 | 81.87 | 73.14 | 81.87 | ss.bcs.bcs@-40C |
 | cm_pm (deg) | >= 50 | extracted | 62.77 | 73.21 | 62.77 | 73.24 | ss.bcs.bcs@-40C |
 | out_cm (mV) | <= 30 | schematic | 2.49 | 9.86 | 2.38 | 9.86 | ff.typ.typ@85C |
 | out_cm (mV) | <= 30 | extracted | 2.49 | 9.86 | 2.38 | 9.86 | ff.typ.wcs@85C |
+| ota_current (mA) | <= 2.4 | schematic | 2.021 | 2.280 | 2.021 | 2.280 | ff.bcs.bcs@85C |
+| ota_current (mA) | <= 2.4 | extracted | 2.021 | 2.280 | 2.021 | 2.280 | ff.bcs.bcs@85C |
 | crossover (MHz) | - (settling row) | schematic | 169.4 | 313.4 | 169.4 | 356.7 | ss.wcs.bcs@85C |
 | crossover (MHz) | - (settling row) | extracted | 154.5 | 276.1 | 154.5 | 304.9 | ss.wcs.bcs@85C |
 <!-- figures: end -->

@@ -59,7 +59,8 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
 ## Make targets
-`make layout | drc | lvs | pex | sim-schematic | sim-extracted | sim-mdac | gate | mc`; `CORNERS_SHORT=1` runs
+`make layout | drc | lvs | pex | sim-schematic | sim-extracted | sim-mdac | gate | mc | mdac-figures`
+(`make mc MC_N=8`: the short Monte Carlo the tests run; sign-off takes 40 seeds); `CORNERS_SHORT=1` runs
 three corners only (quick loop while editing). `make sweep`: every corner-section combination
 (5 MOS x 3 CAP x 3 RES x 3 temperatures, both views) and the combination that bounds each row
 (`flow/corner_sweep.tcl`; fails when spec/corners.tsv lacks one or DESIGN.md's figures block is
