@@ -133,14 +133,15 @@ The paper's passages (print them; nothing is retyped here):
 
 ### C_F trim array: range and step
 - Step: the smallest cap_cmim (1.15 um square: MIM.a 1.14 um, MIM.f 1.30 um^2) is 2.17 fF, 0.22 %
-  of CF_eff (0.99 pF) per code; the binary array 1..64 units spans 127 codes, +17 % (code 0) to
+  of CF_eff (0.99 pF) per code by the cap ratio, 0.24-0.25 % of gain measured (tb_trim
+  `trim_step_pct`: the finite-gain term grows with CF too); the binary array 1..64 units spans 127 codes, +17 % (code 0) to
   -12 % (code 127) around gain 2 at code 64 (CF fixed part 2 x 16.79 um = 0.85 pF, shrunk from
   1 pF as the paper does, line 133, so that the finite-gain error is centred).
 - What it must cover: the finite-gain error over corners and temperature, CS/CF mismatch (MC below)
   and the area/perimeter ratio change of the cap corners: a few %, well inside; the design row
   `trim_headroom` (codes left at either end) is gated.
-- Residual after trim: half a step, +-0.11 %, is a sawtooth of +-0.11 % x 0.25 V = +-0.27 mV
-  (+-0.56 LSB) across each segment, the largest term of the INL budget; a finer LSB needs a series
+- Residual after trim: half a step, +-0.12 %, is a sawtooth of +-0.12 % x 0.25 V = +-0.31 mV
+  (+-0.63 LSB) across each segment, the largest term of the INL budget; a finer LSB needs a series
   (bridge) cap or a digital residual-gain correction, to be decided with the calibration issue.
 
 ### Current budget (current row)
