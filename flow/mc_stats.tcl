@@ -20,9 +20,9 @@ lassign $argv root prefix nexp out summary
 if {![file isdirectory $root]} { die 2 "RUNROOT '$root' is not a folder" }
 if {![string is integer -strict $nexp] || $nexp < 2} { die 2 "N '$nexp' must be an integer >= 2" }
 
-proc finite {v} {
-    expr {[string is double -strict $v] && ![regexp -nocase {nan|inf} $v]}
-}
+# results files and finite numbers: the spec gate's readers (flow/spectab.tcl)
+source [file join [file dirname [file normalize [info script]]] spectab.tcl]
+proc finite {v} { spectab::isnum $v }
 # sample folders: PREFIX followed by the seed, seeds 1..N, each one required
 set seeds {}
 for {set i 1} {$i <= $nexp} {incr i} {
@@ -38,18 +38,13 @@ foreach s $seeds {
         set why [expr {[file exists [file join $dir results.failed.tsv]] ? "the run failed (results.failed.tsv)" : "no results.tsv"}]
         die 1 "$dir: $why"
     }
-    if {[catch {open $rf} f]} { die 2 "cannot read $rf" }
+    if {[catch {spectab::read_results $rf} res]} { die 1 $res }
     set got [dict create]
-    foreach line [split [read $f] \n] {
-        if {[string trim $line] eq ""} continue
-        set r [split $line \t]
-        if {[llength $r] != 2} { close $f; die 1 "$rf: malformed line '$line'" }
-        lassign $r k v
-        if {![finite $v]} { close $f; die 1 "$rf: $k = '$v' is not a finite number" }
-        if {[dict exists $got $k]} { close $f; die 1 "$rf: $k twice" }
+    dict for {k vn} $res {
+        set v [lindex $vn 0]
+        if {![finite $v]} { die 1 "$rf: $k = '$v' is not a finite number" }
         dict set got $k $v
     }
-    close $f
     if {[dict size $got] == 0} { die 1 "$rf: no figures" }
     if {[dict exists $got seed]} {
         if {[dict get $got seed] != $s} { die 1 "$rf: seed [dict get $got seed] in a folder of seed $s" }

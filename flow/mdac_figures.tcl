@@ -11,17 +11,17 @@ proc die {code msg} { puts stderr "mdac_figures: $msg"; exit $code }
 if {[llength $argv] < 3 || [llength $argv] > 4} { die 2 "usage: mdac_figures.tcl SIMDIR CORNERS DESIGN.md [-write]" }
 lassign $argv simdir corners design mode
 if {$mode ni {"" -write}} { die 2 "unknown option '$mode'" }
+source [file join [file dirname [file normalize [info script]]] spectab.tcl]
 proc fig {bench ct key} {
     global simdir
     lassign [split $ct :] c t
     set f $simdir/schematic/$bench-$c-$t/results.tsv
     if {![file readable $f]} { die 2 "no results $f (run make sim-mdac)" }
-    set fh [open $f]; set d [read $fh]; close $fh
-    foreach line [split $d \n] {
-        lassign [split $line \t] k v
-        if {$k eq $key} { return $v }
-    }
-    die 2 "$f: no key $key"
+    if {[catch {spectab::read_results $f} res]} { die 2 $res }
+    if {![dict exists $res $key]} { die 2 "$f: no key $key" }
+    set v [lindex [dict get $res $key] 0]
+    if {![spectab::isnum $v]} { die 2 "$f: $key = '$v' is not a number" }
+    return $v
 }
 # columns: header, bench, key, format (value scaled by the factor)
 set cols {
@@ -50,7 +50,6 @@ foreach ct $corners {
             continue
         }
         set v [fig $b $ct $k]
-        if {![string is double -strict $v]} { die 2 "$b $ct $k: '$v' is not a number" }
         append row " | [format $fm [expr {$v * $sc}]]"
     }
     lappend block "$row |"

@@ -274,11 +274,9 @@ foreach r $spec {
     if {$bench eq "-"} continue
     # a corner-restricted row (BENCH@NAME:TEMP,...: a Monte Carlo summary) is run at those corners only;
     # its figure is a statistic KEY_worst|_mean|_sigma of the deck's RESULT KEY
-    set rcorners $gcorners; set dkey $result
-    if {[regexp {^([^@]+)@(.+)$} $bench -> bench only]} {
-        set rcorners [split $only ,]
-        regsub {_(worst|mean|sigma)$} $result {} dkey
-    }
+    set dkey $result
+    lassign [spectab::bench_corners $bench] bench rcorners
+    if {![llength $rcorners]} { set rcorners $gcorners } else { regsub {_(worst|mean|sigma)$} $result {} dkey }
     set bad 0; set deck {}; set waits {}
     foreach view $gviews {
         set miss {}

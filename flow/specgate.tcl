@@ -79,9 +79,10 @@ foreach r $spec {
         continue
     }
     # a row gated at some corners only (BENCH@NAME:TEMP,...): those corners, each of them gated here
-    set rcorners $corners
-    if {[regexp {^([^@]+)@(.+)$} $bench -> bench only]} {
-        set rcorners [split $only ,]
+    lassign [spectab::bench_corners $bench] bench rcorners
+    if {![llength $rcorners]} {
+        set rcorners $corners
+    } else {
         foreach ct $rcorners {
             if {$ct ni $corners} { puts "FAIL $id: its corner $ct is not among the gated corners ($corners)"; incr fails }
         }

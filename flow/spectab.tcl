@@ -29,6 +29,13 @@ namespace eval spectab {
     variable units {dB deg mV V uV uVrms nVrtHz mA uA A Hz kHz MHz GHz ps ns us LSB % fF pF ohm kohm code}
 }
 
+# a row's bench field: BENCH or BENCH@NAME:TEMP[,NAME:TEMP...] -> {BENCH CORNERS} (CORNERS empty:
+# every gated corner)
+proc spectab::bench_corners {bench} {
+    if {[regexp {^([^@]+)@(.+)$} $bench -> b only]} { return [list $b [split $only ,]] }
+    return [list $bench {}]
+}
+
 # a finite decimal number (no hex, no blanks, no NaN/Inf)
 proc spectab::isnum {s} {
     if {![regexp {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $s]} { return 0 }

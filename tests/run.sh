@@ -132,14 +132,16 @@ fi
 echo "== 7b planted fault: Cc (the Miller caps XCC1, XCC2) deleted -> settling gate, in the MDAC"
 # The settling row is pending (DESIGN.md "Milestone 1"): the gate is run here as it will stand at release,
 # with an empty pending list, on the nominal +-0.5 V residue steps. The intact OTA must pass there (so the
-# check can fail), the OTA without Cc must fail it.
+# check can fail), the OTA without Cc must fail it. Without Cc the output still moves at the end of the
+# bench's long hold, which fails the bench's own drift check (20 uV); DRIFT=1000 lets both runs print
+# their figure, so the gate fails the fault on its value.
 F=$R/fault-cc; mkdir -p "$F/ok/sim/schematic" "$F/cut/sim/schematic"
 CC_CORNERS="tt:27 ss:85 ff:-40"
 sed -e '/^XCC[12] /d' ota/ota.spice > "$F/ota_nocc.spice"
 if [ "$(grep -c '^XCC[12] ' ota/ota.spice)" -ne 2 ] || grep -q '^XCC[12] ' "$F/ota_nocc.spice"; then bad "fault-cc: the fault did not remove the two Miller caps"; else
     cat "$F/ota_nocc.spice" mdac/mdac.spice > "$F/cut/mdac.spice"; cat ota/ota.spice mdac/mdac.spice > "$F/ok/mdac.spice"
     for v in ok cut; do for c in $CC_CORNERS; do
-        echo "tclsh flow/run_bench.tcl mdac/bench/tb_settle.sp $F/$v/mdac.spice ${c%:*} ${c#*:} $F/$v/sim/schematic/tb_settle-${c%:*}-${c#*:} RESID=0.5,-0.5 SEGS=1,2 > /dev/null"
+        echo "tclsh flow/run_bench.tcl mdac/bench/tb_settle.sp $F/$v/mdac.spice ${c%:*} ${c#*:} $F/$v/sim/schematic/tb_settle-${c%:*}-${c#*:} RESID=0.5,-0.5 SEGS=1,2 DRIFT=1000 > /dev/null"
     done; done | xargs -P "$J" -I{} sh -c "{}"
     { sed -n '1,/^# id/p' spec/spec.tsv; grep -P '^settling\t' spec/spec.tsv; } > "$F/spec.tsv"
     : > "$F/pending.tsv"
@@ -147,18 +149,11 @@ if [ "$(grep -c '^XCC[12] ' ota/ota.spice)" -ne 2 ] || grep -q '^XCC[12] ' "$F/o
         tclsh flow/specgate.tcl "$F/$v/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "$CC_CORNERS" > "$F/$v/gate.log" 2>&1; echo $? > "$F/$v/rc"
         grep -E "^settling " "$F/$v/gate.log" | sed "s/^/   $v: /"
     done
-    # a faulted run whose output never settles fails its own bench (no results.tsv): its figures are in
-    # results.failed.tsv, printed here with the reason, and the gate fails it for want of a figure
-    caught=$(awk '/^settling .* FAIL/{printf "%s%s", sep, $3; sep=" "}' "$F/cut/gate.log")
-    detail=""
-    for ct in $caught; do d=$F/cut/sim/schematic/tb_settle-${ct%:*}-${ct#*:}
-        if [ -f $d/results.tsv ]; then detail="$detail $ct: $(awk -F'\t' '$1=="settle_err_mv"{print $2}' $d/results.tsv) mV;"
-        else detail="$detail $ct: $(awk -F'\t' '$1=="settle_err_mv"{print $2}' $d/results.failed.tsv 2>/dev/null) mV, bench failed (still moving $(awk -F'\t' '$1=="drift_max_uv"{print $2}' $d/results.failed.tsv 2>/dev/null) uV over its last 20 ns);"; fi
-    done
-    caught=$detail
+    caught=$(awk '/^settling .* FAIL /{printf "%s%s (%s mV)", sep, $3, $4; sep=", "}' "$F/cut/gate.log")
+    nc=$(echo $CC_CORNERS | wc -w)
     if [ "$(cat $F/ok/rc)" -ne 0 ]; then bad "fault-cc: the intact MDAC does not pass the settling gate on the nominal steps (exit $(cat $F/ok/rc)): the check cannot tell"
-    elif [ "$(cat $F/cut/rc)" -eq 1 ] && [ -n "$caught" ]; then ok "fault-cc (Cc deleted) caught by the settling gate (<= 0.49 mV, nominal +-0.5 V steps) at $caught; intact: pass"
-    else bad "fault-cc NOT caught (gate exit $(cat $F/cut/rc))"; fi
+    elif [ "$(cat $F/cut/rc)" -eq 1 ] && [ "$(grep -c '^settling .* FAIL ' "$F/cut/gate.log")" -eq "$nc" ]; then ok "fault-cc (Cc deleted) caught by the settling gate (<= 0.49 mV, nominal +-0.5 V steps) at $caught; intact: pass"
+    else bad "fault-cc NOT caught at every corner (gate exit $(cat $F/cut/rc); caught at: $caught)"; fi
 fi
 
 echo "== 8 planted fault: two wide metal3 tracks 0.235 um apart (M3.e 0.24, rule - 5 nm) -> make drc (KLayout and Magic)"

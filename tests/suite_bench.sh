@@ -13,24 +13,31 @@ bad() { echo "FAIL $*"; fails=$((fails+1)); }
 D=tests/cases/bench/params.sp
 n=0
 
-# ---- generic parameters (tiny deck)
-t() { local kind=$1 what=$2 pat=$3; shift 3; n=$((n+1)); local d=$R/c$n
-    out=$(tclsh flow/run_bench.tcl $D $D tt 27 "$d" "$@" 2>&1); rc=$?
+# c KIND WHAT PATTERN DECK NETLIST ARGS...: one run of flow/run_bench.tcl at tt/27 in its own folder.
+#   pass: exit 0, a results.tsv, and a line of it matching PATTERN (a Perl regex);
+#   fail: exit != 0, no results.tsv, and a message matching PATTERN.
+c() { local kind=$1 what=$2 pat=$3 deck=$4 net=$5; shift 5; n=$((n+1)); local d=$R/c$n
+    out=$(tclsh flow/run_bench.tcl "$deck" "$net" tt 27 "$d" "$@" 2>&1); rc=$?
     echo "$out" > "$d.out"
     if [ "$kind" = pass ]; then
-        if [ $rc -eq 0 ] && [ -f "$d/results.tsv" ] && { [ -z "$pat" ] || grep -qP "$pat" "$d/results.tsv"; }; then ok "$what: accepted"
+        if [ $rc -eq 0 ] && [ -f "$d/results.tsv" ] && grep -qP "$pat" "$d/results.tsv"; then ok "$what: accepted ($(grep -P "$pat" $d/results.tsv | head -2 | tr '\t\n' '= '))"
         else bad "$what: refused or wrong (exit $rc): $(echo "$out" | tail -1)"; fi
     else
-        if [ $rc -ne 0 ] && [ ! -f "$d/results.tsv" ] && echo "$out" | grep -q -- "$pat"; then ok "$what: refused: $(echo "$out" | grep -- "$pat" | head -1)"
+        if [ $rc -ne 0 ] && [ ! -f "$d/results.tsv" ] && echo "$out" | grep -q -- "$pat"; then ok "$what: refused: $(echo "$out" | grep -- "$pat" | head -1 | sed 's/^run_bench: //')"
         else bad "$what: exit $rc: '$(echo "$out" | tail -1)' (expected a message with '$pat')"; fi
     fi; }
+# the tiny deck needs no netlist (it includes none); the argument must only be readable
+t() { local kind=$1 what=$2 pat=$3; shift 3; c "$kind" "$what" "$pat" $D $D "$@"; }
+
+# ---- generic parameters (tiny deck)
 t pass "int at its low limit (CODE=0)" '^va\t0$' CODE=0
 t pass "int at its high limit (CODE=127)" '^va\t63.5$' CODE=127
 t fail "int one past its low limit (CODE=-1)" "CODE = '-1': -1 is outside 0..127" CODE=-1
 t fail "int one past its high limit (CODE=128)" "CODE = '128': 128 is outside 0..127" CODE=128
 t fail "int given a fraction (CODE=64.5)" "'64.5' is not an integer" CODE=64.5
 t fail "int given a word (CODE=abc)" "'abc' is not an integer" CODE=abc
-t pass "real at its limits (GAIN=-1)" '^va\t-64$' GAIN=-1
+t pass "real at its low limit (GAIN=-1)" '^va\t-64$' GAIN=-1
+t pass "real at its high limit (GAIN=1)" '^va\t64$' GAIN=1
 t fail "real just past its high limit (GAIN=1.001)" "1.001 is outside -1..1" GAIN=1.001
 t fail "real just past its low limit (GAIN=-1.001)" "-1.001 is outside -1..1" GAIN=-1.001
 t fail "real given NaN" "'nan' is not a number" GAIN=nan
@@ -38,7 +45,8 @@ t pass "list of ints at both limits (SEGS=0,3)" '^nseg\t2$' SEGS=0,3
 t fail "list of ints, one value past the high limit (SEGS=1,4)" "4 is outside 0..3" SEGS=1,4
 t fail "list of ints, one value past the low limit (SEGS=-1,2)" "-1 is outside 0..3" SEGS=-1,2
 t pass "list of reals with a negative first value (VALS=-1,1: not read as 0)" '^val0\t-1$' VALS=-1,1
-t fail "list of reals past the limit (VALS=0.5,-1.01)" "-1.01 is outside -1..1" VALS=0.5,-1.01
+t fail "list of reals past the low limit (VALS=0.5,-1.01)" "-1.01 is outside -1..1" VALS=0.5,-1.01
+t fail "list of reals past the high limit (VALS=1.01,0.5)" "1.01 is outside -1..1" VALS=1.01,0.5
 t fail "a single-value parameter given a list (CODE=1,2)" "expected one value" CODE=1,2
 t fail "an undeclared parameter (FOO=1)" "declares no parameter FOO" FOO=1
 t fail "not NAME=VALUE (code=1)" "is not NAME=VALUE" code=1
@@ -46,16 +54,7 @@ t fail "not NAME=VALUE (code=1)" "is not NAME=VALUE" code=1
 # ---- the MDAC benches' own stimulus checks (need the MDAC netlist)
 NET=$R/mdac_schematic.spice; cat ota/ota.spice mdac/mdac.spice > "$NET"
 S=mdac/bench/tb_settle.sp
-m() { local kind=$1 what=$2 pat=$3 deck=$4; shift 4; n=$((n+1)); local d=$R/m$n
-    out=$(tclsh flow/run_bench.tcl $deck $NET tt 27 "$d" "$@" 2>&1); rc=$?
-    echo "$out" > "$d.out"
-    if [ "$kind" = pass ]; then
-        if [ $rc -eq 0 ] && [ -f "$d/results.tsv" ]; then ok "$what: accepted ($(grep -P "$pat" $d/results.tsv | tr '\t' '=' | tr '\n' ' '))"
-        else bad "$what: refused (exit $rc): $(echo "$out" | tail -1)"; fi
-    else
-        if [ $rc -ne 0 ] && [ ! -f "$d/results.tsv" ] && echo "$out" | grep -q -- "$pat"; then ok "$what: refused: $(echo "$out" | grep -- "$pat" | head -1 | sed 's/^run_bench: //')"
-        else bad "$what: exit $rc: '$(echo "$out" | tail -1)' (expected '$pat')"; fi
-    fi; }
+m() { local kind=$1 what=$2 pat=$3 deck=$4; shift 4; c "$kind" "$what" "$pat" $deck $NET "$@"; }
 m pass "settling step at the top of the full scale (+0.5 V residue in segment 3: Vin = +1 V)" '^res_0' $S RESID=0.5 SEGS=3
 m fail "settling step past the top of the full scale (+0.75 V in segment 3: Vin = +1.125 V)" "needs the input 1.125 V outside the full scale" $S RESID=0.75 SEGS=3
 m pass "settling step at the bottom of the full scale (-0.5 V residue in segment 0: Vin = -1 V)" '^res_0' $S RESID=-0.5 SEGS=0
@@ -70,6 +69,27 @@ for b in tb_noise tb_stage_current; do
     m fail "$b: trim code past the top (CODE=128)" "128 is outside" mdac/bench/$b.sp CODE=128
 done
 m fail "tb_noise: DAC select outside its defined levels (SEG=3: the bench holds segment 1 or 2)" "3 is outside 1..2" mdac/bench/tb_noise.sp SEG=3
+# tb_noise: the hold-phase summing nodes must sit within 2 mV of 0.35 V (their DC path goes to VCMI):
+# VCMI moved 1.95 mV passes, 2.05 mV fails
+for v in 0.35195:pass:inside 0.35205:fail:past; do
+    sed "s/^VCMI vcmi 0 0.35$/VCMI vcmi 0 ${v%%:*}/" mdac/bench/tb_noise.sp > $R/tb_noise_${v%%:*}.sp
+    if cmp -s mdac/bench/tb_noise.sp $R/tb_noise_${v%%:*}.sp; then bad "tb_noise CM case: the VCMI line was not found"; continue; fi
+    k=${v#*:}; k=${k%%:*}
+    if [ $k = pass ]; then pat='^sum_cm_v'; else pat='more than 2 mV off 0.35 V'; fi
+    m $k "tb_noise: summing nodes at ${v%%:*} V, ${v##*:} the 2 mV limit" "$pat" $R/tb_noise_${v%%:*}.sp
+done
+# tb_settle: the settled value's drift over its last 20 ns must stay under DRIFT: measured once with no
+# limit, the same run passes with DRIFT 2 % above the measured drift and fails 2 % below it
+m pass "tb_settle drift measured (+0.75 V step, tt/27, DRIFT=1000)" '^drift_uv_0' $S RESID=0.75 SEGS=1 DRIFT=1000
+dr=$(awk -F'\t' '$1=="drift_uv_0"{print $2}' $R/c$n/results.tsv 2>/dev/null)
+if [ -z "$dr" ] || ! awk -v x="$dr" 'BEGIN{exit !(x > 0.05)}'; then bad "tb_settle drift: no usable drift figure ('$dr')"; else
+    m pass "tb_settle drift ${dr} uV against DRIFT 2 % above it" '^drift_uv_0' $S RESID=0.75 SEGS=1 DRIFT=$(awk -v x="$dr" 'BEGIN{printf "%.4g", x*1.02}')
+    m fail "tb_settle drift ${dr} uV against DRIFT 2 % below it" "still moves by" $S RESID=0.75 SEGS=1 DRIFT=$(awk -v x="$dr" 'BEGIN{printf "%.4g", x*0.98}')
+fi
+# tb_mc: mismatch exists only around typical; any other corner is refused before a transient runs
+n=$((n+1)); d=$R/c$n; out=$(tclsh flow/run_bench.tcl mdac/bench/tb_mc.sp $NET ss 27 "$d" SEED=1 2>&1); rc=$?
+if [ $rc -ne 0 ] && [ ! -f "$d/results.tsv" ] && echo "$out" | grep -q "mismatch needs the corner tt-typ-typ"; then ok "tb_mc at ss/27: refused: $(echo "$out" | grep -m1 'mismatch needs' | sed 's/^run_bench: //' | cut -c1-120)"
+else bad "tb_mc at ss/27: exit $rc (expected a refusal naming the corner)"; fi
 # a transient that does not reach its measurement time must fail: tb_settle with the run cut at 60 ns
 sed 's/^    tran 10p 91n 0 @TMAX@/    tran 10p 60n 0 @TMAX@/' $S > $R/tb_settle_short.sp
 if cmp -s $S $R/tb_settle_short.sp; then bad "truncated-transient case: the sed did not change tb_settle.sp"

@@ -2,13 +2,14 @@
 * Method (DESIGN.md "Milestone 1", settling): per step, cycle 0 samples the input that gives the
 * opposite residue (-R, mirrored segment) and holds it; cycle 1 samples the step's input and holds
 * it. Error = |Vres(8 ns after the P2 edge) - Vres(60 ns)|, the settled value, whose drift over its
-* last 20 ns must stay under 20 uV (4 % of the 0.49 mV limit; the OTA's slowest tail, ~20 ns at ss). Static error = settled value - ideal residue, reported apart.
+* last 20 ns must stay under DRIFT = 20 uV (4 % of the 0.49 mV limit; the OTA's slowest tail, ~20 ns at ss). Static error = settled value - ideal residue, reported apart.
 * Ideal residue R = 2 Vin - (Vref/2)(2 SEG - 3), Vref = 1 V: the step's input is (R + SEG - 1.5)/2.
 * PARAM RESID reals -1 1 0.5,-0.5,0.75,-0.75,0.75,-0.75,-0.5,0.5 residue steps (V differential; within the back end's full scale +-Vref)
 * PARAM SEGS ints 0 3 1,2,1,2,0,3,0,3 sub-ADC segment (decision code) of each step
 * PARAM CODE int 0 127 64 C_F trim code
 * PARAM TMAX real 1e-13 1e-10 5e-11 maximum transient step (s)
 * PARAM RELTOL real 1e-7 1e-3 1e-4 ngspice reltol
+* PARAM DRIFT real 0.01 1000 20 limit on the move of each settled value over its last 20 ns (uV)
 .lib cornerMOSlv.lib @MOS@
 .lib cornerCAP.lib @CAP@
 .lib cornerRES.lib @RES@
@@ -90,8 +91,8 @@ dowhile k < nst
     echo RESULT err_mv_$&k $&err
     echo RESULT static_mv_$&k $&stat
     echo RESULT drift_uv_$&k $&drift
-    if drift > 20
-      echo ERROR: step $&k: the settled value still moves by $&drift uV over its last 20 ns
+    if drift > @DRIFT@
+      echo ERROR: step $&k: the settled value still moves by $&drift uV over its last 20 ns (limit DRIFT = @DRIFT@ uV)
     end
     let const.emax = max(const.emax, err)
     let const.smax = max(const.smax, abs(stat))

@@ -444,10 +444,12 @@ current are unchanged.
   (pin swaps, a short, device parameters) are in tests/suite_lvs.sh: see
   "LVS: two tools".
 - Cc deleted (both Miller caps, XCC1 and XCC2, in the MDAC): the settling gate fails
-  on the nominal +-0.5 V steps (tests/run.sh section 7b, tt/27, ss/85 and ff/-40),
-  where the intact MDAC passes; the gate is run with an empty pending list, as it will
-  stand at release, because the settling row is pending today. Measured in
-  "Stage-1 MDAC network".
+  on the nominal +-0.5 V steps (tests/run.sh section 7b) with 42, 67 and 49 mV at 8 ns
+  (tt/27, ss/85, ff/-40), where the intact MDAC passes with 0.11-0.34 mV; the gate is
+  run with an empty pending list, as it will stand at release, because the settling
+  row is pending today. Without Cc the output still moves 38-69 uV over the last 20 ns
+  of the long hold, so the bench's own drift check (20 uV) fails it too; the test
+  raises that limit (DRIFT=1000) so that the gate judges the figure itself.
 
 ## LVS: two tools
 
