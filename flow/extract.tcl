@@ -1,11 +1,22 @@
-# extract.tcl -- Magic extraction of a GDS cell, in one of two named modes:
+# extract.tcl -- Magic extraction of a GDS cell, in one of three named modes:
 #   pex: parasitic C (substrate and coupling) for re-simulation with ngspice -> <top>_pex.spice
 #   lvs: devices and connectivity only, for netgen LVS (flow/lvs_netgen.sh)  -> <top>_lvs.spice
-# Run:  EXTRACT_GDS=x.gds EXTRACT_TOP=cell EXTRACT_RUNDIR=dir [EXTRACT_MODE=pex|lvs] [EXTRACT_FLAT=1] \
+#   rc:  parasitic R and C (flat, extresist; recipes section 8), raw      -> <top>_rc_raw.spice,
+#        plus the flat C-only netlist of the same flattened cell (the reference of the C rescale)
+#        <top>_rc_c.spice and the calibration extractions listed in <top>_rc_cal.tsv (each rppd
+#        generator cell of the GDS alone, R only: its head resistance; each cap_cmim cell alone and
+#        a bare TopMetal1 plate of each cap_cmim size, C only: the top plate's C to substrate).
+#        flow/rc_fix.tcl turns these into <top>_rc.spice.
+# Run:  EXTRACT_GDS=x.gds EXTRACT_TOP=cell EXTRACT_RUNDIR=dir [EXTRACT_MODE=pex|lvs|rc] [EXTRACT_FLAT=1] \
 #         PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc flow/extract.tcl
 # Devices come out as X... sg13_lv_nmos / rppd / cap_cmim calls of the kit models (`ext2spice lvs`
 # naming; one X line per MOS finger). pex is hierarchical unless EXTRACT_FLAT=1 (one flat subckt,
-# device names X0..Xn); lvs is always flat. Pins in port order.
+# device names X0..Xn); lvs and rc are always flat. Pins in port order.
+# rc: the cell is flattened with `flatten -dotoplabels` (only the top cell's labels: one label per net;
+# generator labels would become extra drive points that extresist ties together, shorting a net's
+# branches), then `extract do capacitance/coupling`, NOT `extract do resistance` (it runs its own
+# extresist pass and raises ground C), `ext2sim labels on`, `extresist tolerance 10`, `extresist all`,
+# `ext2spice extresist on`, cthresh/rthresh 0, subcircuit top on, hierarchy off.
 # Prints "EXTRACT <top>: OK <file>" or "EXTRACT: ERROR ..."; exit 0 ok, 2 failure, 3 nokit, 64 usage/input.
 proc ex_fail {code msg} {
     puts "EXTRACT: ERROR $msg"
@@ -25,8 +36,8 @@ foreach v {EXTRACT_GDS EXTRACT_TOP EXTRACT_RUNDIR} {
     }
 }
 set mode [expr {[info exists env(EXTRACT_MODE)] && $env(EXTRACT_MODE) ne "" ? $env(EXTRACT_MODE) : "pex"}]
-if {$mode ni {pex lvs}} { ex_fail 64 "EXTRACT_MODE '$mode' is not pex or lvs" }
-set flat [expr {$mode eq "lvs" || ([info exists env(EXTRACT_FLAT)] && $env(EXTRACT_FLAT) eq "1")}]
+if {$mode ni {pex lvs rc}} { ex_fail 64 "EXTRACT_MODE '$mode' is not pex, lvs or rc" }
+set flat [expr {$mode in {lvs rc} || ([info exists env(EXTRACT_FLAT)] && $env(EXTRACT_FLAT) eq "1")}]
 set gds [file normalize $env(EXTRACT_GDS)]
 set top $env(EXTRACT_TOP)
 set rundir [file normalize $env(EXTRACT_RUNDIR)]
@@ -34,7 +45,9 @@ if {![file readable $gds]} {ex_fail 64 "GDS file '$env(EXTRACT_GDS)' not found"}
 file mkdir $rundir
 cd $rundir
 # results of an earlier call must not stand for this one
-foreach f [glob -nocomplain *.ext *.mag *.sim *.nodes *.res.ext ${top}_${mode}.spice] {file delete $f}
+set outs [list ${top}_${mode}.spice]
+if {$mode eq "rc"} { set outs [list ${top}_rc_raw.spice ${top}_rc_c.spice ${top}_rc_cal.tsv] }
+foreach f [concat [glob -nocomplain *.ext *.mag *.sim *.nodes *.res.ext cal_*.spice] $outs] {file delete $f}
 if {[catch {
     gds readonly true
     gds read $gds
@@ -44,26 +57,166 @@ if {[lsearch -exact [cellname list allcells] $top] < 0} {
 }
 load $top -silent
 select top cell
-set out [file join $rundir ${top}_${mode}.spice]
-if {[catch {
-    extract style ngspice()
-    if {$mode eq "pex"} {
-        extract do capacitance
-        extract do coupling
-    } else {
-        extract no all
-    }
-    extract all
+
+# ext2spice settings shared by the modes
+proc ex_spice_setup {mode flat} {
     ext2spice lvs
     ext2spice format ngspice
-    if {$mode eq "pex"} {
+    if {$mode in {pex rc}} {
         ext2spice cthresh 0
         ext2spice rthresh 0
     }
     ext2spice subcircuit top on
     if {$flat} {ext2spice hierarchy off}
-    ext2spice -o $out
-} e]} {ex_fail 2 "extraction failed: $e"}
-if {![file exists $out] || [file size $out] == 0} {ex_fail 2 "no netlist written ($out)"}
-puts "EXTRACT $top: OK $out"
+}
+
+if {$mode in {pex lvs}} {
+    set out [file join $rundir ${top}_${mode}.spice]
+    if {[catch {
+        extract style ngspice()
+        if {$mode eq "pex"} {
+            extract do capacitance
+            extract do coupling
+        } else {
+            extract no all
+        }
+        extract all
+        ex_spice_setup $mode $flat
+        ext2spice -o $out
+    } e]} {ex_fail 2 "extraction failed: $e"}
+    if {![file exists $out] || [file size $out] == 0} {ex_fail 2 "no netlist written ($out)"}
+    puts "EXTRACT $top: OK $out"
+    quit -noprompt
+}
+
+# ---------------------------------------------------------------- rc
+# the leaf cells that hold an rppd body (ppolyres) or a MIM (mimcap): the calibration cells
+set rcells {}
+set mcells {}
+foreach c [lsort [cellname list allcells]] {
+    if {$c eq $top || [string match "(*" $c] || [llength [cellname list children $c]] > 0} continue
+    load $c -silent
+    select top cell
+    select clear
+    select area
+    set lays [lindex [what -list] 0]
+    if {[lsearch -exact $lays ppolyres] >= 0} { lappend rcells $c }
+    if {[lsearch -exact $lays mimcap] >= 0} { lappend mcells $c }
+    select clear
+}
+load $top -silent
+set raw [file join $rundir ${top}_rc_raw.spice]
+set cref [file join $rundir ${top}_rc_c.spice]
+if {[catch {
+    # flatten; the flat copy takes the cell's name (net and file names stay those of the cell)
+    flatten -dotoplabels ${top}__rcflat
+    load ${top}__rcflat -silent
+    cellname delete $top
+    cellname rename ${top}__rcflat $top
+    load $top -silent
+    select top cell
+    extract style ngspice()
+    extract do adjust
+    extract do capacitance
+    extract do coupling
+    extract no resistance
+    extract all
+    ex_spice_setup rc 1
+    # the C-only netlist of the same flat extraction (no R): the reference of the C rescale
+    ext2spice extresist off
+    ext2spice -o $cref
+    ext2sim labels on
+    ext2sim
+    extresist tolerance 10
+    extresist all
+    ext2spice extresist on
+    ext2spice -o $raw
+    ext2spice extresist off
+} e]} {ex_fail 2 "R+C extraction failed: $e"}
+foreach f [list $raw $cref] {
+    if {![file exists $f] || [file size $f] == 0} {ex_fail 2 "no netlist written ($f)"}
+}
+# calibration 1: each rppd cell (a leaf cell) alone, R only
+set cal {}
+set i 0
+foreach c $rcells {
+    incr i
+    set cf [file join $rundir cal_rppd_$i.spice]
+    if {[catch {
+        load $c -silent
+        select top cell
+        extract style ngspice()
+        extract no capacitance
+        extract no coupling
+        extract no resistance
+        extract all
+        ext2sim labels on
+        ext2sim
+        extresist all
+        ex_spice_setup rc 1
+        ext2spice extresist on
+        ext2spice -o $cf
+        ext2spice extresist off
+    } e]} {ex_fail 2 "calibration extraction of rppd cell '$c' failed: $e"}
+    lappend cal [list rppd $c [file tail $cf]]
+}
+# calibration 2: each cap_cmim cell (a leaf cell) alone, C only: its top plate's C to substrate
+# (IHP-Open-PDK issue 802 added the whole MIM C there). `extract do adjust` is needed: without it
+# (e.g. after `extract no all`) Magic 8.3.629 extracts the MIM area as a C1-C2 parasitic (683 fF for
+# 22 x 22 um) and no top-plate C.
+set i 0
+foreach c $mcells {
+    incr i
+    set cf [file join $rundir cal_cmim_$i.spice]
+    if {[catch {
+        load $c -silent
+        select top cell
+        extract style ngspice()
+        extract do adjust
+        extract do capacitance
+        extract do coupling
+        extract no resistance
+        extract all
+        ex_spice_setup rc 1
+        ext2spice -o $cf
+    } e]} {ex_fail 2 "calibration extraction of cap_cmim cell '$c' failed: $e"}
+    lappend cal [list cmim $c [file tail $cf]]
+}
+# calibration 3: a bare TopMetal1 (metal6) plate of each cap_cmim size of the netlist, C only
+set f [open $raw]; set text [read $f]; close $f
+set sizes {}
+foreach line [split $text \n] {
+    if {[regexp -nocase {^x\S*\s.*\scap_cmim\s} $line]
+        && [regexp -nocase {\sw=([0-9.eE+-]+)u} $line -> w] && [regexp -nocase {\sl=([0-9.eE+-]+)u} $line -> l]} {
+        if {[lsearch -exact $sizes [list $w $l]] < 0} { lappend sizes [list $w $l] }
+    }
+}
+set i 0
+foreach s [lsort $sizes] {
+    lassign $s w l
+    incr i
+    set cf [file join $rundir cal_plate_$i.spice]
+    if {[catch {
+        cellname create hrc_cal_plate_$i
+        load hrc_cal_plate_$i -silent
+        box 0um 0um ${w}um ${l}um
+        paint metal6
+        label P c metal6
+        select top cell
+        extract style ngspice()
+        extract do adjust
+        extract do capacitance
+        extract no coupling
+        extract no resistance
+        extract all
+        ex_spice_setup rc 1
+        ext2spice -o $cf
+    } e]} {ex_fail 2 "calibration extraction of a ${w}x${l} um TopMetal1 plate failed: $e"}
+    lappend cal [list plate "w=${w}u l=${l}u" [file tail $cf]]
+}
+set f [open ${top}_rc_cal.tsv w]
+puts $f "# kind\tkey\tnetlist (extract.tcl rc calibration: rppd = an rppd cell alone, R only; cmim = a cap_cmim cell alone, C only; plate = bare TopMetal1 plate, C only)"
+foreach r $cal { puts $f [join $r \t] }
+close $f
+puts "EXTRACT $top: OK $raw"
 quit -noprompt

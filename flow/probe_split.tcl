@@ -61,6 +61,8 @@ foreach line [split $text \n] {
             set changed 0
             foreach i $idx {
                 set t [string tolower [lindex $term $i]]
+                # R+C netlists (flow/rc_fix.tcl): a terminal on NET.tK / NET.nK / NET.hK is on NET
+                regexp {^(.+)\.[tnh][0-9]+$} $t -> t
                 if {[dict exists $pairs $t]} {
                     lset term $i [dict get $pairs $t]; set changed 1
                     dict incr moved $t

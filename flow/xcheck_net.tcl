@@ -64,6 +64,10 @@ foreach line [split $text \n] {
     }
     set term [lrange $w 1 [expr {$mi-1}]]
     set lterm [lmap t $term {string tolower $t}]
+    # R+C netlists (flow/rc_fix.tcl): a node NET.tK / NET.nK / NET.hK of NET's R network is on NET
+    set lterm [lmap t $lterm {regsub {^(.+)\.[tnh][0-9]+$} $t {\1}}]
+    # a resistor inside NET's own R network is no branch leaving NET
+    if {$model eq "r" && [lindex $lterm 0] eq $lnet && [lindex $lterm 1] eq $lnet} { lappend outl $line; continue }
     set ismos [expr {$model in {sg13_lv_nmos sg13_lv_pmos mos}}]
     if {$ismos && [llength $term] != 4} { die "$in: MOS '[lindex $w 0]' has [llength $term] terminals, expected 4" }
     set changed 0
@@ -72,8 +76,9 @@ foreach line [split $text \n] {
             if {[lindex $lterm $i] ne $lnet} continue
             incr n
             set s "xs_${n}"
+            set node [lindex $term $i]
             lset term $i $s
-            lappend extra "Vxs$n $net $s 0" "Fxs$n 0 $pin Vxs$n 1"
+            lappend extra "Vxs$n $node $s 0" "Fxs$n 0 $pin Vxs$n 1"
             set changed 1
         }
     }

@@ -1,0 +1,209 @@
+#!/usr/bin/env bash
+# suite_pex.sh RUNDIR -- the R+C extraction for re-simulation: flow/extract.sh mode rc (flow/extract.tcl
+# mode rc, Magic extresist, flat) and flow/rc_fix.tcl (C rescale, rppd head removal, deterministic
+# form, checks), on the OTA layout (make R=RUNDIR/lay layout) and ota/ota.spice, and on faults
+# planted just past and at each check's limit (tests/cases/pex/netedit.tcl edits a netlist of the run).
+#  A  the good extraction: device counts equal, R count > 0, no net split, every rppd within its
+#     tolerance, every cap_cmim top plate within its bound; two runs (other run folder, other working
+#     folder) give byte-identical netlists
+#  B  bad input: GDS without the cell, missing GDS, missing schematic, mode rc without schematic: one
+#     error line naming the value, exit 64, no netlist left; no kit: nokit, exit 3
+#  C  device count: the schematic with one extra nmos finger (full run), one extra cap_cmim and one
+#     extra rppd (rc_fix.tcl count): exit 1 and both counts printed; the unchanged schematic passes
+#  D  rppd head: the netlist with the head resistance not subtracted (rc_fix's _nohead copy) fails;
+#     a head resistance of 0.249 ohm left at each end (0.498 ohm per rppd, tolerance 0.5) passes,
+#     0.255 ohm (0.51) fails
+#  E  cap_cmim top plate: the node nearest its bound given an extra C to ground up to 0.99 x the bound
+#     passes, 1.02 x fails; a cap_cmim cell's calibration with its top plate at 0.99 x / 1.02 x the
+#     cell bound, and with the whole MIM C on it (IHP-Open-PDK issue 802: 1.5 fF/um2)
+#  F  C rescale: every net's C of the R+C netlist with R shorted against the flat C-only netlist
+#     within 1 % (the raw extresist netlist must fail it); tb_loop (flow/probe_split.tcl probe) on both:
+#     PM within 0.1 deg and crossover within 1 % (the raw netlist must miss)
+# Overrides for a layout or schematic in transition: PEX_GDS (skip the layout build), PEX_SCH
+# (default ota/ota.spice), PEX_BENCH (the tb_loop deck, default ota/bench/tb_loop.sp).
+# Prints PASS/FAIL per check; exit 1 if any failed; prints nokit and fails without the kit.
+set -u
+cd "$(dirname "$0")/.."
+repo=$(pwd)
+R=${1:?usage: suite_pex.sh RUNDIR}
+mkdir -p "$R"; R=$(cd "$R" && pwd)
+export PDK=ihp-sg13g2
+export PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+if [ ! -d "$PDK_ROOT/ihp-sg13g2" ]; then echo "nokit pex: \$PDK_ROOT/ihp-sg13g2 not found (PDK_ROOT=$PDK_ROOT)"; exit 1; fi
+nf=0
+say() { if [ "$1" = PASS ]; then shift; echo "PASS pex $*"; else shift; echo "FAIL pex $*"; nf=$((nf+1)); fi; }
+SCH=${PEX_SCH:-ota/ota.spice}
+BENCH=${PEX_BENCH:-ota/bench/tb_loop.sp}
+CCW=$(awk '/^CC_W :=/{print $3}' Makefile)
+ED="tclsh tests/cases/pex/netedit.tcl"
+FIX="tclsh flow/rc_fix.tcl"
+for f in "$SCH" "$BENCH"; do [ -f "$f" ] || { say FAIL "input '$f' not found"; exit 1; }; done
+abs() { echo "$(cd "$(dirname "$1")" && pwd)/$(basename "$1")"; }
+SCH=$(abs "$SCH"); BENCH=$(abs "$BENCH")
+[ -n "$CCW" ] || { say FAIL "CC_W not found in the Makefile"; exit 1; }
+
+# ---------------------------------------------------------------- A: the good extraction
+echo "== A good extraction"
+GDS=${PEX_GDS:-}
+if [ -z "$GDS" ]; then
+    make -s R="$R/lay" layout > "$R/lay.log" 2>&1 || { tail -5 "$R/lay.log"; say FAIL "layout: make layout failed (see $R/lay.log)"; exit 1; }
+    GDS=$R/lay/layout/ota.gds
+fi
+[ -f "$GDS" ] || { say FAIL "GDS '$GDS' not found"; exit 1; }
+GDS=$(abs "$GDS")
+G=$R/good
+rm -rf "$G"
+flow/extract.sh "$GDS" ota "$G" rc "$SCH" > "$G.out" 2>&1; rc=$?
+sed 's/^/  /' "$G.out"
+NET=$G/ota_rc.spice
+if [ $rc -ne 0 ] || [ ! -s "$NET" ]; then say FAIL "good extraction: exit $rc (see $G.out, $G/rc_fix.log)"; exit 1; fi
+dl=$(grep -m1 '^RC_FIX devices:' "$G.out" | sed 's/^RC_FIX devices: //')
+lay=$(echo "$dl" | sed 's/, schematic.*//; s/^layout //'); sch=$(echo "$dl" | sed 's/.*, schematic //')
+if [ -n "$lay" ] && [ "$lay" = "$sch" ]; then say PASS "devices: layout = schematic ($lay)"; else say FAIL "devices: '$dl'"; fi
+nr=$(grep -c '^R' "$NET"); nc=$(grep -c '^C' "$NET")
+if [ "$nr" -gt 0 ] && grep -q '^RC_FIX check nets: .*no net split' "$G/rc_fix.log"; then say PASS "R count $nr > 0 ($nc C), no net split into pieces"
+else say FAIL "R count $nr, or a net split (see $G/rc_fix.log)"; fi
+nrppd=$(echo "$lay" | sed -n 's/.*rppd \([0-9]*\).*/\1/p')
+nok=$(grep -c '^RC_FIX check rppd .* ok$' "$G/rc_fix.log"); nbad=$(grep -c '^RC_FIX check rppd .* FAIL$' "$G/rc_fix.log")
+if [ "$nok" = "${nrppd:-x}" ] && [ "$nbad" -eq 0 ]; then say PASS "rppd: all $nok rppd equal the model between their head ends (tolerance 0.5 ohm)"
+else say FAIL "rppd: $nok ok, $nbad failed, $nrppd rppd in the netlist"; fi
+ncap=$(echo "$lay" | sed -n 's/.*cap_cmim \([0-9]*\).*/\1/p')
+cok=$(grep -c '^RC_FIX check cap_cmim .* top-plate node .* ok$' "$G/rc_fix.log"); cbad=$(grep -c '^RC_FIX check cap_cmim .* FAIL$' "$G/rc_fix.log")
+ccell=$(grep -c '^RC_FIX check cap_cmim .* alone, .* ok$' "$G/rc_fix.log")
+if [ "$cok" = "${ncap:-x}" ] && [ "$cbad" -eq 0 ] && [ "$ccell" -gt 0 ]; then say PASS "cap_cmim: $cok top-plate nodes and $ccell cap_cmim cells within their bounds"
+else say FAIL "cap_cmim: $cok node(s) and $ccell cell(s) ok, $cbad failed, $ncap cap_cmim"; fi
+grep -E '^RC_FIX check cap_cmim' "$G/rc_fix.log" | sed 's/^/  /'
+# determinism: another run folder, another working folder
+G2=$R/good_second_run
+rm -rf "$G2"
+(cd /tmp && "$repo/flow/extract.sh" "$GDS" ota "$G2" rc "$SCH" > "$G2.out" 2>&1)
+if [ -s "$G2/ota_rc.spice" ] && cmp -s "$NET" "$G2/ota_rc.spice"; then say PASS "deterministic: a second extraction (other run and working folder) is byte-identical ($(wc -l < "$NET") lines)"
+else say FAIL "deterministic: $G2/ota_rc.spice differs from $NET: $(cmp "$NET" "$G2/ota_rc.spice" 2>&1 | head -1)"; fi
+
+# ---------------------------------------------------------------- B: bad input, no kit
+echo "== B bad input and no kit"
+# badcase NAME PATTERN ARGS...: exit 64, one error line matching PATTERN, no netlist left behind
+# (the run folder first holds a copy of the good result)
+badcase() {
+    local name=$1 pat=$2; shift 2
+    local d=$R/bad-$name top=$2
+    rm -rf "$d"; cp -r "$G" "$d"; cp "$G/ota_rc.spice" "$d/${top}_rc.spice" 2> /dev/null
+    flow/extract.sh "$@" > "$d.out" 2>&1; local rc=$?
+    local left=""; [ -f "$d/${top}_rc.spice" ] && left=${top}_rc.spice
+    if [ $rc -eq 64 ] && grep -qE -- "$pat" "$d.out" && [ -z "$left" ]; then say PASS "bad input $name: exit 64: $(grep -m1 -E -- "$pat" "$d.out" | cut -c1-140)"
+    else say FAIL "bad input $name: exit $rc, left '$left' (see $d.out)"; fi
+}
+badcase nocell "cell 'ota_pexmissing' not in .*ota\.gds" "$GDS" ota_pexmissing "$R/bad-nocell" rc "$SCH"
+badcase nogds "no_such\.gds' not found" "$R/no_such.gds" ota "$R/bad-nogds" rc "$SCH"
+badcase nosch "no_such\.spice' not found" "$GDS" ota "$R/bad-nosch" rc "$R/no_such.spice"
+badcase noscharg "mode rc needs the schematic" "$GDS" ota "$R/bad-noscharg" rc
+o=$(PDK_ROOT=$R/no-such-kit flow/extract.sh "$GDS" ota "$R/nokit" rc "$SCH" 2>&1); rc=$?
+if [ $rc -eq 3 ] && echo "$o" | grep -q '^nokit'; then say PASS "nokit: extract.sh without the kit says nokit, exit 3"; else say FAIL "nokit: extract.sh exit $rc: $o"; fi
+o=$(PDK_ROOT=$R/no-such-kit $FIX rppdcheck "$NET" "$G" 2>&1); rc=$?
+if [ $rc -eq 3 ] && echo "$o" | grep -q '^nokit'; then say PASS "nokit: rc_fix.tcl rppdcheck without the kit says nokit, exit 3"; else say FAIL "nokit: rc_fix.tcl exit $rc: $o"; fi
+
+# ---------------------------------------------------------------- C: device count
+echo "== C device count against the schematic"
+mkdir -p "$R/cases"
+$ED extradev "$SCH" "$R/cases/extra_nmos.spice" sg13_lv_nmos > /dev/null || say FAIL "netedit extradev nmos failed"
+d=$R/count-nmos; rm -rf "$d"
+flow/extract.sh "$GDS" ota "$d" rc "$R/cases/extra_nmos.spice" > "$d.out" 2>&1; rc=$?
+line=$(grep -m1 'EXTRACT: ERROR device count' "$d.out")
+if [ $rc -eq 1 ] && echo "$line" | grep -qE 'layout nmos [0-9]+ .*schematic nmos [0-9]+' && [ ! -f "$d/ota_rc.spice" ]; then say PASS "extra nmos finger in the schematic: exit 1, no netlist: $line"
+else say FAIL "extra nmos finger: exit $rc, '$line' (see $d.out)"; fi
+for m in cap_cmim rppd; do
+    $ED extradev "$SCH" "$R/cases/extra_$m.spice" $m > /dev/null || say FAIL "netedit extradev $m failed"
+    o=$($FIX count "$NET" "$R/cases/extra_$m.spice" ota 2>&1); rc=$?
+    if [ $rc -eq 1 ] && echo "$o" | grep -qE "EXTRACT: ERROR device count: layout .*$m [0-9]+.*, schematic .*$m [0-9]+"; then say PASS "extra $m in the schematic: exit 1: $o"
+    else say FAIL "extra $m: exit $rc: $o"; fi
+done
+o=$($FIX count "$NET" "$SCH" ota 2>&1); rc=$?
+if [ $rc -eq 0 ]; then say PASS "unchanged schematic: counts equal: $o"; else say FAIL "unchanged schematic: exit $rc: $o"; fi
+
+# ---------------------------------------------------------------- D: rppd head
+echo "== D rppd head resistance (tolerance 0.5 ohm per rppd)"
+rp() { $FIX rppdcheck "$1" "$G" > "$2" 2>&1; echo $?; }
+rc=$(rp "$G/ota_rc_nohead.spice" "$R/rppd-nohead.out")
+rz=$(grep -m1 'check rppd .* w=1u' "$R/rppd-nohead.out" | sed 's/.*: //'); rb=$(grep -m1 'check rppd .* w=0.5u' "$R/rppd-nohead.out" | sed 's/.*: //')
+rza=$(grep -m1 'check rppd .* w=1u' "$G/rc_fix.log" | sed 's/.*: //'); rba=$(grep -m1 'check rppd .* w=0.5u' "$G/rc_fix.log" | sed 's/.*: //')
+if [ "$rc" = 1 ] && grep -q 'EXTRACT: ERROR rppd' "$R/rppd-nohead.out"; then say PASS "head not subtracted (rc_fix's _nohead copy): fails: Rz $rz; Rb unit $rb"
+else say FAIL "head not subtracted: exit $rc (see $R/rppd-nohead.out)"; fi
+echo "  after the subtraction: Rz $rza; Rb unit $rba"
+for c in "0.249 0 at the tolerance (0.498 ohm per rppd)" "0.255 1 just past (0.51 ohm per rppd)"; do
+    set -- $c; ohm=$1; want=$2; shift 2
+    $ED head "$NET" "$R/cases/head_$ohm.spice" "$ohm" > /dev/null || say FAIL "netedit head failed"
+    rc=$(rp "$R/cases/head_$ohm.spice" "$R/rppd-$ohm.out")
+    ex=$(grep -m1 'check rppd' "$R/rppd-$ohm.out" | sed 's/.*: //')
+    if [ "$rc" = "$want" ]; then say PASS "head $ohm ohm left at each end, $*: exit $rc ($ex)"
+    else say FAIL "head $ohm ohm at each end, $*: exit $rc, expected $want (see $R/rppd-$ohm.out)"; fi
+done
+
+# ---------------------------------------------------------------- E: cap_cmim top plate
+echo "== E cap_cmim top plate against a bare plate"
+$FIX capcheck "$NET" "$G" > "$R/cap-good.out" 2>&1
+# the top-plate node nearest its bound: NODE C_fF PLATE_fF BOUND
+read -r node cnode cplate bound <<< "$(awk '/top-plate node/ { for (i=1;i<=NF;i++) { if ($i=="node") n=$(i+1); if ($i=="ground,") c=$(i-3); if ($i=="plate") p=$(i+1); if ($i=="(bound") b=$(i+1) }
+    sub(/:$/, "", n); sub(/\)$/, "", b); r = c/p; if (r > best) { best = r; out = n " " c " " p " " b } } END { print out }' "$R/cap-good.out")"
+gnd=$(awk '/^C/ { n[$2]++; n[$3]++ } END { for (k in n) if (n[k] > m) { m = n[k]; g = k }; print g }' "$NET")
+if [ -z "$node" ] || [ -z "$gnd" ]; then say FAIL "cap: no top-plate node row in $R/cap-good.out"; else
+    for c in "0.99 0 at the bound" "1.02 1 just past the bound"; do
+        set -- $c; k=$1; want=$2; shift 2
+        extra=$(awk -v c="$cnode" -v p="$cplate" -v b="$bound" -v k="$k" 'BEGIN { printf "%.6e", (k*b*p - c)*1e-15 }')
+        $ED addcap "$NET" "$R/cases/cap_$k.spice" "$node" "$gnd" "$extra" > /dev/null || say FAIL "netedit addcap failed"
+        $FIX capcheck "$R/cases/cap_$k.spice" "$G" > "$R/cap-$k.out" 2>&1; rc=$?
+        row=$(grep -m1 "node $node:" "$R/cap-$k.out" | sed 's/.*: //')
+        if [ "$rc" = "$want" ]; then say PASS "top-plate node $node + $extra F to $gnd, $*: exit $rc ($row)"
+        else say FAIL "top-plate node $node + $extra F, $*: exit $rc, expected $want (see $R/cap-$k.out)"; fi
+    done
+fi
+# a cap_cmim cell alone: its calibration netlist with more C from the top plate to substrate
+cf=$(awk -F'\t' '$1=="cmim"{print $3; exit}' "$G/ota_rc_cal.tsv")
+if [ -z "$cf" ]; then say FAIL "cap: no cap_cmim calibration in $G/ota_rc_cal.tsv"; else
+    row=$(grep -m1 "cell .* alone" "$R/cap-good.out")
+    read -r w l <<< "$(grep -m1 -E '^X.*cap_cmim' "$G/$cf" | sed -n 's/.*l=\([0-9.]*\)u w=\([0-9.]*\)u.*/\2 \1/p')"
+    ctop=$(awk '/^C/ && (($2=="C1" && $3=="sub") || ($3=="C1" && $2=="sub")) { v=$4; sub(/f$/, "", v); print v+0 }' "$G/$cf")
+    pf=$(awk -F'\t' -v k="w=${w}u l=${l}u" '$1=="plate" && $2==k {print $3}' "$G/ota_rc_cal.tsv")
+    cpl=$(awk '/^C/ { v=$4; sub(/f$/, "", v); s += v } END { print s+0 }' "$G/$pf")
+    for c in "0.99 0 at the cell bound 2.0" "1.02 1 just past the cell bound 2.0" "mim 1 the whole MIM C on the top plate (issue 802)"; do
+        set -- $c; k=$1; want=$2; shift 2
+        d=$R/capcell-$k; rm -rf "$d"; mkdir -p "$d"; cp "$G"/ota_rc_cal.tsv "$G"/cal_*.spice "$d"/
+        if [ "$k" = mim ]; then extra=$(awk -v w="$w" -v l="$l" 'BEGIN { printf "%.6e", 1.5e-15*w*l }')
+        else extra=$(awk -v c="${ctop:-0}" -v p="$cpl" -v k="$k" 'BEGIN { printf "%.6e", (k*2.0*p - c)*1e-15 }'); fi
+        $ED addcap "$G/$cf" "$d/$cf" C1 sub "$extra" > /dev/null || say FAIL "netedit addcap on $cf failed"
+        $FIX capcheck "$NET" "$d" > "$d.out" 2>&1; rc=$?
+        row=$(grep -m1 "alone" "$d.out" | sed 's/.*alone, //')
+        if [ "$rc" = "$want" ]; then say PASS "cap_cmim cell $w x $w um alone + $extra F top plate to substrate, $*: exit $rc ($row)"
+        else say FAIL "cap_cmim cell + $extra F, $*: exit $rc, expected $want (see $d.out)"; fi
+    done
+fi
+
+# ---------------------------------------------------------------- F: C rescale
+echo "== F C rescale: R shorted against the flat C-only extraction"
+$FIX cmpc "$NET" "$G/ota_rc_c.spice" > "$R/cmpc-good.out" 2>&1; rc=$?
+if [ $rc -eq 0 ]; then say PASS "per-net C, R shorted vs C-only: $(tail -1 "$R/cmpc-good.out" | sed 's/^RC_FIX cmpc: //')"
+else say FAIL "per-net C vs C-only: exit $rc: $(grep -m1 ERROR "$R/cmpc-good.out")"; fi
+$FIX cmpc "$G/ota_rc_raw.spice" "$G/ota_rc_c.spice" > "$R/cmpc-raw.out" 2>&1; rc=$?
+if [ $rc -eq 1 ]; then say PASS "the raw extresist netlist fails the same comparison (coupling C counted twice): $(grep -m1 'cmpc:' "$R/cmpc-raw.out" | sed 's/^RC_FIX cmpc: //')"
+else say FAIL "the raw extresist netlist passed the C comparison (exit $rc)"; fi
+mkdir -p "$R/loop"
+$FIX short "$NET" "$R/loop/short.spice" > /dev/null && $FIX short "$G/ota_rc_raw.spice" "$R/loop/raw_short.spice" > /dev/null
+cp "$G/ota_rc_c.spice" "$R/loop/c.spice"
+lp=""
+for v in c short raw_short; do
+    tclsh flow/probe_split.tcl "$R/loop/$v.spice" "$R/loop/${v}_probe.spice" ota "$CCW" OUTP=DP OUTN=DN > /dev/null \
+      && tclsh flow/run_bench.tcl "$BENCH" "$R/loop/${v}_probe.spice" tt 27 "$R/loop/$v" > "$R/loop/$v.log" 2>&1 \
+      || say FAIL "tb_loop on the $v netlist failed (see $R/loop/$v.log)"
+done
+fig() { awk -v k="$2" '$1==k{print $2}' "$R/loop/$1/results.tsv" 2>/dev/null; }
+cmp_loop() {  # A B -> "dPM dfc%" ; exit 0 when within 0.1 deg and 1 %
+    awk -v p1="$(fig $1 dm_pm_deg)" -v p2="$(fig $2 dm_pm_deg)" -v f1="$(fig $1 dm_crossover_hz)" -v f2="$(fig $2 dm_crossover_hz)" \
+        'BEGIN { if (p1 == "" || p2 == "" || f1 == "" || f2 == "") { print "missing"; exit 2 }
+                 dp = p1 - p2; df = 100*(f1 - f2)/f2; printf "PM %.3f vs %.3f deg (%+.3f), crossover %.4g vs %.4g Hz (%+.3f %%)", p1, p2, dp, f1, f2, df
+                 exit !(dp*dp <= 0.01 && df*df <= 1) }'
+}
+o=$(cmp_loop short c); rc=$?
+if [ $rc -eq 0 ]; then say PASS "tb_loop tt/27, R+C with R shorted vs C-only: $o"; else say FAIL "tb_loop R shorted vs C-only: $o"; fi
+o=$(cmp_loop raw_short c); rc=$?
+if [ $rc -eq 1 ]; then say PASS "tb_loop, the raw extresist netlist (R shorted) misses the C-only figures: $o"; else say FAIL "tb_loop raw vs C-only: expected a miss: $o"; fi
+
+[ $nf -eq 0 ]
