@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # run_bench.tcl BENCH NETLIST CORNER TEMP RUNDIR [NAME=VALUE ...]
-# Fills a bench deck's @MOS@ @CAP@ @RES@ @NETLIST@ @TEMP@ fields, copies the
+# Fills a bench deck's @MOS@ @CAP@ @RES@ @NETLIST@ @TEMP@ @FLOW@ (this folder, for a deck's post-
+# processor run by ngspice's shell command) fields, copies the
 # kit's .spiceinit beside it, runs ngspice (one thread) in RUNDIR and writes
 # RUNDIR/results.tsv from the deck's "RESULT name value" lines.
 # Exit 0: every RESULT is a finite number, printed once.  1: a figure is missing, malformed or
@@ -97,7 +98,7 @@ dict for {n d} $decl {
     lappend pmap @$n@ [param_value $n $v]
 }
 set deck [string map [list @MOS@ $mos @CAP@ $cap @RES@ $res @TEMP@ $temp \
-    @NETLIST@ [file normalize $netlist]] $deck]
+    @NETLIST@ [file normalize $netlist] @FLOW@ [file dirname [file normalize [info script]]]] $deck]
 set deck [string map $pmap $deck]
 if {[regexp {@[A-Z_]+@} $deck m]} { die 2 "bench field $m not filled" }
 set f [open $rundir/deck.sp w]; puts -nonewline $f $deck; close $f

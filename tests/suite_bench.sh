@@ -94,6 +94,35 @@ else bad "tb_mc at ss/27: exit $rc (expected a refusal naming the corner)"; fi
 sed 's/^    tran 10p 91n 0 @TMAX@/    tran 10p 60n 0 @TMAX@/' $S > $R/tb_settle_short.sp
 if cmp -s $S $R/tb_settle_short.sp; then bad "truncated-transient case: the sed did not change tb_settle.sp"
 else m fail "a transient that stops before its measurement time (tb_settle cut at 60 ns)" "stopped at" $R/tb_settle_short.sp RESID=0.5 SEGS=1; fi
+# ---- flow/noise_budget.tcl (tb_noise's post-processor) on synthetic spectra (tests/cases/noise/mkraw.tcl):
+# one leakage generator with output density K/f (white current into an integrating node), K = 1 mV;
+# gain 2. Analytic: as .noise K sqrt(1/f1 - 1/f2)/2 = 15.811 uV; with the reset weight 4 sin^2(pi f T),
+# T = 20 ns: sqrt(2 pi^2 K^2 T)/2 = 0.31416 uV. Each within 0.5 %.
+N=$R/nb; mkdir -p $N
+tclsh tests/cases/noise/mkraw.tcl $N/syn.raw 1e-3
+tclsh flow/noise_budget.tcl $N/syn.raw 2 10 20e-9 3 > $N/syn.log 2>&1; rc=$?
+pl=$(awk '/^RESULT noise_leak_dotnoise_uv/{print $3}' $N/syn.log); rs=$(awk '/^RESULT noise_leak_reset_uv/{print $3}' $N/syn.log)
+if [ $rc -eq 0 ] && awk -v a="$pl" -v b="$rs" 'BEGIN{exit !(a/15.8114 > 0.995 && a/15.8114 < 1.005 && b/0.314159 > 0.995 && b/0.314159 < 1.005)}'; then
+    ok "noise_budget: synthetic K/f leakage: as .noise $pl uV (analytic 15.811), reset-weighted $rs uV (analytic 0.31416)"
+else bad "noise_budget: synthetic K/f leakage: exit $rc, as .noise '$pl' (15.811), reset '$rs' (0.31416)"; fi
+# the leakage check: the generator's density at 10 kHz is K/1e4 = 1e-7 V/rtHz; predicted densities that put
+# the ratio at 1.99 and 0.51 pass, at 2.01 and 0.49 fail with the message
+for rr in 1.99:pass 2.01:fail 0.51:pass 0.49:fail; do
+    r=${rr%%:*}; k=${rr#*:}; pred=$(awk -v r=$r 'BEGIN{printf "%.6g", 1e-7/r}')
+    tclsh flow/noise_budget.tcl $N/syn.raw 2 10 20e-9 3 $pred > $N/lk$r.log 2>&1
+    got=$(awk '/^RESULT leak_check_ratio/{print $3}' $N/lk$r.log)
+    if [ $k = pass ] && ! grep -q '^ERROR' $N/lk$r.log; then ok "noise_budget leakage check: ratio $got (limit 0.5-2) accepted"
+    elif [ $k = fail ] && grep -q '^ERROR: leakage generators' $N/lk$r.log; then ok "noise_budget leakage check: ratio $got refused: $(grep -m1 '^ERROR' $N/lk$r.log | cut -c1-100)"
+    else bad "noise_budget leakage check at ratio $r: expected $k (got ratio '$got')"; fi
+done
+tclsh tests/cases/noise/mkraw.tcl $N/nogen.raw 1e-3 0
+o=$(tclsh flow/noise_budget.tcl $N/nogen.raw 2 10 20e-9 2>&1); rc=$?
+if [ $rc -eq 1 ] && echo "$o" | grep -q "no per-generator vectors"; then ok "noise_budget: a spectrum without per-generator vectors is refused: $o"; else bad "noise_budget: no generators gave exit $rc: $o"; fi
+o=$(tclsh flow/noise_budget.tcl $N/syn.raw 0 10 20e-9 2>&1); rc=$?
+if [ $rc -eq 2 ] && echo "$o" | grep -q "GAIN '0' is not a positive number"; then ok "noise_budget: gain 0 refused"; else bad "noise_budget: gain 0 gave exit $rc: $o"; fi
+o=$(tclsh flow/noise_budget.tcl $N/none.raw 2 10 20e-9 2>&1); rc=$?
+if [ $rc -eq 2 ] && echo "$o" | grep -q "cannot read"; then ok "noise_budget: a missing file refused"; else bad "noise_budget: missing file gave exit $rc: $o"; fi
+
 # ---- DESIGN.md's MDAC figures table (flow/mdac_figures.tcl) on synthetic results: written, it checks;
 # one figure moved by its last printed digit, the check calls the table stale; a missing key is an error
 F=$R/figs; mkdir -p $F
@@ -101,6 +130,7 @@ for ct in tt-27 ss-85; do
     mkdir -p $F/sim/schematic/tb_settle-$ct $F/sim/schematic/tb_noise-$ct $F/sim/schematic/tb_trim-$ct $F/sim/schematic/tb_stage_current-$ct
     printf 'settle_err_mv\t0.899\nerr_mv_0\t0.186\nstatic_err_max_mv\t13.4\n' > $F/sim/schematic/tb_settle-$ct/results.tsv
     printf 'noise_uv\t185\nnoise_hold_uv\t164\nnoise_ktc_uv\t86\nct_pf\t3.63\nbeta_lf\t0.172\nbeta_hf\t0.256\n' > $F/sim/schematic/tb_noise-$ct/results.tsv
+    printf '# device\tuV\tpct\nn.x1.xota.xm1\t80\t23.8\nn.x1.xota.xm2\t80\t23.8\nn.x1.xsfbp.xp\t10\t0.4\n' > $F/sim/schematic/tb_noise-$ct/noise_budget.tsv
     printf 'gain_code64\t1.972\ntrim_code\t57\ngain_err_trimmed_pct\t0.101\n' > $F/sim/schematic/tb_trim-$ct/results.tsv
     printf 'idd_total_a\t0.002605\n' > $F/sim/schematic/tb_stage_current-$ct/results.tsv
 done

@@ -1,10 +1,18 @@
 * tb_noise: input-referred noise of the stage-1 MDAC (noise row: .noise plus kT/C, differential).
 * Method (the lead's definition):
 *  (a) hold phase (P1 = P1E = 0, P2 = 1.2 V), DC op with the summing nodes held at VCMI by 1 MH
-*      inductors (bench-only DC path, as ota/bench/tb_loop.sp); noise v(outp,outn) VRP dec 50 1k 10G;
-*      the output density onoise_spectrum (noise1 plot) is integrated here by the trapezoid rule
-*      (recipes 7: noise2's per-source totals are wrong for OSDI devices): v_out_hold over
-*      1 kHz-10 GHz, with the parts above 1 GHz and below 1 MHz printed.
+*      inductors (bench-only DC path, as ota/bench/tb_loop.sp); noise v(outp,outn) VRP dec 50 1k 10G
+*      with one summary per point (every generator's output density is kept); the spectrum plot is
+*      written to hold_noise.raw and integrated by flow/noise_budget.tcl (trapezoid; recipes 7: noise2's
+*      per-source totals are wrong for OSDI devices) over 1 kHz-10 GHz. The shot noise of the DC
+*      leakage into the floating summing nodes (gate tunnelling of the input pair, junction leakage:
+*      generators igs igd igb ibs ibd) is integrated with the weight 4 sin^2(pi f T) of a node reset
+*      every cycle (T = 20 ns, one period), the rest as .noise gives it (DESIGN.md "Stage-1 OTA",
+*      noise budget); the plain .noise figure and the leakage part are printed beside it. The deck's
+*      own integral of onoise_spectrum (INFO) must equal the post-processor's .noise figure.
+*      Check of the leakage part: its output density at 10 kHz against the shot noise of the DC
+*      leakage (the inductors' DC current) through the hold-phase transimpedance from a summing node
+*      to the output (same bench, AC current into the summing nodes in hold): RESULT leak_check_ratio.
 *  (b) stage gain G from the same bench: .ac in hold, VRP ac +1, VRN ac -1. Per side the DAC moves
 *      a net one unit (segment 1, P: +1 -2; segment 2, P: +2 -1), so v(out diff) = 2 Cu/CF_eff * k
 *      (k: closed-loop factor) and the gain from the input (4 units) is G = 2 |v(out diff)| at 10 kHz.
@@ -88,9 +96,14 @@ echo RESULT sum_cm_v $&scm
 if scm_err > 2
   echo ERROR: hold-phase summing-node CM $&scm V is more than 2 mV off 0.35 V
 end
-noise v(outp,outn) vrp dec 50 1e3 1e10
+let ilk = abs(i(lbp)) + abs(i(lbn))
+set s_ilk = "$&ilk"
+echo INFO hold op: DC leakage into the summing nodes $&ilk A (sum of both sides)
+noise v(outp,outn) vrp dec 50 1e3 1e10 1
 * the spectrum plot comes just before the totals plot the noise analysis leaves current
 setplot previous
+write hold_noise.raw
+* leakage generators' output density at 10 kHz (point 50 of dec 50 from 1 kHz) is read by the post-processor
 let fr = real(frequency)
 let np = length(fr)
 let s2 = onoise_spectrum^2
@@ -116,7 +129,7 @@ let dn0 = onoise_spectrum[0]*1e9
 let dn1 = onoise_spectrum[150]*1e9
 let dn2 = onoise_spectrum[250]*1e9
 let dn3 = onoise_spectrum[300]*1e9
-echo INFO noise: $&np points, $&f0 .. $&f1 Hz
+echo INFO noise: $&np points, $&f0 .. $&f1 Hz, .noise output noise (this deck's integral) $&vout_uv uV
 echo INFO output density nV/rtHz: 1 kHz $&dn0, 1 MHz $&dn1, 100 MHz $&dn2, 1 GHz $&dn3
 * vectors live in their plot: carry the figures across analyses in shell variables
 set s_vout = "$&vout"
@@ -146,6 +159,14 @@ meas ac blf find bet at=1e4
 meas ac bhf find bet at=2e8
 set s_blf = "$&blf"
 set s_bhf = "$&bhf"
+* ---- (e) hold: summing-node current injection -> transimpedance to the output (leakage check)
+alterparam aco=0
+alterparam acs=1
+reset
+ac dec 10 1e3 1e5
+let zd = mag(v(outp)-v(outn))
+meas ac zd10k find zd at=1e4
+set s_zd = "$&zd10k"
 * ---- (c) sampling: summing-node current injection -> Ct, CS
 alterparam aco=0
 alterparam acs=1
@@ -204,10 +225,16 @@ let ktc_lf_uv = sqrt(2*kb*tk*$s_ct1m*1e-12/(cs*cs))*1e6
 let ct1m_pf = $s_ct1m
 echo RESULT ct_1mhz_pf $&ct1m_pf
 echo RESULT noise_ktc_1mhz_uv $&ktc_lf_uv
-echo RESULT noise_uv $&noise_uv
-echo RESULT noise_hold_uv $&hold_uv
 echo RESULT noise_ktc_uv $&ktc_uv
-echo RESULT noise_out_hold_uv $&vout_uv
+* predicted leakage output density at 10 kHz: each side's shot noise 2 q I through half the
+* differential transimpedance (V/rtHz)
+let zd10k = $s_zd
+let ilk = $s_ilk
+let lkpred = sqrt(2*1.602176634e-19*ilk)*zd10k/2
+set s_ktc = "$&ktc_uv"
+set s_lk = "$&lkpred"
+set s_gs = "$&g10k"
+shell tclsh @FLOW@/noise_budget.tcl hold_noise.raw $s_gs $s_ktc 20e-9 16 $s_lk
 echo RESULT noise_above_1ghz_pct $&hi_pct
 echo RESULT noise_below_1mhz_pct $&lo_pct
 echo RESULT stage_gain $&g10k

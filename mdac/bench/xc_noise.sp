@@ -10,7 +10,8 @@
 * top-plate and input switches. The noise of B is integrated the same way (onoise_spectrum of
 * noise1, trapezoid, 1 kHz-10 GHz), divided by B's own stage gain (reference-driven .ac at 10 kHz,
 * G = 2 |v(out diff)|). Printed besides: B with the switches shorted (OTA alone) and the textbook
-* estimate 2 kT gamma (1 + gm3/gm1) / (beta Cc) of a two-stage Miller OTA in feedback (information).
+* estimate 2 kT gamma (1 + gm3/gm1) / (beta Cc) of a two-stage Miller OTA in feedback (information;
+* gm3: both first-stage loads, M3 and M3B).
 * PARAM CODE int 0 127 64 C_F trim code
 * PARAM SEG int 1 2 1 sub-ADC segment (decision code) held in the hold phase
 .lib cornerMOSlv.lib @MOS@
@@ -54,7 +55,7 @@ LBP sump vcmi 1e6
 LBN sumn vcmi 1e6
 * ---- B: the OTA in the equivalent network (summing node SUMPB = OTA INN -> OUTPB, as in the MDAC)
 IBB vdd ibb 50u
-XOB vdd 0 sumnb sumpb outpb outnb ibb ota
+XOB vdd 0 sumnb sumpb outpb outnb ibb 0 ota
 XCLPB outpb 0 cap_cmim w=27.08u l=27.08u m=1
 XCLNB outnb 0 cap_cmim w=27.08u l=27.08u m=1
 LBPB sumpb vcmi 1e6
@@ -71,18 +72,18 @@ IONB 0 outnb dc 0 ac {-aco}
 .param p_rfbn=1e6 p_rfrn=1e6 p_rton0=1e6 p_rtvn0=1e6 p_rton1=1e6 p_rtvn1=1e6
 .param p_rton2=1e6 p_rtvn2=1e6 p_rton3=1e6 p_rtvn3=1e6 p_rton4=1e6 p_rtvn4=1e6
 .param p_rton5=1e6 p_rtvn5=1e6 p_rton6=1e6 p_rtvn6=1e6
-XCBP1 sumpb bp1b cap_cmim w=18.26u l=18.26u m=1
+XCBP1 sumpb bp1b cap_cmim w=23.3u l=23.3u m=1
 RDP1P bp1b vrp {p_rdp1p}
 RDP1N bp1b vrn {p_rdp1n}
-XCBP2 sumpb bp2b cap_cmim w=18.26u l=18.26u m=1
+XCBP2 sumpb bp2b cap_cmim w=23.3u l=23.3u m=1
 RDP2P bp2b vrp {p_rdp2p}
 RDP2N bp2b vrn {p_rdp2n}
-XCBP3 sumpb bp3b cap_cmim w=18.26u l=18.26u m=1
+XCBP3 sumpb bp3b cap_cmim w=23.3u l=23.3u m=1
 RDP3P bp3b vrp {p_rdp3p}
 RDP3N bp3b vrn {p_rdp3n}
-XCBP4 sumpb bp4b cap_cmim w=18.26u l=18.26u m=1
+XCBP4 sumpb bp4b cap_cmim w=23.3u l=23.3u m=1
 RDP4 bp4b vcm {p_rdp4}
-XCFPB sumpb fpb cap_cmim w=16.79u l=16.79u m=2
+XCFPB sumpb fpb cap_cmim w=22.2u l=22.2u m=2
 RFBP fpb outpb {p_rfbp}
 RFRP fpb vcm {p_rfrp}
 XCTP0 sumpb tp0b cap_cmim w=1.15u l=1.15u m=1
@@ -106,18 +107,18 @@ RTVP5 tp5b vcm {p_rtvp5}
 XCTP6 sumpb tp6b cap_cmim w=1.15u l=1.15u m=64
 RTOP6 tp6b fpb {p_rtop6}
 RTVP6 tp6b vcm {p_rtvp6}
-XCBN1 sumnb bn1b cap_cmim w=18.26u l=18.26u m=1
+XCBN1 sumnb bn1b cap_cmim w=23.3u l=23.3u m=1
 RDN1P bn1b vrp {p_rdn1p}
 RDN1N bn1b vrn {p_rdn1n}
-XCBN2 sumnb bn2b cap_cmim w=18.26u l=18.26u m=1
+XCBN2 sumnb bn2b cap_cmim w=23.3u l=23.3u m=1
 RDN2P bn2b vrp {p_rdn2p}
 RDN2N bn2b vrn {p_rdn2n}
-XCBN3 sumnb bn3b cap_cmim w=18.26u l=18.26u m=1
+XCBN3 sumnb bn3b cap_cmim w=23.3u l=23.3u m=1
 RDN3P bn3b vrp {p_rdn3p}
 RDN3N bn3b vrn {p_rdn3n}
-XCBN4 sumnb bn4b cap_cmim w=18.26u l=18.26u m=1
+XCBN4 sumnb bn4b cap_cmim w=23.3u l=23.3u m=1
 RDN4 bn4b vcm {p_rdn4}
-XCFNB sumnb fnb cap_cmim w=16.79u l=16.79u m=2
+XCFNB sumnb fnb cap_cmim w=22.2u l=22.2u m=2
 RFBN fnb outnb {p_rfbn}
 RFRN fnb vcm {p_rfrn}
 XCTN0 sumnb tn0b cap_cmim w=1.15u l=1.15u m=1
@@ -342,7 +343,7 @@ let rd4 = $r_rdp4
 echo INFO switch resistances (ohm): DAC PMOS $&rdac_p, DAC NMOS $&rdac_n, unit 4 gate $&rd4, feedback gate $&rfb
 * OTA quantities of B's op for the textbook estimate
 let gm1 = @n.xob.xm1.nsg13_lv_pmos[gm]
-let gm3 = @n.xob.xm3.nsg13_lv_nmos[gm]
+let gm3 = @n.xob.xm3.nsg13_lv_nmos[gm] + @n.xob.xm3b.nsg13_lv_nmos[gm]
 let sid1 = @n.xob.xm1.nsg13_lv_pmos[sid]
 let gam = sid1/(4*kb*tk*gm1)
 set s_gm1 = "$&gm1"
