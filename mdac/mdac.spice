@@ -2,7 +2,7 @@
 * Single source of the schematic (simulation form: X instances of the kit's model subckts).
 * Sizing and the reasons: DESIGN.md, sections "Milestone 1" and "Stage-1 MDAC network".
 *
-* Per side (P shown; N mirrored): 4 unit sampling caps CS (cap_cmim 18.26 um, 0.5 pF), bottom-plate
+* Per side (P shown; N mirrored): 4 unit sampling caps CS (cap_cmim 23.3 um, 0.81 pF), bottom-plate
 * sampled through a CMOS transmission gate from VINP; top plates on the summing node SUMP, which is
 * the OTA's inverting input (INN -> OUTP), held at VCMI by an early-opening NMOS top-plate switch.
 * CF (2 caps) from SUMP to the feedback plate fp; the 7-bit binary trim array (2^k unit caps of
@@ -21,7 +21,7 @@
 .subckt mdac VDD VSS VINP VINN OUTP OUTN IBIAS VCMI VCM VRP VRN P1 P1E P2 D1 D2 D3
 + T0 T1 T2 T3 T4 T5 T6 SUMP SUMN
 * ---- OTA: SUMP = inverting input (INN) -> OUTP
-XOTA VDD VSS SUMN SUMP OUTP OUTN IBIAS ota
+XOTA VDD VSS SUMN SUMP OUTP OUTN IBIAS p1ei ota
 * ---- clock buffers: two inverters per phase (x = true, xb = complement, inside the block)
 XB1A p1b P1 VDD VSS mdac_inv wn=2u wp=4u
 XB1B p1i p1b VDD VSS mdac_inv wn=8u wp=16u
@@ -46,19 +46,19 @@ XSTN SUMN p1ei VCMI VSS sg13_lv_nmos w=20u l=0.13u ng=4 m=1
 * feedback plate fp/fn (CF and the set trim caps): to VCM while P1E (reset), to the output in hold
 XSFRP fp VCM p1ei p1eib VDD VSS mdac_tg wn=10u wp=20u ngn=2 ngp=4
 XSFRN fn VCM p1ei p1eib VDD VSS mdac_tg wn=10u wp=20u ngn=2 ngp=4
-XSFBP fp OUTP p2i p2ib VDD VSS mdac_tg wn=40u wp=80u ngn=8 ngp=16
-XSFBN fn OUTN p2i p2ib VDD VSS mdac_tg wn=40u wp=80u ngn=8 ngp=16
+XSFBP fp OUTP p2i p2ib VDD VSS mdac_tg wn=80u wp=160u ngn=16 ngp=32
+XSFBN fn OUTN p2i p2ib VDD VSS mdac_tg wn=80u wp=160u ngn=16 ngp=32
 * outputs shorted together outside hold (P2 low): the OTA sees no differential load to fight
 XSOS OUTP OUTN p2ib p2i VDD VSS mdac_tg wn=10u wp=20u ngn=2 ngp=4
 * ---- sampling capacitors (top plate on the summing node)
-XCSP1 SUMP bp1 cap_cmim w=18.26u l=18.26u m=1
-XCSP2 SUMP bp2 cap_cmim w=18.26u l=18.26u m=1
-XCSP3 SUMP bp3 cap_cmim w=18.26u l=18.26u m=1
-XCSP4 SUMP bp4 cap_cmim w=18.26u l=18.26u m=1
-XCSN1 SUMN bn1 cap_cmim w=18.26u l=18.26u m=1
-XCSN2 SUMN bn2 cap_cmim w=18.26u l=18.26u m=1
-XCSN3 SUMN bn3 cap_cmim w=18.26u l=18.26u m=1
-XCSN4 SUMN bn4 cap_cmim w=18.26u l=18.26u m=1
+XCSP1 SUMP bp1 cap_cmim w=23.3u l=23.3u m=1
+XCSP2 SUMP bp2 cap_cmim w=23.3u l=23.3u m=1
+XCSP3 SUMP bp3 cap_cmim w=23.3u l=23.3u m=1
+XCSP4 SUMP bp4 cap_cmim w=23.3u l=23.3u m=1
+XCSN1 SUMN bn1 cap_cmim w=23.3u l=23.3u m=1
+XCSN2 SUMN bn2 cap_cmim w=23.3u l=23.3u m=1
+XCSN3 SUMN bn3 cap_cmim w=23.3u l=23.3u m=1
+XCSN4 SUMN bn4 cap_cmim w=23.3u l=23.3u m=1
 * ---- hold-phase DAC: units 1-3 by D1-D3, unit 4 to VCM
 XDAC1 bp1 bn1 D1 p2i p2ib VRP VRN VDD VSS mdac_dacunit
 XDAC2 bp2 bn2 D2 p2i p2ib VRP VRN VDD VSS mdac_dacunit
@@ -66,8 +66,8 @@ XDAC3 bp3 bn3 D3 p2i p2ib VRP VRN VDD VSS mdac_dacunit
 XD4P bp4 VCM p2i p2ib VDD VSS mdac_tg wn=30u wp=60u ngn=6 ngp=12
 XD4N bn4 VCM p2i p2ib VDD VSS mdac_tg wn=30u wp=60u ngn=6 ngp=12
 * ---- feedback capacitor CF (fixed part: 2 caps per side)
-XCFP SUMP fp cap_cmim w=16.79u l=16.79u m=2
-XCFN SUMN fn cap_cmim w=16.79u l=16.79u m=2
+XCFP SUMP fp cap_cmim w=22.2u l=22.2u m=2
+XCFN SUMN fn cap_cmim w=22.2u l=22.2u m=2
 * ---- 7-bit binary trim array across CF: bit k = 2^k unit caps per side
 XTR0 SUMP SUMN fp fn VCM T0 VDD VSS mdac_trimbit m_c=1 wn=1u wp=2u
 XTR1 SUMP SUMN fp fn VCM T1 VDD VSS mdac_trimbit m_c=2 wn=1u wp=2u

@@ -1,5 +1,7 @@
 * tb_stage_current: current drawn by the stage-1 network (MDAC: OTA, switches, clock buffers and
-* DAC logic) from VDD, plus the OTA reference current IBIAS (current row, "Stage-1 current").
+* DAC logic) from VDD, plus the OTA reference current IBIAS (current row, "Stage-1 current"), which
+* comes from its own 1.2 V source so that each is measured once (until issue 7 IBIAS hung on VDD and
+* was added a second time: the figures of issue 6 were 50 uA high).
 * Clocked at 50 MS/s (period 20 ns: P1E 0-10 ns, P1 0-10.2 ns, P2 11-19 ns), a residue of +0.75 V
 * each cycle (Vin 0.125 V, segment 1: the largest residue, the most slewing). Average over the
 * fourth period (60-80 ns), after three to settle. Reference currents (VRP, VRN, VCM, VCMI: the
@@ -14,7 +16,8 @@
 .param code=@CODE@ vin=0.125
 .param tedge=50p
 VDD vdd 0 1.2
-IB vdd ib 50u
+VIBS ibs 0 1.2
+IB ibs ib 50u
 VCMI vcmi 0 0.35
 VCM vcm 0 0.6
 VRP vrp 0 1.1
@@ -47,13 +50,16 @@ end
 meas tran idd avg i(vdd) from=60n to=80n
 meas tran irp avg i(vrp) from=60n to=80n
 meas tran irn avg i(vrn) from=60n to=80n
+meas tran iib avg i(vibs) from=60n to=80n
 meas tran icm avg i(vcm) from=60n to=80n
 meas tran icmi avg i(vcmi) from=60n to=80n
 meas tran vres find v(outp) at=78.9n
 meas tran vresn find v(outn) at=78.9n
 * ngspice's source current flows into the + terminal: the supply delivers -i(vdd)
 let idd_a = -idd
-let itot = idd_a + 50e-6
+let iib_a = -iib
+let itot = idd_a + iib_a
+echo RESULT i_bias_a $&iib_a
 echo RESULT idd_vdd_a $&idd_a
 echo RESULT idd_total_a $&itot
 echo RESULT i_vrp_a $&irp

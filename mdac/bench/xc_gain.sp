@@ -7,8 +7,8 @@
 *  (b) a differential AC current injected at OUTP/OUTN (references quiet): the feedback factor
 *      beta = |v(SUMP-SUMN) / v(OUTP-OUTN)| (C_F,eff over the whole summing-node capacitance,
 *      device capacitances included).
-* Predicted static gain G = (C_S/C_F,eff) / (1 + 1/(A0 beta)), with C_S = 4 C(18.26 um) and
-* C_F,eff = 2 C(16.79 um) + code C(1.15 um), C(w) = k 1.5 fF/um^2 w^2 + 40 aF/um 4 w, k = cap_carea
+* Predicted static gain G = (C_S/C_F,eff) / (1 + 1/(A0 beta)), with C_S = 4 C(23.3 um) and
+* C_F,eff = 2 C(22.2 um) + code C(1.15 um), C(w) = k 1.5 fF/um^2 w^2 + 40 aF/um 4 w, k = cap_carea
 * / 1.5 fF of the corner's cap section (0.9 bcs, 1 typ, 1.1 wcs; the perimeter term is not scaled).
 * As tb_trim: G at codes 0, 64, 127, the code for G = 2 interpolated linearly in 1/G, rounded, and G
 * there. CODE >= 0 adds G at that code (e.g. tb_trim's trim code) as xc_gain_code.
@@ -113,8 +113,8 @@ dowhile job < njob
     let bad = 1
   end
   echo code $&cj: op sump $&vsc V, out cm $&vcc V, out diff $&vdc mV
-  let cs = 4*(kav*1e-15*18.26*18.26 + 40e-18*4*18.26)
-  let cf = 2*(kav*1e-15*16.79*16.79 + 40e-18*4*16.79) + cj*(kav*1e-15*1.15*1.15 + 40e-18*4*1.15)
+  let cs = 4*(kav*1e-15*23.3*23.3 + 40e-18*4*23.3)
+  let cf = 2*(kav*1e-15*22.2*22.2 + 40e-18*4*22.2) + cj*(kav*1e-15*1.15*1.15 + 40e-18*4*1.15)
   let gid = cs/cf
   let gp = gid/(1 + 1/(a0c*btc))
   let gpred[job] = gp

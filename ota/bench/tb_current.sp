@@ -10,7 +10,7 @@ VIBS ibs 0 1.2
 IB ibs ib 50u
 VIP inp 0 0.35
 VIN inn 0 0.35
-X1 vdd 0 inp inn outp outn ib ota
+X1 vdd 0 inp inn outp outn ib 0 ota
 .control
 set num_threads=1
 op

@@ -12,7 +12,7 @@ VDD vdd 0 1.2
 IB vdd ib 50u
 VIP inp 0 dc 0.35 ac 0.5
 VIN inn 0 dc 0.35 ac -0.5
-X1 vdd 0 inp inn outp outn ib ota
+X1 vdd 0 inp inn outp outn ib 0 ota
 XCLP outp 0 cap_cmim w=27.08u l=27.08u m=1
 XCLN outn 0 cap_cmim w=27.08u l=27.08u m=1
 .control

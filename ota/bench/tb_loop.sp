@@ -4,7 +4,7 @@
 * cap off OUTP/OUTN onto new pins DP/DN, so every loop (differential, CMFB,
 * common mode through CF) passes the break while the DC point is unchanged.
 * Antisymmetric injection -> differential loop; symmetric -> common-mode loop.
-* Network per side: CF = 1 pF (2 units), CS = 2 pF (4 units), CL = 1.1 pF, all cap_cmim.
+* Network per side: CF = 1.62 pF (2 units), CS = 3.25 pF (4 units), CL = 1.1 pF, all cap_cmim (the MDAC's CS, DESIGN.md).
 .lib cornerMOSlv.lib @MOS@
 .lib cornerCAP.lib @CAP@
 .lib cornerRES.lib @RES@
@@ -15,15 +15,15 @@
 VDD vdd 0 1.2
 IB vdd ib 50u
 VCMI vcmi 0 0.35
-X1 vdd 0 inp inn bp bn ib ap an ota
+X1 vdd 0 inp inn bp bn ib 0 ap an ota
 VZP bp ap dc 0 ac {ivp}
 VZN bn an dc 0 ac {ivn}
 IZP 0 bp dc 0 ac {iip}
 IZN 0 bn dc 0 ac {iin}
-XCFP bp inn cap_cmim w=18.26u l=18.26u m=2
-XCFN bn inp cap_cmim w=18.26u l=18.26u m=2
-XCSP inn vcmi cap_cmim w=18.26u l=18.26u m=4
-XCSN inp vcmi cap_cmim w=18.26u l=18.26u m=4
+XCFP bp inn cap_cmim w=23.3u l=23.3u m=2
+XCFN bn inp cap_cmim w=23.3u l=23.3u m=2
+XCSP inn vcmi cap_cmim w=23.3u l=23.3u m=4
+XCSN inp vcmi cap_cmim w=23.3u l=23.3u m=4
 XCLP bp 0 cap_cmim w=27.08u l=27.08u m=1
 XCLN bn 0 cap_cmim w=27.08u l=27.08u m=1
 * DC path for the floating OTA inputs (bench only): 1 MH to vcmi. A short at DC, so the input

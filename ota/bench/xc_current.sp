@@ -15,7 +15,7 @@ IB ibs ibx 50u
 VSIB ibx ib 0
 VIP inp 0 0.35
 VIN inn 0 0.35
-X1 vdd 0 inp inn outp outn ib isum ota
+X1 vdd 0 inp inn outp outn ib 0 isum ota
 RSUM isum 0 1
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ VCM cm 0 0.35
 VD vd 0 0
 EP inp cm vd 0 0.5
 EN inn cm vd 0 -0.5
-X1 vdd 0 inp inn outp outn ib ota
+X1 vdd 0 inp inn outp outn ib 0 ota
 XCLP outp 0 cap_cmim w=27.08u l=27.08u m=1
 XCLN outn 0 cap_cmim w=27.08u l=27.08u m=1
 .control

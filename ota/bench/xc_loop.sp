@@ -10,7 +10,7 @@
 *   inputs (symmetric injection) with the M7 gates held at AC ground by 1 F (their DC still from
 *   e2 through the 0 V source): Tb. Bode's factorisation of the return difference gives the whole
 *   CM loop: 1 + T = (1 + Ta)(1 + Tb).
-* Network as tb_loop: CF = 1 pF, CS = 2 pF, CL = 1.1 pF per side (cap_cmim); summing nodes held
+* Network as tb_loop: CF = 1.62 pF, CS = 3.25 pF, CL = 1.1 pF per side (cap_cmim); summing nodes held
 * at 0.35 V by 1 MH to vcmi (open above ~90 Hz; tb_loop.sp says why).
 .lib cornerMOSlv.lib @MOS@
 .lib cornerCAP.lib @CAP@
@@ -22,7 +22,7 @@
 VDD vdd 0 1.2
 IB vdd ib 50u
 VCMI vcmi 0 0.35
-X1 vdd 0 gp gn outp outn ib bg ae ota
+X1 vdd 0 gp gn outp outn ib 0 bg ae ota
 * CMFB break: B (forward) = M7 gates bg, A (return) = e2 (ae)
 VZA bg ae dc 0 ac {iva}
 IZA 0 bg dc 0 ac {iia}
@@ -32,10 +32,10 @@ VZP gp sp dc 0 ac {ivd+ivc}
 VZN gn sn dc 0 ac {-ivd+ivc}
 IZP 0 gp dc 0 ac {iid+iic}
 IZN 0 gn dc 0 ac {-iid+iic}
-XCFP outp sn cap_cmim w=18.26u l=18.26u m=2
-XCFN outn sp cap_cmim w=18.26u l=18.26u m=2
-XCSP sn vcmi cap_cmim w=18.26u l=18.26u m=4
-XCSN sp vcmi cap_cmim w=18.26u l=18.26u m=4
+XCFP outp sn cap_cmim w=23.3u l=23.3u m=2
+XCFN outn sp cap_cmim w=23.3u l=23.3u m=2
+XCSP sn vcmi cap_cmim w=23.3u l=23.3u m=4
+XCSN sp vcmi cap_cmim w=23.3u l=23.3u m=4
 XCLP outp 0 cap_cmim w=27.08u l=27.08u m=1
 XCLN outn 0 cap_cmim w=27.08u l=27.08u m=1
 LBP sp vcmi 1e6

@@ -13,7 +13,7 @@ VDD vdd 0 pwl(0 0 100n 1.2)
 IB vdd ib pwl(0 0 100n 50u)
 VIP inp 0 0.35
 VIN inn 0 0.35
-X1 vdd 0 inp inn outp outn ib ota
+X1 vdd 0 inp inn outp outn ib 0 ota
 XCLP outp 0 cap_cmim w=27.08u l=27.08u m=1
 XCLN outn 0 cap_cmim w=27.08u l=27.08u m=1
 .control
