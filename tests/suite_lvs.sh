@@ -2,15 +2,16 @@
 # suite_lvs.sh RUNDIR -- LVS with two tools (flow/lvs.sh = the kit's KLayout deck, flow/lvs_netgen.sh =
 # netgen with the kit's setup on Magic's extraction), on the OTA and planted faults just past the limit.
 #  A  layouts built once each (make R=RUNDIR/lay-VARIANT layout, in parallel): the unchanged OTA and
-#     the OTA_FAULT variants of ota/layout/ota_layout.tcl: open (x1 track cut), swap_in (INP/INN pin
-#     labels swapped), swap_out (OUTP/OUTN), short (0.2 um metal3 strip x1-tail).
+#     the OTA_FAULT variants of ota/layout/ota_layout.tcl: open (x1 trunk cut), swap_in (INP/INN pin
+#     labels swapped), swap_out (OUTP/OUTN), short (0.2 um metal3 strip x1-tail straps).
 #  B  reference faults: a modified copy of ota/ota.spice per case (sed, written here), converted by
 #     flow/spice2cdl.tcl for KLayout, used as is for netgen, against the unchanged GDS: a finger short
-#     (ng 12 -> 11, W per finger kept), a finger short with the total W kept, W +2 %, L +2 %, cap_cmim
-#     area +2 %, rppd length +2 %; and tolerance probes (inside netgen's 1 % tolerance, exact in
-#     KLayout): W +0.5 % and +0.01 %, cap area +1.0 % (netgen's limit), one rppd unit of a 4-unit series chain +2.1 %
-#     (0.52 % of the chain netgen merges); and an equivalent rewrite (the tail device split in two
-#     parallel halves) that both tools must pass.
+#     (ng -1, W per finger kept), a finger short with the total W kept, W +2 %, L +2 %, cap_cmim
+#     area +2 % (both units of the Miller cap), rppd length +2 %; and tolerance probes (inside netgen's
+#     1 % tolerance, exact in KLayout): W +0.5 % and +0.01 %, cap area +1.0 % (netgen's limit), one rppd
+#     unit of a 4-unit series chain +2.1 % (0.52 % of the chain netgen merges); and an equivalent rewrite
+#     (the tail device split in two parallel parts) that both tools must pass. The edited values are
+#     read from the current ota/ota.spice (awk), so each case keeps its meaning when sizes change.
 #  C  bad input: GDS without the named top cell, X-form netlist to KLayout, M/C/R netlist to netgen,
 #     missing netlist: one-line error naming the file, exit 64, no result left in the run folder
 #     (each run folder first holds a copy of a passing run's results); no kit: nokit, exit 3.
@@ -47,23 +48,38 @@ GDS=$R/lay-base/layout/ota.gds
 # ---------------------------------------------------------------- B: reference variants
 mkdir -p "$R/ref"
 # case table: NAME KIND KL NG SED DESCRIPTION   (KIND layout: SED names the layout variant)
-cases=$(cat <<'EOF'
+# the edited values come from the current ota/ota.spice (awk on each device line), so the cases keep
+# their meaning when the sizes are retuned: PAR DEV -> the value of PAR (microns for w/l, without the u)
+par() { awk -v d="$2" -v p="$1" '$1==d {for (i=1;i<=NF;i++) if (index($i, p"=")==1) {v=substr($i, length(p)+2); sub(/u$/,"",v); print v}}' ota/ota.spice; }
+mul() { awk -v a="$1" -v f="$2" 'BEGIN{printf "%.10g", a*f}'; }
+w1=$(par w XM1); l1=$(par l XM1); ng1=$(par ng XM1)
+l6=$(par l XM6P); wcc=$(par w XCC1A); lrz=$(par l XRZ1); lrb=$(par l XRB1)
+w0=$(par w XM0); l0=$(par l XM0); ng0=$(par ng XM0)
+for v in w1 l1 ng1 l6 wcc lrz lrb w0 l0 ng0; do
+    [ -n "${!v}" ] || { say FAIL "lvs: cannot read $v from ota/ota.spice (device line missing or changed form)"; exit 1; }
+done
+ng1m=$((ng1 - 1))
+w1f=$(awk -v w="$w1" -v a="$ng1m" -v b="$ng1" 'BEGIN{printf "%.10g", w*a/b}')
+ng0a=$(( (ng0 + 1) / 2 )); ng0b=$((ng0 - ng0a))
+w0a=$(awk -v w="$w0" -v a="$ng0a" -v n="$ng0" 'BEGIN{printf "%.10g", w*a/n}'); w0b=$(awk -v w="$w0" -v b="$ng0b" -v n="$ng0" 'BEGIN{printf "%.10g", w*b/n}')
+pct() { awk -v a="$1" -v b="$2" 'BEGIN{printf "%+.2f %%", 100*(b/a-1)}'; }
+cases=$(cat <<EOF
 base|layout|0|0|base|unchanged layout and schematic
-open|layout|1|1|open|one net opened: the x1 track cut (1 um gap)
+open|layout|1|1|open|one net opened: the x1 trunk (metal4) cut (1 um gap)
 swap_in|layout|1|1|swap_in|input pins swapped: INP/INN labels on each other's tracks
 swap_out|layout|1|1|swap_out|output pins swapped: OUTP/OUTN labels on each other's tracks
-short|layout|1|1|short|two nets shorted: 0.2 um metal3 strip between the x1 and tail tracks
-finger|ref|1|1|/^XM1 /s/w=180u l=0.3u ng=12/w=165u l=0.3u ng=11/|M1 a finger short (ng 12 -> 11, W 180 -> 165 um)
-finger_w|ref|x|1|/^XM1 /s/ng=12/ng=11/|M1 a finger short, total W kept (ng 12 -> 11, W 180 um)
-w2|ref|1|1|/^XM1 /s/w=180u/w=183.6u/|M1 W +2.0 % (180 -> 183.6 um)
-l2|ref|1|1|/^XM6P /s/l=0.5u/l=0.51u/|M6P L +2.0 % (0.5 -> 0.51 um)
-cap2|ref|1|1|/^XCC1 /s/w=22u/w=22.44u/|CC1 cap_cmim w +2.0 % (area +2.0 %)
-rz2|ref|1|1|/^XRZ1 /s/l=3u/l=3.06u/|RZ1 rppd l +2.0 % (3 -> 3.06 um)
-w05|ref|1|x|/^XM1 /s/w=180u/w=180.9u/|M1 W +0.5 % (inside netgen's 1 % tolerance)
-w001|ref|1|x|/^XM1 /s/w=180u/w=180.018u/|M1 W +0.01 % (KLayout's compare is exact)
-cap1|ref|1|x|/^XCC1 /s/w=22u/w=22.22u/|CC1 cap_cmim w +1.0 % (area +1.0 %: at netgen's 1 % limit)
-rb_unit|ref|1|x|/^XRB1 /s/l=28.8u/l=29.4u/|RB1 rppd l +2.1 % (one unit of the 4-unit chain: +0.52 % of the chain)
-split|ref|0|0|s/^XM0 tail vbp VDD VDD sg13_lv_pmos w=360u l=1u ng=24 m=1$/XM0A tail vbp VDD VDD sg13_lv_pmos w=180u l=1u ng=12 m=1\nXM0B VDD vbp tail VDD sg13_lv_pmos w=180u l=1u ng=12 m=1/|equivalent: M0 as two parallel halves (ng 12 + 12, S/D swapped on one)
+short|layout|1|1|short|two nets shorted: 0.2 um metal3 strip between the adjacent x1 and tail straps of the input pair
+finger|ref|1|1|/^XM1 /s/w=${w1}u l=${l1}u ng=${ng1} /w=${w1f}u l=${l1}u ng=${ng1m} /|M1 a finger short (ng ${ng1} -> ${ng1m}, W ${w1} -> ${w1f} um)
+finger_w|ref|x|1|/^XM1 /s/ng=${ng1} /ng=${ng1m} /|M1 a finger short, total W kept (ng ${ng1} -> ${ng1m}, W ${w1} um)
+w2|ref|1|1|/^XM1 /s/w=${w1}u/w=$(mul "$w1" 1.02)u/|M1 W $(pct "$w1" "$(mul "$w1" 1.02)") (${w1} -> $(mul "$w1" 1.02) um)
+l2|ref|1|1|/^XM6P /s/l=${l6}u/l=$(mul "$l6" 1.02)u/|M6P L $(pct "$l6" "$(mul "$l6" 1.02)") (${l6} -> $(mul "$l6" 1.02) um)
+cap2|ref|1|1|/^XCC1[AB] /s/w=${wcc}u/w=$(mul "$wcc" 1.02)u/|CC1A and CC1B (the Miller cap's two units) cap_cmim w +2.0 % (area +2.0 %: ${wcc} -> $(mul "$wcc" 1.02) um)
+rz2|ref|1|1|/^XRZ1 /s/l=${lrz}u/l=$(mul "$lrz" 1.02)u/|RZ1 rppd l +2.0 % (${lrz} -> $(mul "$lrz" 1.02) um)
+w05|ref|1|x|/^XM1 /s/w=${w1}u/w=$(mul "$w1" 1.005)u/|M1 W +0.5 % (inside netgen's 1 % tolerance)
+w001|ref|1|x|/^XM1 /s/w=${w1}u/w=$(mul "$w1" 1.0001)u/|M1 W +0.01 % (KLayout's compare is exact)
+cap1|ref|1|x|/^XCC1[AB] /s/w=${wcc}u/w=$(mul "$wcc" 1.01)u/|CC1A and CC1B cap_cmim w +1.0 % (area +1.0 %: at netgen's 1 % limit)
+rb_unit|ref|1|x|/^XRB1 /s/l=${lrb}u/l=$(mul "$lrb" 1.021)u/|RB1 rppd l +2.1 % (one unit of the 4-unit chain: +0.52 % of the chain)
+split|ref|0|0|s/^XM0 tail vbp VDD VDD sg13_lv_pmos w=${w0}u l=${l0}u ng=${ng0} m=1\$/XM0A tail vbp VDD VDD sg13_lv_pmos w=${w0a}u l=${l0}u ng=${ng0a} m=1\nXM0B VDD vbp tail VDD sg13_lv_pmos w=${w0b}u l=${l0}u ng=${ng0b} m=1/|equivalent: M0 as two parallel parts (ng ${ng0a} + ${ng0b}, S/D swapped on one)
 EOF
 )
 tclsh flow/spice2cdl.tcl ota/ota.spice "$R/ref/base.cdl" || say FAIL "lvs: spice2cdl failed on ota/ota.spice"
@@ -120,10 +136,14 @@ while IFS='|' read -r name kind kl ng sedx what; do
     [ $k -eq 1 ] && echo "    KLayout: $(kl_why "$R/$name/kl.out")"
     [ $g -eq 1 ] && echo "    netgen:  $(ng_why "$R/$name/ng.out")"
 done <<< "$cases"
-# the pin swap is caught by the database's log (every xref pair says Match): prove it is that source
+# the pin swap: with a circuit symmetric under the swap every xref pair says Match and only the
+# database's log ('Port mismatch') tells; the OTA's P/N halves differ (CN1 x2-INP vs CN2 x1-INN, the
+# error amplifier's e1/e2), so the swap shows as device mismatches as well. Either source must be there.
 if grep -q "log error: Port mismatch" "$R/swap_in/kl.out" 2>/dev/null; then
-    say PASS "lvs swap_in: KLayout verdict comes from the lvsdb log entries ('Port mismatch' errors) and run_lvs.py's Status"
-else say FAIL "lvs swap_in: no 'Port mismatch' log entry reported by flow/lvsdb_check.py (see $R/swap_in/kl.out)"; fi
+    say PASS "lvs swap_in: KLayout verdict from the lvsdb log entries ('Port mismatch' errors) and run_lvs.py's Status"
+elif grep -qE "device layout=.* reference=.*: Mismatch|net layout=.* reference=.*: Mismatch" "$R/swap_in/kl.out" 2>/dev/null && grep -q "^LVS ota: MISMATCH" "$R/swap_in/kl.out"; then
+    say PASS "lvs swap_in: KLayout verdict from the cross-reference (device mismatches: $(grep -cE 'reference=.*: Mismatch' "$R/swap_in/kl.out")) and run_lvs.py's Status"
+else say FAIL "lvs swap_in: neither a 'Port mismatch' log entry nor a cross-reference mismatch reported by flow/lvsdb_check.py (see $R/swap_in/kl.out)"; fi
 
 # ---------------------------------------------------------------- C: bad input, nokit
 echo "== C bad input and no kit"
