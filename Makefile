@@ -13,20 +13,21 @@ CELL := ota
 # corners held against the spec: spec/corners.tsv (typical, the extremes at both temperatures, and
 # the combinations that bound a row in the corner sweep), as NAME:TEMP
 CORNERS := $(shell awk -F'\t' '!/^\#/ && NF==6 {print $$1":"$$5}' spec/corners.tsv)
-# short form for quick loops: make sim CORNERS_SHORT=1
+# short form (the test runner's, CI): typical and the corners that bound the MDAC's rows: ss.bcs.bcs/85
+# (noise, phase margin), ff/85 (current, gain); the cross-check corners are the same three
 ifdef CORNERS_SHORT
-CORNERS := tt:27 ss:85 ff:-40
+CORNERS := tt:27 ss.bcs.bcs:85 ff:85
 endif
 VIEWS := schematic extracted
 BENCHES := tb_gain tb_current tb_loop
-# stage-1 MDAC network (mdac/): benches in mdac/bench, schematic view only until the MDAC is laid out
-# (the pending list names the rows and views that wait for it)
+# stage-1 MDAC network (mdac/): benches in mdac/bench, in both views: extracted = the OTA's R+C
+# extraction in the schematic MDAC network (the MDAC's own layout comes later; the pending list says so)
 MDAC_BENCHES := tb_settle tb_noise tb_trim tb_stage_current
-MDAC_VIEWS := schematic
+MDAC_VIEWS := schematic extracted
 # cross-check corners (make xcheck): typical, ff/85 (bounds gain, current, out_cm), ss.bcs.bcs/85 (bounds the PM)
 XC_CORNERS := tt:27 ff:85 ss.bcs.bcs:85
 # Miller cap width (um): how probe_split.tcl tells Cc from the other caps
-CC_W := 22
+CC_W := 25.45
 
 .PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-extracted sim-mdac gate clean print-corners print-benches
 all: signoff
@@ -43,18 +44,31 @@ $(R)/netlist/schematic.spice: ota/ota.spice
 $(R)/netlist/%_probe.spice: $(R)/netlist/%.spice flow/probe_split.tcl
 	tclsh flow/probe_split.tcl $< $@ $(CELL) $(CC_W) OUTP=DP OUTN=DN
 netlists: $(R)/netlist/$(CELL).cdl $(R)/netlist/schematic_probe.spice $(R)/netlist/mdac_schematic.spice
-# the MDAC's simulation netlist: the OTA subckt and the MDAC network
+# the MDAC's simulation netlist: the OTA subckt (schematic, or extracted R+C) and the MDAC network
 $(R)/netlist/mdac_schematic.spice: ota/ota.spice mdac/mdac.spice
+	@mkdir -p $(@D); cat $^ > $@
+$(R)/netlist/mdac_extracted.spice: $(R)/netlist/extracted.spice mdac/mdac.spice
 	@mkdir -p $(@D); cat $^ > $@
 
 # ---- layout, DRC, LVS, extraction
-# OTA_FAULT=m3space|open|swap_in|swap_out|short in the environment plants a CI fault (use with R=<own run folder>)
-$(R)/layout/$(CELL).gds: ota/layout/ota_layout.tcl flow/layout_lib.tcl | kit
+# OTA_FAULT=m3space|open|swap_in|swap_out|short|nodummy|noring|ringgap in the environment plants a CI fault
+# (use with R=<own run folder>)
+$(R)/layout/$(CELL).gds: ota/layout/ota_layout.tcl flow/layout_lib.tcl ota/$(CELL).spice | kit
 	@rm -rf $(@D); mkdir -p $(@D)
 	cd $(@D) && OUT_GDS=$(CELL).gds $(MAGIC) $(CURDIR)/ota/layout/ota_layout.tcl > layout.log 2>&1 < /dev/null; \
 	  rc=$$?; if [ $$rc -ne 0 ] || [ ! -s $(CELL).gds ] || grep -q 'technology "minimum"' layout.log; then \
 	  tail -20 layout.log; echo "layout: FAILED (see $(@D)/layout.log)"; exit 1; fi
 layout: $(R)/layout/$(CELL).gds
+
+# layout check from the GDS (flow/layout_check.py): the outer ptap guard ring and the input pair's ntap
+# ring present and closed around their devices, the dummy fingers at both ends of the matched rows;
+# twin-net capacitance (flow/net_caps.tcl, Magic C extraction): each pair within 5 % of its twin
+.PHONY: layout-check net-caps
+layout-check: $(R)/layout/$(CELL).gds
+	$(PYTHON_EXE) flow/layout_check.py $< $(CELL)
+net-caps: $(R)/layout/$(CELL).gds
+	@flow/extract.sh $< $(CELL) $(R)/pex-c > /dev/null
+	tclsh flow/net_caps.tcl $(R)/pex-c/$(CELL)_pex.spice "x1:x2 z1:z2 OUTP:OUTN INP:INN g8p:g8n"
 
 # DRC with two decks, both must report 0 (DESIGN.md "DRC: two decks"): the kit's KLayout deck (main +
 # maximal, flat; DRC_MP workers) and Magic's drc(full) on the same GDS. Both always run and print
@@ -73,10 +87,17 @@ lvs: $(R)/layout/$(CELL).gds $(R)/netlist/$(CELL).cdl
 	  flow/lvs_netgen.sh $< ota/$(CELL).spice $(CELL) $(R)/lvs-netgen; n=$$?; \
 	  if [ $$k -ne 0 ] || [ $$n -ne 0 ]; then echo "LVS $(CELL): FAILED (KLayout exit $$k, netgen exit $$n)"; exit 1; fi
 
-$(R)/netlist/extracted.spice: $(R)/layout/$(CELL).gds flow/extract.tcl
+# extracted view: Magic R+C (flow/extract.sh mode rc: extresist, flat; flow/rc_fix.tcl rescales the
+# node C to the C-only extraction, removes the rppd head R the model holds, sorts, checks the device
+# count against the schematic and the cap_cmim top plates)
+# then flow/rc_reduce.tcl: resistors below RC_RSHORT ohm shorted, series chains and dead ends merged
+# (device and pin nodes kept; DESIGN.md "Extraction": 13k -> ~3.7k resistors, the OTA's figures within
+# 0.5 %), so that the MDAC's transients on it take minutes, not hours
+RC_RSHORT := 2
+$(R)/netlist/extracted.spice: $(R)/layout/$(CELL).gds ota/$(CELL).spice flow/extract.sh flow/extract.tcl flow/rc_fix.tcl flow/rc_reduce.tcl
 	@mkdir -p $(R)/pex
-	flow/extract.sh $< $(CELL) $(R)/pex
-	cp $(R)/pex/$(CELL)_pex.spice $@
+	flow/extract.sh $< $(CELL) $(R)/pex rc ota/$(CELL).spice
+	tclsh flow/rc_reduce.tcl $(R)/pex/$(CELL)_rc.spice $@ $(RC_RSHORT)
 pex: $(R)/netlist/extracted.spice
 
 # ---- benches: one run folder per bench, view, corner and temperature
@@ -89,10 +110,16 @@ $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call
 
 # MDAC benches: $(R)/sim/VIEW/BENCH-CORNER-TEMP, netlist $(R)/netlist/mdac_VIEW.spice. tb_trim measures the
 # long-sampling gain (gain_code64_ls, 2 more transients) only where the cross-check reads it (XC_CORNERS).
-mdac_args = $(if $(filter tb_trim,$(1)),LSXC=$(if $(filter $(2),$(XC_CORNERS)),1,0))
+# tb_settle and tb_trim in the extracted view: DRIFT=100 uV (the settled value of the OTA's R+C view still
+# moves by up to ~45 uV per 20 ns after the large steps: its common-mode loop, DESIGN.md "Extraction"); the
+# figures are printed and the rows held against their limits (pending in that view while they miss)
+comma := ,
+# EXT_STEPS_SHORT (the test runner's short form): tb_settle's extracted view on the four largest steps only
+# (+-0.75 V inner, -+0.5 V at the full-scale ends), each a minute on the R+C netlist
+mdac_args = $(if $(filter tb_trim,$(1)),LSXC=$(if $(filter $(2):$(3),$(addsuffix :schematic,$(XC_CORNERS))),1,0)) $(if $(filter tb_trim:extracted,$(1):$(3)),DRIFT=100) $(if $(filter tb_settle:extracted,$(1):$(3)),DRIFT=100 $(if $(EXT_STEPS_SHORT),RESID=0.75$(comma)-0.75$(comma)-0.5$(comma)0.5 SEGS=1$(comma)2$(comma)0$(comma)3))
 define mdacrule
 $(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv: mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice flow/run_bench.tcl
-	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice $(3) $(4) $$(@D) $(call mdac_args,$(2),$(3):$(4)) > /dev/null || { echo "bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
+	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice $(3) $(4) $$(@D) $(call mdac_args,$(2),$(3):$(4),$(1)) > /dev/null || { echo "bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
 SIM_mdac += $(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv
 endef
 $(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(foreach c,$(CORNERS),$(eval $(call mdacrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
@@ -102,18 +129,27 @@ sim-extracted: $(SIM_extracted)
 sim-mdac: $(SIM_mdac)
 sim: sim-schematic sim-extracted sim-mdac mc
 
-# ---- Monte Carlo of the MDAC (device mismatch, tt/27: the kit's *_mismatch sections): one run folder
-# per seed, $(R)/sim/schematic/tb_mc-tt-27/s<SEED>; flow/mc_stats.tcl sums up seeds 1..MC_N into that
-# folder's results.tsv (KEY_worst, KEY_mean, KEY_sigma), which the gate reads for the rows whose bench is
-# tb_mc@tt:27. MC_N = 40 for sign-off; the test runner's short form uses 8 (same seeds, same numbers).
+# ---- Monte Carlo of the MDAC (device mismatch, tt/27: the kit's *_mismatch sections), in each MDAC view
+# (extracted: the OTA's R+C netlist, whose device instances draw their mismatch as the schematic's do):
+# one run folder per seed, $(R)/sim/VIEW/tb_mc-tt-27/s<SEED>; flow/mc_stats.tcl sums up seeds 1..MC_N into
+# that folder's results.tsv (KEY_worst, KEY_mean, KEY_sigma), which the gate reads for the rows whose
+# bench is tb_mc@tt:27. MC_N = 40 for sign-off; the test runner's short form uses 8 (same seeds, same numbers).
 MC_N ?= 40
-MC_DIR := $(R)/sim/schematic/tb_mc-tt-27
-MC_RUNS := $(foreach s,$(shell seq 1 $(MC_N)),$(MC_DIR)/s$(s)/results.tsv)
-$(MC_DIR)/s%/results.tsv: mdac/bench/tb_mc.sp $(R)/netlist/mdac_schematic.spice flow/run_bench.tcl
-	@tclsh flow/run_bench.tcl mdac/bench/tb_mc.sp $(R)/netlist/mdac_schematic.spice tt 27 $(@D) SEED=$* > /dev/null || { echo "mc seed $*: FAILED (see $(@D))"; exit 1; }
+MC_SEEDS := $(shell seq 1 $(MC_N))
+define mcrule
+$(R)/sim/$(1)/tb_mc-tt-27/s%/results.tsv: mdac/bench/tb_mc.sp $(R)/netlist/mdac_$(1).spice flow/run_bench.tcl
+	@tclsh flow/run_bench.tcl mdac/bench/tb_mc.sp $(R)/netlist/mdac_$(1).spice tt 27 $$(@D) SEED=$$* > /dev/null || { echo "mc $(1) seed $$*: FAILED (see $$(@D))"; exit 1; }
+MC_RUNS_$(1) := $(foreach s,$(MC_SEEDS),$(R)/sim/$(1)/tb_mc-tt-27/s$(s)/results.tsv)
+.PHONY: mc-$(1)
+mc-$(1): $$(MC_RUNS_$(1))
+	@tclsh flow/mc_stats.tcl $(R)/sim/$(1)/tb_mc-tt-27 s $(MC_N) $(R)/sim/$(1)/tb_mc-tt-27/mc_stats.tsv $(R)/sim/$(1)/tb_mc-tt-27/results.tsv
+endef
+# the Monte Carlo runs in the schematic view (its settled-value drift check fails on the OTA's R+C view, so
+# the mc rows are pending there: DESIGN.md "Extraction")
+MC_VIEWS := schematic
+$(foreach v,$(MC_VIEWS),$(eval $(call mcrule,$(v))))
 .PHONY: mc
-mc: $(MC_RUNS)
-	@tclsh flow/mc_stats.tcl $(MC_DIR) s $(MC_N) $(MC_DIR)/mc_stats.tsv $(MC_DIR)/results.tsv
+mc: $(foreach v,$(MC_VIEWS),mc-$(v))
 
 # gate: the spec table, corner table and views held against the brief and the kit, then every
 # figure against the spec table (specgate.tcl exit 0 pass, 1 a miss, 2 malformed input)
@@ -183,20 +219,34 @@ xcheck: $(XC_RUNS) $(XC_A)
 # ---- DESIGN.md's table of the MDAC's figures per corner (flow/mdac_figures.tcl): written by
 # `make mdac-figures`, checked against the results by `make mdac-figures-check` (in signoff)
 .PHONY: mdac-figures mdac-figures-check
-mdac-figures: sim-mdac
-	tclsh flow/mdac_figures.tcl $(R)/sim "$(CORNERS)" DESIGN.md -write
-mdac-figures-check: sim-mdac
-	tclsh flow/mdac_figures.tcl $(R)/sim "$(CORNERS)" DESIGN.md
+mdac-figures: sim-mdac sim-schematic sim-extracted
+	tclsh flow/mdac_figures.tcl $(R)/sim "$(CORNERS)" DESIGN.md -write -views "$(MDAC_VIEWS)"
+mdac-figures-check: sim-mdac sim-schematic sim-extracted
+	tclsh flow/mdac_figures.tcl $(R)/sim "$(CORNERS)" DESIGN.md -views "$(MDAC_VIEWS)"
 
 # ---- the main job: full sign-off of the OTA and the MDAC network (schematic)
 signoff: kit
 	$(MAKE) drc
 	$(MAKE) lvs
+	$(MAKE) layout-check
+	$(MAKE) net-caps
 	$(MAKE) sim
 	$(MAKE) gate
 	$(MAKE) mdac-figures-check
 	$(MAKE) xcheck
 	$(MAKE) sweep
+# the test runner's short form (CI, 2 cores, < 60 min): make signoff-short CORNERS_SHORT=1 MC_N=6:
+# the same checks at typical and the two bounding corners, without the corner sweep and the check of
+# DESIGN.md's generated tables (both need every corner; `make signoff` runs them)
+.PHONY: signoff-short
+signoff-short: kit
+	$(MAKE) drc
+	$(MAKE) lvs
+	$(MAKE) layout-check
+	$(MAKE) net-caps
+	$(MAKE) sim
+	$(MAKE) gate
+	$(MAKE) xcheck
 
 test:
 	bash tests/run.sh

@@ -294,7 +294,12 @@ foreach r $spec {
     if {[llength $waits]} { puts "note row '$id': $bench does not run in view [join $waits {, }], where the row is pending" }
     if {$deck ne ""} {
         set txt [join [lines $repo/$deck] \n]
-        if {![regexp "(?n)^\\s*echo\\s+RESULT\\s+$dkey\\s" $txt]} { fail "row '$id': bench deck $deck prints no 'RESULT $dkey'"; set bad 1 }
+        # the deck prints it, or a post-processor the deck runs through ngspice's shell (shell tclsh @FLOW@/x.tcl)
+        set found [regexp "(?n)^\\s*echo\\s+RESULT\\s+$dkey\\s" $txt]
+        foreach {- pp} [regexp -all -inline {(?n)^\s*shell\s+tclsh\s+@FLOW@/(\S+)} $txt] {
+            if {[file readable $repo/flow/$pp] && [regexp "RESULT $dkey " [join [lines $repo/flow/$pp] \n]]} { set found 1 }
+        }
+        if {!$found} { fail "row '$id': bench deck $deck prints no 'RESULT $dkey'"; set bad 1 }
     }
     set ran [lmap v $gviews {expr {$v in $waits ? [continue] : $v}}]
     if {!$bad} { ok "row '$id': $bench runs in views '$ran' at [expr {$rcorners eq $gcorners ? "all [llength $gcorners] corners" : "$rcorners only"}]; $deck prints RESULT $dkey" }

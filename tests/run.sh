@@ -86,37 +86,46 @@ fi
 
 echo "== 4 netlist tools on the OTA"
 mkdir -p "$R/net"
-out=$(tclsh flow/probe_split.tcl ota/ota.spice "$R/net/p.spice" ota 22 OUTP=DP OUTN=DN 2>&1)
-if echo "$out" | grep -q "outp: 4 terminal" && echo "$out" | grep -q "outn: 4 terminal" \
-   && grep -q '^\.subckt ota .* DP DN' "$R/net/p.spice"; then ok "probe_split: M6, M7, M8 drains and Cc moved per side"
-else bad "probe_split: $out"; fi
-if tclsh flow/probe_split.tcl ota/ota.spice "$R/net/q.spice" ota 22 NOSUCH=X > /dev/null 2>&1; then bad "probe_split accepted a net with nothing on it"
+CCW=$(awk '/^CC_W :=/{print $3}' Makefile)
+# the terminals on OUTP per side: every MOS drain there (M6, M7, M8 and any dummy on it) plus the Cc units
+nterm=$(awk -v w="w=${CCW}u" '/^X/ && $2=="OUTP" && / sg13_lv_[np]mos /{n++} /^X/ && / cap_cmim / && ($2=="OUTP" || $3=="OUTP") && index($0, " " w " "){n++} END{print n}' ota/ota.spice)
+out=$(tclsh flow/probe_split.tcl ota/ota.spice "$R/net/p.spice" ota "$CCW" OUTP=DP OUTN=DN 2>&1)
+if echo "$out" | grep -q "outp: $nterm terminal" && echo "$out" | grep -q "outn: $nterm terminal" \
+   && grep -q '^\.subckt ota .* DP DN' "$R/net/p.spice"; then ok "probe_split: the second-stage drains and Cc moved per side ($nterm terminals)"
+else bad "probe_split: $out (expected $nterm terminals per side)"; fi
+if tclsh flow/probe_split.tcl ota/ota.spice "$R/net/q.spice" ota "$CCW" NOSUCH=X > /dev/null 2>&1; then bad "probe_split accepted a net with nothing on it"
 else ok "probe_split: a net with nothing to move is an error"; fi
+# one M/C/R line per X device line of the schematic, by model
+em=$(grep -cE '^X.* sg13_lv_[np]mos ' ota/ota.spice); ec=$(grep -cE '^X.* cap_cmim ' ota/ota.spice); er=$(grep -cE '^X.* rppd ' ota/ota.spice)
 tclsh flow/spice2cdl.tcl ota/ota.spice "$R/net/ota.cdl" && nm=$(grep -c '^M' "$R/net/ota.cdl") && nc=$(grep -c '^C' "$R/net/ota.cdl") && nr=$(grep -c '^R' "$R/net/ota.cdl")
-if [ "${nm:-0}" -eq 21 ] && [ "${nc:-0}" -eq 6 ] && [ "${nr:-0}" -eq 22 ] && ! grep -q '^X' "$R/net/ota.cdl"; then ok "spice2cdl: 21 M, 6 C, 22 R lines, no X"
-else bad "spice2cdl: M=$nm C=$nc R=$nr"; fi
+if [ "${nm:-0}" -eq "$em" ] && [ "${nc:-0}" -eq "$ec" ] && [ "${nr:-0}" -eq "$er" ] && ! grep -q '^X' "$R/net/ota.cdl"; then ok "spice2cdl: $nm M, $nc C, $nr R lines (one per schematic device), no X"
+else bad "spice2cdl: M=$nm C=$nc R=$nr against the schematic's $em MOS, $ec cap_cmim, $er rppd"; fi
 printf '.subckt bad a b\nXQ1 a b 0 sg13_hv_nmos w=1u l=1u\n.ends\n' > "$R/net/bad.spice"
 if tclsh flow/spice2cdl.tcl "$R/net/bad.spice" "$R/net/bad.cdl" 2>/dev/null; then bad "spice2cdl accepted a device outside the kit list"
 else ok "spice2cdl: a device outside the allowed list is an error"; fi
 
 # 5 spec gate logic: tests/suite_spec.sh (section 11), with the spec held against the brief
 
-echo "== 6 sign-off of the OTA and the MDAC network (make signoff)"
+echo "== 6 sign-off of the OTA and the MDAC network, short form (make signoff-short CORNERS_SHORT=1 MC_N=6 EXT_STEPS_SHORT=1)"
 XC_R=$repo/run
-# short form of the Monte Carlo (MC_N=8 seeds of the sign-off's 40, same seeds, same numbers)
-if make -s -j"$J" signoff MC_N=8 > "$R/signoff.log" 2>&1; then
-    grep -E "^(DRC|DRC-GATE|MAGIC_DRC|LVS|LVS-netgen|extract|SPEC|CORNER CHECK|FIGURES CHECK|MDAC FIGURES CHECK|XCHECK|Monte Carlo)[ :]" "$R/signoff.log"
+# short form: typical and the bounding corners (Makefile CORNERS_SHORT), both views, the Monte Carlo's
+# first 6 seeds of the sign-off's 40 (same seeds, same numbers); the full `make signoff` is the main job
+CORNERS=$(make -s --no-print-directory print-corners CORNERS_SHORT=1)
+if make -s -j"$J" signoff-short CORNERS_SHORT=1 MC_N=6 EXT_STEPS_SHORT=1 > "$R/signoff.log" 2>&1; then
+    grep -E "^(DRC|DRC-GATE|MAGIC_DRC|LVS|LVS-netgen|LAYOUT_CHECK|NET_CAPS|RC_REDUCE|extract|SPEC|XCHECK|Monte Carlo)[ :]" "$R/signoff.log"
     sed -n '/^row /,/^SPEC GATE/p' "$R/signoff.log"
-    ok "signoff: DRC clean (KLayout, Magic), LVS match (KLayout, netgen), extracted, spec gate pass (OTA: 2 views, MDAC: schematic; $(echo $CORNERS | wc -w) corners; Monte Carlo 8 seeds), cross-checks, corner sweep"
+    ok "signoff (short): DRC clean (KLayout, Magic), LVS match (KLayout, netgen), layout check, twin-net C, R+C extracted, spec gate pass (OTA and MDAC in 2 views; $(echo $CORNERS | wc -w) corners: $CORNERS; Monte Carlo 6 seeds), cross-checks"
 else
     tail -60 "$R/signoff.log"; bad "signoff"
 fi
 
 echo "== 7 planted fault: OTA second stage (M6, M7, M8) at half width -> phase-margin gate"
 F=$R/fault-pm; mkdir -p "$F/sim/schematic"
-sed -e '/^XM6[PN] /s/w=64u/w=32u/' -e '/^XM8[PN] /s/w=210u/w=105u/' -e '/^XM7[PN] /s/w=45u/w=22.5u/' ota/ota.spice > "$F/ota.spice"
-if cmp -s ota/ota.spice "$F/ota.spice"; then bad "fault-pm: the fault did not change the netlist"; else
-    tclsh flow/probe_split.tcl "$F/ota.spice" "$F/ota_probe.spice" ota 22 OUTP=DP OUTN=DN > /dev/null
+# every second-stage device (M6, M7, M8 of both sides) at half its total width, same finger count
+awk '/^XM[678][PN] / { for (i = 1; i <= NF; i++) if ($i ~ /^w=[0-9.]+u$/) { v = substr($i, 3, length($i) - 3); $i = "w=" v/2 "u" } } { print }' ota/ota.spice > "$F/ota.spice"
+nh=$(diff ota/ota.spice "$F/ota.spice" | grep -c '^> XM[678][PN] ')
+if [ "$nh" -ne 6 ]; then bad "fault-pm: the fault changed $nh second-stage devices, not 6"; else
+    tclsh flow/probe_split.tcl "$F/ota.spice" "$F/ota_probe.spice" ota "$CCW" OUTP=DP OUTN=DN > /dev/null
     for c in $CORNERS; do
         echo "tclsh flow/run_bench.tcl ota/bench/tb_loop.sp $F/ota_probe.spice ${c%:*} ${c#*:} $F/sim/schematic/tb_loop-${c%:*}-${c#*:} > /dev/null"
     done | xargs -P "$J" -I{} sh -c "{}"
@@ -129,16 +138,17 @@ if cmp -s ota/ota.spice "$F/ota.spice"; then bad "fault-pm: the fault did not ch
     else bad "fault-pm NOT caught (gate exit $rc)"; fi
 fi
 
-echo "== 7b planted fault: Cc (the Miller caps XCC1, XCC2) deleted -> settling gate, in the MDAC"
-# The settling row is pending (DESIGN.md "Milestone 1"): the gate is run here as it will stand at release,
-# with an empty pending list, on the nominal +-0.5 V residue steps. The intact OTA must pass there (so the
-# check can fail), the OTA without Cc must fail it. Without Cc the output still moves at the end of the
-# bench's long hold, which fails the bench's own drift check (20 uV); DRIFT=1000 lets both runs print
-# their figure, so the gate fails the fault on its value.
+echo "== 7b planted fault: Cc (the Miller caps XCC1A/B, XCC2A/B) deleted -> settling gate, in the MDAC"
+# The gate is run here on the settling row alone with an empty pending list (the schematic view, where the
+# row is gated), on the nominal +-0.5 V residue steps. The intact OTA must pass there (so the check can
+# fail), the OTA without Cc must fail it. Without Cc the output still moves at the end of the bench's long
+# hold, which fails the bench's own drift check (20 uV); DRIFT=1000 lets both runs print their figure, so
+# the gate fails the fault on its value.
 F=$R/fault-cc; mkdir -p "$F/ok/sim/schematic" "$F/cut/sim/schematic"
 CC_CORNERS="tt:27 ss:85 ff:-40"
-sed -e '/^XCC[12] /d' ota/ota.spice > "$F/ota_nocc.spice"
-if [ "$(grep -c '^XCC[12] ' ota/ota.spice)" -ne 2 ] || grep -q '^XCC[12] ' "$F/ota_nocc.spice"; then bad "fault-cc: the fault did not remove the two Miller caps"; else
+sed -e '/^XCC[12][AB]* /d' ota/ota.spice > "$F/ota_nocc.spice"
+ncc=$(grep -cE '^XCC[12][AB]* ' ota/ota.spice)
+if [ "$ncc" -lt 2 ] || grep -qE '^XCC[12][AB]* ' "$F/ota_nocc.spice"; then bad "fault-cc: the fault did not remove the Miller caps ($ncc found)"; else
     cat "$F/ota_nocc.spice" mdac/mdac.spice > "$F/cut/mdac.spice"; cat ota/ota.spice mdac/mdac.spice > "$F/ok/mdac.spice"
     for v in ok cut; do for c in $CC_CORNERS; do
         echo "tclsh flow/run_bench.tcl mdac/bench/tb_settle.sp $F/$v/mdac.spice ${c%:*} ${c#*:} $F/$v/sim/schematic/tb_settle-${c%:*}-${c#*:} RESID=0.5,-0.5 SEGS=1,2 DRIFT=1000 > /dev/null"
@@ -156,10 +166,10 @@ if [ "$(grep -c '^XCC[12] ' ota/ota.spice)" -ne 2 ] || grep -q '^XCC[12] ' "$F/o
     else bad "fault-cc NOT caught at every corner (gate exit $(cat $F/cut/rc); caught at: $caught)"; fi
 fi
 
-echo "== 8 planted fault: two wide metal3 tracks 0.235 um apart (M3.e 0.24, rule - 5 nm) -> make drc (KLayout and Magic)"
-# OTA_FAULT=m3space widens the e2 track to 0.235 um from the cms track (144 um side by side). The gate must fail and both
-# decks' reports must be printed; the kit's KLayout deck misses wide-wide M3.e, Magic's drc(full)
-# catches it (DESIGN.md "DRC: two decks"). The other DRC cases are in tests/suite_drc.sh.
+echo "== 8 planted fault: a wide metal3 wire 0.235 um from its neighbour (M3.e 0.24, rule - 5 nm) -> make drc (KLayout and Magic)"
+# OTA_FAULT=m3space widens e2's channel wire to 0.465 um at 0.235 um from e1 (below the NWell). The gate must
+# fail and both decks' reports must be printed (DESIGN.md "DRC: two decks"). The other DRC cases are in
+# tests/suite_drc.sh.
 F=$R/fault-drc
 OTA_FAULT=m3space make -s R="$F" drc > "$F.out" 2>&1; rc=$?; grep -E "^(DRC|MAGIC_DRC|  )" "$F.out"
 kn=$(sed -n 's/^DRC ota: \([0-9]*\) violations.*/\1/p' "$F.out"); mn=$(sed -n 's/^MAGIC_DRC ota: \([0-9]*\) violations.*/\1/p' "$F.out")
@@ -170,7 +180,7 @@ elif ke=$(awk '/^DRC ota:/{s=1;next} /^MAGIC_DRC/{s=0} s && /^  M3\.e:/{print $2
     ok "fault-drc (M3.e space 0.235 um, 5 nm under 0.24) caught by the DRC gate: M3.e from KLayout ${ke:-0} (of $kn), Magic ${me:-0} (of $mn)"
 else tail -5 "$F.out"; bad "fault-drc NOT caught (make drc exit $rc; KLayout $kn, Magic $mn)"; fi
 
-echo "== 9 planted fault: the x1 net opened in the layout -> make lvs (KLayout and netgen)"
+echo "== 9 planted fault: the x1 net opened in the layout (its metal4 trunk cut) -> make lvs (KLayout and netgen)"
 # the other LVS cases (pin swaps, short, device parameters, bad input) are in tests/suite_lvs.sh
 F=$R/fault-lvs
 OTA_FAULT=open make -s R="$F" lvs > "$F.out" 2>&1; rc=$?; grep -E "^(LVS|circuit|  ota|  netgen)" "$F.out" | head -8

@@ -206,4 +206,30 @@ if [ $rc -eq 0 ]; then say PASS "tb_loop tt/27, R+C with R shorted vs C-only: $o
 o=$(cmp_loop raw_short c); rc=$?
 if [ $rc -eq 1 ]; then say PASS "tb_loop, the raw extresist netlist (R shorted) misses the C-only figures: $o"; else say FAIL "tb_loop raw vs C-only: expected a miss: $o"; fi
 
+# ---------------------------------------------------------------- G: the reduction for transients
+echo "== G rc_reduce (flow/rc_reduce.tcl): tests/cases/pex/reduce_chain.spice"
+RD=$R/reduce; mkdir -p "$RD"
+rline() { grep -E "^R[0-9]+ $2 " "$RD/r$1.spice" | awk '{print $4}'; }
+for c in "0.5:6" "1.5:5" "1.51:3.5"; do
+    th=${c%%:*}; want=${c#*:}
+    tclsh flow/rc_reduce.tcl tests/cases/pex/reduce_chain.spice "$RD/r$th.spice" $th > "$RD/r$th.log" 2>&1
+    got=$(rline $th a.t1); par=$(rline $th b.t1)
+    cv=$(awk '/^C/ && ($2=="VSS" || $3=="VSS"){s+=$4} END{printf "%.6g", s*1e15}' "$RD/r$th.spice")
+    cc=$(awk '/^C/ && ($2 ~ /^b\./ || $3 ~ /^b\./){s+=$4} END{printf "%.6g", s*1e15}' "$RD/r$th.spice")
+    nx=$(grep -c '^X' "$RD/r$th.spice")
+    if [ "$got" = "$want" ] && [ "$par" = 5 ] && [ "$cv" = 7 ] && [ "$cc" = 1 ] && [ "$nx" = 3 ]; then
+        say PASS "rc_reduce at $th ohm: chain a.t1-a.t2 $got ohm (expected $want), parallel pair 5 ohm, C to VSS 7 fF and to net b 1 fF kept, 3 devices"
+    else say FAIL "rc_reduce at $th ohm: chain '$got' (expected $want), parallel '$par', C to VSS '$cv' fF, to b '$cc' fF, devices '$nx'"; fi
+done
+o=$(tclsh flow/rc_reduce.tcl "$R/no_such.spice" "$RD/x.spice" 2 2>&1); rc=$?
+if [ $rc -eq 2 ] && echo "$o" | grep -q "cannot read"; then say PASS "rc_reduce: a missing netlist refused: $o"; else say FAIL "rc_reduce missing input: exit $rc: $o"; fi
+o=$(tclsh flow/rc_reduce.tcl tests/cases/pex/reduce_chain.spice "$RD/x.spice" -1 2>&1); rc=$?
+if [ $rc -eq 2 ] && echo "$o" | grep -q "not a non-negative number"; then say PASS "rc_reduce: a negative threshold refused"; else say FAIL "rc_reduce negative threshold: exit $rc: $o"; fi
+# on the OTA: every device line kept, every net's total C kept
+tclsh flow/rc_reduce.tcl "$NET" "$RD/ota.spice" 2 > "$RD/ota.log" 2>&1
+n0=$(grep -c '^X' "$NET"); n1=$(grep -c '^X' "$RD/ota.spice")
+c0=$(awk '/^C/{s+=$4} END{printf "%.6g", s}' "$NET"); c1=$(awk '/^C/{s+=$4} END{printf "%.6g", s}' "$RD/ota.spice")
+if [ "$n0" = "$n1" ] && awk -v a="$c0" -v b="$c1" 'BEGIN{exit !((a-b)^2 < (1e-4*a)^2)}'; then say PASS "rc_reduce on the OTA: $(tail -1 $RD/ota.log | sed 's/^RC_REDUCE: //'); $n1 devices, total C $c1 F kept"
+else say FAIL "rc_reduce on the OTA: devices $n0 -> $n1, total C $c0 -> $c1"; fi
+
 [ $nf -eq 0 ]

@@ -593,8 +593,8 @@ let hold_uv = vout/gb*1e6
 let ota_uv = vota/gb*1e6
 let sw_uv = sqrt(abs(vout^2-vota^2))/gb*1e6
 let out_uv = vout*1e6
-* Miller cap Cc: cap_cmim 22 um (model: area + 40 aF/um perimeter; 1.5 fF/um^2 typical)
-let cc = @c.xob.xcc1.c1[capacitance]
+* Miller cap Cc: two cap_cmim units per side (model: area + 40 aF/um perimeter; 1.5 fF/um^2 typical)
+let cc = @c.xob.xcc1a.c1[capacitance] + @c.xob.xcc1b.c1[capacitance]
 let hand = sqrt(2*kb*tk*gam*(1+gm3/gm1)/(bhf*cc))/gb*1e6
 let gm1_ms = gm1*1e3
 let gm3_ms = gm3*1e3

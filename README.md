@@ -4,23 +4,26 @@ A 12-bit, 50 MS/s pipeline ADC on the open IHP SG13G2 kit (1.2 V CMOS), ported f
 paper in `../shared/reference/` to the customer's brief (`../shared/reference/brief.md`).
 `DESIGN.md` records every change from the paper and why.
 
-Block signed off so far: the stage-1 OTA (`ota/`): fully differential two-stage
-Miller OTA with nulling resistors, CMFB and bias, from sg13_lv_nmos, sg13_lv_pmos,
-cap_cmim and rppd only.
+Block laid out and checked: the stage-1 OTA (`ota/`): fully differential two-stage Miller OTA
+with nulling resistors, class-AB second stage, first-stage reset, CMFB and bias, from sg13_lv_nmos,
+sg13_lv_pmos, cap_cmim and rppd only; matched mirror-symmetric layout (Magic Tcl from the netlist's
+sizes), DRC (two decks) and LVS (two tools) clean, Magic R+C extraction.
 
 In progress: the stage-1 MDAC network at transistor level (`mdac/`): sampling caps, bottom-plate
-CMOS switches, hold-phase DAC, C_F with its 7-bit trim array, around the OTA; schematic view with
-settling, noise, gain/trim, current and Monte Carlo benches (DESIGN.md "Milestone 1" fixes the
-spec table and says how each row is measured). Its layout, and the rows it misses today, are in
-the pending list.
+CMOS switches, hold-phase DAC, C_F with its 7-bit trim array, around the OTA; settling, noise,
+gain/trim, current and Monte Carlo benches in two views (schematic; extracted = the OTA's R+C
+extraction in the schematic network). DESIGN.md "Milestone 1" fixes the spec table and says how
+each row is measured; the rows not met yet are in the pending list.
 
 ## Two commands (fresh machine with the chip image: ngspice, Magic, KLayout, the kit in $PDK_ROOT)
 
-    make signoff     # main job: OTA layout -> KLayout DRC -> LVS (KLayout and netgen) -> Magic extraction
-                     # -> benches (OTA: schematic and extracted; MDAC: schematic; the corners of
-                     # spec/corners.tsv) -> spec table and pending list -> cross-checks -> corner sweep
-                     # (bounds, DESIGN.md figures) -> MDAC Monte Carlo (40 fixed seeds, tt/27)
-    make test        # the tests (what .ci/run runs): flow checks, sign-off, planted faults, nokit
+    make signoff     # main job: OTA layout -> DRC (KLayout and Magic) -> LVS (KLayout and netgen) ->
+                     # layout check (rings, dummies) -> twin-net C -> Magic R+C extraction -> benches
+                     # (OTA and MDAC, schematic and extracted, the corners of spec/corners.tsv; MDAC
+                     # Monte Carlo, 40 fixed seeds, tt/27) -> spec table and pending list ->
+                     # DESIGN.md's generated tables -> cross-checks -> corner sweep (bounds)
+    make test        # the tests (what .ci/run runs): flow checks, the sign-off's short form
+                     # (make signoff-short CORNERS_SHORT=1 MC_N=6), planted faults, nokit, suites
 
 Both install what they need: `flow/setup.sh` uses `$PYTHON_EXE` when it has the klayout
 module, else makes `.venv` with the pinned `requirements.txt`; `flow/kitcheck.tcl` checks the
@@ -39,12 +42,15 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `ota/bench/xc_*.sp` | second methods for each figure (DC-sweep gain, branch-sum current, transient output CM, loop gain broken at other nodes); `flow/xcheck.tcl` holds each pair to `spec/xcheck.tsv` |
 | `mdac/mdac.spice` | the stage-1 MDAC network (schematic, one source): CS units, bottom-plate CMOS switches, DAC, CF and its 7-bit trim array, clock buffers, the OTA |
 | `mdac/bench/tb_settle.sp` | residue settling in the 8 ns hold phase, every step of DESIGN.md "Milestone 1" (both signs), static error apart; PARAMs RESID, SEGS, CODE, TMAX, RELTOL |
-| `mdac/bench/tb_noise.sp` | input-referred noise: hold-phase .noise integrated from the output density, plus kT/C from the measured summing-node capacitance; stage gain, beta, A0 |
+| `mdac/bench/tb_noise.sp` | input-referred noise: hold-phase .noise, every generator's density integrated by `flow/noise_budget.tcl` (leakage shot noise at its value for a node reset every cycle; per-device budget), plus kT/C from the measured summing-node capacitance; stage gain, beta, A0 |
 | `mdac/bench/tb_trim.sp` | static stage gain against the trim code and the code that calibrates it (range check) |
 | `mdac/bench/tb_stage_current.sp` | supply current of the clocked stage-1 network with its reference current |
 | `mdac/bench/tb_mc.sp` | one Monte Carlo sample (tt/27, the kit's mismatch sections, fixed SEED): offset, gain error, settling error; `flow/mc_stats.tcl` sums up the seeds |
 | `mdac/bench/xc_*.sp` | second methods for the MDAC figures (noise in a plain-cap network, gain from A0 and beta) |
-| `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators; `OTA_FAULT=m3space|open|swap_in|swap_out|short` plants the CI faults |
+| `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators, every size read from `ota/ota.spice`; `OTA_FAULT=m3space|open|swap_in|swap_out|short|nodummy|noring|ringgap` plants the CI faults |
+| `flow/layout_check.py` | from the GDS: the guard rings present and closed around their devices, the dummies at the ends of the input pair's rows |
+| `flow/net_caps.tcl` | twin nets (x1/x2, z1/z2, OUTP/OUTN, INP/INN, g8p/g8n) within 5 % of each other's extracted C |
+| `flow/extract.sh`, `flow/rc_fix.tcl`, `flow/rc_reduce.tcl` | Magic extraction: C only, or R+C (extresist; C rescaled, rppd heads removed, deterministic, device counts checked), reduced for transients |
 | `spec/spec.tsv` | spec table: every binding row of the brief (its line text, figure, limit in force, unit, valid range, bench) plus design rows; format in `flow/spectab.tcl` |
 | `spec/corners.tsv` | the gated corners: tt, ss, ff and the section combinations that bound a row in the corner sweep (mos/cap/res sections, temperature, why) |
 | `spec/xcheck.tsv` | cross-check pairs (figure, method A, method B, tolerance, why) |
@@ -55,14 +61,15 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `spectab.tcl`, `spec_vs_brief.tcl`, `drc.sh` (KLayout) + `magic_drc.sh` (+ `magic_drc.tcl`, Magic drc(full)), `lvs.sh` (+ `lvsdb_check.py`), `lvs_netgen.sh` (+ `lvs_netgen_check.tcl`), `extract.sh`/`extract.tcl` (modes pex and lvs), `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh` |
 | `tests/run.sh` | the test runner (ends with `N passed, N failed`); `bash tests/run.sh SUITE` runs one suite |
 | `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted spec and corner tables in `spec_vs_brief/`, a tiny deck for the bench-parameter checks in `bench/`) |
-| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, short, open, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures; the spec against the brief and the kit's corners), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient) |
+| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, short, open, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures; the spec against the brief and the kit's corners), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults nodummy, noring, ringgap, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
 ## Make targets
-`make layout | drc | lvs | pex | sim-schematic | sim-extracted | sim-mdac | gate | mc | mdac-figures`
-(`make mc MC_N=8`: the short Monte Carlo the tests run; sign-off takes 40 seeds); `CORNERS_SHORT=1` runs
-three corners only (quick loop while editing). `make sweep`: every corner-section combination
+`make layout | drc | lvs | layout-check | net-caps | pex | sim-schematic | sim-extracted | sim-mdac | gate | mc | mdac-figures`
+(`make mc MC_N=6`: the short Monte Carlo the tests run; sign-off takes 40 seeds); `CORNERS_SHORT=1` runs
+typical and the two bounding corners only (tt/27, ss.bcs.bcs/85, ff/85). `make sweep`: every corner-section combination
 (5 MOS x 3 CAP x 3 RES x 3 temperatures, both views) and the combination that bounds each row
 (`flow/corner_sweep.tcl`; fails when spec/corners.tsv lacks one or DESIGN.md's figures block is
 stale); `make figures` rewrites that block. `make xcheck`: the cross-checks. `make signoff` runs
-drc, lvs, sim, gate, xcheck and sweep.
+drc, lvs, layout-check, net-caps, sim, gate, mdac-figures-check, xcheck and sweep; `make signoff-short`
+the same without the sweep and the DESIGN.md table checks.
