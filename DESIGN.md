@@ -19,9 +19,9 @@ commands below print the passages this record leans on.
 | full scale / Vref | 1.4 V differential Vref | 2 Vpp differential FS, Vref = 1 V differential | brief |
 | stage-1 residue range | +-Vref/2 | +-0.5 V differential, 0.25 V per side around 0.6 V | same SHA-less 2-bit, gain-2 plan (half-swing margin) |
 | OTA DC gain | 46 dB typ, 41.8 dB worst (Table 2) | >= 50 dB at every corner | brief's binding row |
-| OTA topology | two-stage Miller, Rz, first-stage load with Rb in parallel (eq. 16) | the same, PMOS input pair, Rb self-biased NMOS loads bypassed by Cb, cross-coupled pair for gain, second-stage CMFB | see "Stage-1 OTA" |
-| sampling capacitance | 2 pF (sec. 2) | CS = 2 pF per side (4 units of 0.5 pF), CF = 0.85 pF + trim (0.99 pF at code 64) | kT/C for the 140 uV noise row; CF shrunk so the trim is centred ("Milestone 1") |
-| C_F trim | 7-bit binary, 64 "F" total, start at 1000000 | 7-bit binary, unit = the smallest cap_cmim (2.17 fF, 0.22 %/code) | no smaller MIM in this kit ("Milestone 1", trim) |
+| OTA topology | two-stage Miller, Rz, first-stage load with Rb in parallel (eq. 16) | the same, PMOS input pair, split first-stage load (current sources plus Rb self-biased NMOS loads), first-stage reset, neutralisation caps, class-AB PMOS second-stage load, CMFB | noise and large-step settling at 2.7 mA (issue 7); see "Stage-1 OTA" |
+| sampling capacitance | 2 pF (sec. 2) | CS = 3.27 pF per side (4 units of 0.82 pF), CF = 1.49 pF + trim (1.62 pF at code 64) | kT/C for the 140 uV noise row at the hot, small-cap corners (issue 7: 2 pF left 103 uV of kT/C at cap_bcs/85 C); CF shrunk so the trim is centred ("Milestone 1") |
+| C_F trim | 7-bit binary, 64 "F" total, start at 1000000 | 7-bit binary, unit = the smallest cap_cmim (2.17 fF, 0.145 %/code of gain) | no smaller MIM in this kit ("Milestone 1", trim) |
 | stage-1 DAC | eq. 2, 4 caps | units 1-3 to +-Vref by the three comparators, unit 4 to VCM | residue 2 Vin - (Vref/2)(2k - 3) with 4 units and 3 decisions |
 
 No limit of the brief's table has been changed ("Milestone 1" confirms each row): every row stands at the
@@ -54,7 +54,7 @@ The paper's passages (print them; nothing is retyped here):
 - 1 LSB (12 bits) = 2 V / 4096 = 0.488 mV; quantisation noise LSB/sqrt(12) = 141 uV rms.
 
 ### The 2-bit stage: DAC levels, residue range, comparator budget
-- Eq. 2 with 4 unit caps CS (0.5 pF each) and CF = 2 units: gain CS/CF = 2. Three comparators at
+- Eq. 2 with 4 unit caps CS (0.82 pF each since issue 7) and CF = 2 units: gain CS/CF = 2. Three comparators at
   -Vref/2, 0, +Vref/2 split the input into 4 segments k = 0..3 (thermometer D1..D3). In hold,
   unit i = 1..3 goes to +Vref (P side VRP, N side VRN) when Di = 1, else to -Vref; unit 4 goes to VCM:
   residue R = 2 Vin - (Vref/2)(2k - 3), i.e. DAC levels -1.5, -0.5, +0.5, +1.5 V; ideal R is within
@@ -77,8 +77,10 @@ The paper's passages (print them; nothing is retyped here):
   0-10.2 ns, gap 1 ns (comparator latch and DAC logic, issue 8), P2 (hold) 11-19 ns, gap 0.5 ns.
   The 8 ns are counted from the P2 edge at the block's pin (the clock buffers' delay is inside).
 - Error <= 0.49 mV out of the largest 0.75 V step: ln(0.75/0.49e-3) = 7.3 time constants.
-  Slewing: the second stage sinks or sources 0.64 mA per side into ~1.8 pF (CL + CF(1 - beta)),
-  0.36 V/ns, about 1 ns for the 0.375 V single-ended step; DAC switch turn-on ~0.1 ns. Linear
+  Slewing: the second stage sinks or sources its current into CL + CF(1 - beta) and Cc (~4 pF per
+  side with the issue-7 OTA); a class-A PMOS load sourcing 0.5 mA would need ~3 ns for the 0.375 V
+  single-ended step, which is why the issue-7 OTA's PMOS load is class AB ("Stage-1 OTA"); DAC
+  switch turn-on ~0.1 ns. Linear
   settling gets ~6.9 ns: tau <= 0.94 ns, loop crossover beta*GBW >= 170 MHz (phase margin >= 55 deg
   keeps the step response within a few % of one pole).
 - Eq. 15 with N - M + 1 = 12 - 2 + 1 = 11 bits, t_s = 6.9 ns, beta = 1/3: f_u > 11 ln2 /
@@ -106,60 +108,94 @@ The paper's passages (print them; nothing is retyped here):
   with Ct every capacitance on that node with its other plate at AC ground: CS (4 units), CF, all
   127 trim units (set ones reset with CF, clear ones on VCM), the OTA's input capacitance and the
   switch junctions. In hold the charge appears at the output as q/CF and at the input as q/CS.
-- The OTA's input pair has a gain of ~30 to the opposite first-stage drain, so its Cgd adds ~2 pF to
-  the summing node below ~5 MHz (Miller). The switch's noise is sampled over the network's bandwidth
-  (top-plate switch ~70 ohm, Ct ~3.6 pF: ~0.6 GHz), where that extra capacitance is gone (it spans
-  ~1 % of the band), so Ct is taken at 100 MHz. Hand figure: CS 2.01 pF + CF 0.85 pF + trim
-  0.28 pF + OTA input ~0.5 pF = 3.6 pF, kT/C = sqrt(2 kT 3.6 pF)/2.01 pF = 86 uV at 27 C, 94 uV at
-  85 C. Ct at 1 MHz (5.1-6.4 pF) is printed beside it as an upper bound (91-125 uV).
-- That leaves sqrt(140^2 - 94^2) = 104 uV for the hold phase (OTA and switches), input referred,
-  i.e. 208 uV at the output. CS = 2 pF (paper line 133) is kept: doubling it halves the kT/C power but
-  doubles the OTA's load and current for the same settling; the OTA's hold noise is the larger term
-  (measured below) and is what the next issue re-sizes.
+- During sampling the OTA's first stage is reset (x1 tied to x2), so the input pair's Cgd is not
+  multiplied by the first stage's gain (with the 4 um reset switch of the first draft it was, by
+  gm1 R_on ~5: +0.3 pF); the switch's noise is sampled over the network's bandwidth (top-plate
+  switch ~70 ohm, Ct ~5.5 pF: ~0.4 GHz), so Ct is taken at 100 MHz. Hand figure (issue 7):
+  CS 3.27 pF + CF 1.49 pF + trim 0.28 pF + OTA input and neutralisation ~0.6 pF = 5.6 pF,
+  kT/C = sqrt(2 kT 5.6 pF)/3.27 pF = 63 uV at 27 C, 69 uV at 85 C; at cap_bcs (CS 2.95 pF) and 85 C
+  ~75 uV. Measured 50-78 uV (tb_noise, generated table below).
+- Why CS grew from 2 pF (paper line 133, issue 6) to 3.27 pF (issue 7): with 2 pF, kT/C was 103 uV
+  at cap_bcs and 85 C, which leaves sqrt(140^2 - 103^2) = 95 uV for the hold phase at the worst
+  corner; the OTA reached ~100 uV there at the current the current row allows (2.7 mA). 3.27 pF cuts
+  kT/C by ~25 %; the OTA's load grows by CF(1 - beta) (+0.45 pF), which the second stage's class-AB
+  load absorbs. 3.5 pF was tried: 4 uV less noise, but the settling of the +-0.75 V steps at ss/85
+  C with small caps failed.
+- That leaves sqrt(140^2 - 78^2) = 116 uV for the hold phase at the worst corner.
 - Measurement (tb_noise): hold-phase .noise of v(outp,outn) (transistor switches biased on,
-  summing nodes held at 0.35 V by 1 MH), the output density integrated over 1 kHz-10 GHz (1 kHz: a
-  1 ms record; the parts below 1 MHz and above 1 GHz are printed), divided by the stage gain G
+  summing nodes held at 0.35 V by 1 MH), every noise generator's output density integrated over
+  1 kHz-10 GHz (1 kHz: a 1 ms record) by flow/noise_budget.tcl, divided by the stage gain G
   measured in the same bench (AC through the DAC at 10 kHz); plus kT/C as above; total
   sqrt(hold^2 + kTC^2).
-- Row "<= 140 uV": confirmed. It is missed today (the OTA's first stage: below); it stays pending
-  with its measured value until the OTA is re-sized.
+- Leakage shot noise and the reset (issue 7): the summing nodes float in hold and are reset every
+  cycle. The shot noise of the DC leakage into them (the input pair's gate tunnelling current, the
+  switches' junction leakage: the PSP generators igs, igd, igb, ibs, ibd) integrates on the summing
+  node like a random walk; .noise, which knows no reset, counts it down to 1 kHz as a 1/f^2 output
+  density: 17 uV of the hold figure at tt, 39 uV at ff/85 (the gate current grows with
+  temperature and with the fast corner), 26 % of the hold-phase power at ff/85. In the circuit the walk
+  restarts at every reset: the charge left after a time T is the current noise integrated over T,
+  i.e. the density weighted by |1 - exp(-j 2 pi f T)|^2 = 4 sin^2(pi f T). flow/noise_budget.tcl
+  integrates those generators with that weight (T = 20 ns, a whole period: conservative) and the
+  rest as .noise gives it; what remains of the leakage is ~1 uV. Both figures are printed
+  (`noise_hold_dotnoise_uv`, `noise_leak_dotnoise_uv`, `noise_leak_reset_uv`). Check that the part
+  taken out is that shot noise and nothing else: the bench predicts the leakage's output density at
+  10 kHz from the DC current of its two 1 MH inductors (the summing nodes' DC leakage), 2qI through
+  half the hold-phase transimpedance it measures (AC current into the summing nodes), and the
+  post-processor fails the run unless the generators' density is 0.5-2x that (measured 1.01-1.10).
+  The weighting itself is checked on a synthetic spectrum against its closed form
+  (tests/suite_bench.sh: as .noise 15.81 uV, reset-weighted 0.3142 uV, each within 0.5 %).
+- Row "<= 140 uV": confirmed; measured in both views, generated table below.
 
 ### Feedback factor with the OTA's input capacitance
-- beta = CF_eff / Ct = 0.99 pF / 3.6 pF = 0.27 at 100-200 MHz (measured beta_hf 0.23-0.26), and
-  0.15-0.19 at low frequency (measured beta_lf) with the Miller term: the static gain error follows
-  the low-frequency beta, the settling the high-frequency one. The loop-probe row (pm, at beta = 1/3
-  with CF = 1 pF, CS = 2 pF) stays as the brief states it; the MDAC's own loop is lower in beta and so
-  more stable.
+- beta = CF_eff / Ct_hold: 1.62 pF over ~5.8 pF = 0.27-0.28 at 200 MHz (measured beta_hf), 0.27-0.31
+  at 10 kHz (beta_lf): the neutralisation caps of the issue-7 OTA cancel most of the input pair's
+  Miller term, which had pulled beta_lf to 0.15-0.19 in issue 6. The static gain error follows the
+  low-frequency beta, the settling the high-frequency one. The loop-probe row (pm, at beta = 1/3:
+  tb_loop with CF = 2 and CS = 4 of the MDAC's 0.82 pF units) stays as the brief states it; the
+  MDAC's own loop is lower in beta and so more stable.
 
 ### C_F trim array: range and step
-- Step: the smallest cap_cmim (1.15 um square: MIM.a 1.14 um, MIM.f 1.30 um^2) is 2.17 fF, 0.22 %
-  of CF_eff (0.99 pF) per code by the cap ratio, 0.24-0.25 % of gain measured (tb_trim
-  `trim_step_pct`: the finite-gain term grows with CF too); the binary array 1..64 units spans 127 codes, +17 % (code 0) to
-  -12 % (code 127) around gain 2 at code 64 (CF fixed part 2 x 16.79 um = 0.85 pF, shrunk from
-  1 pF as the paper does, line 133, so that the finite-gain error is centred).
+- Step: the smallest cap_cmim (1.15 um square: MIM.a 1.14 um, MIM.f 1.30 um^2) is 2.17 fF, 0.13 %
+  of CF_eff (1.62 pF) per code by the cap ratio, 0.145 % of gain measured (tb_trim
+  `trim_step_pct`: the finite-gain term grows with CF too); the binary array 1..64 units spans 127
+  codes, +9 % (code 0) to -8 % (code 127) around gain 2 at code 64 (CF fixed part 2 x 22.2 um =
+  1.49 pF, a little under CS/2 as the paper does, line 133, so that the finite-gain error is centred:
+  the calibrated codes lie at 39-64).
 - What it must cover: the finite-gain error over corners and temperature, CS/CF mismatch (MC below)
   and the area/perimeter ratio change of the cap corners: a few %, well inside; the design row
   `trim_headroom` (codes left at either end) is gated.
-- Residual after trim: half a step, +-0.12 %, is a sawtooth of +-0.12 % x 0.25 V = +-0.31 mV
-  (+-0.63 LSB) across each segment, the largest term of the INL budget; a finer LSB needs a series
+- Residual after trim: half a step, +-0.07 %, is a sawtooth of +-0.07 % x 0.25 V = +-0.18 mV
+  (+-0.37 LSB) across each segment, the largest term of the INL budget (issue 6's 2 pF CS gave
+  +-0.63 LSB); a finer LSB needs a series
   (bridge) cap or a digital residual-gain correction, to be decided with the calibration issue.
 
 ### Current budget (current row)
-- OTA 2.02-2.28 mA with its reference (tb_current; design row `ota_current` <= 2.4 mA); switches,
-  clock buffers and DAC logic 0.35-0.52 mA (tb_stage_current minus the OTA, highest at ff/-40);
-  the MDAC without comparators draws 2.41-2.78 mA (tb_stage_current). That leaves 0.22 mA at the
-  worst corner for the three comparators and their clocking (issue 8: dynamic latches without
-  static preamplifiers, ~70 uA each at most). Row "<= 3 mA": confirmed.
+- Issue 7: OTA 2.32-2.71 mA static with its reference (tb_current; design row `ota_current` <= 2.75
+  mA); in the clocked MDAC the class-AB second stage draws 0.04-0.06 mA more during the residue
+  steps; switches, clock buffers and DAC logic 0.13-0.15 mA. The MDAC without comparators draws
+  2.53-2.92 mA (tb_stage_current; it measured 50 uA high until issue 7: the reference current hung on
+  VDD and was added once more). Issue 6's 0.35-0.52 mA of "switching" current was mostly the OTA
+  carrying its previous conversion (see "Stage-1 MDAC network"): with the first-stage reset it went.
+- That leaves 0.08 mA at the worst corner (ff/85) for the three comparators and their clocking.
+  Reserved: 0.06 mA (design row `stage_current` <= 2.94 mA): issue 8's comparators must be dynamic
+  latches without static current. Estimate: a StrongARM latch switching ~50 fF of internal nodes
+  twice per cycle at 1.2 V and 50 MHz draws ~6 uA, its clock buffer ~5 uA: ~11 uA each, 33 uA for
+  three; 0.06 mA is ~2x that.
+- Row "<= 3 mA": confirmed.
 
 ### INL and calibration (INL row)
 - Foreground calibration at power-up, at the operating temperature (paper fig. 6, lines 164-166 and
   179-185): stages 5 to 1, the trim code found by LMS on the measured stage gain (tb_trim finds
   the same code from the static gain at codes 0, 64 and 127, 1/G being linear in the code, and
   checks the gain at the code it picks), then the stage-1 segment offsets measured at the three
-  transitions and subtracted digitally (eq. 13). The calibrated code moves with temperature by up
-  to 4 codes from -40 to 27 C (ss: 53 to 57; ff: 58, 57, 56 at -40, 27, 85 C), ~0.06 code per
-  degree at worst, so a trim holds within half a step for ~8 C: the calibration issue sets the
-  re-calibration trigger from that.
+  transitions and subtracted digitally (eq. 13). With issue 7's OTA the calibrated code moves with
+  temperature by up to 25 codes at the slow corner (ss: 39, 61, 64 at -40, 27, 85 C; ff: 62, 62, 61),
+  ~0.4 code per degree from -40 to 27 C: at ss/-40 the settled residue is 2.2 % (0.5 V steps) to
+  4.2 % (at the full-scale ends) smaller than ideal while the AC stage gain is 2.00 (tb_noise): a
+  large-signal loss at the cold slow corner that is not the OTA's DC gain (53 dB). The trim removes
+  the mean at the operating temperature; its input dependence is an INL term for the calibration
+  issue to count, and the re-calibration trigger (a trim holds within half a step for ~1 C near
+  ss/-40, ~10 C elsewhere) is set there.
 - Counted: the 12-bit transfer curve after calibration, endpoint fit, |INL| <= 1 LSB at every code
   and no missing codes (DNL > -1 LSB), in the behavioural loop with extracted capacitor weights over
   40 fixed-seed Monte Carlo samples, plus the stage-1 segment transitions at transistor level.
@@ -188,84 +224,103 @@ No limit is changed. The table is fixed from here on.
   against the ideal residue) is reported apart, per step. Figure: the largest error.
 - noise (tb_noise): as above.
 - current (tb_stage_current): average VDD current over the fourth 20 ns period, clocked, with the
-  largest residue every cycle, plus IBIAS; reference currents printed apart.
+  largest residue every cycle, plus IBIAS from its own source; reference currents printed apart.
 - gain, pm: the OTA's benches (tb_gain, tb_loop) as before.
 - INL: as above (later issues).
 
 ## Stage-1 MDAC load on the OTA (what the OTA is sized against)
 
-- Sampling capacitor CS (per side) from kT/C: CS = 4 units of 0.5 pF (cap_cmim
-  18.26 um square, 1.5 fF/um^2). The sampled noise is 2kT Ct/CS^2 with Ct all
-  the summing node's capacitance (86 uV at 27 C, not the 2kT/CS = 64 uV first
-  written here): "Milestone 1" has the budget. CF = 0.85 pF + trim.
-- Feedback factor: the OTA's loop rows use beta = 1/3 (CF = 1 pF, CS = 2 pF, as
-  the brief's PM row states); in the MDAC beta is 0.23-0.26 at the crossover and
-  0.15-0.19 at low frequency (the input pair's Miller capacitance), measured by
-  tb_noise.
+- Sampling capacitor CS (per side) from kT/C: CS = 4 units of 0.82 pF (cap_cmim
+  23.3 um square, 1.5 fF/um^2) since issue 7 (2 pF before: "Milestone 1", noise). The sampled
+  noise is 2kT Ct/CS^2 with Ct all the summing node's capacitance. CF = 1.49 pF + trim.
+- Feedback factor: the OTA's loop rows use beta = 1/3 (tb_loop: CF = 2, CS = 4 of the MDAC's
+  0.82 pF units, as the brief's PM row states); in the MDAC beta is 0.27-0.28 at the crossover
+  and 0.27-0.31 at low frequency, measured by tb_noise.
 - Load CL per side: stage-2 sampling capacitance 1 pF (stage 2 scaled by its
   interstage gain of 2) + 0.1 pF for stage-2 comparators and wiring = 1.1 pF
   (cap_cmim 27.08 um square in the benches).
-- Effective output load in the hold phase: CL + CF(1 - beta) ~ 1.8 pF per side.
+- Effective output load in the hold phase: CL + CF(1 - beta) ~ 2.3 pF per side, plus Cc in
+  the large steps.
 
 ## Stage-1 OTA (ota/ota.spice)
 
-Topology: fully differential two-stage Miller OTA.
-- First stage: PMOS pair M1/M2 (L = 0.3 um, 180 um) on a 600 uA tail M0;
-  PMOS input so that the OTA input common mode is low (0.35 V) and the NMOS
-  bottom-plate switches of the MDAC get a full gate drive.
-- First-stage loads M3/M4 (NMOS, L = 0.5 um) take their gate from the centre
-  of two Rb strings (4 rppd units each, 60 kOhm): the paper's R_b (eq. 16).
-  In common mode they are diodes, so the first stage needs no CMFB of its
-  own. Cb (0.2 pF) across each Rb keeps the loads diode-connected above the
-  Rb-Cgs pole (~9 MHz without it); without Cb the common-mode loop had
-  1.7 deg of phase margin.
-- Cross-coupled NMOS pair M5A/M5B (2/1 um) cancels about 45 % of the
-  first-stage output conductance (the NMOS intrinsic gain in this kit is only
-  22-27 at L = 0.5-1 um, which capped the plain two-stage at 51 dB). Its
-  g_m stays below the conductance it cancels at every corner (no latch; the
-  gain at the corners is in "Measured figures" below); the Monte Carlo bench
-  (later issue) must keep that true.
-- Second stage: NMOS common source M6 (64/0.5) with PMOS loads M8 (fixed,
-  7 x 50 uA) plus M7 (CMFB-controlled, ~190 uA). The mirror M3 -> M6 (1:2)
-  sets the second-stage current to 2 x 316 uA.
-- Compensation: Rz (rppd 1x3 um, ~850 Ohm) in series with Cc (cap_cmim
-  22 um square, 0.73 pF), eq. 24: Rz > 1/g_m6 (150 Ohm) moves the zero into
-  the left half plane near p2; tuned for phase margin with the 1.8 pF load.
-- CMFB: resistive output-CM sense (2 x 60 kOhm, bypassed by 96 fF),
-  reference VDD/2 from an rppd divider inside the block (so the block takes
-  one reference, the current IBIAS), NMOS error pair M9/M10 (10/0.5 um),
-  diode loads M11/M12, e2 drives M7. The error pair was halved from 20 um
-  after extraction: the e2 node (M7 gates plus ~100 um of route) cost the
-  common-mode loop ~10 deg, and a smaller pair lowers its crossover from
-  35 to 31 MHz; CM loop gain is then 13-16 dB, enough to hold the output
-  common mode near VDD/2 at every corner (out_cm in "Measured figures" below).
-- Bias: IBIAS = 50 uA into the NMOS diode MB1; MB2/MB3 make vbp for M0, M8.
+Topology (issue 7): fully differential two-stage Miller OTA with nulling resistors and CMFB, as the
+brief asks, re-sized and completed for the noise row, with a first-stage reset for the MDAC's
+sampling phase and a class-AB second stage for the large residue steps.
+- First stage: PMOS pair M1/M2 (44 fingers of 10/0.18 um) on a 1.2 mA tail M0 (48 fingers of the
+  25 uA vbp unit). L = 0.18 um: moderate inversion (gm/Id ~17) with the least gate capacitance per
+  gm; a longer pair raised the summing-node capacitance (kT/C and beta) more than it lowered its
+  noise (measured: L = 0.3 um gave 143.7 uV against 131.6 uV at 0.13 um, same current).
+- Split load: M3B/M4B (17 fingers of 8/2 um, 425 uA per side) are current sources on the bias nb
+  (MB4 diode fed by MB5 from vbp), with a low gm/Id (~7); M3/M4 (6 fingers of 8/0.8 um, ~175 uA)
+  carry the rest and are self-biased in common mode through Rb (4 rppd units per side) bypassed by
+  Cb, as before. The loads' noise current is 4kT gamma (gm3 + gm3B): with the whole current in a
+  diode-like load (the previous OTA) gm3/gm1 was 0.73; split, (gm3 + gm3B)/gm1 is ~0.45.
+  The cross-coupled pair is gone (it slowed the first stage's recovery, "Stage-1 MDAC network").
+- First-stage reset: MR (20/0.13 um) shorts x1 to x2 while RST is high (the MDAC's P1E). The
+  previous OTA carried ~1.7 % of the previous residue into the next conversion through x1 - x2
+  (issue 6); with the reset the settling bench's worst step at ss/-40 went from 5.7 mV to 0.43 mV
+  (same OTA otherwise, scratch what-if of issue 6 confirmed at transistor level). MR's on-resistance
+  also keeps the pair's gate-drain (Miller) capacitance out of the sampled capacitance Ct: with a
+  4 um switch Ct was 0.3 pF higher (gm1 R_on ~5 multiplies Cgd).
+- Neutralisation: CN1 (x2 to INP) and CN2 (x1 to INN), 11 um cap_cmim (~0.18 pF), cancel the pair's
+  Cgd Miller term on the summing nodes: beta at 200 MHz rises from 0.21 to 0.27 in the MDAC, which
+  speeds the loop where beta is lowest (ss/-40) without more current.
+- Miller compensation: Rz (rppd 1 x 1.03 um) in series with Cc (two cap_cmim units of 25.45 um per
+  side, ~1.95 pF; every cap of the block is at most 30 um on a side, Magic's Slt.c). Cc is 2.7x
+  the previous 0.73 pF: the pair's and the loads' noise at the output is ~2 kT gamma (1 + gm_load/gm1)
+  / (beta Cc), so Cc is the first lever for the noise row; the tail current rose to keep gm1/Cc.
+- Second stage: NMOS common source M6 (17 fingers of 8/0.8 um, ~520 uA per side at tt), mirrored
+  from M3 in common mode (x's CM is M3's gate voltage). The PMOS load is class AB: M8 (13 fingers
+  of 10/0.4 um) has its gate AC-coupled to x through CAB (30 um cap_cmim), DC-biased at vbp2 through
+  16 rppd units (0.5 x 57.6 um, ~0.9 MOhm) and refreshed to vbp2 during RST by SAB (2/0.13 um).
+  Why: with Cc ~2 pF the output must charge Cc as well as CL + CF(1 - beta) (~2.5 pF) in the large
+  residue steps; a class-A PMOS load sourcing only its bias slewed at ~0.1 V/ns per side and the
+  +-0.75 V steps missed by up to 15 mV at ss/85 (measured, same OTA without CAB). L = 0.4 um keeps
+  M8's gate capacitance small against CAB (coupling ~0.75) and its gate leakage low: with L = 0.5 um
+  the leakage at ff/85 made the settled output drift by 31 uV per 20 ns (the bench's drift check).
+- vbp2 tracks the second stage: MB7 (8/0.8 um, gate on g3, the loads' CM gate) copies M3's current
+  density into the PMOS diode MB6 (10/0.4 um), so M8 follows M6 over corners and temperature and the
+  CMFB device M7 only trims the difference; with vbp2 from the reference current the output CM
+  moved by up to 116 mV (ss/-40) because M6's current is M3's (tail/2 minus M3B), a difference of
+  two mirrored currents that varies +-10 % over corners.
+- CMFB: resistive CM sense (4 rppd units per side, bypassed by 12 um caps), reference VDD/2 from a
+  4-unit divider of 0.5 x 57.6 um units (10 uA), NMOS error pair M9/M10 on a 50 uA tail M13, diode
+  loads M11/M12 (10/0.5 um), e2 drives M7 (6 fingers of 9/0.5 um).
+- Bias: IBIAS = 50 uA into MB1; MB2/MB3 make vbp at 25 uA (one 10 um finger: 25 uA per finger of M0,
+  MB5); MB5/MB4 25 uA; MB7/MB6 ~30 uA.
 
-Hand sizing, then checked by the benches (`make sim`):
-- Gain: A = g_m1/(g_ds1 + g_ds3 + 1/Rb - g_m5) * g_m6/(g_ds6 + g_ds7 + g_ds8 + 1/Rs).
-  First stage ~17 without M5, ~35 with it; second stage ~20.
-- Settling (residue row, 8 ns hold): 0.49 mV out of a 0.5 V step is
-  ln(1020) = 6.9 time constants. Allowing ~1 ns for slewing (I_tail/Cc =
-  0.8 V/ns, I_2/C_eff ~ 0.35 V/ns for a 0.25 V single-ended step) and ~1 ns of
-  non-overlap leaves 6 ns, so tau <= 0.87 ns: loop crossover
-  beta*GBW >= 180 MHz (eq. 15 with N - M + 1 = 12 bits gives the same order,
-  ~200 MHz). The measured crossover and phase margin of the loop at the
-  corners are in "Measured figures" below (generated from the benches).
-- Noise (noise row): OTA thermal noise in the hold phase, output-referred,
-  is ~2kT gamma(1 + g_m3/g_m1)/(beta Cc). The figure first written here (72 uV
-  input referred from a .noise of the bare closed loop) does not reproduce:
-  the MDAC noise bench measures 158-181 uV of hold noise at the input and a
-  total of 177-206 uV with kT/C ("Milestone 1", "Stage-1 MDAC network"); the
-  hand formula with the measured gm, gamma (~1.35), beta and Cc gives 0.8-1.0
-  of the OTA's part. The OTA misses the row; the next issue re-sizes it.
-- Current: 600 uA (first stage) + 2 x 640 uA (second) + 100 uA (CMFB) + 100 uA
-  (bias) + 20 uA (divider) = 2.1 mA; the stage-1 budget is in "Milestone 1"
-  (design row `ota_current` <= 2.4 mA).
+Current: 50 (IBIAS) + 25 (vbp) + 25 (nb) + ~30 (vbp2) + 1200 (tail) + 2 x ~520 (second stage) + 50
+(CMFB) + 10 (divider) = ~2.43 mA hand count; measured 2.53 mA at tt, 2.32-2.71 mA over the gated
+corners ("Measured figures").
+
+Noise: the budget per device, measured by integrating every device's output density (flow/
+noise_budget.tcl), is in the generated block of "Stage-1 MDAC network" (tt/27 and the corner of the
+largest noise). At tt the input pair is 48 % of the hold-phase power, the loads 16 % (M3B/M4B 11 %,
+M3/M4 5.5 %), the second stage 15 % (M8 7.3 %, M6 6.6 %, M7 2.6 %), Rz 7 %, the MDAC's switches
+~8 % (the feedback gates 5 %: they were doubled to 80 + 160 um for it).
+Figure of merit (the issue's): worst-corner total noise squared times worst-corner OTA current,
+generated per view in the same block; issue 6's OTA: 87.6e3 uV^2.mA (196 uV at 2.28 mA, with the
+leakage counted as .noise gives it).
+
+How it was sized (scratch searches, not committed: each candidate ran tb_noise, tb_settle with the
++-0.75 V and full-scale steps, tb_gain, tb_loop and tb_current at the corners that bound them):
+1. noise: the hold-phase noise is ~1/(beta Cc); Cc and the tail grew together (gm1/Cc sets the
+   loop crossover), the pair got shorter and the loads split, until kT/C and the hold phase were
+   comparable (~63 and ~98 uV at tt).
+2. the MDAC's CS grew to 3.27 pF ("Milestone 1", noise): kT/C at cap_bcs/85 C was 103 uV with
+   2 pF, which leaves 95 uV for the OTA at the worst corner: not reachable at 2.7 mA. 3.5 pF gave
+   4 uV less noise but missed the settling of the hot, small-cap corner; 3.0 pF left 2 uV of noise
+   margin.
+3. settling of the +-0.75 V steps at the extreme corners decided the rest: ss/-40 (slowest linear
+   settling: beta lowest) against ss.bcs.bcs/85 (lowest phase margin: ringing after the slew). The
+   class-AB load, the neutralisation and the tracking vbp2 came from there; Rz (1.03 um) balances
+   the two corners.
 
 ## Stage-1 MDAC network (mdac/mdac.spice)
 
 The network of eq. 2 around the OTA, per side (P shown; N mirrored), schematic view:
-- CS: 4 unit cap_cmim (18.26 um, 0.503 pF at cap_typ), bottom-plate sampled. Top plates on the
+- CS: 4 unit cap_cmim (23.3 um, 0.818 pF at cap_typ; 18.26 um, 0.503 pF until issue 7), bottom-plate sampled. Top plates on the
   summing node (the OTA's inverting input for that side), held at VCMI (0.35 V) during P1E by an
   NMOS top-plate switch (20/0.13 um, ~70-85 ohm) that opens first; bottom plates on the input through
   CMOS transmission gates (NMOS 40 um + PMOS 80 um, no bootstrap: 100-150 ohm at mid-scale, 20-90 ohm at
@@ -274,11 +329,11 @@ The network of eq. 2 around the OTA, per side (P shown; N mirrored), schematic v
   10/0.13 um, ~70-85 ohm) by D1-D3; unit 4 to VCM through a transmission gate (30 + 60 um, ~140-200 ohm).
   The gating (NAND/NOR of P2 and Di) and the clock buffers are inside the block; D1-D3, the phases
   and the references come in at pins (the comparators come in issue 8).
-- CF: 2 x cap_cmim 16.79 um (0.851 pF) from the summing node to the feedback plate fp, plus the trim
+- CF: 2 x cap_cmim 22.2 um (1.49 pF; 16.79 um, 0.851 pF until issue 7) from the summing node to the feedback plate fp, plus the trim
   array: bit k = 2^k units of 1.15 um (2.17 fF), far plates switched statically (trim code T0-T6) to
   fp (set) or VCM (clear). fp goes to VCM during P1E (CF reset) and to the output in hold through a
-  transmission gate (40 + 80 um, ~100-150 ohm: its pole with CF, ~1 GHz, costs a few degrees of the
-  MDAC loop's margin). Outside hold OUTP and OUTN are shorted together (10 + 20 um).
+  transmission gate (80 + 160 um since issue 7, ~50-75 ohm: its noise was 6 % of the hold-phase power
+  at ss.bcs.bcs/85 with 40 + 80 um). Outside hold OUTP and OUTN are shorted together (10 + 20 um).
   Why fp is switched, not the output: resetting the output to VCM with CF on it (the first draft) made
   the reset switch fight the OTA's drive, and the output left 0.12 V of the previous residue on CF
   (measured: a residue of 0.377 V for 0.5 V).
@@ -286,6 +341,8 @@ The network of eq. 2 around the OTA, per side (P shown; N mirrored), schematic v
   under a sixth of the 0.94 ns settling time constant; the sampling network (input gate + top
   plate switch, ~230 ohm, ~1.2 pF) settles in 0.3 ns, 35 time constants in the 10 ns of P1.
 - Test pins SUMP/SUMN (the summing nodes) for the benches' DC paths and probes; left open in use.
+- The OTA's RST pin is driven by the buffered P1E (p1ei): the first stage is reset and the class-AB
+  bias refreshed while the top plates are held (issue 7).
 
 <!-- mdac figures: begin (generated by flow/mdac_figures.tcl; `make mdac-figures` rewrites it, `make signoff` checks it) -->
 Measured by the MDAC benches, schematic view, per gated corner (spec/corners.tsv); trim code 64 unless said; `make mdac-figures` rewrites this block from the results and `make signoff` checks it.
@@ -304,26 +361,14 @@ Measured by the MDAC benches, schematic view, per gated corner (spec/corners.tsv
 | ss.wcs.bcs:85 | 4.713 | 0.151 | 15.0 | 186 | 164 | 88 | 3.80 | 0.187 / 0.259 | 1.9704 | 57 | +0.006 | 2.429 |
 <!-- mdac figures: end -->
 
-### What the benches found: the OTA carries the previous conversion into the next
+### What the benches found in issue 6, and the fix of issue 7
 The settling and gain benches sample and hold a previous cycle first (the opposite residue). With
-that, the OTA's first-stage differential node (x1 - x2) does not return to rest during the 10 ns
-sampling phase: shorting the outputs at the end of hold kicks it through Cc, and with the output
-held it relaxes only with R_I (Cc + Cx), ~10-20 ns (the cross-coupled pair raises R_I). At the end
-of sampling it still holds 18 mV (tt) to 244 mV (ss/27, the +0.75 V step), and the input pair's
-gate-drain charge that goes with it is sampled onto the summing node. Measured:
-- settling: the nominal +-0.5 V steps at Vin = 0 settle to 0.11-0.34 mV at every corner (inside
-  0.49 mV), but the +-0.75 V steps and the full-scale ends miss, most at ss (up to 5.7 mV at ss/-40):
-  the hold phase starts from a state that depends on the previous residue and the input;
-- static gain: the gain measured with 10 ns of sampling is 1.9-3.4 % lower than after 100 ns
-  (tb_trim `sampling_loss_pct`); with the previous cycle at the same input instead of the opposite
-  one the gain at tt is 2.040 instead of 1.972: ~1.7 % of the previous residue is carried over.
-  The trim absorbs the mean; the history-dependent part is an INL error no static trim removes.
-- what-if (scratch, not a gated bench): an ideal switch across x1-x2 during P1E removes it: all eight
-  steps settle to <= 0.47 mV at tt and the static errors become the same relative gain error for
-  every step (+0.55 to +0.66 %).
-The fix belongs to the OTA (a first-stage reset during sampling, and the cross-coupled pair's
-share of R_I): the next issue re-sizes the OTA against these benches. Until then the settling row
-stays pending in the schematic view with its measured figures.
+issue 6's OTA the first-stage differential node (x1 - x2) did not return to rest during the 10 ns
+sampling phase: shorting the outputs at the end of hold kicked it through Cc, and with the output
+held it relaxed only with R_I (Cc + Cx), ~10-20 ns. The +-0.75 V steps and the full-scale ends
+missed by up to 5.7 mV (ss/-40), and ~1.7 % of the previous residue was carried into the next one.
+Issue 7's OTA resets x1 to x2 while RST (P1E) is high: the same benches now settle every step at
+every corner (generated table above).
 
 ## Measured figures, and the corners that bound them
 
@@ -335,28 +380,30 @@ schematic and the extracted OTA (`make sweep`, one run folder each), and
 and ff (the opposite) do not bound the phase margins or the crossover: the
 differential margin is lowest with slow MOS and small C and R (ss.bcs.bcs at
 85 C), the common-mode margin at the same sections at -40 C, the crossover
-with slow MOS, large C and small R (ss.wcs.bcs at 85 C). Those combinations
-are gated as corners in spec/corners.tsv beside tt, ss and ff, and the sweep
-fails when a bound it finds is missing there. The block below is written from the results
+with slow MOS, large C and small R (ss.wcs.bcs at 85 C). With issue 7's OTA and its R+C
+extraction two more bound the extracted view: the differential margin at fs.bcs.wcs/-40 C and
+the common-mode margin at ss.bcs.wcs/-40 C. Those combinations are gated as corners in
+spec/corners.tsv beside tt, ss and ff (12 corner-temperature pairs), and the sweep fails when a
+bound it finds is missing there. The block below is written from the results
 (`make figures`); `make signoff` fails when it differs from them.
 
 <!-- figures: begin (generated by flow/corner_sweep.tcl: `make figures` rewrites it; `make signoff` and tests/suite_sweep.sh check it) -->
-Measured figures of the stage-1 OTA per view: the range over the gated corners (spec/corners.tsv, 10 corner-temperature pairs) and over the corner sweep (5 MOS x 3 CAP x 3 RES sections x 3 temperatures = 135 combinations), and the sweep combination (MOS.CAP.RES@temperature) that bounds the row on its limit's side. Rounded to the last digit shown; the check allows one unit of that digit.
+Measured figures of the stage-1 OTA per view: the range over the gated corners (spec/corners.tsv, 12 corner-temperature pairs) and over the corner sweep (5 MOS x 3 CAP x 3 RES sections x 3 temperatures = 135 combinations), and the sweep combination (MOS.CAP.RES@temperature) that bounds the row on its limit's side. Rounded to the last digit shown; the check allows one unit of that digit.
 
 | row | limit | view | gated min | gated max | sweep min | sweep max | bound (sweep) |
 |---|---|---|---|---|---|---|---|
-| gain (dB) | >= 50 | schematic | 53.67 | 58.29 | 53.67 | 58.29 | ff.bcs.bcs@85C |
-| gain (dB) | >= 50 | extracted | 53.67 | 58.29 | 53.67 | 58.29 | ff.bcs.bcs@85C |
-| pm (deg) | >= 55 | schematic | 67.07 | 72.36 | 67.07 | 73.08 | ss.bcs.bcs@85C |
-| pm (deg) | >= 55 | extracted | 61.98 | 66.81 | 61.98 | 67.89 | ss.bcs.bcs@85C |
-| cm_pm (deg) | >= 50 | schematic | 73.14 | 81.87 | 73.14 | 81.87 | ss.bcs.bcs@-40C |
-| cm_pm (deg) | >= 50 | extracted | 62.77 | 73.21 | 62.77 | 73.24 | ss.bcs.bcs@-40C |
-| out_cm (mV) | <= 30 | schematic | 2.49 | 9.86 | 2.38 | 9.86 | ff.typ.typ@85C |
-| out_cm (mV) | <= 30 | extracted | 2.49 | 9.86 | 2.38 | 9.86 | ff.typ.wcs@85C |
-| ota_current (mA) | <= 2.4 | schematic | 2.021 | 2.280 | 2.021 | 2.280 | ff.bcs.bcs@85C |
-| ota_current (mA) | <= 2.4 | extracted | 2.021 | 2.280 | 2.021 | 2.280 | ff.bcs.bcs@85C |
-| crossover (MHz) | - (settling row) | schematic | 169.4 | 313.4 | 169.4 | 356.7 | ss.wcs.bcs@85C |
-| crossover (MHz) | - (settling row) | extracted | 154.5 | 276.1 | 154.5 | 304.9 | ss.wcs.bcs@85C |
+| gain (dB) | >= 50 | schematic | 50.82 | 53.28 | 50.82 | 53.28 | ff.bcs.bcs@85C |
+| gain (dB) | >= 50 | extracted | 50.71 | 53.20 | 50.71 | 53.20 | ff.bcs.bcs@85C |
+| pm (deg) | >= 55 | schematic | 64.46 | 71.52 | 64.46 | 74.04 | ss.bcs.bcs@85C |
+| pm (deg) | >= 55 | extracted | 63.57 | 68.40 | 63.57 | 70.56 | fs.bcs.wcs@-40C |
+| cm_pm (deg) | >= 50 | schematic | 84.30 | 94.60 | 84.30 | 95.77 | ss.bcs.bcs@-40C |
+| cm_pm (deg) | >= 50 | extracted | 38.69 | 63.11 | 38.69 | 66.64 | ss.bcs.wcs@-40C |
+| out_cm (mV) | <= 30 | schematic | 4.78 | 17.99 | 4.78 | 17.99 | ff.bcs.bcs@85C |
+| out_cm (mV) | <= 30 | extracted | 0.85 | 9.47 | 0.35 | 9.47 | ff.bcs.bcs@85C |
+| ota_current (mA) | <= 2.75 | schematic | 2.320 | 2.712 | 2.320 | 2.712 | ff.bcs.bcs@85C |
+| ota_current (mA) | <= 2.75 | extracted | 2.327 | 2.719 | 2.327 | 2.719 | ff.bcs.bcs@85C |
+| crossover (MHz) | - (settling row) | schematic | 157.3 | 295.7 | 157.3 | 308.6 | ss.wcs.bcs@85C |
+| crossover (MHz) | - (settling row) | extracted | 150.8 | 283.5 | 150.8 | 297.0 | ss.wcs.bcs@85C |
 <!-- figures: end -->
 
 ## Design rows beside the brief's (spec/spec.tsv, kind "design")
@@ -367,16 +414,21 @@ Measured figures of the stage-1 OTA per view: the range over the gated corners (
   ~20 %; the measured range is in "Measured figures" below.
 - `out_cm` <= 30 mV: output common mode error; the residue swing of
   +-0.25 V per side leaves ~0.1 V of headroom to each output device at 30 mV.
-- `ota_current` <= 2.4 mA: the OTA's share of the 3 mA stage-1 row ("Milestone 1",
-  current budget), gated in both views while the MDAC's own current row waits for
-  its layout in the extracted view.
+- `stage_current` <= 2.94 mA: the MDAC without its comparators, the 3 mA row less the
+  comparators' reserved 0.06 mA ("Milestone 1", current budget); same bench as the
+  current row (tb_stage_current).
+- `ota_current` <= 2.75 mA: the OTA's static share of `stage_current`, less the switches
+  and clock buffers (0.15 mA) and the class-AB stage's dynamic excess (0.04 mA); issue 6
+  had 2.4 mA with a 0.21 mA reserve for comparators and ~0.4 mA believed to be switching.
 - `trim_headroom` >= 16 codes: after calibration at a corner, codes left to the
   nearer end of 0..127. The calibrated code moves by ~5 codes over the corners and
   temperatures, capacitor and device mismatch by sigma ~0.6 code (Monte Carlo gain
   error sigma / step); 16 codes (3.9 % of gain) leave room for both and for the
   extracted view's parasitics.
-- `trim_residual` <= 0.125 %: |static gain error| at the calibrated code: half a
-  step (0.12-0.124 % at 0.24-0.25 %/code) plus 0.005 % for the measurement.
+- `trim_residual` <= 0.125 %: |static gain error| at the calibrated code. Set in issue 6 as
+  half a step (0.12-0.124 % at 0.24-0.25 %/code) plus 0.005 %; with issue 7's CF the step is
+  0.145-0.16 %/code, so the limit is now less than one step (the code is picked from a
+  linear fit of 1/G, measured worst 0.08 %); kept, not tightened, as the gate of issue 6.
 - `mc_settle` <= 0.49 mV and `mc_offset` <= 30 mV: the worst of the Monte Carlo
   samples (tt/27, the kit's mismatch sections, fixed seeds 1..40 in sign-off, the
   first 8 in CI): settling of the nominal +-0.5 V steps, and the MDAC's output
@@ -403,53 +455,120 @@ segment step error (DAC, 1 V apart) -7.6 mV mean, sigma 0.87 mV (removed digital
 
 ## Layout (ota/layout/ota_layout.tcl)
 
-Two device rows around one routing channel: PMOS and the six caps above,
-NMOS and the 22 rppd resistors below; VDD and VSS metal3 rails outside the
-rows, a ptap guard ring (tied to VSS) around the whole OTA, and each MOS in
-its own generator guard ring. Each terminal is strapped on metal3 inside its
-device; a metal4 drop takes it to its net's metal3 track (a small occupancy
-search keeps drops of different nets 0.6 um apart). Generator defects fixed
-in the script: the gate strap of `conn_gates 1` fails M2.b against the S/D
-stubs (gates are strapped on metal3 instead), short-L devices get undersized
-gate pads (grown to M2.d), rppd lacks EXTBlock and pSD (mask hints, from
-flow/layout_lib.tcl). Area 271 x 87 um; the spine favours a clean script over
-density, and matching-critical placement (common centroid of the input pair)
-comes with the MDAC issue.
+A matched, mirror-symmetric layout drawn by Magic Tcl from the kit's device generators, every size
+read from `ota/ota.spice` (a size it cannot draw stops it, naming the device and the value: finger
+width off grid or above 10 um for PMOS, a finger count that does not fit its row's pattern, a cap
+above 30 um, unequal twins, bias strings of odd length; an unknown `OTA_FAULT` too).
+Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top, VSS at the bottom):
+
+    top:   INP RST INN pins; switch row g8p [SAB1] vbp2 [SAB2] g8n
+    sides: CAB over the RAP/RAN strings, the two Miller units CC1A/CC1B with RZ1 between them,
+           Rb and Rs strings, the divider (mirrored on the right)
+    core (NWell): CB | PM8: M8P MB6 M8N | CB ;  PM: M0 MB3 MB5 M0 (vbp mirror, shared sources)
+           P7 [ntap ring: input pair rows IP1 ABBA.. / IP2 BAAB.., dummy finger at each row end] P7
+           CN1/CN2 crossing to the pair's gates
+    core (ptap): N6: M6P | M3/M4 common centroid, MB7 on the axis | M6N ;  M3B MR M4B ; NB | MB4 | EA
+    bottom: channel (IBIAS, vcmr, VDD, cms, g3, OUTP|OUTN, x1|x2); pins OUTP, VSS, OUTN
+    all of it inside a closed ptap ring on VSS
+
+- Matching: the input pair is a 2-D common centroid (rows ABBA.../BAAB..., 2-finger units) with a
+  dummy finger at each row end, inside its own closed ntap guard ring; loads, second stage, M8/MB6
+  and the CMFB loads are mirrored pairs with dummies at the row ends. Dummies are off transistors
+  sharing their row's end diffusion: gate, source and bulk on the supply, drain on the row-end net
+  (the kit's KLayout deck drops a device whose every terminal is on one net, netgen keeps it; both
+  LVS tools see these dummies; they are in the schematic's dummy block, which the script checks).
+- Twin nets (flow/net_caps.tcl on a Magic C extraction, limit 5 %): x1/x2 201.3/198.1 fF (1.6 %),
+  z1/z2 14.8/14.6 fF (0.9 %), OUTP/OUTN 181.2/177.7 fF (2.0 %), INP/INN 65.6/65.4 fF (0.3 %),
+  g8p/g8n 46.7/47.1 fF (0.9 %). OUTP/OUTN differ by what lies next to them (M11, the e1 diode, on
+  the left only; MB6's vbp2 side faces M8N).
+- Supplies: metal5 planes split into straps under 30 um, via3+via4 stacks every 1.2 um on the
+  supply straps and via1-via4 stacks on the tap rings; the vbp mirror shares its source strap. The
+  R+C extraction shows +0.8 % supply current against the schematic at tt (the previous layout lost
+  ~18 % to IR drop on its rails).
+- Area 150.3 x 105.7 um = 15 891 um^2, device fill 52 % (each finger (l + 0.38 um) x w, caps at their
+  MIM area, rppd bodies); the previous OTA was 271 x 87 um with 19 % fill.
+- Layout check (`make layout-check`, flow/layout_check.py, from the GDS through KLayout's API): (a) the
+  outer ptap ring (Activ and pSD with Metal1 over it) is one closed ring on VSS and all 362 devices
+  lie in its hole; (b) the smallest closed ntap ring around the PMOS fingers gated by INP/INN holds
+  the 88 pair fingers and 4 fingers on VDD and nothing else; (c) each of the pair's rows has a
+  dummy (gate on VDD) at both ends. Planted: `OTA_FAULT=nodummy` (a row-end dummy left out),
+  `noring` (the pair's ring left out), `ringgap` (a 1 um gap in the outer ring) each fail it
+  (tests/suite_layout.sh).
 
 ## Extraction
 
-Magic, parasitic C only (flat, `flow/extract.sh`): ~330 capacitors to
-substrate and coupling. R extraction ran on the flow's test cell but is not
-used: Magic's extresist adds ~24 Ohm to each rppd head that the rppd model
-already holds (a 3 % error on Rz) and its coupling-cap order changes run to
-run, which would make the same command give different numbers.
-Post-layout the differential phase margin drops by ~5 deg (C at x1/x2 and
-at the outputs), the common-mode margin by ~10 deg (e2 node); gain and
-current are unchanged.
+`make pex` / the extracted view: Magic R and C, flat (flow/extract.sh mode rc, flow/extract.tcl:
+extresist, recipes 8), post-processed by flow/rc_fix.tcl and reduced by flow/rc_reduce.tcl:
+- Capacitance: extresist puts each net's coupling C to ground on its resistor nodes as well (recipes 8):
+  rc_fix sets every net's ground C to its substrate C from a flat C-only extraction of the same cell,
+  spread over the net's nodes in extresist's proportions, and takes the coupling C from that netlist;
+  with every R shorted each net's C equals the C-only netlist's (tests/suite_pex.sh).
+- rppd heads: extresist adds the poly-contact resistance that the rppd model already holds (5.0 ohm
+  per head at w = 1 um, 15.0 ohm at w = 0.5 um, measured on each rppd cell extracted alone); rc_fix
+  subtracts it at each rppd terminal and checks, by an ngspice .op with a test current, that every
+  rppd's DC resistance between its ends equals the model's within 0.5 ohm (Rz: 850.75 -> 840.75 ohm,
+  the model's 840.75).
+- cap_cmim: the top-plate-to-substrate double count of IHP-Open-PDK issue 802 is absent in this kit
+  version; rc_fix checks each cap cell extracted alone (0.5-0.7 x the C of a bare TopMetal1 plate of
+  its size, bound 2x; the double count would give 60-120x) and each top-plate node in the netlist
+  (bound 10x) and fails past either bound.
+- Deterministic: sorted, renumbered, 5 significant digits; Magic runs with address randomisation off
+  in a fixed scratch folder: two extractions of the same GDS are byte-identical.
+- Device counts per type against the schematic (MOS fingers, rppd, cap_cmim) and the pin list: a
+  difference fails with both counts.
+- Reduction for transients (flow/rc_reduce.tcl, RC_RSHORT = 2 ohm): the full network has 13 058 R and
+  4 891 C (the VDD/VSS planes 7 700 R, the pair's tail net 2 400 R), and the MDAC's transients on it
+  take ~15 min per step. Resistors below 2 ohm are shorted, series chains and dead ends merged (their
+  C moved to the neighbours by their potential), device and pin nodes kept: 3 693 R, 1 942 C. At
+  tt/27 against the full network: PM 68.33 vs 68.40 deg, crossover 202.3 vs 202.8 MHz, current
+  2.536 vs 2.548 mA, gain 52.01 vs 51.97 dB, CM PM 53.9 vs 52.6 deg; the +0.75 V step settles to
+  0.50 mV against 0.56 mV (0.5 ohm instead of 2 gave 0.63 mV: the figure is sensitive to the CM
+  loop, below).
+- What R adds (tt/27, full R+C against the schematic): the differential loop loses 2 deg of PM
+  (68.4 vs 70.7) and 3 % of crossover; the supply current +0.8 %; per net the R from the pin to the
+  farthest node is 73 ohm on x1/x2, 55 ohm on OUTP/OUTN, ~60 ohm on INP/INN (the summing nodes), the
+  tail net's 2 400 resistors degenerate the pair slightly. The common-mode loop loses most: PM 90
+  -> 53 deg (tb_loop) at a crossover of ~6 MHz with 10 dB of loop gain, and the output CM recovers
+  from a +0.75 V step over ~30 ns; the differential error at 8 ns follows it (next).
 
-## Planted faults (tests/run.sh)
+### What the extracted view shows (open: pending list)
+- The OTA's own rows hold in the R+C view at every gated corner: gain >= 50.71 dB (ff/85), PM
+  >= 64.3 deg (ss.bcs.bcs/85), out_cm <= 9.5 mV, current <= 2.719 mA; so does the MDAC's noise:
+  worst 138.9 uV at ss.bcs.bcs/85 (124.5 uV at tt; the schematic's worst is 135.6 uV).
+- The common-mode loop does not: cm_pm 41.6 deg at ss.bcs.bcs/-40 and 45.5 deg at ff/-40 (schematic
+  84-95 deg). Cause, found with a what-if on the extracted netlist: the output CM reaches the first
+  stage's CM node g3 through Cc (and the route's coupling), and g3 drives MB7, whose copy of M3's
+  current sets vbp2 and so M8's current: output CM up -> g3 up -> M8 current up -> output CM up, a
+  positive inner loop that the schematic's small g3 capacitance kept out of the CM crossover band.
+  An RC low-pass on MB7's gate (120 kOhm, 1 pF: MB7 only has to track over corners and temperature)
+  lifts the three corners to 63.4 (tt), 53.4 (ff/-40) and 51.2 deg (ss.bcs.bcs/-40) in that
+  what-if. Not drawn yet.
+- Settling misses in the R+C view: 0.50 mV at tt for the +0.75 V step (0.05 mV in the schematic),
+  and the +0.5 V step 0.37 mV. The output CM drops ~80 mV during the step (45 mV in the schematic)
+  and comes back over ~30 ns with the slow CM loop; the differential settled value drifts with it
+  (up to 45 uV per 20 ns, over the bench's 20 uV check: tb_settle and tb_trim run with DRIFT=100 in
+  this view so that they print their figures; the Monte Carlo, whose drift check is fixed, runs in
+  the schematic view only). The MB7 filter alone does not change it (0.505 mV in the what-if):
+  the CM loop needs more gain and bandwidth (10 dB and ~6 MHz today; a switched-capacitor CMFB, the
+  usual choice in an MDAC, costs no static current) - the next step for this OTA.
 
-- Second stage at half width (M6, M7 and M8 together, i.e. half the
-  second-stage device width and current): p2 halves, phase margin falls to
-  51.7-57.8 deg and the phase-margin gate fails at ff/27, ss/85 and ff/85.
-  Halving M6 alone does not reach the PM gate: M6 then cannot sink the
-  fixed M8 current, the CMFB turns M7 off and the output common mode
-  leaves its range (measured: 1.06 V, 462 mV off, and 39.7 dB of gain at
-  tt: the out_cm and gain gates fail), so the fault is planted on the
-  whole stage as the brief's wording ("second-stage width") reads.
-- The e2 metal3 track widened to 0.235 um from the cms track, both wider than
-  0.39 um over 144 um (M3.e 0.24, rule minus 5 nm): the DRC gate fails on
-  Magic's M3.e; the kit's KLayout deck reports 0 ("DRC: two decks").
-- The x1 track cut open: LVS mismatch (both tools). The other LVS faults
-  (pin swaps, a short, device parameters) are in tests/suite_lvs.sh: see
-  "LVS: two tools".
-- Cc deleted (both Miller caps, XCC1 and XCC2, in the MDAC): the settling gate fails
-  on the nominal +-0.5 V steps (tests/run.sh section 7b) with 42, 67 and 49 mV at 8 ns
-  (tt/27, ss/85, ff/-40), where the intact MDAC passes with 0.11-0.34 mV; the gate is
-  run with an empty pending list, as it will stand at release, because the settling
-  row is pending today. Without Cc the output still moves 38-69 uV over the last 20 ns
-  of the long hold, so the bench's own drift check (20 uV) fails it too; the test
-  raises that limit (DRIFT=1000) so that the gate judges the figure itself.
+## Planted faults (tests/run.sh, tests/suite_*.sh)
+
+- Second stage at half width (M6, M7 and M8 of both sides at half their total width, same finger
+  count): the phase-margin gate (>= 55 deg) must fail; tests/run.sh section 7 names the corners where
+  it does (at the test runner's corners, tt/27, ss.bcs.bcs/85, ff/85).
+- Cc deleted (the four Miller units XCC1A/B, XCC2A/B, in the MDAC): the settling gate fails on the
+  nominal +-0.5 V steps at tt/27, ss/85 and ff/-40 while the intact MDAC passes the same check
+  (section 7b; DRIFT=1000 so that the gate judges the figure).
+- A metal space cut just past its rule: `OTA_FAULT=m3space` widens e2's channel wire to 0.465 um
+  at 0.235 um from e1 (M3.e 0.24 um): both DRC decks report M3.e (section 8).
+- A net opened (`open`: the x1 metal4 trunk cut) and two pins swapped (`swap_in`, `swap_out`): both
+  LVS tools mismatch (section 9, tests/suite_lvs.sh), as does `short`.
+- A dummy removed (`nodummy`), the input pair's guard ring removed (`noring`), a gap in the outer
+  guard ring (`ringgap`): the layout check fails, each with its own message (tests/suite_layout.sh).
+- The layout script refuses an unknown fault name and a size it cannot draw (naming the device and
+  the value); the extraction refuses a GDS without the cell and fails with both counts on a device
+  count that differs from the schematic (tests/suite_pex.sh).
 
 ## LVS: two tools
 
@@ -598,11 +717,11 @@ past its tolerance).
 |---|---|---|---|---|
 | DC gain | tb_gain: AC at 1 Hz | xc_gain_dc: slope of a +-200 uV DC sweep at zero input (signed: a negative slope fails) | 0.1 dB | < 0.001 dB |
 | supply current, with the reference | tb_current: current out of the sources | xc_current: sum of every VDD terminal's current through 0 V sense sources (`flow/xcheck_net.tcl sense`) plus the IBIAS current | 0.1 % | < 1e-5 |
-| output CM and its error | tb_gain: .op | xc_outcm_tran: end of a 3 us power-up transient (must have settled to 50 uV) | 0.5 mV | < 0.1 mV |
+| output CM and its error | tb_gain: .op | xc_outcm_tran: end of a 12 us power-up transient (must have settled to 50 uV; 3 us until issue 7, too short for the class-AB load's bias, ~1 us per e-fold) | 0.5 mV | < 0.1 mV |
 | differential loop gain, crossover, PM | tb_loop: Tian at the second-stage drains | xc_loop: double injection at the OTA inputs (plain netlist) | 0.2 dB, 2 %, 0.5 deg | 0.03 dB, 0.73 %, 0.09 deg (extracted) |
 | CM loop gain, crossover, PM | tb_loop: Tian at the drains, symmetric | xc_loop: (1+Ta)(1+Tb) - 1, Ta at the M7 gates (`xcheck_net.tcl gate`), Tb (CM path through CF and the input pair, -20 dB, positive feedback) at the inputs with the M7 gates at AC ground | 0.1 dB; 2 %, 0.75 deg schematic; 7 %, 2.5 deg extracted | 0.0001 dB; 0.75 %, 0.40 deg; 4.4 %, 1.75 deg |
 | MDAC settling error (steps +0.5 V and +0.75 V), static error (+0.5 V) | tb_settle | tb_settle itself at reltol 1e-5 (10x tighter) and a 10 ps maximum step (5x smaller), first three steps | 5 %, 5 %, 2 % (schematic) | <= 0.32 %, <= 0.35 %, <= 0.02 % |
-| MDAC hold noise (input referred), stage gain | tb_noise: .noise of the MDAC in hold, output density integrated | xc_noise: the same OTA in a plain cap_cmim network, each switch a resistor of its op gds | 10 %, 0.5 % | 1.1-2.4 % (-0.7 to +2.6 % over 8 corners), < 1e-4 |
+| MDAC hold noise (input referred) as .noise gives it, stage gain | tb_noise: .noise of the MDAC in hold, output density integrated (`noise_hold_dotnoise_uv`; the gated figure weights the leakage's shot noise for the reset, checked inside tb_noise against the shot noise of the measured DC leakage) | xc_noise: the same OTA in a plain cap_cmim network, each switch a resistor of its op gds | 10 %, 0.5 % | see `make xcheck` |
 | MDAC static gain at code 64 | tb_trim: transient slope of the settled residue after 100 ns of sampling | xc_gain: AC in hold, (CS/CF_eff)/(1 + 1/(A0 beta)) with A0 and beta measured, caps from the model formula | 0.2 % (the finite-gain term is 0.7-1.2 %, a factor 2 moves G by >= 0.36 %) | 0.02-0.03 % (0.09 % at ss/-40) |
 
 The extracted CM loop is the one pair that differs by more than rounding:
@@ -612,8 +731,6 @@ factorisation leaves them out (removing the vbp couplings alone takes 0.5 deg
 of the 1.7 deg). Method B gives the lower margin (64.4 deg at ff/85 against
 66.2), still 14 deg above the cm_pm row.
 
-The MDAC's static gain is taken after 100 ns of sampling for the comparison: with
-the real 10 ns the OTA has not recovered from the previous conversion (the
-memory of "Stage-1 MDAC network"), which an AC analysis cannot see; the sign-off
-gain (10 ns) is 1.9-3.4 % below the AC prediction for that reason, and the trim
-takes it up (calibrated codes 53-58, where AC alone would say 66-69).
+The MDAC's static gain is taken after 100 ns of sampling for the comparison (issue 6: with 10 ns
+the previous OTA had not recovered from the previous conversion; issue 7's OTA is reset during
+sampling, and tt/27 gives 0.017 % between 10 and 100 ns of sampling).
