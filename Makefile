@@ -14,9 +14,10 @@ CELL := ota
 # the combinations that bound a row in the corner sweep), as NAME:TEMP
 CORNERS := $(shell awk -F'\t' '!/^\#/ && NF==6 {print $$1":"$$5}' spec/corners.tsv)
 # short form (the test runner's, CI): typical and the corners that bound the MDAC's rows: ss.bcs.bcs/85
-# (noise, phase margin), ff/85 (current, gain); the cross-check corners are the same three
+# (noise, phase margin), ff/85 (current, gain), ss.bcs.bcs/-40 (the extracted CM margin, pending there);
+# the cross-check corners are the first three
 ifdef CORNERS_SHORT
-CORNERS := tt:27 ss.bcs.bcs:85 ff:85
+CORNERS := tt:27 ss.bcs.bcs:85 ff:85 ss.bcs.bcs:-40
 endif
 VIEWS := schematic extracted
 BENCHES := tb_gain tb_current tb_loop
@@ -211,7 +212,7 @@ $(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_noise,xc_noise,$(word 1,$(
 $(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_gain,xc_gain,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),)))
 $(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_settle,tb_settle,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(XC_SETTLE_ARGS))))
 $(foreach c,$(filter-out $(CORNERS),$(XC_CORNERS)),$(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(eval $(call mdacrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c)))))))) 
-XC_A += $(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/$(v)/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv)))
+XC_A += $(foreach b,$(MDAC_BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/schematic/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv))
 .PHONY: xcheck
 xcheck: $(XC_RUNS) $(XC_A)
 	tclsh flow/xcheck.tcl spec/xcheck.tsv $(R)/sim $(R)/xcheck "$(VIEWS)" "$(XC_CORNERS)"

@@ -67,7 +67,7 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 ## Make targets
 `make layout | drc | lvs | layout-check | net-caps | pex | sim-schematic | sim-extracted | sim-mdac | gate | mc | mdac-figures`
 (`make mc MC_N=6`: the short Monte Carlo the tests run; sign-off takes 40 seeds); `CORNERS_SHORT=1` runs
-typical and the two bounding corners only (tt/27, ss.bcs.bcs/85, ff/85). `make sweep`: every corner-section combination
+typical and the bounding corners only (tt/27, ss.bcs.bcs/85, ff/85, ss.bcs.bcs/-40). `make sweep`: every corner-section combination
 (5 MOS x 3 CAP x 3 RES x 3 temperatures, both views) and the combination that bounds each row
 (`flow/corner_sweep.tcl`; fails when spec/corners.tsv lacks one or DESIGN.md's figures block is
 stale); `make figures` rewrites that block. `make xcheck`: the cross-checks. `make signoff` runs
