@@ -724,6 +724,14 @@ past its tolerance).
 | MDAC hold noise (input referred) as .noise gives it, stage gain | tb_noise: .noise of the MDAC in hold, output density integrated (`noise_hold_dotnoise_uv`; the gated figure weights the leakage's shot noise for the reset, checked inside tb_noise against the shot noise of the measured DC leakage) | xc_noise: the same OTA in a plain cap_cmim network, each switch a resistor of its op gds | 10 %, 0.5 % | see `make xcheck` |
 | MDAC static gain at code 64 | tb_trim: transient slope of the settled residue after 100 ns of sampling | xc_gain: AC in hold, (CS/CF_eff)/(1 + 1/(A0 beta)) with A0 and beta measured, caps from the model formula | 0.2 % (the finite-gain term is 0.7-1.2 %, a factor 2 moves G by >= 0.36 %) | 0.02-0.03 % (0.09 % at ss/-40) |
 
+Issue 7: the loop pairs (xc_loop) are checked in the schematic view only. On the reduced R+C
+netlist (flow/rc_reduce.tcl) the split of e2 at the M7 gates leaves method B no CM loop to measure
+(its CM loop gain stays at -25 dB, no crossover), and on the unreduced one the two CM breaks
+disagree by ~8 deg at tt (52.6 vs 44.9 deg), because the CM loop of the R+C view has ~10 dB of gain
+and the inner loop through g3 and MB7 ("Extraction") that the breaks cut differently. The extracted
+view's loop figures (dm and CM) therefore have no second method until the CM loop is redesigned;
+its CM margin is pending. Issue 6's text on the extracted CM pair follows.
+
 The extracted CM loop is the one pair that differs by more than rounding:
 route couplings from OUTP/OUTN to vbp (21 fF each), g3 and tail close loops
 through the output break that neither gate break cuts, so Bode's
