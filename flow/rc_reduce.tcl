@@ -22,13 +22,14 @@ set f [open $in]; set lines [split [read $f] \n]; close $f
 set head {}; set tail {}; set devs {}; set pins {}
 set rs [dict create]; set cs [dict create]
 set protect [dict create 0 1]
+set ispin [dict create 0 1]
 set state head
 foreach l $lines {
     set w [regexp -all -inline {\S+} $l]
     set k [string toupper [string index [lindex $w 0] 0]]
     if {[string match -nocase .subckt* [lindex $w 0]]} {
         set pins [lrange $w 2 end]
-        foreach p $pins { dict set protect $p 1 }
+        foreach p $pins { dict set protect $p 1; dict set ispin $p 1 }
         lappend head $l; set state body; continue
     }
     if {[string match -nocase .ends* [lindex $w 0]]} { lappend tail $l; set state tail; continue }
@@ -50,15 +51,18 @@ foreach l $lines {
     } else { die "unexpected line '$l'" }
 }
 set r0 [dict size $rs]; set c0 [dict size $cs]
-# union-find of merged nodes; a protected or pin name wins as the representative
+# union-find of merged nodes; a pin name wins as the representative, then a device terminal's
 array set par {}
 proc find {n} { global par; while {[info exists par($n)] && $par($n) ne $n} { set n $par($n) }; return $n }
+proc rank {n} { global protect ispin; expr {[dict exists $ispin $n] ? 2 : ([dict exists $protect $n] ? 1 : 0)} }
 proc union {a b} {
-    global par protect
+    global par protect ispin
     set a [find $a]; set b [find $b]
     if {$a eq $b} { return $a }
-    # keep a protected name (a device terminal or pin) as the representative
-    if {[dict exists $protect $b] && ![dict exists $protect $a]} { lassign [list $b $a] a b }
+    # two pins joined by a short: the pins would merge (a real short, or RSHORT too large)
+    if {[dict exists $ispin $a] && [dict exists $ispin $b]} { die "pins $a and $b joined by resistors below RSHORT" }
+    # keep a pin, else a device terminal, as the representative (a pin renamed would float)
+    if {[rank $b] > [rank $a]} { lassign [list $b $a] a b }
     set par($b) $a
     if {[dict exists $protect $b]} { dict set protect $a 1 }
     return $a

@@ -225,6 +225,16 @@ o=$(tclsh flow/rc_reduce.tcl "$R/no_such.spice" "$RD/x.spice" 2 2>&1); rc=$?
 if [ $rc -eq 2 ] && echo "$o" | grep -q "cannot read"; then say PASS "rc_reduce: a missing netlist refused: $o"; else say FAIL "rc_reduce missing input: exit $rc: $o"; fi
 o=$(tclsh flow/rc_reduce.tcl tests/cases/pex/reduce_chain.spice "$RD/x.spice" -1 2>&1); rc=$?
 if [ $rc -eq 2 ] && echo "$o" | grep -q "not a non-negative number"; then say PASS "rc_reduce: a negative threshold refused"; else say FAIL "rc_reduce negative threshold: exit $rc: $o"; fi
+# a pin merged by a short keeps its name (before the fix, a device terminal's name could win and the
+# pin floated); two pins joined by a resistor below the threshold are refused, at the threshold kept
+tclsh flow/rc_reduce.tcl tests/cases/pex/reduce_pin.spice "$RD/pin.spice" 1 > "$RD/pin.log" 2>&1; rc=$?
+x1=$(grep '^X1 ' "$RD/pin.spice" | awk '{print $2}'); r2=$(grep -cE '^R[0-9]+ (B C|C B) ' "$RD/pin.spice")
+if [ $rc -eq 0 ] && [ "$x1" = A ] && [ "$r2" = 1 ] && grep -q '^C[0-9]* A VSS\|^C[0-9]* VSS A' "$RD/pin.spice"; then
+    say PASS "rc_reduce at 1 ohm: pin A shorted to a.t1 keeps its name (X1 drain '$x1', C on A), B-C 1 ohm at the threshold kept"
+else say FAIL "rc_reduce at 1 ohm: exit $rc, X1 drain '$x1' (expected A), B-C resistors $r2 (expected 1)"; fi
+o=$(tclsh flow/rc_reduce.tcl tests/cases/pex/reduce_pin.spice "$RD/pin2.spice" 1.01 2>&1); rc=$?
+if [ $rc -eq 2 ] && echo "$o" | grep -q "pins B and C joined\|pins C and B joined"; then say PASS "rc_reduce at 1.01 ohm: two pins shorted refused: $o"
+else say FAIL "rc_reduce at 1.01 ohm: expected the pins B, C refused: exit $rc: $o"; fi
 # on the OTA: every device line kept, every net's total C kept
 tclsh flow/rc_reduce.tcl "$NET" "$RD/ota.spice" 2 > "$RD/ota.log" 2>&1
 n0=$(grep -c '^X' "$NET"); n1=$(grep -c '^X' "$RD/ota.spice")

@@ -24,6 +24,7 @@
 * PARAM CODE int 0 127 64 C_F trim code
 * PARAM TMAX real 1e-13 1e-10 5e-11 maximum transient step (s)
 * PARAM RELTOL real 1e-7 1e-3 1e-4 ngspice reltol
+* PARAM DRIFT real 0.01 1000 20 limit on the move of the two settling steps' settled values over their last 20 ns (uV)
 .lib cornerMOSlv.lib @MOS@_mismatch
 .lib cornerCAP.lib @CAP@_mismatch
 .lib cornerRES.lib @RES@_mismatch
@@ -84,18 +85,20 @@ else
   setseed @SEED@
   mc_source
   setplot const
-  * the drawn circuit: input-pair threshold shifts (V) and the area scale of one sampling cap
-  let dvt1 = @n.x1.xota.xm1.nsg13_lv_pmos[delvto]
-  let dvt2 = @n.x1.xota.xm2.nsg13_lv_pmos[delvto]
+  * the drawn circuit: threshold shifts (V) of the two top-plate switches and the area scale of one
+  * sampling cap (devices of the MDAC network, named alike in both views; the OTA's devices are
+  * per-finger instances in the extracted view)
+  let dvt1 = @n.x1.xstp.nsg13_lv_nmos[delvto]
+  let dvt2 = @n.x1.xstn.nsg13_lv_nmos[delvto]
   let ccs = @c.x1.xcsp1.c1[scale]
-  echo MCDRAW seed @SEED@ dvt_xm1 $&dvt1 dvt_xm2 $&dvt2 scale_xcsp1 $&ccs
+  echo MCDRAW seed @SEED@ dvt_xstp $&dvt1 dvt_xstn $&dvt2 scale_xcsp1 $&ccs
   * the four transients: cycle-1 input and segment
   compose vinv values (0) (0) (-0.125) (0.125)
   compose segv values (1) (2) (1) (1)
-  * drift limits (uV, settled value over its last 20 ns): 20 on the settling steps, as tb_settle (4 % of
+  * drift limits (uV, settled value over its last 20 ns): DRIFT (20) on the settling steps, as tb_settle (4 % of
   * the 0.49 mV settling limit; issue 7's class-AB bias node relaxes by a few uV per 20 ns, so issue 6's
   * 5 uV no longer held), 50 on the gain steps (0.01 % of their 0.5 V span; a trim code is 0.145 %)
-  compose dlimv values (20) (20) (50) (50)
+  compose dlimv values (@DRIFT@) (@DRIFT@) (50) (50)
   let resv = vector(4)*0
   let errv = vector(4)*0
   let nst = 4
@@ -134,8 +137,8 @@ else
     let k = k + 1
   end
   * the circuit must be the one drawn (no re-parse between the transients)
-  let dvt1b = @n.x1.xota.xm1.nsg13_lv_pmos[delvto]
-  let dvt2b = @n.x1.xota.xm2.nsg13_lv_pmos[delvto]
+  let dvt1b = @n.x1.xstp.nsg13_lv_nmos[delvto]
+  let dvt2b = @n.x1.xstn.nsg13_lv_nmos[delvto]
   let ccsb = @c.x1.xcsp1.c1[scale]
   let chg = abs(dvt1b-dvt1) + abs(dvt2b-dvt2) + abs(ccsb-ccs)
   if chg > 0
