@@ -120,10 +120,10 @@ for v in 0.35195:0:inside 0.35205:1:past; do
     bench "loop-incm-${v%%:*}" "$w" 'in_cm_err_mv|in_cm_check' "$R/decks/loop_${v%%:*}.sp" $N/schematic_probe.spice tt 27 \
         "summing nodes at ${v%%:*} V, $(awk -v o=${v%%:*} 'BEGIN{printf "%.2f", (o-0.35)*1000}') mV off, ${v##*:} the 2 mV limit"
 done
-# the supply still ramping at the end (0 -> 1.2 V over 3 us instead of 100 ns): the output CM is still moving
-sed -e 's/^VDD vdd 0 pwl(0 0 100n 1.2)$/VDD vdd 0 pwl(0 0 3u 1.2)/' ota/bench/xc_outcm_tran.sp > "$R/decks/outcm_slow_ramp.sp"
+# the supply still ramping at the end (0 -> 1.2 V over the whole 12 us run instead of 100 ns): the output CM is still moving
+sed -e 's/^VDD vdd 0 pwl(0 0 100n 1.2)$/VDD vdd 0 pwl(0 0 12u 1.2)/' ota/bench/xc_outcm_tran.sp > "$R/decks/outcm_slow_ramp.sp"
 if cmp -s ota/bench/xc_outcm_tran.sp "$R/decks/outcm_slow_ramp.sp"; then say FAIL "bench outcm-not-settled: the VDD ramp line was not found in xc_outcm_tran.sp"; else
-    bench outcm-not-settled 1 'tran_settled' "$R/decks/outcm_slow_ramp.sp" $N/schematic.spice tt 27 "supply still ramping at 3 us: drift over 50 uV, no figure"
+    bench outcm-not-settled 1 'tran_settled' "$R/decks/outcm_slow_ramp.sp" $N/schematic.spice tt 27 "supply still ramping at 12 us: drift over 50 uV, no figure"
 fi
 awk 'tolower($1)==".subckt" && tolower($2)=="ota" { t=$5; $5=$6; $6=t } {print}' $N/schematic.spice > "$R/decks/ota_swapped_inputs.spice"
 bench gain-dc-swapped-inputs 1 'dc_gain_db|dc_slope' ota/bench/xc_gain_dc.sp "$R/decks/ota_swapped_inputs.spice" tt 27 "INP and INN swapped: DC slope negative"
