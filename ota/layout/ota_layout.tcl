@@ -38,7 +38,7 @@
 #  | |  RB1-4     | : | NB   NL : D M3B | MB4 | M4B D                      EA  | : |      RB5-8 | |
 #  | |  RS1-4     | : |   C2: et                                              | : |      RS5-8 | |
 #  | +------------+ : +-------------------------------------------------------+ : +------------+ |
-#  | IBIAS(M3)  C3: IBIAS, vcmr, VDD, cms, g3 across; OUTP|OUTN, x1|x2 to the strips and lanes       |
+#  | IBIAS(M3)  C3: vcmr, IBIAS, g3, VDD, cms across; OUTP|OUTN, x1|x2 to the strips and lanes       |
 #  |            OUTP(M4)                   VSS strap (metal5) + pin                 OUTN(M4)        |
 #  +-----------------------------------------------------------------------------------------------+
 #  ":" lanes between the core and the strips (metal4 down to C3): CB's bottom plate (g3), CS's OUTP and
@@ -464,8 +464,10 @@ set y_c3bot [expr {[lindex $c3 end] - 0.4}]
 array set trk {}
 foreach {n i} {e1 0 e2 1} { set trk($n,C1) [lindex $c1 $i] }
 set trk(et,C2) [lindex $c2 0]
-# (x1|x2 at the bottom, beside OUTP|OUTN only: the nets that are not twins, vcmr and VDD, stay off them)
-foreach {n i} {IBIAS 0 vcmr 1 VDD 2 cms 3 g3 4 OUTP 5 OUTN 5 x1 6 x2 6} { set trk($n,C3) [lindex $c3 $i] }
+# (x1|x2 at the bottom, beside OUTP|OUTN only: the nets that are not twins, vcmr and VDD, stay off them;
+# g3, the loads' CM gate, between IBIAS and VDD, away from cms and OUTP|OUTN: 21.6 fF to cms and 13.4 fF
+# to each output put a positive inner loop into the CM loop, DESIGN.md "Extraction"; vcmr not beside cms)
+foreach {n i} {vcmr 0 IBIAS 1 g3 2 VDD 3 cms 4 OUTP 5 OUTN 5 x1 6 x2 6} { set trk($n,C3) [lindex $c3 $i] }
 # ---------------------------------------------------------------- routing helpers
 proc R {row key} { return [dict get $ll::rows($row) $key] }
 proc xpick {net y1 y2 x0 lo hi {twin ""}} {
@@ -888,8 +890,8 @@ foreach {x r} [list $xet1 NB $xet2 EA] {
     ll::vwire et metal4 $x [expr {$yet-0.15}] [expr {[ymax [tys $r et]]+0.15}]
     landall et $x [concat [ll::row_lands $r et $x] [list $yet]]
 }
-# ---- G. channel C3 (below the core and the strips): IBIAS to its pin on the left edge; vcmr, VDD, cms,
-# g3 across; OUTP|OUTN and x1|x2 out to the strips
+# ---- G. channel C3 (below the core and the strips): IBIAS to its pin on the left edge; vcmr, g3, VDD,
+# cms across; OUTP|OUTN and x1|x2 out to the strips
 lassign [span NB IBIAS] a b
 set xib [xpick IBIAS $trk(IBIAS,C3) [ymax [tys NB IBIAS]] [expr {($a+$b)/2.0}] [expr {$a-0.3}] [expr {$b+0.3}]]
 set yib [wire IBIAS $trk(IBIAS,C3) [expr {-$Xh + 0.2}] $xib]
