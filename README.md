@@ -20,7 +20,7 @@ each row is measured; the rows not met yet are in the pending list.
     make signoff     # main job: OTA layout -> DRC (KLayout and Magic) -> LVS (KLayout and netgen) ->
                      # layout check (rings, dummies) -> twin-net C -> Magic R+C extraction -> benches
                      # (OTA and MDAC, schematic and extracted, the corners of spec/corners.tsv; MDAC
-                     # Monte Carlo, 40 fixed seeds, tt/27) -> spec table and pending list ->
+                     # Monte Carlo, 40 fixed seeds, tt/27, both views) -> spec table and pending list ->
                      # DESIGN.md's generated tables -> cross-checks -> corner sweep (bounds)
     make test        # the tests (what .ci/run runs): flow checks, the sign-off's short form
                      # (make signoff-short CORNERS_SHORT=1 MC_N=6), planted faults, nokit, suites
