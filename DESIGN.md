@@ -546,7 +546,7 @@ Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top
   two inputs). The first order (vcmr, VDD, cms, g3, OUTP|OUTN) coupled g3 to cms by 21.6 fF and to
   each output by 13.4 fF and cost the extracted CM loop half its margin ("Extraction").
 - Twin nets (flow/net_caps.tcl on a Magic C extraction, limit 5 %): x1/x2 201.3/198.1 fF (1.6 %),
-  z1/z2 14.8/14.6 fF (0.9 %), OUTP/OUTN 181.2/177.7 fF (2.0 %), INP/INN 65.6/65.4 fF (0.3 %),
+  z1/z2 14.8/14.6 fF (0.9 %), OUTP/OUTN 181.8/178.2 fF (2.0 %), INP/INN 65.6/65.4 fF (0.3 %),
   g8p/g8n 46.7/47.1 fF (0.9 %). OUTP/OUTN differ by what lies next to them (M11, the e1 diode, on
   the left only; MB6's vbp2 side faces M8N).
 - Supplies: metal5 planes split into straps under 30 um, via3+via4 stacks every 1.2 um on the
@@ -587,11 +587,13 @@ extresist, recipes 8), post-processed by flow/rc_fix.tcl and reduced by flow/rc_
 - Reduction for transients (flow/rc_reduce.tcl, RC_RSHORT = 2 ohm): the full network has 13 058 R and
   4 891 C (the VDD/VSS planes 7 700 R, the pair's tail net 2 400 R), and the MDAC's transients on it
   take ~15 min per step. Resistors below 2 ohm are shorted, series chains and dead ends merged (their
-  C moved to the neighbours by their potential), device and pin nodes kept: 3 693 R, 1 942 C. At
-  tt/27 against the full network: PM 68.33 vs 68.40 deg, crossover 202.3 vs 202.8 MHz, current
-  2.536 vs 2.548 mA, gain 52.01 vs 51.97 dB, CM PM 53.9 vs 52.6 deg; the +0.75 V step settles to
-  0.50 mV against 0.56 mV (0.5 ohm instead of 2 gave 0.63 mV: the figure is sensitive to the CM
-  loop, below).
+  C moved to the neighbours by their potential), device and pin nodes kept: 3 693 R, 1 946 C. At
+  tt/27 against the full network (first layout, before the channel reorder): PM 68.33 vs 68.40 deg,
+  crossover 202.3 vs 202.8 MHz, current 2.536 vs 2.548 mA, gain 52.01 vs 51.97 dB, CM PM 53.9 vs
+  52.6 deg; the +0.75 V step settles to 0.50 mV against 0.56 mV (0.5 ohm instead of 2 gave 0.63 mV:
+  the figure is sensitive to the R kept in the Miller loop's routes, below). A pin merged into a
+  device terminal by a short keeps the pin's name (a test case; with RSHORT = 1000 ohm the pins had
+  been renamed and floated), and two pins joined by a short stop the reduction.
 - What R adds (tt/27, full R+C against the schematic): the differential loop loses 2 deg of PM
   (68.4 vs 70.7) and 3 % of crossover; the supply current +0.8 %; per net the R from the pin to the
   farthest node is 73 ohm on x1/x2, 55 ohm on OUTP/OUTN, ~60 ohm on INP/INN (the summing nodes), the
@@ -638,9 +640,17 @@ up to 74 uV to up to 29 uV.
   own margin at the hot slow corners is thin in time: at ss.bcs.bcs/85 the post-slew overshoot is
   37 mV at 4 ns and 1.4 mV at 7 ns, 0.34 mV at 8 ns; the ring decays by ~4x per ns, so a 0.5 ns
   slower slew doubles the error.
-- Next step (a later issue): shorten the Miller loop's routes (Rz and the Cc terminals beside the
-  M6 gates and drains, or the x and OUTP runs on a thick metal), then re-balance Rz against the
-  hot corners' post-slew ring with margin in time, not only at the 8 ns instant.
+- The route R is not the whole story: with it shorted (parasitic C kept) the cold and typical
+  corners settle (ss/-40 0.10, tt 0.07-0.13 mV) but the hot slow ones ring out (ss.bcs.bcs/85 2.9,
+  ss/85 1.8, ss.wcs.bcs/85 1.8 mV); removing also the C on x, OUTP and z leaves 1.1 mV at
+  ss.bcs.bcs/85 (schematic 0.37). In the R+C view the route R happens to add the lead the hot
+  corners need and costs the cold ones theirs: the settling at 8 ns has too little margin in time
+  for the many small differences between the views.
+- Next step (a later issue): more settling margin in time, not a re-tuned Rz: a floorplan with the
+  Miller caps, Rz and CAB beside the second stage (today in the side strips: x and OUTP carry
+  ~200 and ~180 fF and 55-80 ohm of routing each), and an OTA that ends its slew earlier or
+  overshoots less at the hot slow corners (tail current, output stage headroom: the low output
+  sits at 0.18-0.19 V during the -0.75 V step's overshoot).
 
 ## Planted faults (tests/run.sh, tests/suite_*.sh)
 
