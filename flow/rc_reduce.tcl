@@ -50,7 +50,16 @@ foreach l $lines {
         lappend devs $l
     } else { die "unexpected line '$l'" }
 }
+# RC_REDUCE_FAULT=nopartner (tests only): the rule above left out, as before the fix; the check at
+# the end must catch the capacitors it leaves on removed nodes
+set nopartner [expr {[info exists env(RC_REDUCE_FAULT)] && $env(RC_REDUCE_FAULT) eq "nopartner"}]
 set r0 [dict size $rs]; set c0 [dict size $cs]
+# nodes that float in the input already (on capacitors only)
+set float0 [dict create]
+dict for {nm c} $cs { foreach x [lrange $c 0 1] { dict set float0 $x 1 } }
+dict for {nm r} $rs { foreach x [lrange $r 0 1] { dict unset float0 $x } }
+foreach p $pins { dict unset float0 $p }
+dict for {x v} $protect { dict unset float0 $x }
 # union-find of merged nodes; a pin name wins as the representative, then a device terminal's
 array set par {}
 proc find {n} { global par; while {[info exists par($n)] && $par($n) ne $n} { set n $par($n) }; return $n }
@@ -91,6 +100,15 @@ while 1 {
         if {[llength $rl] > 2} continue
         set ok 1
         foreach r $rl { if {![dict exists $rs $r]} { set ok 0 } ; lassign [dict get $rs $r] a b v; if {[dict exists $done $a] || [dict exists $done $b]} { set ok 0 } }
+        # nor when a capacitor partner changed in this pass: its capacitors moved onto this node are
+        # not in this pass's index, and would be left on the removed node (dangling)
+        if {$ok && !$::nopartner && [dict exists $cap $n]} {
+            foreach cn [dict get $cap $n] {
+                if {![dict exists $cs $cn]} { set ok 0; break }
+                lassign [dict get $cs $cn] a b v
+                if {[dict exists $done [expr {$a eq $n ? $b : $a}]]} { set ok 0; break }
+            }
+        }
         if {!$ok} continue
         if {[llength $rl] == 1} {
             lassign [dict get $rs [lindex $rl 0]] a b v
@@ -104,13 +122,15 @@ while 1 {
             if {$o1 eq $n || $o2 eq $n} continue
             dict unset rs [lindex $rl 0]; dict unset rs [lindex $rl 1]
             if {$o1 ne $o2} { dict set rs Rs[incr nid] [list $o1 $o2 [expr {$v1 + $v2}]] }
-            set moves [list [list $o1 [expr {$v2/($v1+$v2)}]] [list $o2 [expr {$v1/($v1+$v2)}]]]
+            set moves [list [list $o1 [expr {double($v2)/($v1+$v2)}]] [list $o2 [expr {double($v1)/($v1+$v2)}]]]
         }
+        set partners {}
         if {[dict exists $cap $n]} {
             foreach cn [lsort -unique [dict get $cap $n]] {
                 if {![dict exists $cs $cn]} continue
                 lassign [dict get $cs $cn] a b v
                 set other [expr {$a eq $n ? $b : $a}]
+                lappend partners $other
                 dict unset cs $cn
                 foreach m $moves {
                     lassign $m to wt
@@ -120,6 +140,7 @@ while 1 {
         }
         dict set done $n 1
         foreach m $moves { dict set done [lindex $m 0] 1 }
+        if {!$::nopartner} { foreach pa $partners { dict set done $pa 1 } }
         set changed 1
     }
     if {!$changed} break
@@ -151,6 +172,17 @@ foreach l $devs {
     foreach n [lrange $t 0 end-1] { set m [find $n]; lappend nt $m; dict set nodes $m 1 }
     lappend outdev [join [concat [lindex $w 0] $nt $model $rest] " "]
 }
+# every capacitor end must be a device terminal, a pin, a resistor node or ground, unless it already
+# floated in the input (Magic's rppd body nodes, a floating metal island: DESIGN.md "Extraction"): a
+# node the reduction left held only by capacitors would float (its capacitances in series, coupling
+# their other ends)
+set live [dict create 0 1]
+foreach p $pins { dict set live $p 1 }
+dict for {m v} $nodes { dict set live $m 1 }
+foreach key [dict keys $rp] { lassign $key a b; dict set live $a 1; dict set live $b 1 }
+set dang {}
+foreach key [dict keys $cp] { foreach x $key { if {![dict exists $live $x] && ![dict exists $float0 $x] && [lsearch -exact $dang $x] < 0} { lappend dang $x } } }
+if {[llength $dang]} { die "[llength $dang] node(s) left held only by capacitors (e.g. [lrange [lsort $dang] 0 4])" }
 set o [open $out w]
 foreach l $head { puts $o $l }
 puts $o "* reduced by flow/rc_reduce.tcl: resistors below $rshort ohm shorted, series chains and dead ends merged (device and pin nodes kept)"

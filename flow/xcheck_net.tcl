@@ -29,6 +29,7 @@ regsub -all {\n\+} $text { } text
 set lnet [string tolower $net]
 set ldn [lmap d [split $dnets ,] {string tolower $d}]
 set inside 0; set found 0; set n 0; set outl {}; set extra {}
+set bare 0; set netpin 0; set gatenodes [dict create]
 foreach line [split $text \n] {
     set w [regexp -all -inline {\S+} $line]
     set k [string tolower [lindex $w 0]]
@@ -36,7 +37,9 @@ foreach line [split $text \n] {
         set inside 1; set found 1
         if {$mode eq "sense" && [lsearch -exact [lmap p [lrange $w 2 end] {string tolower $p}] $lnet] < 0} { die "$in: net $net is not a pin of .subckt $sub" }
         set addp $pin
-        if {$mode eq "gate" && [lsearch -exact [lmap p [lrange $w 2 end] {string tolower $p}] $lnet] < 0} { lappend addp $net }
+        set netpin 0
+        if {$mode eq "gate" && [lsearch -exact [lmap p [lrange $w 2 end] {string tolower $p}] $lnet] < 0} { lappend addp $net; set netpin 1 }
+        set subi [llength $outl]; set subline $line; set subaddp $addp
         lappend outl "$line $addp"; continue
     }
     if {$inside && $k eq ".ends"} {
@@ -64,6 +67,9 @@ foreach line [split $text \n] {
     }
     set term [lrange $w 1 [expr {$mi-1}]]
     set lterm [lmap t $term {string tolower $t}]
+    # a terminal on NET's own name (a schematic net; an R+C netlist may hold NET only as NET.tK ...)
+    if {[lsearch -exact $lterm $lnet] >= 0} { set bare 1 }
+    set rawterm $term
     # R+C netlists (flow/rc_fix.tcl): a node NET.tK / NET.nK / NET.hK of NET's R network is on NET
     set lterm [lmap t $lterm {regsub {^(.+)\.[tnh][0-9]+$} $t {\1}}]
     # a resistor inside NET's own R network is no branch leaving NET
@@ -84,6 +90,7 @@ foreach line [split $text \n] {
     }
     if {$mode eq "gate" && $ismos && [lindex $lterm 1] eq $lnet \
             && ([lindex $lterm 0] in $ldn || [lindex $lterm 2] in $ldn)} {
+        dict incr gatenodes [lindex $rawterm 1]
         lset term 1 $pin; incr n; set changed 1
     }
     if {$changed} { set line [join [concat [list [lindex $w 0]] $term [lrange $w $mi end]] " "] }
@@ -91,11 +98,21 @@ foreach line [split $text \n] {
 }
 if {!$found} { die "$in: no .subckt $sub" }
 if {$n == 0} { die "$in: nothing on net $net was moved" }
+# gate mode, NET internal: the pin appended for NET must be a node of NET. In an R+C netlist with no
+# node of that bare name the pin would be a new, unconnected node (the bench's return side floats):
+# the pin is then the node the moved gates sat on (the most common one when they sat on several).
+set pinnode $net
+if {$mode eq "gate" && $netpin && !$bare} {
+    set best ""; set bn 0
+    foreach {nd c} $gatenodes { if {$c > $bn} { set best $nd; set bn $c } }
+    set pinnode $best
+    lset outl $subi "$subline [lreplace $subaddp end end $best]"
+}
 set tmp $out.tmp[pid]
 set f [open $tmp w]; puts $f [join $outl \n]; close $f
 file rename -force $tmp $out
 if {$mode eq "sense"} {
     puts "xcheck_net: $net: $n device terminal(s) behind sense sources, sum on pin $pin"
 } else {
-    puts "xcheck_net: $net: $n gate(s) moved to pin $pin"
+    puts "xcheck_net: $net: $n gate(s) moved to pin $pin[expr {$pinnode ne $net ? ", the pin for $net on its node $pinnode ([dict size $gatenodes] gate node(s))" : ""}]"
 }

@@ -369,17 +369,17 @@ View extracted:
 | corner | settling, worst step (mV) | +0.5 V step at Vin 0 (mV) | static error, worst step (mV) | noise total (uV) | hold (uV) | kT/C (uV) | Ct 100 MHz (pF) | beta lf / hf | G code 64 | trim code | trimmed error (%) | current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt:27 | 0.587 | 0.363 | 3.1 | 125 | 105 | 67 | 5.77 | 0.244 / 0.264 | 1.9946 | 62 | -0.006 | 2.754 |
-| ss:27 | 1.286 | 0.692 | 5.0 | 122 | 106 | 60 | 5.63 | 0.264 / 0.267 | 1.9881 | 60 | -0.063 | 2.600 |
-| ff:27 | 0.264 | 0.110 | 5.0 | 129 | 107 | 72 | 5.47 | 0.223 / 0.257 | 1.9897 | 60 | +0.015 | 2.904 |
-| ss:-40 | 1.990 | 0.646 | 22.5 | 118 | 106 | 51 | 5.14 | 0.261 / 0.258 | 1.9225 | 38 | +0.020 | 2.558 |
-| ss:85 | 0.887 | 0.070 | 2.3 | 128 | 109 | 67 | 5.92 | 0.267 / 0.270 | 1.9959 | 62 | +0.057 | 2.640 |
-| ff:-40 | 0.238 | 0.050 | 4.4 | 118 | 100 | 64 | 5.46 | 0.220 / 0.255 | 1.9910 | 61 | -0.053 | 2.892 |
-| ff:85 | 0.229 | 0.052 | 6.2 | 138 | 113 | 79 | 5.47 | 0.227 / 0.259 | 1.9877 | 59 | +0.048 | 2.930 |
+| ss:27 | 1.283 | 0.691 | 5.0 | 122 | 106 | 60 | 5.63 | 0.264 / 0.267 | 1.9881 | 60 | -0.062 | 2.600 |
+| ff:27 | 0.266 | 0.110 | 5.0 | 129 | 107 | 72 | 5.47 | 0.223 / 0.257 | 1.9897 | 60 | +0.015 | 2.904 |
+| ss:-40 | 1.988 | 0.646 | 22.5 | 118 | 106 | 51 | 5.14 | 0.261 / 0.258 | 1.9225 | 38 | +0.021 | 2.558 |
+| ss:85 | 0.887 | 0.071 | 2.3 | 128 | 109 | 67 | 5.92 | 0.267 / 0.270 | 1.9959 | 62 | +0.056 | 2.640 |
+| ff:-40 | 0.239 | 0.050 | 4.4 | 118 | 100 | 64 | 5.46 | 0.220 / 0.255 | 1.9910 | 61 | -0.053 | 2.891 |
+| ff:85 | 0.229 | 0.052 | 6.1 | 138 | 113 | 79 | 5.47 | 0.227 / 0.259 | 1.9877 | 59 | +0.048 | 2.930 |
 | ss.bcs.bcs:85 | 0.298 | 0.287 | 5.1 | 139 | 116 | 76 | 5.13 | 0.231 / 0.259 | 1.9897 | 60 | +0.019 | 2.633 |
-| ss.bcs.bcs:-40 | 0.373 | 0.053 | 14.1 | 124 | 110 | 58 | 4.54 | 0.225 / 0.248 | 1.9502 | 47 | -0.062 | 2.550 |
-| ss.wcs.bcs:85 | 0.559 | 0.121 | 2.5 | 126 | 107 | 67 | 5.92 | 0.267 / 0.270 | 1.9956 | 62 | +0.041 | 2.641 |
-| fs.bcs.wcs:-40 | 0.420 | 0.056 | 3.6 | 121 | 104 | 62 | 5.20 | 0.224 / 0.256 | 1.9928 | 61 | +0.039 | 2.710 |
-| ss.bcs.wcs:-40 | 0.583 | 0.081 | 14.0 | 127 | 113 | 58 | 4.54 | 0.225 / 0.248 | 1.9504 | 47 | -0.049 | 2.549 |
+| ss.bcs.bcs:-40 | 0.374 | 0.053 | 14.1 | 124 | 110 | 58 | 4.54 | 0.225 / 0.248 | 1.9502 | 47 | -0.062 | 2.550 |
+| ss.wcs.bcs:85 | 0.561 | 0.121 | 2.5 | 126 | 107 | 67 | 5.92 | 0.267 / 0.270 | 1.9956 | 62 | +0.041 | 2.641 |
+| fs.bcs.wcs:-40 | 0.422 | 0.056 | 3.6 | 121 | 104 | 62 | 5.20 | 0.224 / 0.256 | 1.9928 | 61 | +0.039 | 2.709 |
+| ss.bcs.wcs:-40 | 0.585 | 0.081 | 14.0 | 127 | 113 | 58 | 4.54 | 0.225 / 0.248 | 1.9504 | 47 | -0.048 | 2.549 |
 
 Noise budget of the hold phase, schematic view, input referred (each device's output density integrated by flow/noise_budget.tcl, leakage shot noise at its reset value; % of the hold-phase power), at tt:27 and at ss.bcs.bcs:85 (the largest total noise):
 
@@ -449,7 +449,7 @@ Measured figures of the stage-1 OTA per view: the range over the gated corners (
 | pm (deg) | >= 55 | schematic | 64.46 | 71.52 | 64.46 | 74.04 | ss.bcs.bcs@85C |
 | pm (deg) | >= 55 | extracted | 63.56 | 68.40 | 63.56 | 70.55 | fs.bcs.wcs@-40C |
 | cm_pm (deg) | >= 50 | schematic | 84.30 | 94.60 | 84.30 | 95.77 | ss.bcs.bcs@-40C |
-| cm_pm (deg) | >= 50 | extracted | 70.88 | 84.00 | 70.87 | 85.63 | ss.bcs.typ@-40C |
+| cm_pm (deg) | >= 50 | extracted | 69.60 | 83.05 | 69.60 | 84.76 | ss.bcs.wcs@-40C |
 | out_cm (mV) | <= 30 | schematic | 4.78 | 17.99 | 4.78 | 17.99 | ff.bcs.bcs@85C |
 | out_cm (mV) | <= 30 | extracted | 0.85 | 9.47 | 0.35 | 9.47 | ff.bcs.bcs@85C |
 | ota_current (mA) | <= 2.75 | schematic | 2.320 | 2.712 | 2.320 | 2.712 | ff.bcs.bcs@85C |
@@ -508,12 +508,12 @@ Measured (40 seeds, tt/27, code 64, issue 7's OTA):
 |---|---|---|
 | output offset (mV) | -0.07 / 2.52 / 5.56 | -0.28 / 1.64 / 3.09 |
 | gain error at code 64 (%) | -0.17 / 0.07 / -0.31 | -0.39 / 0.07 / -0.55 |
-| settling, nominal +-0.5 V steps (mV) | 0.016 / 0.008 / 0.037 | 0.431 / 0.036 / 0.505 |
+| settling, nominal +-0.5 V steps (mV) | 0.016 / 0.008 / 0.037 | 0.432 / 0.037 / 0.506 |
 | segment step error (mV) | -1.06 / 0.69 / -2.45 | -3.04 / 0.75 / -4.42 |
 
 Offsets are output referred (input referred: half). mc_offset (30 mV) holds in both views with a
 5x margin. mc_settle holds in
-the schematic view (0.037 mV) and misses in the extracted one (worst 0.505 mV, 13 of 40 seeds at
+the schematic view (0.037 mV) and misses in the extracted one (worst 0.506 mV, 14 of 40 seeds at
 or above 0.45 mV): the nominal steps' settling at tt is 0.36-0.41 mV without mismatch in that view
 ("Extraction"); it stays on the pending list there.
 
@@ -587,13 +587,27 @@ extresist, recipes 8), post-processed by flow/rc_fix.tcl and reduced by flow/rc_
 - Reduction for transients (flow/rc_reduce.tcl, RC_RSHORT = 2 ohm): the full network has 13 058 R and
   4 891 C (the VDD/VSS planes 7 700 R, the pair's tail net 2 400 R), and the MDAC's transients on it
   take ~15 min per step. Resistors below 2 ohm are shorted, series chains and dead ends merged (their
-  C moved to the neighbours by their potential), device and pin nodes kept: 3 693 R, 1 946 C. At
+  C moved to the neighbours by their potential), device and pin nodes kept: 3 693 R, 1 946 C (2 016 after the fix below). At
   tt/27 against the full network (first layout, before the channel reorder): PM 68.33 vs 68.40 deg,
   crossover 202.3 vs 202.8 MHz, current 2.536 vs 2.548 mA, gain 52.01 vs 51.97 dB, CM PM 53.9 vs
   52.6 deg; the +0.75 V step settles to 0.50 mV against 0.56 mV (0.5 ohm instead of 2 gave 0.63 mV:
   the figure is sensitive to the R kept in the Miller loop's routes, below). A pin merged into a
   device terminal by a short keeps the pin's name (a test case; with RSHORT = 1000 ohm the pins had
   been renamed and floated), and two pins joined by a short stop the reduction.
+- Reduction bug found and fixed in issue 7: a node removed in the same pass as a capacitor partner
+  kept the capacitors moved onto it in that pass, so they were left on a node with no resistor or
+  device, floating: on the OTA 10 named nodes (e1, e2, et, g8p, nb, vbp2, ...; vbp2 alone 27 fF of
+  coupling to g8p, g8n and RST, in series through the floating node). A node is now removed only
+  when none of its capacitor partners changed in the pass (tests/cases/pex/reduce_cap.spice), a
+  check fails the reduction when it leaves a node held only by capacitors (the old rule, kept as
+  RC_REDUCE_FAULT=nopartner, is caught), and integer resistances weigh the moved C as reals (an
+  integer division made them 0 in the test case). The reduced OTA now has 3 693 R and 2 016 C.
+- Floating nodes Magic writes itself (in the C-only netlist too, so the twin-net C includes them):
+  each rppd body (54 nodes, 5.4 fF to substrate for a 0.5 x 57.6 um unit, the body C the rppd model
+  already holds through its ca/cp, plus 0.01-1 fF to its neighbours) and one metal5 island of the
+  VSS plane at the block's left edge (x -75.1, y -96.8 um: 1.75 fF to OUTP, 1.58 fF to VSS), cut
+  off between a cap's hole and the plane's edge (not traced further): 350 fF in all, kept (they load nothing; benches run with rshunt = 1e12) and allowed by
+  the check. The island is a layout defect to remove with the plane's next change.
 - What R adds (tt/27, full R+C against the schematic): the differential loop loses 2 deg of PM
   (68.4 vs 70.7) and 3 % of crossover; the supply current +0.8 %; per net the R from the pin to the
   farthest node is 73 ohm on x1/x2, 55 ohm on OUTP/OUTN, ~60 ohm on INP/INN (the summing nodes), the
