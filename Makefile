@@ -14,23 +14,28 @@ CELL := ota
 # the combinations that bound a row in the corner sweep), as NAME:TEMP
 CORNERS := $(shell awk -F'\t' '!/^\#/ && NF==6 {print $$1":"$$5}' spec/corners.tsv)
 # short form (the test runner's, CI): typical and the corners that bound the MDAC's rows: ss.bcs.bcs/85
-# (noise, phase margin), ff/85 (current, gain), ss.bcs.bcs/-40 (the extracted CM margin, pending there);
+# (noise, phase margin), ff/85 (current, gain), ss.bcs.bcs/-40 (the ota_rc CM margin);
 # the cross-check corners are the first three
 ifdef CORNERS_SHORT
 CORNERS := tt:27 ss.bcs.bcs:85 ff:85 ss.bcs.bcs:-40
 endif
-VIEWS := schematic extracted
+# VIEWS: the netlist views the benches run on: schematic, and ota_rc = the OTA's own R+C extraction (its
+# layout) in the schematic MDAC network. GATE_VIEWS adds extracted = the stage-1 MDAC block after
+# extraction, the view of the specification's acceptance: not built (no MDAC layout), every row is on
+# the unmet list there (spec/unmet.tsv)
+VIEWS := schematic ota_rc
+GATE_VIEWS := $(VIEWS) extracted
 BENCHES := tb_gain tb_current tb_loop
-# stage-1 MDAC network (mdac/): benches in mdac/bench, in both views: extracted = the OTA's R+C
-# extraction in the schematic MDAC network (the MDAC's own layout comes later; the pending list says so)
+# stage-1 MDAC network (mdac/): benches in mdac/bench, in both views: ota_rc = the OTA's R+C
+# extraction in the schematic MDAC network (the MDAC's own layout does not exist: the unmet list says so)
 MDAC_BENCHES := tb_settle tb_noise tb_trim tb_stage_current
-MDAC_VIEWS := schematic extracted
+MDAC_VIEWS := schematic ota_rc
 # cross-check corners (make xcheck): typical, ff/85 (bounds gain, current, out_cm), ss.bcs.bcs/85 (bounds the PM)
 XC_CORNERS := tt:27 ff:85 ss.bcs.bcs:85
 # Miller cap width (um): how probe_split.tcl tells Cc from the other caps
 CC_W := 25.45
 
-.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-extracted sim-mdac gate clean print-corners print-benches
+.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-ota_rc sim-mdac gate clean print-corners print-benches
 all: signoff
 
 kit:
@@ -45,10 +50,10 @@ $(R)/netlist/schematic.spice: ota/ota.spice
 $(R)/netlist/%_probe.spice: $(R)/netlist/%.spice flow/probe_split.tcl
 	tclsh flow/probe_split.tcl $< $@ $(CELL) $(CC_W) OUTP=DP OUTN=DN
 netlists: $(R)/netlist/$(CELL).cdl $(R)/netlist/schematic_probe.spice $(R)/netlist/mdac_schematic.spice
-# the MDAC's simulation netlist: the OTA subckt (schematic, or extracted R+C) and the MDAC network
+# the MDAC's simulation netlist: the OTA subckt (schematic, or its R+C extraction) and the MDAC network
 $(R)/netlist/mdac_schematic.spice: ota/ota.spice mdac/mdac.spice
 	@mkdir -p $(@D); cat $^ > $@
-$(R)/netlist/mdac_extracted.spice: $(R)/netlist/extracted.spice mdac/mdac.spice
+$(R)/netlist/mdac_ota_rc.spice: $(R)/netlist/ota_rc.spice mdac/mdac.spice
 	@mkdir -p $(@D); cat $^ > $@
 
 # ---- layout, DRC, LVS, extraction
@@ -88,18 +93,18 @@ lvs: $(R)/layout/$(CELL).gds $(R)/netlist/$(CELL).cdl
 	  flow/lvs_netgen.sh $< ota/$(CELL).spice $(CELL) $(R)/lvs-netgen; n=$$?; \
 	  if [ $$k -ne 0 ] || [ $$n -ne 0 ]; then echo "LVS $(CELL): FAILED (KLayout exit $$k, netgen exit $$n)"; exit 1; fi
 
-# extracted view: Magic R+C (flow/extract.sh mode rc: extresist, flat; flow/rc_fix.tcl rescales the
+# ota_rc view: Magic R+C (flow/extract.sh mode rc: extresist, flat; flow/rc_fix.tcl rescales the
 # node C to the C-only extraction, removes the rppd head R the model holds, sorts, checks the device
 # count against the schematic and the cap_cmim top plates)
 # then flow/rc_reduce.tcl: resistors below RC_RSHORT ohm shorted, series chains and dead ends merged
 # (device and pin nodes kept; DESIGN.md "Extraction": 13k -> ~3.7k resistors, the OTA's figures within
 # 0.5 %), so that the MDAC's transients on it take minutes, not hours
 RC_RSHORT := 2
-$(R)/netlist/extracted.spice: $(R)/layout/$(CELL).gds ota/$(CELL).spice flow/extract.sh flow/extract.tcl flow/rc_fix.tcl flow/rc_reduce.tcl
+$(R)/netlist/ota_rc.spice: $(R)/layout/$(CELL).gds ota/$(CELL).spice flow/extract.sh flow/extract.tcl flow/rc_fix.tcl flow/rc_reduce.tcl
 	@mkdir -p $(R)/pex $(@D)
 	flow/extract.sh $< $(CELL) $(R)/pex rc ota/$(CELL).spice
 	tclsh flow/rc_reduce.tcl $(R)/pex/$(CELL)_rc.spice $@ $(RC_RSHORT)
-pex: $(R)/netlist/extracted.spice
+pex: $(R)/netlist/ota_rc.spice
 
 # ---- benches: one run folder per bench, view, corner and temperature
 define simrule
@@ -111,13 +116,13 @@ $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call
 
 # MDAC benches: $(R)/sim/VIEW/BENCH-CORNER-TEMP, netlist $(R)/netlist/mdac_VIEW.spice. tb_trim measures the
 # long-sampling gain (gain_code64_ls, 2 more transients) only where the cross-check reads it (XC_CORNERS).
-# tb_settle and tb_trim in the extracted view: DRIFT=1000 uV (the settled value of the OTA's R+C view still
+# tb_settle and tb_trim in the ota_rc view: DRIFT=1000 uV (the settled value of the OTA's R+C view still
 # moves by up to ~120 uV per 20 ns after the large steps (ff/85): its common-mode loop, DESIGN.md "Extraction"); the
 # figures are printed and the rows held against their limits (pending in that view while they miss)
 comma := ,
-# EXT_STEPS_SHORT (the test runner's short form): tb_settle's extracted view on the four largest steps only
+# EXT_STEPS_SHORT (the test runner's short form): tb_settle's ota_rc view on the four largest steps only
 # (+-0.75 V inner, -+0.5 V at the full-scale ends), each a minute on the R+C netlist
-mdac_args = $(if $(filter tb_trim,$(1)),LSXC=$(if $(filter $(2):$(3),$(addsuffix :schematic,$(XC_CORNERS))),1,0)) $(if $(filter tb_trim:extracted,$(1):$(3)),DRIFT=1000) $(if $(filter tb_settle:extracted,$(1):$(3)),DRIFT=1000 $(if $(EXT_STEPS_SHORT),RESID=0.75$(comma)-0.75$(comma)-0.5$(comma)0.5 SEGS=1$(comma)2$(comma)0$(comma)3))
+mdac_args = $(if $(filter tb_trim,$(1)),LSXC=$(if $(filter $(2):$(3),$(addsuffix :schematic,$(XC_CORNERS))),1,0)) $(if $(filter tb_trim:ota_rc,$(1):$(3)),DRIFT=1000) $(if $(filter tb_settle:ota_rc,$(1):$(3)),DRIFT=1000 $(if $(EXT_STEPS_SHORT),RESID=0.75$(comma)-0.75$(comma)-0.5$(comma)0.5 SEGS=1$(comma)2$(comma)0$(comma)3))
 define mdacrule
 $(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv: mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice flow/run_bench.tcl
 	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice $(3) $(4) $$(@D) $(call mdac_args,$(2),$(3):$(4),$(1)) > /dev/null || { echo "bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
@@ -126,12 +131,12 @@ endef
 $(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(foreach c,$(CORNERS),$(eval $(call mdacrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
 
 sim-schematic: $(SIM_schematic)
-sim-extracted: $(SIM_extracted)
+sim-ota_rc: $(SIM_ota_rc)
 sim-mdac: $(SIM_mdac)
-sim: sim-schematic sim-extracted sim-mdac mc
+sim: sim-schematic sim-ota_rc sim-mdac mc
 
 # ---- Monte Carlo of the MDAC (device mismatch, tt/27: the kit's *_mismatch sections), in each MDAC view
-# (extracted: the OTA's R+C netlist, whose device instances draw their mismatch as the schematic's do):
+# (ota_rc: the OTA's R+C netlist, whose device instances draw their mismatch as the schematic's do):
 # one run folder per seed, $(R)/sim/VIEW/tb_mc-tt-27/s<SEED>; flow/mc_stats.tcl sums up seeds 1..MC_N into
 # that folder's results.tsv (KEY_worst, KEY_mean, KEY_sigma), which the gate reads for the rows whose
 # bench is tb_mc@tt:27. MC_N = 40 for sign-off; the test runner's short form uses 8 (same seeds, same numbers).
@@ -139,15 +144,15 @@ MC_N ?= 40
 MC_SEEDS := $(shell seq 1 $(MC_N))
 define mcrule
 $(R)/sim/$(1)/tb_mc-tt-27/s%/results.tsv: mdac/bench/tb_mc.sp $(R)/netlist/mdac_$(1).spice flow/run_bench.tcl
-	@tclsh flow/run_bench.tcl mdac/bench/tb_mc.sp $(R)/netlist/mdac_$(1).spice tt 27 $$(@D) SEED=$$* $(if $(filter extracted,$(1)),DRIFT=100) > /dev/null || { echo "mc $(1) seed $$*: FAILED (see $$(@D))"; exit 1; }
+	@tclsh flow/run_bench.tcl mdac/bench/tb_mc.sp $(R)/netlist/mdac_$(1).spice tt 27 $$(@D) SEED=$$* $(if $(filter ota_rc,$(1)),DRIFT=100) > /dev/null || { echo "mc $(1) seed $$*: FAILED (see $$(@D))"; exit 1; }
 MC_RUNS_$(1) := $(foreach s,$(MC_SEEDS),$(R)/sim/$(1)/tb_mc-tt-27/s$(s)/results.tsv)
 .PHONY: mc-$(1)
 mc-$(1): $$(MC_RUNS_$(1))
 	@tclsh flow/mc_stats.tcl $(R)/sim/$(1)/tb_mc-tt-27 s $(MC_N) $(R)/sim/$(1)/tb_mc-tt-27/mc_stats.tsv $(R)/sim/$(1)/tb_mc-tt-27/results.tsv
 endef
-# the Monte Carlo runs in both views; in the extracted view the settling steps' drift limit is 100 uV (the
+# the Monte Carlo runs in both views; in the ota_rc view the settling steps' drift limit is 100 uV (the
 # OTA's R+C view: settled values move by up to ~20 uV per 20 ns at tt, DESIGN.md "Extraction")
-MC_VIEWS := schematic extracted
+MC_VIEWS := schematic ota_rc
 $(foreach v,$(MC_VIEWS),$(eval $(call mcrule,$(v))))
 .PHONY: mc
 mc: $(foreach v,$(MC_VIEWS),mc-$(v))
@@ -156,7 +161,7 @@ mc: $(foreach v,$(MC_VIEWS),mc-$(v))
 # figure against the spec table (specgate.tcl exit 0 pass, 1 a miss, 2 malformed input)
 gate: 
 	tclsh flow/spec_vs_brief.tcl
-	tclsh flow/specgate.tcl $(R)/sim spec/spec.tsv spec/pending.tsv "$(VIEWS)" "$(CORNERS)"
+	tclsh flow/specgate.tcl $(R)/sim spec/spec.tsv spec/unmet.tsv "$(GATE_VIEWS)" "$(CORNERS)"
 
 # ---- corner sweep (issue 5 item 6): every MOS x CAP x RES section x temperature, both views, one
 # run folder each: $(R)/sweep/VIEW/BENCH-MOS.CAP.RES-TEMP.  flow/corner_sweep.tcl names the
@@ -196,8 +201,8 @@ $(R)/xcheck/$(1)/$(2)-$(3)-$(4)/results.tsv: ota/bench/$(2).sp $(R)/netlist/$(1)
 XC_RUNS += $(R)/xcheck/$(1)/$(2)-$(3)-$(4)/results.tsv
 endef
 # xc_loop (its CM break at the M7 gates) runs on the schematic only: on the reduced R+C netlist the gate split
-# leaves no CM loop to measure (DESIGN.md "Cross-checks"); the extracted view's loop rows have no second method
-$(foreach v,$(VIEWS),$(foreach b,$(if $(filter extracted,$(v)),$(filter-out xc_loop:%,$(XC_BENCHES)),$(XC_BENCHES)),$(foreach c,$(XC_CORNERS),$(eval $(call xcrule,$(v),$(word 1,$(subst :, ,$(b))),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(b))))))))
+# leaves no CM loop to measure (DESIGN.md "Cross-checks"); the ota_rc view's loop rows have no second method
+$(foreach v,$(VIEWS),$(foreach b,$(if $(filter ota_rc,$(v)),$(filter-out xc_loop:%,$(XC_BENCHES)),$(XC_BENCHES)),$(foreach c,$(XC_CORNERS),$(eval $(call xcrule,$(v),$(word 1,$(subst :, ,$(b))),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(b))))))))
 # method A: the sign-off runs; corners outside CORNERS (CORNERS_SHORT) get their rules here
 $(foreach c,$(filter-out $(CORNERS),$(XC_CORNERS)),$(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(eval $(call simrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
 XC_A := $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/$(v)/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv)))
@@ -222,9 +227,9 @@ xcheck: $(XC_RUNS) $(XC_A)
 # ---- DESIGN.md's table of the MDAC's figures per corner (flow/mdac_figures.tcl): written by
 # `make mdac-figures`, checked against the results by `make mdac-figures-check` (in signoff)
 .PHONY: mdac-figures mdac-figures-check
-mdac-figures: sim-mdac sim-schematic sim-extracted
+mdac-figures: sim-mdac sim-schematic sim-ota_rc
 	tclsh flow/mdac_figures.tcl $(R)/sim "$(CORNERS)" DESIGN.md -write -views "$(MDAC_VIEWS)"
-mdac-figures-check: sim-mdac sim-schematic sim-extracted
+mdac-figures-check: sim-mdac sim-schematic sim-ota_rc
 	tclsh flow/mdac_figures.tcl $(R)/sim "$(CORNERS)" DESIGN.md -views "$(MDAC_VIEWS)"
 
 # ---- the main job: full sign-off of the OTA and the MDAC network (schematic)

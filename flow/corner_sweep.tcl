@@ -27,7 +27,7 @@ proc die {code msg} { puts stderr "corner_sweep: $msg"; exit $code }
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 set opt [dict create -spec spec/spec.tsv -corners spec/corners.tsv \
-    -views {schematic extracted} -mos {tt ss ff sf fs} -cap {typ bcs wcs} -res {typ bcs wcs} \
+    -views {schematic ota_rc} -mos {tt ss ff sf fs} -cap {typ bcs wcs} -res {typ bcs wcs} \
     -temps {-40 27 85} -benches {}]
 set usage "usage: corner_sweep.tcl ?-spec F? ?-corners F? ?-views L? ?-mos L? ?-cap L? ?-res L? ?-temps L? report|check SWEEPDIR | design SWEEPDIR DESIGN.md ?-write? | design-gated SIMDIR DESIGN.md"
 while {[llength $argv] && [string index [lindex $argv 0] 0] eq "-"} {

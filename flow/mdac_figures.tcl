@@ -49,7 +49,7 @@ set cols {
 }
 set hdr "| corner"; set sep "|---"
 foreach c $cols { append hdr " | [lindex $c 0]"; append sep "|---" }
-set block [list "Measured by the MDAC benches per gated corner (spec/corners.tsv) and view (extracted: the OTA's R+C extraction in the MDAC network); trim code 64 unless said; `make mdac-figures` rewrites this block from the results and `make signoff` checks it."]
+set block [list "Measured by the MDAC benches per gated corner (spec/corners.tsv) and view (ota_rc: the OTA's R+C extraction in the schematic MDAC network; the MDAC block itself is not laid out); trim code 64 unless said; `make mdac-figures` rewrites this block from the results and `make signoff` checks it."]
 foreach view $views {
     lappend block "" "View $view:" "" "$hdr |" "$sep|"
     foreach ct $corners {

@@ -1,14 +1,21 @@
 #!/usr/bin/env tclsh
-# spec_vs_brief.tcl ?-brief F? ?-spec F? ?-pending F? ?-corners F? ?-design F? ?-makefile F? ?-models DIR?
-# Holds the spec table, the corner table and the gated views against their sources:
-#  1 brief: reads the "Binding rows:" list of the brief (default ../shared/reference/brief.md) and
-#    parses each line into figure, sense (>= -> min; <= and "within" -> max), number and unit
-#    (dB; deg from °; mV; uVrms from µV rms; mA; LSB). Each binding line needs exactly one brief row
-#    of the spec table whose brief_row is an exact substring of the line holding its figure words
-#    (the text before the sense); every brief row must map to one line. The row must have the
-#    line's sense and unit, brief_limit = the line's number, and a limit in force within 2x of it
-#    (6 dB for dB rows, 10 deg for deg rows). A limit that differs at all needs a DESIGN.md line
-#        - `ID` limit BRIEF -> LIMIT UNIT: reason (three words at least)
+# spec_vs_brief.tcl ?-index F? ?-specification F? ?-spec F? ?-unmet F? ?-deliverables F? ?-corners F?
+#                   ?-design F? ?-makefile F? ?-models DIR?
+# Holds spec/ against the specification and the kit:
+#  1 the specification's binding rows. The specification is found through the reference index
+#    (-index, default ../shared/reference/INDEX.md beside the repository): the row of its table whose
+#    title starts with "the specification" names the file (in backquotes, relative to the index), so
+#    a renamed file breaks nothing; -specification FILE reads a file directly. An index or a
+#    specification that cannot be read, or that holds no such row or no "Binding rows:" list, stops
+#    the check (exit 2): it never passes on input it could not read.
+#    Each line of the "Binding rows:" list is parsed into figure, sense (>= -> min; <= and "within" ->
+#    max), number and unit (dB; deg from °; mV; uVrms from µV rms; mA; LSB). Each binding line needs
+#    exactly one binding row (kind brief) of the spec table whose spec_row is an exact substring of the
+#    line holding its figure words; every binding row maps to one line. The row must have the line's
+#    sense and unit, and both spec_limit and the limit in force equal to the line's number: the table
+#    was confirmed at the first milestone and is fixed (the specification, use case 1), so a limit that
+#    differs at all fails, whatever reason stands beside it; the design record (-design) may not record
+#    a changed limit either (a line "- `ID` limit A -> B UNIT: ..." fails).
 #  2 corners (spec/corners.tsv, read with the kit's cornerMOSlv.lib / cornerCAP.lib / cornerRES.lib
 #    from $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models or -models): every section a row names is
 #    a process-corner section of its library (mos_X, cap_X, res_X; no _mismatch/_stat); a name maps
@@ -16,22 +23,31 @@
 #    named corner uses mos_NAME; ss takes the cap and res sections with the largest cap_carea and
 #    rsh_rppd (.param lines of the libraries), ff the smallest, tt neither; temperatures lie in
 #    -40..125 C; tt, ss, ff at 27 and ss, ff at -40 and 85 are present; no name:temp twice.
-#  3 views (make -n gate sim with the Makefile): the gate reads the real spec table and pending
-#    list, the views schematic and extracted, and exactly the corners of spec/corners.tsv; make sim
-#    runs every spec row's bench in every gated view (on that view's netlist) at every corner, and
-#    the bench deck prints the row's RESULT key; a pending entry ID@VIEW names a gated view.
+#  3 views (make -n gate sim with the Makefile): the gate reads the real spec table and unmet list,
+#    the views schematic, ota_rc and extracted (the block after extraction: the specification's
+#    acceptance), and exactly the corners of spec/corners.tsv; make sim runs every row's bench in every
+#    gated view (on that view's netlist) at every corner unless the unmet list holds the row as
+#    unbuilt there, and the bench deck prints the row's RESULT key; an entry ID@VIEW names a gated view.
+#  4 deliverables (spec/deliverables.tsv): each item the specification names (blocks, layouts, checks,
+#    planted faults, hand-over views) carries the specification's own words (an exact substring of it)
+#    and its evidence (a file of the repository that exists once the item is built, or -). An item
+#    without its evidence must stand on the unmet list as unbuilt, an item with it must not; every
+#    line of the specification's "Planted faults:" list is one fault item; an unbuilt item holds the
+#    rows it names (ROW@VIEW, * for every row or view) as unbuilt on the unmet list; every item entry
+#    of the unmet list is an item of the table.
 # Exit 0 pass; 1 a check failed (FAIL lines); 2 usage or malformed input (one line naming the
 # file and fault); 3 nokit ($PDK_ROOT/ihp-sg13g2 missing).
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
 source [file join $here spectab.tcl]
 proc die {code msg} { puts stderr "spec_vs_brief: $msg"; exit $code }
-array set opt [list -brief [file join [file dirname $repo] shared reference brief.md] \
-    -spec $repo/spec/spec.tsv -pending $repo/spec/pending.tsv -corners $repo/spec/corners.tsv \
-    -design $repo/DESIGN.md -makefile $repo/Makefile -models {}]
-if {[llength $argv] % 2} { die 2 "usage: spec_vs_brief.tcl ?-brief F? ?-spec F? ?-pending F? ?-corners F? ?-design F? ?-makefile F? ?-models DIR?" }
+array set opt [list -index [file join [file dirname $repo] shared reference INDEX.md] -specification {} \
+    -spec $repo/spec/spec.tsv -unmet $repo/spec/unmet.tsv -deliverables $repo/spec/deliverables.tsv \
+    -corners $repo/spec/corners.tsv -design $repo/DESIGN.md -makefile $repo/Makefile -models {}]
+set usage "usage: spec_vs_brief.tcl ?-index F? ?-specification F? ?-spec F? ?-unmet F? ?-deliverables F? ?-corners F? ?-design F? ?-makefile F? ?-models DIR?"
+if {[llength $argv] % 2} { die 2 $usage }
 foreach {k v} $argv {
-    if {![info exists opt($k)]} { die 2 "unknown option '$k'" }
+    if {![info exists opt($k)]} { die 2 "unknown option '$k'\n$usage" }
     set opt($k) $v
 }
 # messages name files relative to the current folder
@@ -49,25 +65,39 @@ proc fail {msg} { global fails; incr fails; puts "FAIL $msg" }
 proc ok {msg} { puts "ok   $msg" }
 proc lines {file} { if {[catch {spectab::lines $file} l]} { die 2 $l }; return $l }
 
-# ---------------------------------------------------------------- 1 the brief's binding rows
+# ---------------------------------------------------------------- 1 the specification's binding rows
+if {$opt(-specification) eq ""} {
+    # the index's table: | title | `file` | what it is |
+    set sfile ""
+    foreach l [lines $opt(-index)] {
+        if {[regexp {^\|\s*the specification\M[^|]*\|\s*`([^`]+)`\s*\|} $l -> f]} {
+            if {$sfile ne ""} { die 2 "$opt(-index): two rows titled 'the specification'" }
+            set sfile [file join [file dirname $opt(-index)] $f]
+        }
+    }
+    if {$sfile eq ""} { die 2 "$opt(-index): no row titled 'the specification' naming its file" }
+    set opt(-specification) $sfile
+}
+set sname "the specification ($opt(-specification))"
+set stext [lines $opt(-specification)]
 set blines {}
 set in 0; set n 0
-foreach line [lines $opt(-brief)] {
+foreach line $stext {
     incr n
     if {!$in} { if {[string first "Binding rows:" $line] >= 0} { set in 1 }; continue }
     if {![string match "- *" $line]} break
     lappend blines [list $n [string trim [string range $line 2 end]]]
 }
-if {[llength $blines] == 0} { die 2 "$opt(-brief): no '- ' lines after 'Binding rows:'" }
-set brief {}
+if {[llength $blines] == 0} { die 2 "$opt(-specification): no '- ' lines after 'Binding rows:'" }
+set brows {}
 foreach bl $blines {
     lassign $bl n text
-    if {![regexp -indices {≥|≤|\mwithin\M} $text ix]} { die 2 "$opt(-brief):$n: no sense (≥, ≤ or within) in '$text'" }
+    if {![regexp -indices {≥|≤|\mwithin\M} $text ix]} { die 2 "$opt(-specification):$n: no sense (≥, ≤ or within) in '$text'" }
     set tok [string range $text {*}$ix]
     set fig [string trimright [string trim [string range $text 0 [expr {[lindex $ix 0] - 1}]]] ",:"]
     set after [string range $text [expr {[lindex $ix 1] + 1}] end]
     if {![regexp {^\s*([0-9]*\.?[0-9]+)\s*(°|[^\s.,;°]+)(.*)$} $after -> num u rest]} {
-        die 2 "$opt(-brief):$n: no number and unit after '$tok' in '$text'"
+        die 2 "$opt(-specification):$n: no number and unit after '$tok' in '$text'"
     }
     switch -- $u {
         dB { set unit dB }
@@ -76,47 +106,48 @@ foreach bl $blines {
         µV - uV { set unit [expr {[regexp {^\s*rms\M} $rest] ? "uVrms" : "uV"}] }
         mA { set unit mA }
         LSB { set unit LSB }
-        default { die 2 "$opt(-brief):$n: unit '$u' of '$text' is not one this check knows (dB ° mV µV mA LSB)" }
+        default { die 2 "$opt(-specification):$n: unit '$u' of '$text' is not one this check knows (dB ° mV µV mA LSB)" }
     }
     set sense [expr {$tok eq "≥" ? "min" : "max"}]
-    lappend brief [dict create line $n text $text fig $fig sense $sense num $num unit $unit]
+    lappend brows [dict create line $n text $text fig $fig sense $sense num $num unit $unit]
 }
-puts "brief: [llength $brief] binding rows ($opt(-brief)):"
-foreach b $brief {
+puts "specification: [llength $brows] binding rows ($opt(-specification), found through $opt(-index)):"
+foreach b $brows {
     dict with b {}
-    puts [format "  line %-3d %-40s %-4s %-6s %-6s <- '%s'" $line $fig $sense $num $unit $text]
+    puts [format "  %-40s %-4s %-6s %-6s <- '%s'" $fig $sense $num $unit $text]
 }
 
 # ---------------------------------------------------------------- the spec table against them
 if {[catch {set spec [spectab::read_spec $opt(-spec)]} e]} { die 2 "MALFORMED $e" }
-# design lines giving a reason for a changed limit
-set reasons {}
+# the design record may not record a changed limit: the table is fixed
+set n 0
 foreach l [lines $opt(-design)] {
-    if {[regexp {^\s*[-*]\s*`([a-z0-9_]+)`\s+limit\s+(\S+)\s*->\s*(\S+)\s+(\S+):\s*(\S.*)$} $l -> rid rb rl ru why]} {
-        lappend reasons [list $rid $rb $rl $ru $why]
+    incr n
+    if {[regexp {^\s*[-*]\s*`([a-z0-9_]+)`\s+limit\s+(\S+)\s*->\s*(\S+)} $l -> rid rb rl]} {
+        fail "$opt(-design):$n: records limit '$rid' changed $rb -> $rl: the table is fixed since the first milestone (the specification, use case 1), no limit changes"
     }
 }
 set map [dict create]
 foreach r $spec {
     dict with r {}
     set hits {}
-    for {set i 0} {$i < [llength $brief]} {incr i} {
-        set b [lindex $brief $i]
-        if {[string first $brief_row [dict get $b text]] >= 0 && [string first [dict get $b fig] $brief_row] >= 0} { lappend hits $i }
+    for {set i 0} {$i < [llength $brows]} {incr i} {
+        set b [lindex $brows $i]
+        if {[string first $spec_row [dict get $b text]] >= 0 && [string first [dict get $b fig] $spec_row] >= 0} { lappend hits $i }
     }
     if {$kind eq "design"} {
-        if {[llength $hits]} { fail "$opt(-spec):$line: design row '$id' carries binding row text '[dict get [lindex $brief [lindex $hits 0]] text]': it must be a brief row" }
+        if {[llength $hits]} { fail "$opt(-spec):$line: design row '$id' carries binding row text '[dict get [lindex $brows [lindex $hits 0]] text]': it must be a binding row" }
         continue
     }
     if {[llength $hits] != 1} {
-        fail "$opt(-spec):$line: brief row '$id': brief_row '$brief_row' is not the text (with its figure words) of one binding row of the brief"
+        fail "$opt(-spec):$line: binding row '$id': spec_row '$spec_row' is not the text (with its figure words) of one binding row of the specification"
         continue
     }
     dict lappend map [lindex $hits 0] $r
 }
-for {set i 0} {$i < [llength $brief]} {incr i} {
-    set b [lindex $brief $i]
-    if {![dict exists $map $i]} { fail "binding row '[dict get $b text]' (brief line [dict get $b line]): no row of $opt(-spec) carries it"; continue }
+for {set i 0} {$i < [llength $brows]} {incr i} {
+    set b [lindex $brows $i]
+    if {![dict exists $map $i]} { fail "binding row '[dict get $b text]' of $sname: no row of $opt(-spec) carries it"; continue }
     set rs [dict get $map $i]
     if {[llength $rs] > 1} {
         set names {}; foreach r $rs { lappend names [dict get $r id] }
@@ -126,24 +157,14 @@ for {set i 0} {$i < [llength $brief]} {incr i} {
     dict with r {}
     set bad 0
     set at "$opt(-spec):$line: row '$id'"
-    if {$sense ne [dict get $b sense]} { fail "$at: sense $sense, the brief's line says [dict get $b sense] ('[dict get $b text]')"; set bad 1 }
-    if {$unit ne [dict get $b unit]} { fail "$at: unit $unit, the brief's line says [dict get $b unit] ('[dict get $b text]')"; set bad 1 }
-    if {$brief_limit != [dict get $b num]} { fail "$at: brief_limit $brief_limit, the brief says [dict get $b num]"; set bad 1 }
-    set w [spectab::within2x [dict get $b unit] [dict get $b num] $limit]
-    if {$w ne "ok"} { fail "$at: limit in force $limit $w"; set bad 1 } \
-    elseif {$limit != [dict get $b num]} {
-        set found 0
-        foreach rr $reasons {
-            lassign $rr rid rb rl ru why
-            if {$rid eq $id && [spectab::isnum $rb] && [spectab::isnum $rl] && $rb == [dict get $b num] && $rl == $limit
-                && $ru eq $unit && [llength [regexp -all -inline {\S+} $why]] >= 3} { set found 1 }
-        }
-        if {!$found} {
-            fail "$at: limit in force $limit differs from the brief's [dict get $b num] $unit with no DESIGN.md reason (a line '- `$id` limit [dict get $b num] -> $limit $unit: reason' in $opt(-design))"
-            set bad 1
-        } else { ok "row '$id': limit $limit changed from the brief's [dict get $b num] $unit, reason in $opt(-design)" }
+    if {$sense ne [dict get $b sense]} { fail "$at: sense $sense, the specification's line says [dict get $b sense] ('[dict get $b text]')"; set bad 1 }
+    if {$unit ne [dict get $b unit]} { fail "$at: unit $unit, the specification's line says [dict get $b unit] ('[dict get $b text]')"; set bad 1 }
+    if {$spec_limit != [dict get $b num]} { fail "$at: spec_limit $spec_limit, the specification says [dict get $b num]"; set bad 1 }
+    if {$limit != [dict get $b num]} {
+        fail "$at: limit in force $limit $unit differs from the specification's [dict get $b num] $unit: the table is fixed since the first milestone (no limit is eased or changed)"
+        set bad 1
     }
-    if {!$bad} { ok "row '$id' = brief line [dict get $b line]: $sense $limit $unit (brief $brief_limit)" }
+    if {!$bad} { ok "row '$id' = binding row '[dict get $b text]': $sense $limit $unit" }
 }
 
 # ---------------------------------------------------------------- 2 corners against the kit
@@ -243,9 +264,10 @@ if {![regexp {specgate\.tcl\s+(\S+)\s+(\S+)\s+(\S+)\s+"([^"]*)"\s+"([^"]*)"} [li
 set bad 0
 if {$gsim ne "$probe/sim"} { fail "$opt(-makefile): the gate reads '$gsim', not \$(R)/sim"; set bad 1 }
 if {[file normalize $repo/$gspec] ne [file normalize $repo/spec/spec.tsv]} { fail "$opt(-makefile): the gate reads spec table '$gspec', not spec/spec.tsv"; set bad 1 }
-if {[file normalize $repo/$gpend] ne [file normalize $repo/spec/pending.tsv]} { fail "$opt(-makefile): the gate reads pending list '$gpend', not spec/pending.tsv"; set bad 1 }
+if {[file normalize $repo/$gpend] ne [file normalize $repo/spec/unmet.tsv]} { fail "$opt(-makefile): the gate reads unmet list '$gpend', not spec/unmet.tsv"; set bad 1 }
+# extracted: the block after extraction, where the specification accepts every row
 foreach v {schematic extracted} {
-    if {$v ni $gviews} { fail "$opt(-makefile): the gate does not read the $v view (VIEWS = $gviews)"; set bad 1 }
+    if {$v ni $gviews} { fail "$opt(-makefile): the gate does not read the $v view (views $gviews)"; set bad 1 }
 }
 # the Makefile reads spec/corners.tsv (whatever -corners names): its NAME:TEMP rows are the gate's corners
 set mktab {}
@@ -256,7 +278,7 @@ foreach l [lines $repo/spec/corners.tsv] {
 if {[lsort $gcorners] ne [lsort $mktab]} {
     fail "$opt(-makefile): the gate's corners ($gcorners) are not the rows of spec/corners.tsv ($mktab)"; set bad 1
 }
-if {!$bad} { ok "make gate reads spec/spec.tsv, spec/pending.tsv, views '$gviews', the [llength $gcorners] corners of spec/corners.tsv" }
+if {!$bad} { ok "make gate reads spec/spec.tsv, spec/unmet.tsv, views '$gviews', the [llength $gcorners] corners of spec/corners.tsv" }
 # bench runs of make sim: view bench corner temp -> netlist
 set runs [dict create]
 foreach l [split $out \n] {
@@ -265,13 +287,19 @@ foreach l [split $out \n] {
         dict set runs $view [file rootname [file tail $deck]] $c:$t [list $deck $net]
     }
 }
-# a row's bench may be absent from a view only while the row is pending in that view (ID or ID@VIEW)
-if {[catch {set pend [spectab::read_pending $opt(-pending)]} e]} { die 2 "MALFORMED $e" }
-set pview [dict create]
-foreach p $pend { lassign $p pid pv; dict lappend pview $pid [expr {$pv eq "" ? "*" : $pv}] }
+# a row's bench may be absent from a view only while the unmet list holds the row as unbuilt in that
+# whole view (ID or ID@VIEW, kind unbuilt)
+if {[catch {set pend [spectab::read_unmet $opt(-unmet)]} e]} { die 2 "MALFORMED $e" }
+proc unbuilt_in {id view} {
+    set e [spectab::unmet_at $::pend $id $view ""]
+    return [expr {$e ne "" && [dict get $e kind] eq "unbuilt" && [dict get $e corner] eq ""}]
+}
 foreach r $spec {
     dict with r {}
-    if {$bench eq "-"} continue
+    if {$bench eq "-"} {
+        foreach view $gviews { if {![unbuilt_in $id $view]} { fail "row '$id': no bench measures it and the unmet list does not hold it as unbuilt in view $view" } }
+        continue
+    }
     # a corner-restricted row (BENCH@NAME:TEMP,...: a Monte Carlo summary) is run at those corners only;
     # its figure is a statistic KEY_worst|_mean|_sigma of the deck's RESULT KEY
     set dkey $result
@@ -283,15 +311,13 @@ foreach r $spec {
         foreach ct $rcorners {
             if {![dict exists $runs $view $bench $ct]} { lappend miss $ct; continue }
             lassign [dict get $runs $view $bench $ct] deck net
-            # the netlist a view's bench runs on carries the view's name (schematic.spice, mdac_schematic.spice)
+            # the netlist a view's bench runs on carries the view's name (schematic.spice, mdac_ota_rc.spice)
             if {![string match *${view}* [file tail $net]]} { fail "row '$id': make sim runs $bench for view $view on netlist '$net'"; set bad 1 }
         }
-        if {[llength $miss] == [llength $rcorners] && [dict exists $pview $id] && ("*" in [dict get $pview $id] || $view in [dict get $pview $id])} {
-            lappend waits $view; continue
-        }
+        if {[llength $miss] == [llength $rcorners] && [unbuilt_in $id $view]} { lappend waits $view; continue }
         if {[llength $miss]} { fail "row '$id': make sim does not run $bench in view $view at [join $miss {, }]"; set bad 1 }
     }
-    if {[llength $waits]} { puts "note row '$id': $bench does not run in view [join $waits {, }], where the row is pending" }
+    if {[llength $waits]} { puts "note row '$id': $bench does not run in view [join $waits {, }], where the unmet list holds it as unbuilt" }
     if {$deck ne ""} {
         set txt [join [lines $repo/$deck] \n]
         # the deck prints it, or a post-processor the deck runs through ngspice's shell (shell tclsh @FLOW@/x.tcl)
@@ -305,12 +331,68 @@ foreach r $spec {
     if {!$bad} { ok "row '$id': $bench runs in views '$ran' at [expr {$rcorners eq $gcorners ? "all [llength $gcorners] corners" : "$rcorners only"}]; $deck prints RESULT $dkey" }
 }
 set ids {}; foreach r $spec { lappend ids [dict get $r id] }
-foreach p $pend {
-    lassign $p id view why n
-    if {$id ni $ids} { fail "$opt(-pending):$n: pending entry '$id' is not a row of the spec table" }
-    if {$view ne "" && $view ni $gviews} { fail "$opt(-pending):$n: pending entry '$id@$view' names a view the gate does not read ($gviews)" }
-    if {$view ne ""} { puts "note $id is pending in view $view only (gated in the others)" }
+foreach e $pend {
+    lassign [lmap k {entry id view corner line} {dict get $e $k}] en eid ev ec el
+    if {[string match *:* $eid]} continue
+    if {$eid ni $ids} { fail "$opt(-unmet):$el: unmet entry '$en' is not a row of the spec table" }
+    if {$ev ne "" && $ev ni $gviews} { fail "$opt(-unmet):$el: unmet entry '$en' names a view the gate does not read ($gviews)" }
+    if {$ec ne "" && $ec ni $gcorners} { fail "$opt(-unmet):$el: unmet entry '$en' names a corner that spec/corners.tsv does not gate" }
 }
+
+# ---------------------------------------------------------------- 4 deliverables of the specification
+set spectext [regsub -all {\s+} [join $stext " "] " "]
+set dfile $opt(-deliverables)
+set items [dict create]; set n 0
+foreach l [lines $dfile] {
+    incr n
+    if {[string trim $l] eq "" || [string index $l 0] eq "#"} continue
+    set r [split $l \t]
+    if {[llength $r] != 4} { die 2 "MALFORMED $dfile:$n: [llength $r] tab-separated fields, expected 4 (id words evidence holds)" }
+    lassign $r id words ev holds
+    if {![regexp {^(block|layout|view|fault|check):[a-z0-9_]+$} $id]} { die 2 "MALFORMED $dfile:$n: id '$id' is not block:, layout:, view:, fault: or check: NAME" }
+    if {[dict exists $items $id]} { die 2 "MALFORMED $dfile:$n: '$id' listed twice" }
+    dict set items $id [list $words $ev $holds $n]
+}
+if {![dict size $items]} { die 2 "MALFORMED $dfile: no item" }
+set unmet_items [dict create]
+foreach e $pend { if {[string match *:* [dict get $e id]]} { dict set unmet_items [dict get $e id] [dict get $e line] } }
+dict for {id it} $items {
+    lassign $it words ev holds n
+    set at "$dfile:$n: '$id'"
+    set bad 0
+    if {[string first [regsub -all {\s+} $words " "] $spectext] < 0} { fail "$at: '$words' is not words of the specification"; set bad 1 }
+    set built [expr {$ev ne "-" && [file exists $repo/$ev]}]
+    if {$ev ne "-" && !$built} { fail "$at: its evidence '$ev' does not exist"; set bad 1 }
+    if {$built && [dict exists $unmet_items $id]} { fail "$at: built ($ev) but on the unmet list ($opt(-unmet):[dict get $unmet_items $id]): take it off"; set bad 1 }
+    if {!$built && ![dict exists $unmet_items $id]} { fail "$at: not built and not on the unmet list"; set bad 1 }
+    if {!$built && $holds ne "-"} {
+        foreach h [split $holds ,] {
+            if {![regexp {^([a-z0-9_]+|\*)@([a-z0-9_]+|\*)$} $h -> hr hv]} { die 2 "MALFORMED $at: holds '$h' is not ROW@VIEW (* for every row or view)" }
+            foreach rid [expr {$hr eq "*" ? $ids : [list $hr]}] {
+                if {$rid ni $ids} { fail "$at: holds row '$rid', which the spec table lacks"; set bad 1; continue }
+                foreach v [expr {$hv eq "*" ? $gviews : [list $hv]}] {
+                    if {![unbuilt_in $rid $v]} { fail "$at: not built, so row '$rid' in view $v cannot stand for the specification: the unmet list must hold '$rid@$v' (or '$rid') as unbuilt"; set bad 1 }
+                }
+            }
+        }
+    }
+    if {!$bad} { ok "$id: [expr {$built ? "built ($ev)" : "not built, on the unmet list"}]" }
+}
+dict for {id ln} $unmet_items {
+    if {![dict exists $items $id]} { fail "$opt(-unmet):$ln: item '$id' is not in $dfile" }
+}
+# every planted fault the specification lists is an item
+set in 0; set nf 0
+foreach line $stext {
+    if {!$in} { if {[string first "Planted faults:" $line] >= 0} { set in 1 }; continue }
+    if {![string match "- *" $line]} break
+    set t [string trim [string range $line 2 end]]
+    incr nf
+    set hit 0
+    dict for {id it} $items { if {[string match fault:* $id] && [string first [lindex $it 0] $t] >= 0} { set hit 1 } }
+    if {!$hit} { fail "planted fault '$t' of the specification: no fault: item carries its words" }
+}
+if {$nf == 0} { die 2 "$opt(-specification): no '- ' lines after 'Planted faults:'" }
 puts ""
-if {$fails} { puts "SPEC VS BRIEF: FAIL ($fails)"; exit 1 }
-puts "SPEC VS BRIEF: PASS"
+if {$fails} { puts "SPEC VS SPECIFICATION: FAIL ($fails)"; exit 1 }
+puts "SPEC VS SPECIFICATION: PASS"

@@ -1,25 +1,28 @@
 #!/usr/bin/env tclsh
-# specgate.tcl SIMDIR SPEC PENDING VIEWS CORNERS
+# specgate.tcl SIMDIR SPEC UNMET VIEWS CORNERS
 #   SIMDIR  : folder holding VIEW/BENCH-CORNER-TEMP/results.tsv (flow/run_bench.tcl)
 #   SPEC    : spec table (spec/spec.tsv; format in flow/spectab.tcl)
-#   PENDING : pending list (spec/pending.tsv): ID<tab>reason (pending in every view) or
-#             ID@VIEW<tab>reason (pending in that view only; gated in the others)
-#   VIEWS   : e.g. "schematic extracted"      CORNERS: e.g. "tt:27 ss:-40 ss:85 ff:-40 ff:85"
-# Prints, for each row, view and corner: value, limit (and the brief's figure), margin, status;
-# then the pending list.
+#   UNMET   : the unmet list (spec/unmet.tsv; format in flow/spectab.tcl, read_unmet): rows, corner/view
+#             cells and items of the specification not built or not met yet, kind miss or unbuilt
+#   VIEWS   : e.g. "schematic ota_rc extracted"      CORNERS: e.g. "tt:27 ss:-40 ss:85 ff:-40 ff:85"
+# Prints, for each row, view and corner: value, limit (and the specification's figure), margin,
+# status: PASS, FAIL, pend-miss (a miss the unmet list holds), UNBUILT (a figure in the scope of an
+# unbuilt entry: it does not stand for the specification) or pend-nofig; then the unmet list, each
+# row entry with the worst figure this run measured in its scope.
 # Exit codes:
-#   0  pass: every row that is not pending meets its limit in every view and corner
-#   1  fail: a row that is not pending misses its limit or has no results file (the bench did not
-#      run), an unmeasured row (bench -) is not pending, a pending entry now passes everywhere in
-#      its scope (take it off the list), or a pending entry names a row the table lacks
-#   2  usage error or malformed input: a malformed spec row or pending entry (one-line error, no
+#   0  pass: every cell that the unmet list does not hold meets its limit
+#   1  fail: a cell that the list does not hold misses its limit or has no results file (the bench
+#      did not run), an unmeasured row (bench -) is not listed as unbuilt, a miss entry whose whole
+#      scope now passes (take it off the list), an entry naming a row the table lacks, or a
+#      corner-scoped entry naming a view or corner the gate does not read
+#   2  usage error or malformed input: a malformed spec row or unmet entry (one-line error, no
 #      table), or a results file with a malformed line, a duplicated key, a missing key, or a
 #      value that is not a finite number or lies outside its row's valid range (NaN, Inf, a
 #      negative current, a phase margin outside 0..180 deg): one line each naming the file, line,
 #      row and value; the table is still printed, and 2 wins over 1.
 source [file join [file dirname [file normalize [info script]]] spectab.tcl]
 proc die {msg} { puts stderr "specgate: $msg"; exit 2 }
-if {[llength $argv] != 5} { die "usage: specgate.tcl SIMDIR SPEC PENDING VIEWS CORNERS" }
+if {[llength $argv] != 5} { die "usage: specgate.tcl SIMDIR SPEC UNMET VIEWS CORNERS" }
 lassign $argv simdir specf pendf views corners
 if {[llength $views] == 0} { die "usage: VIEWS is empty" }
 if {[llength $corners] == 0} { die "usage: CORNERS is empty" }
@@ -27,26 +30,24 @@ foreach ct $corners {
     if {![regexp {^[A-Za-z0-9_.]+:-?[0-9]+(\.[0-9]+)?$} $ct]} { die "usage: corner '$ct' is not NAME:TEMP" }
 }
 if {[catch {set spec [spectab::read_spec $specf]} e]} { die "MALFORMED $e" }
-if {[catch {set pend [spectab::read_pending $pendf]} e]} { die "MALFORMED $e" }
+if {[catch {set pend [spectab::read_unmet $pendf]} e]} { die "MALFORMED $e" }
 
 set ids {}
 foreach r $spec { lappend ids [dict get $r id] }
 set fails 0
 set malformed 0
 proc malformed {msg} { global malformed; incr malformed; puts stderr "specgate: MALFORMED $msg" }
-# pending scope per row: dict id -> list of views ("" = every view)
-set pscope [dict create]
 foreach p $pend {
-    lassign $p id view why n
-    if {$id ni $ids} { puts "FAIL pending entry '$id' ($pendf:$n) is not a row of the spec table"; incr fails; continue }
-    dict lappend pscope $id $view
+    dict with p {}
+    if {[string match *:* $id]} continue
+    if {$id ni $ids} { puts "FAIL unmet entry '$entry' ($pendf:$line) is not a row of the spec table"; incr fails; continue }
+    if {$corner ne "" && ($view ni $views || $corner ni $corners)} {
+        puts "note: unmet entry '$entry': its cell is not gated in this run (views $views; corners $corners)"
+    }
 }
-proc pending_in {id view} {
-    global pscope
-    if {![dict exists $pscope $id]} { return 0 }
-    set s [dict get $pscope $id]
-    return [expr {"" in $s || $view in $s}]
-}
+proc pending_at {id view ct} { return [spectab::unmet_at $::pend $id $view $ct] }
+# per unmet entry: cells seen in this run, cells passing, worst figure {value margin view corner}
+set escope [dict create]
 
 # results files, read once each: file -> dict (or "" when absent; malformed files reported once)
 set cache [dict create]
@@ -61,18 +62,30 @@ proc results {file} {
 }
 set used [dict create]
 
-set fmt "%-9s %-10s %-12s %12s %10s %8s %10s  %s"
-puts [format $fmt row view corner value limit brief margin status]
-# per pending entry: did every figure in its scope pass?
+set fmt "%-13s %-10s %-15s %12s %10s %8s %10s  %s"
+puts [format $fmt row view corner value limit spec margin status]
+proc note_cell {e ok v margin view ct} {
+    # an unmet entry's cells in this run: count, passes, and the worst figure (least margin)
+    global escope
+    set k [dict get $e entry]
+    if {![dict exists $escope $k]} { dict set escope $k [dict create n 0 npass 0 worst {}] }
+    dict with escope $k {
+        incr n
+        if {$ok} { incr npass }
+        if {$margin ne "-" && ($worst eq "" || $margin < [lindex $worst 1])} { set worst [list $v $margin $view $ct] }
+    }
+}
 foreach r $spec {
     dict with r {}
     set rel [expr {$sense eq "min" ? ">=" : "<="}]
     if {$bench eq "-"} {
         foreach view $views {
-            if {[pending_in $id $view]} {
-                puts [format $fmt $id $view - - $rel$limit $brief_limit - "pending (no bench) $unit"]
+            set e [pending_at $id $view ""]
+            if {$e ne "" && [dict get $e kind] eq "unbuilt" && [dict get $e corner] eq ""} {
+                puts [format $fmt $id $view - - $rel$limit $spec_limit - "UNBUILT (no bench) $unit"]
+                note_cell $e 0 - - $view -
             } else {
-                puts "FAIL $id: no bench measures it and it is not in the pending list for view $view"
+                puts "FAIL $id: no bench measures it and the unmet list does not hold it as unbuilt for view $view"
                 incr fails
             }
         }
@@ -87,19 +100,18 @@ foreach r $spec {
             if {$ct ni $corners} { puts "FAIL $id: its corner $ct is not among the gated corners ($corners)"; incr fails }
         }
     }
-    # scope -> all passed so far
-    set allpass [dict create]
     foreach view $views {
-        set pv [pending_in $id $view]
         foreach ct $rcorners {
+            set e [pending_at $id $view $ct]
+            set pk [expr {$e eq "" ? "" : [dict get $e kind]}]
             lassign [split $ct :] corner temp
             set f $simdir/$view/$bench-$corner-$temp/results.tsv
             set res [results $f]
             set ok 0; set v -; set margin -
             switch [lindex $res 0] {
                 absent {
-                    set st [expr {$pv ? "pend-nofig" : "FAIL(no figure: $f missing)"}]
-                    if {!$pv} { incr fails }
+                    set st [expr {$pk eq "unbuilt" ? "UNBUILT(no figure)" : ($pk eq "miss" ? "pend-nofig" : "FAIL(no figure: $f missing)")}]
+                    if {$pk eq ""} { incr fails }
                 }
                 broken { set st MALFORMED }
                 ok {
@@ -121,35 +133,29 @@ foreach r $spec {
                             } else {
                                 set margin [expr {$sense eq "min" ? $v - $limit : $limit - $v}]
                                 set ok [expr {$margin >= 0}]
-                                set st [expr {$ok ? "PASS" : ($pv ? "pend-miss" : "FAIL")}]
-                                if {!$ok && !$pv} { incr fails }
+                                if {$pk eq "unbuilt"} { set st UNBUILT } \
+                                elseif {$ok} { set st PASS } \
+                                elseif {$pk eq "miss"} { set st pend-miss } \
+                                else { set st FAIL; incr fails }
                                 set v [format %.6g $v]; set margin [format %.4g $margin]
                             }
                         }
                     }
                 }
             }
-            if {$pv} {
-                dict set allpass $view [expr {$ok && (![dict exists $allpass $view] || [dict get $allpass $view])}]
-            }
-            puts [format $fmt $id $view $ct $v $rel$limit $brief_limit $margin "$st $unit"]
+            if {$e ne ""} { note_cell $e $ok $v $margin $view $ct }
+            puts [format $fmt $id $view $ct $v $rel$limit $spec_limit $margin "$st $unit"]
         }
     }
-    # a pending entry whose whole scope (within the views gated here) passes is stale
-    if {[dict exists $pscope $id]} {
-        foreach s [lsort -unique [dict get $pscope $id]] {
-            set sv [expr {$s eq "" ? $views : [list $s]}]
-            set seen 0; set all 1
-            foreach view $sv {
-                if {[dict exists $allpass $view]} { set seen 1; if {![dict get $allpass $view]} { set all 0 } }
-            }
-            set name [expr {$s eq "" ? $id : "$id@$s"}]
-            if {!$seen} { puts "note: pending entry '$name': view not gated in this run"; continue }
-            if {$all} {
-                puts "FAIL $name is in the pending list but now passes everywhere: take it off the list"
-                incr fails
-            }
-        }
+}
+# a miss entry whose whole scope, as far as this run gates it, passes is stale
+foreach e $pend {
+    if {[dict get $e kind] ne "miss"} continue
+    set k [dict get $e entry]
+    if {![dict exists $escope $k]} { puts "note: unmet entry '$k': no cell of its scope is gated in this run"; continue }
+    if {[dict get $escope $k n] == [dict get $escope $k npass]} {
+        puts "FAIL $k is on the unmet list as a miss but every figure of its scope ([dict get $escope $k n]) now passes: take it off the list"
+        incr fails
     }
 }
 # keys of the results files that no row reads must still be finite numbers
@@ -162,10 +168,15 @@ dict for {f res} $cache {
     }
 }
 puts ""
-puts "PENDING ([llength $pend] entries; no release while this list holds a row):"
-foreach p $pend {
-    lassign $p id view why
-    puts "  [expr {$view eq {} ? $id : "$id@$view"}]: $why"
+puts "UNMET ([llength $pend] entries; no release while this list holds one):"
+foreach e $pend {
+    dict with e {}
+    set fig ""
+    if {[dict exists $escope $entry]} {
+        lassign [dict get $escope $entry worst] wv wm wview wct
+        set fig [expr {$wv eq "" ? " \[this run: no figure in its scope\]" : " \[this run: worst $wv at $wview $wct, margin $wm\]"}]
+    }
+    puts "  $entry ($kind): $why$fig"
 }
 puts ""
 if {$malformed} { puts "SPEC GATE: MALFORMED INPUT ($malformed; see the specgate: MALFORMED lines)"; exit 2 }

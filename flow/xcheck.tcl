@@ -2,7 +2,7 @@
 # xcheck.tcl TABLE SIM_A SIM_B VIEWS CORNERS
 # Holds each figure of the sign-off benches (method A, results under SIM_A) against a second method
 # (method B, results under SIM_B), row by row of TABLE (spec/xcheck.tsv), in every view of VIEWS
-# (e.g. "schematic extracted") and corner of CORNERS (e.g. "tt:27 ff:85").
+# (e.g. "schematic ota_rc") and corner of CORNERS (e.g. "tt:27 ff:85").
 # Results: SIM_x/<view>/<bench>-<corner>-<temp>/results.tsv ("key<TAB>value" lines, flow/run_bench.tcl).
 # Prints one line per figure, view and corner: A, B, B - A, |B - A| (relative for rel rows) against the
 # tolerance, PASS or FAIL. Exit 0 all pass; 1 a pair differs past its tolerance or a figure is
@@ -24,7 +24,7 @@ foreach line [split [read $f] \n] {
     set r [split $line \t]
     if {[llength $r] != 10} { die 2 "$table:$ln: expected 10 tab-separated fields, got [llength $r]" }
     lassign $r id view ba ka bb kb kind tol unit why
-    if {$view ni {schematic extracted *}} { die 2 "$table:$ln: view '$view' is not schematic, extracted or *" }
+    if {$view ni {schematic ota_rc *}} { die 2 "$table:$ln: view '$view' is not schematic, ota_rc or *" }
     if {$kind ni {abs rel}} { die 2 "$table:$ln: kind '$kind' is not abs or rel" }
     if {![string is double -strict $tol] || $tol <= 0 || [string match -nocase *n* $tol]} { die 2 "$table:$ln: tolerance '$tol' is not a positive number" }
     if {$kind eq "rel" && $tol >= 0.5} { die 2 "$table:$ln: relative tolerance $tol would pass a factor of 2" }

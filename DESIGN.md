@@ -1,56 +1,45 @@
 # oppipe-sg13 design record
 
-The brief (`../shared/reference/brief.md`) binds; the paper is
-`../shared/reference/000_bb5ae8205b02bbe9.txt`. Neither is retyped here: the
-commands below print the passages this record leans on.
-
-    sed -n 200,210p ../shared/reference/000_bb5ae8205b02bbe9.txt   # eq. 14-15: OTA gain and GBW constraints
-    sed -n 214,250p ../shared/reference/000_bb5ae8205b02bbe9.txt   # eq. 16-24: two-stage Miller OTA, poles and the Rz zero
-    sed -n 260,275p ../shared/reference/000_bb5ae8205b02bbe9.txt   # their OTA at corners (Table 2)
-    grep -n "Binding rows" -A7 ../shared/reference/brief.md        # the binding spec table
+The specification binds (the reference documents and their index lie in `../shared/reference/`; this
+record cites them by title and section, never by file or line). Neither the specification nor the paper
+is retyped here. The passages this record leans on: the paper, section 3, eq. 14-15 (OTA gain and GBW
+constraints) and eq. 16-24 (the two-stage Miller OTA, its poles and the Rz zero), section 4, Table 2
+(their OTA at corners); the specification, use case 1, binding rows (the table).
 
 ## Changes from the paper, and why
 
 | item | paper (40 nm) | here (SG13G2) | reason |
 |---|---|---|---|
 | supply | 1.1 V | 1.2 V | SG13G2 low-voltage devices are rated 1.2 V |
-| sample rate | 500 MS/s | 50 MS/s | brief; 130 nm devices have ~10x lower fT |
-| hold phase | ~1 ns | 8 ns | brief (half of 20 ns, minus non-overlap) |
-| full scale / Vref | 1.4 V differential Vref | 2 Vpp differential FS, Vref = 1 V differential | brief |
+| sample rate | 500 MS/s | 50 MS/s | the specification; 130 nm devices have ~10x lower fT |
+| hold phase | ~1 ns | 8 ns | the specification (half of 20 ns, minus non-overlap) |
+| full scale / Vref | 1.4 V differential Vref | 2 Vpp differential FS, Vref = 1 V differential | the specification |
 | stage-1 residue range | +-Vref/2 | +-0.5 V differential, 0.25 V per side around 0.6 V | same SHA-less 2-bit, gain-2 plan (half-swing margin) |
-| OTA DC gain | 46 dB typ, 41.8 dB worst (Table 2) | >= 50 dB at every corner | brief's binding row |
+| OTA DC gain | 46 dB typ, 41.8 dB worst (Table 2) | >= 50 dB at every corner | the specification's binding row |
 | OTA topology | two-stage Miller, Rz, first-stage load with Rb in parallel (eq. 16) | the same, PMOS input pair, split first-stage load (current sources plus Rb self-biased NMOS loads), first-stage reset, neutralisation caps, class-AB PMOS second-stage load, CMFB | noise and large-step settling at 2.7 mA (issue 7); see "Stage-1 OTA" |
 | sampling capacitance | 2 pF (sec. 2) | CS = 3.27 pF per side (4 units of 0.82 pF), CF = 1.49 pF + trim (1.62 pF at code 64) | kT/C for the 140 uV noise row at the hot, small-cap corners (issue 7: 2 pF left 103 uV of kT/C at cap_bcs/85 C); CF shrunk so the trim is centred ("Milestone 1") |
 | C_F trim | 7-bit binary, 64 "F" total, start at 1000000 | 7-bit binary, unit = the smallest cap_cmim (2.17 fF, 0.145 %/code of gain) | no smaller MIM in this kit ("Milestone 1", trim) |
 | stage-1 DAC | eq. 2, 4 caps | units 1-3 to +-Vref by the three comparators, unit 4 to VCM | residue 2 Vin - (Vref/2)(2k - 3) with 4 units and 3 decisions |
 
-No limit of the brief's table has been changed ("Milestone 1" confirms each row): every row stands at the
-brief's figure (`spec/spec.tsv`, columns `brief_limit` and `limit`). A limit
-that is changed gets its reason here as a line
-``- `ID` limit BRIEF -> LIMIT UNIT: reason``; `flow/spec_vs_brief.tcl` (run
-by `make gate`) fails a changed limit without one, or one changed by more
-than 2x (6 dB, 10 deg).
+No limit of the specification's table has been changed ("Milestone 1" confirms each row): every row
+stands at the specification's figure (`spec/spec.tsv`, columns `spec_limit` and `limit`), and the table is
+fixed since that milestone (the specification, use case 1). `flow/spec_vs_brief.tcl` (run by `make gate`)
+fails a binding row whose limit differs from the specification's figure at all, whatever reason stands
+beside it, and this record may not record a changed limit.
 
 ## Milestone 1: the table from hand analysis, confirmed row by row
 
-The brief's first milestone: recompute the port from the paper's equations, then confirm or revise
-each binding row once (by 2x at most, with its reason); after this section the table is fixed.
-The paper's passages (print them; nothing is retyped here):
-
-    sed -n 72,76p ../shared/reference/000_bb5ae8205b02bbe9.txt    # eq. 1: SHA-less aperture bound
-    sed -n 84p ../shared/reference/000_bb5ae8205b02bbe9.txt       # 2-bit stage 1, residue within +-Vref/2
-    sed -n 86,92p ../shared/reference/000_bb5ae8205b02bbe9.txt    # eq. 2: residue of the 4-unit MDAC
-    sed -n 102,108p ../shared/reference/000_bb5ae8205b02bbe9.txt  # eq. 4-5: finite gain, beta
-    sed -n 110,112p ../shared/reference/000_bb5ae8205b02bbe9.txt  # eq. 6: third-order gain error
-    sed -n 133p ../shared/reference/000_bb5ae8205b02bbe9.txt      # CS = 2 pF, CF shrunk for gain 2
-    sed -n 164,166p ../shared/reference/000_bb5ae8205b02bbe9.txt  # 7-bit binary trim across CF, LMS
-    sed -n 179,181p ../shared/reference/000_bb5ae8205b02bbe9.txt  # eq. 13: segment offsets removed digitally
-    sed -n 200,212p ../shared/reference/000_bb5ae8205b02bbe9.txt  # eq. 14-15: OTA gain and GBW
-    grep -n "Binding rows" -A7 ../shared/reference/brief.md         # the six rows
+The specification's first milestone (use case 1): recompute the port from the paper's equations, then
+confirm or revise each binding row once (by 2x at most, with its reason); after this section the table is
+fixed. The paper's passages (nothing is retyped here): section 1, eq. 1 (the SHA-less aperture bound), the
+2-bit first stage with its residue within +-Vref/2 and eq. 2 (the residue of the 4-unit MDAC), eq. 4-5
+(finite gain, beta) and eq. 6 (third-order gain error); section 2, CS = 2 pF with CF shrunk for gain 2,
+the 7-bit binary trim across CF with its LMS loop, and eq. 13 (segment offsets removed digitally);
+section 3, eq. 14-15 (OTA gain and GBW). The six rows: the specification, use case 1, binding rows.
 
 ### Supply, reference, full scale
 - VDD = 1.2 V (paper 1.1 V). Vref = VRP - VRN = 1.1 V - 0.1 V = 1 V differential (paper 1.4 V);
-  full scale +-Vref = 2 Vpp differential (brief), input CM 0.6 V, each side 0.1-1.1 V.
+  full scale +-Vref = 2 Vpp differential (the specification), input CM 0.6 V, each side 0.1-1.1 V.
 - 1 LSB (12 bits) = 2 V / 4096 = 0.488 mV; quantisation noise LSB/sqrt(12) = 141 uV rms.
 
 ### The 2-bit stage: DAC levels, residue range, comparator budget
@@ -85,7 +74,7 @@ The paper's passages (print them; nothing is retyped here):
   keeps the step response within a few % of one pole).
 - Eq. 15 with N - M + 1 = 12 - 2 + 1 = 11 bits, t_s = 6.9 ns, beta = 1/3: f_u > 11 ln2 /
   (2 pi beta t_s) = 528 MHz, beta f_u = 176 MHz: the same bound. The OTA's measured loop crossover
-  (tb_loop at beta = 1/3) is 169-313 MHz schematic, 154-276 MHz extracted ("Measured figures"); in
+  (tb_loop at beta = 1/3) is 169-313 MHz schematic, 154-276 MHz ota_rc ("Measured figures"); in
   the MDAC beta is lower (0.23-0.26 at 200 MHz, tb_noise beta_hf), so the real crossover is ~20 %
   lower: settling is the row that sizes the OTA's GBW.
 
@@ -151,7 +140,7 @@ The paper's passages (print them; nothing is retyped here):
   at 10 kHz (beta_lf): the neutralisation caps of the issue-7 OTA cancel most of the input pair's
   Miller term, which had pulled beta_lf to 0.15-0.19 in issue 6. The static gain error follows the
   low-frequency beta, the settling the high-frequency one. The loop-probe row (pm, at beta = 1/3:
-  tb_loop with CF = 2 and CS = 4 of the MDAC's 0.82 pF units) stays as the brief states it; the
+  tb_loop with CF = 2 and CS = 4 of the MDAC's 0.82 pF units) stays as the specification states it; the
   MDAC's own loop is lower in beta and so more stable.
 
 ### C_F trim array: range and step
@@ -199,11 +188,11 @@ The paper's passages (print them; nothing is retyped here):
 - Counted: the 12-bit transfer curve after calibration, endpoint fit, |INL| <= 1 LSB at every code
   and no missing codes (DNL > -1 LSB), in the behavioural loop with extracted capacitor weights over
   40 fixed-seed Monte Carlo samples, plus the stage-1 segment transitions at transistor level.
-- Row "|INL| <= 1 LSB": confirmed; pending until the comparators, the back end and the calibration
+- Row "|INL| <= 1 LSB": confirmed; on the unmet list until the comparators, the back end and the calibration
   exist.
 
 ### The rows
-| row | brief | in force | decision |
+| row | specification | in force | decision |
 |---|---|---|---|
 | OTA DC gain | >= 50 dB | 50 dB | confirmed: the trim removes 1/(A beta); 50 dB keeps it near 2 % |
 | loop PM at beta = 1/3 | >= 55 deg | 55 deg | confirmed: the step response of the settling budget |
@@ -228,13 +217,33 @@ No limit is changed. The table is fixed from here on.
 - gain, pm: the OTA's benches (tb_gain, tb_loop) as before.
 - INL: as above (later issues).
 
+## Views, and what is not built yet (the unmet list)
+
+The specification accepts a row when it holds at tt, ss and ff after extraction of the stage-1 MDAC:
+the OTA, the sampling caps, the sub-ADC comparators and the C_F trim array, laid out as one block
+(use case 1). Of that block only the OTA is laid out. So the gate reads three views:
+- `schematic`: every bench on the schematic netlists;
+- `ota_rc`: the OTA's own R+C extraction (its layout, `make pex`) in the schematic MDAC network; for
+  the OTA's benches (gain, loop, current) this is the OTA after extraction, for the MDAC benches only a
+  part of the block is extracted (no capacitor array, trim array, switches or wiring);
+- `extracted`: the block after extraction, the view of the acceptance. No layout of the block
+  exists, so no bench runs there and every row stands on the unmet list in that view as unbuilt.
+The stage has no comparators yet: the current row (the stage-1 current) is not measured on the stage the
+specification names, so it stands on the unmet list as unbuilt in every view (its figures are printed
+as UNBUILT, never PASS); the design row `stage_current` (3 mA less 0.06 mA kept for the comparators)
+gates the same figure meanwhile. `spec/deliverables.tsv` lists every block, layout, check, planted fault
+and hand-over view that the specification names, with its words and the file that proves it built;
+`flow/spec_vs_brief.tcl` fails when an item without its evidence is missing from the unmet list
+(`spec/unmet.tsv`), or one that is built is still on it. A miss that is measured (kind miss) is listed
+per row, view or corner/view cell; the gate fails such an entry once its whole scope passes.
+
 ## Stage-1 MDAC load on the OTA (what the OTA is sized against)
 
 - Sampling capacitor CS (per side) from kT/C: CS = 4 units of 0.82 pF (cap_cmim
   23.3 um square, 1.5 fF/um^2) since issue 7 (2 pF before: "Milestone 1", noise). The sampled
   noise is 2kT Ct/CS^2 with Ct all the summing node's capacitance. CF = 1.49 pF + trim.
 - Feedback factor: the OTA's loop rows use beta = 1/3 (tb_loop: CF = 2, CS = 4 of the MDAC's
-  0.82 pF units, as the brief's PM row states); in the MDAC beta is 0.27-0.28 at the crossover
+  0.82 pF units, as the specification's PM row states); in the MDAC beta is 0.27-0.28 at the crossover
   and 0.27-0.31 at low frequency, measured by tb_noise.
 - Load CL per side: stage-2 sampling capacitance 1 pF (stage 2 scaled by its
   interstage gain of 2) + 0.1 pF for stage-2 comparators and wiring = 1.1 pF
@@ -244,8 +253,8 @@ No limit is changed. The table is fixed from here on.
 
 ## Stage-1 OTA (ota/ota.spice)
 
-Topology (issue 7): fully differential two-stage Miller OTA with nulling resistors and CMFB, as the
-brief asks, re-sized and completed for the noise row, with a first-stage reset for the MDAC's
+Topology (issue 7): fully differential two-stage Miller OTA with nulling resistors and CMFB, as
+the specification asks, re-sized and completed for the noise row, with a first-stage reset for the MDAC's
 sampling phase and a class-AB second stage for the large residue steps.
 - First stage: PMOS pair M1/M2 (44 fingers of 10/0.18 um) on a 1.2 mA tail M0 (48 fingers of the
   25 uA vbp unit). L = 0.18 um: moderate inversion (gm/Id ~17) with the least gate capacitance per
@@ -345,7 +354,7 @@ The network of eq. 2 around the OTA, per side (P shown; N mirrored), schematic v
   bias refreshed while the top plates are held (issue 7).
 
 <!-- mdac figures: begin (generated by flow/mdac_figures.tcl; `make mdac-figures` rewrites it, `make signoff` checks it) -->
-Measured by the MDAC benches per gated corner (spec/corners.tsv) and view (extracted: the OTA's R+C extraction in the MDAC network); trim code 64 unless said; `make mdac-figures` rewrites this block from the results and `make signoff` checks it.
+Measured by the MDAC benches per gated corner (spec/corners.tsv) and view (ota_rc: the OTA's R+C extraction in the schematic MDAC network; the MDAC block itself is not laid out); trim code 64 unless said; `make mdac-figures` rewrites this block from the results and `make signoff` checks it.
 
 View schematic:
 
@@ -364,7 +373,7 @@ View schematic:
 | fs.bcs.wcs:-40 | 0.035 | 0.020 | 1.5 | 116 | 98 | 61 | 5.02 | 0.272 / 0.271 | 1.9969 | 63 | -0.021 | 2.695 |
 | ss.bcs.wcs:-40 | 0.063 | 0.027 | 12.3 | 123 | 109 | 57 | 4.34 | 0.273 / 0.262 | 1.9552 | 49 | -0.067 | 2.532 |
 
-View extracted:
+View ota_rc:
 
 | corner | settling, worst step (mV) | +0.5 V step at Vin 0 (mV) | static error, worst step (mV) | noise total (uV) | hold (uV) | kT/C (uV) | Ct 100 MHz (pF) | beta lf / hf | G code 64 | trim code | trimmed error (%) | current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -408,7 +417,7 @@ Noise budget of the hold phase, schematic view, input referred (each device's ou
 Figure of merit (issue 7): worst-corner total noise squared times worst-corner OTA current (tb_current, with its reference):
 
 - schematic: 135.6 uV (ss.bcs.bcs:85) x 2.712 mA (ff:85) = 49.9e3 uV^2.mA
-- extracted: 138.9 uV (ss.bcs.bcs:85) x 2.719 mA (ff:85) = 52.4e3 uV^2.mA
+- ota_rc: 138.9 uV (ss.bcs.bcs:85) x 2.719 mA (ff:85) = 52.4e3 uV^2.mA
 <!-- mdac figures: end -->
 
 ### What the benches found in issue 6, and the fix of issue 7
@@ -424,14 +433,14 @@ every corner (generated table above).
 
 `make signoff` sweeps every combination of the kit's corner sections (mos
 tt/ss/ff/sf/fs x cap typ/bcs/wcs x res typ/bcs/wcs) at -40, 27 and 85 C, on the
-schematic and the extracted OTA (`make sweep`, one run folder each), and
+schematic and the OTA's R+C extraction (view ota_rc; `make sweep`, one run folder each), and
 `flow/corner_sweep.tcl` names the combination that bounds each row
 (`run/sweep/bounds.tsv`). The named extremes ss (slow MOS, large C, large R)
 and ff (the opposite) do not bound the phase margins or the crossover: the
 differential margin is lowest with slow MOS and small C and R (ss.bcs.bcs at
 85 C), the common-mode margin at the same sections at -40 C, the crossover
 with slow MOS, large C and small R (ss.wcs.bcs at 85 C). With issue 7's OTA and its R+C
-extraction two more bound the extracted view: the differential margin at fs.bcs.wcs/-40 C and
+extraction two more bound the ota_rc view: the differential margin at fs.bcs.wcs/-40 C and
 the common-mode margin at ss.bcs.wcs/-40 C (first layout; after the g3 routing fix the sweep's CM
 bound is ss.bcs.typ/-40 C, 70.87 deg, which the gated ss.bcs.wcs/-40 C reaches within rounding,
 70.88 deg). Those combinations are gated as corners in
@@ -445,22 +454,22 @@ Measured figures of the stage-1 OTA per view: the range over the gated corners (
 | row | limit | view | gated min | gated max | sweep min | sweep max | bound (sweep) |
 |---|---|---|---|---|---|---|---|
 | gain (dB) | >= 50 | schematic | 50.82 | 53.28 | 50.82 | 53.28 | ff.bcs.bcs@85C |
-| gain (dB) | >= 50 | extracted | 50.71 | 53.20 | 50.71 | 53.20 | ff.bcs.bcs@85C |
+| gain (dB) | >= 50 | ota_rc | 50.71 | 53.20 | 50.71 | 53.20 | ff.bcs.bcs@85C |
 | pm (deg) | >= 55 | schematic | 64.46 | 71.52 | 64.46 | 74.04 | ss.bcs.bcs@85C |
-| pm (deg) | >= 55 | extracted | 63.56 | 68.40 | 63.56 | 70.55 | fs.bcs.wcs@-40C |
+| pm (deg) | >= 55 | ota_rc | 63.56 | 68.40 | 63.56 | 70.55 | fs.bcs.wcs@-40C |
 | cm_pm (deg) | >= 50 | schematic | 84.30 | 94.60 | 84.30 | 95.77 | ss.bcs.bcs@-40C |
-| cm_pm (deg) | >= 50 | extracted | 69.60 | 83.05 | 69.60 | 84.76 | ss.bcs.wcs@-40C |
+| cm_pm (deg) | >= 50 | ota_rc | 69.60 | 83.05 | 69.60 | 84.76 | ss.bcs.wcs@-40C |
 | out_cm (mV) | <= 30 | schematic | 4.78 | 17.99 | 4.78 | 17.99 | ff.bcs.bcs@85C |
-| out_cm (mV) | <= 30 | extracted | 0.85 | 9.47 | 0.35 | 9.47 | ff.bcs.bcs@85C |
+| out_cm (mV) | <= 30 | ota_rc | 0.85 | 9.47 | 0.35 | 9.47 | ff.bcs.bcs@85C |
 | ota_current (mA) | <= 2.75 | schematic | 2.320 | 2.712 | 2.320 | 2.712 | ff.bcs.bcs@85C |
-| ota_current (mA) | <= 2.75 | extracted | 2.327 | 2.719 | 2.327 | 2.719 | ff.bcs.bcs@85C |
+| ota_current (mA) | <= 2.75 | ota_rc | 2.327 | 2.719 | 2.327 | 2.719 | ff.bcs.bcs@85C |
 | crossover (MHz) | - (settling row) | schematic | 157.3 | 295.7 | 157.3 | 308.6 | ss.wcs.bcs@85C |
-| crossover (MHz) | - (settling row) | extracted | 150.8 | 283.5 | 150.8 | 296.9 | ss.wcs.bcs@85C |
+| crossover (MHz) | - (settling row) | ota_rc | 150.8 | 283.5 | 150.8 | 296.9 | ss.wcs.bcs@85C |
 <!-- figures: end -->
 
-## Design rows beside the brief's (spec/spec.tsv, kind "design")
+## Design rows beside the binding rows (spec/spec.tsv, kind "design")
 
-- `cm_pm` >= 50 deg: common-mode loop phase margin (the brief binds only the
+- `cm_pm` >= 50 deg: common-mode loop phase margin (the specification binds only the
   differential loop). 50 deg rather than 55: the CM loop carries no signal
   whose settling is specified, and 50 deg keeps its step overshoot under
   ~20 %; the measured range is in "Measured figures" below.
@@ -476,7 +485,7 @@ Measured figures of the stage-1 OTA per view: the range over the gated corners (
   nearer end of 0..127. The calibrated code moves by ~5 codes over the corners and
   temperatures, capacitor and device mismatch by sigma ~0.6 code (Monte Carlo gain
   error sigma / step); 16 codes (3.9 % of gain) leave room for both and for the
-  extracted view's parasitics.
+  ota_rc view's parasitics.
 - `trim_residual` <= 0.125 %: |static gain error| at the calibrated code. Set in issue 6 as
   half a step (0.12-0.124 % at 0.24-0.25 %/code) plus 0.005 %; with issue 7's CF the step is
   0.145-0.16 %/code, so the limit is now less than one step (the code is picked from a
@@ -497,14 +506,14 @@ shifts of the two top-plate switches and the area scale of one sampling cap (dev
 network, named alike in both views) before and after its transients and fails if they moved. The
 same seed gives the same numbers, bit for bit; the no-mismatch run gives the means.
 `flow/mc_stats.tcl` reads exactly seeds 1..N and fails on a missing or failed sample. In the
-extracted view each OTA finger is its own instance and draws its own mismatch, so a seed is not the
-same circuit in the two views (seed 1: dvt of XSTP -3.3 mV in the schematic, +2.7 mV extracted);
+ota_rc view each OTA finger is its own instance and draws its own mismatch, so a seed is not the
+same circuit in the two views (seed 1: dvt of XSTP -3.3 mV in the schematic, +2.7 mV ota_rc);
 the statistics are what compare. The settling steps' drift limit is 20 uV in the schematic view and
-100 uV in the extracted one (its settled values move by up to ~20 uV per 20 ns at tt).
+100 uV in the ota_rc one (its settled values move by up to ~20 uV per 20 ns at tt).
 
 Measured (40 seeds, tt/27, code 64, issue 7's OTA):
 
-| figure | schematic mean / sigma / worst | extracted mean / sigma / worst |
+| figure | schematic mean / sigma / worst | ota_rc mean / sigma / worst |
 |---|---|---|
 | output offset (mV) | -0.07 / 2.52 / 5.56 | -0.28 / 1.64 / 3.09 |
 | gain error at code 64 (%) | -0.17 / 0.07 / -0.31 | -0.39 / 0.07 / -0.55 |
@@ -513,9 +522,9 @@ Measured (40 seeds, tt/27, code 64, issue 7's OTA):
 
 Offsets are output referred (input referred: half). mc_offset (30 mV) holds in both views with a
 5x margin. mc_settle holds in
-the schematic view (0.037 mV) and misses in the extracted one (worst 0.506 mV, 14 of 40 seeds at
+the schematic view (0.037 mV) and misses in the ota_rc one (worst 0.506 mV, 14 of 40 seeds at
 or above 0.45 mV): the nominal steps' settling at tt is 0.36-0.41 mV without mismatch in that view
-("Extraction"); it stays on the pending list there.
+("Extraction"); it stays on the unmet list there.
 
 ## Layout (ota/layout/ota_layout.tcl)
 
@@ -544,7 +553,7 @@ Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top
 - Channel order: g3 (the first-stage loads' gate, a high-impedance CM node) runs between IBIAS
   and VDD, away from cms and the outputs; cms beside VDD and OUTP|OUTN, not beside vcmr (the CMFB's
   two inputs). The first order (vcmr, VDD, cms, g3, OUTP|OUTN) coupled g3 to cms by 21.6 fF and to
-  each output by 13.4 fF and cost the extracted CM loop half its margin ("Extraction").
+  each output by 13.4 fF and cost the OTA's extracted CM loop half its margin ("Extraction").
 - Twin nets (flow/net_caps.tcl on a Magic C extraction, limit 5 %): x1/x2 201.3/198.1 fF (1.6 %),
   z1/z2 14.8/14.6 fF (0.9 %), OUTP/OUTN 181.8/178.2 fF (2.0 %), INP/INN 65.6/65.4 fF (0.3 %),
   g8p/g8n 46.7/47.1 fF (0.9 %). OUTP/OUTN differ by what lies next to them (M11, the e1 diode, on
@@ -565,7 +574,7 @@ Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top
 
 ## Extraction
 
-`make pex` / the extracted view: Magic R and C, flat (flow/extract.sh mode rc, flow/extract.tcl:
+`make pex` / the ota_rc view: Magic R and C, flat (flow/extract.sh mode rc, flow/extract.tcl:
 extresist, recipes 8), post-processed by flow/rc_fix.tcl and reduced by flow/rc_reduce.tcl:
 - Capacitance: extresist puts each net's coupling C to ground on its resistor nodes as well (recipes 8):
   rc_fix sets every net's ground C to its substrate C from a flat C-only extraction of the same cell,
@@ -614,7 +623,7 @@ extresist, recipes 8), post-processed by flow/rc_fix.tcl and reduced by flow/rc_
   tail net's 2 400 resistors degenerate the pair slightly. The common-mode loop lost most in the
   first layout (PM 90 -> 53 deg at tt, 38.7 deg at ss.bcs.wcs/-40): a routing coupling, next.
 
-### The common-mode loop in the extracted view (found and fixed in issue 7)
+### The common-mode loop in the ota_rc view (found and fixed in issue 7)
 The first R+C view put the CMFB loop at 38.7-45.5 deg at the cold corners (schematic 84-95 deg),
 with the same crossover (~7-8 MHz, 10 dB of loop gain): extra phase, not less gain. What-ifs on the
 extracted netlist (tb_loop at ss.bcs.wcs/-40, coupling capacitors removed one group at a time)
@@ -631,7 +640,7 @@ cms to vcmr 0.7 fF (an order with vcmr beside cms gave 24 fF). CM margin in the 
 in tb_settle from up to 125 uV to up to 51 uV per 20 ns (ff/85; 20.5 uV at tt), in tb_trim from
 up to 74 uV to up to 29 uV.
 
-### Settling in the extracted view (open: pending list)
+### Settling in the ota_rc view (open: on the unmet list)
 - The OTA's own rows and the MDAC's noise, gain, trim and current hold in the R+C view at every
   gated corner (figures blocks above). Settling does not: it misses at 6 of the 12 corners, 0.56 mV
   (ss.wcs.bcs/85) to 1.99 mV (ss/-40); tt 0.59 mV; it passes at the ff corners (0.23-0.26 mV),
@@ -809,9 +818,9 @@ gain point < 0.01 %. The bench prints the input common mode it ran at
 (tests/suite_xcheck.sh: 1.95 mV passes, 2.05 mV and the old 1e9 ohm path
 fail). Re-measured at the seven tt/ss/ff corners (before -> after the fix):
 differential phase margin 67.4-72.2 -> 68.5-72.4 deg schematic, 62.5-66.6 ->
-63.6-66.8 deg extracted; crossover 182-311 -> 182-313 MHz schematic, 164-274
--> 164-276 MHz extracted; common-mode margin 69.6-81.5 -> 73.3-81.9 deg
-schematic, 58.5-72.7 -> 63.4-73.3 deg extracted (ff moved most: its inputs
+63.6-66.8 deg ota_rc; crossover 182-311 -> 182-313 MHz schematic, 164-274
+-> 164-276 MHz ota_rc; common-mode margin 69.6-81.5 -> 73.3-81.9 deg
+schematic, 58.5-72.7 -> 63.4-73.3 deg ota_rc (ff moved most: its inputs
 sat 0.17-0.25 V high). The ranges over all gated corners are in "Measured
 figures" above.
 
@@ -819,7 +828,7 @@ figures" above.
 
 Each figure of the sign-off benches is held against a second bench that
 measures it another way, at tt/27, ff/85 (bounds gain, current and out_cm) and
-ss.bcs.bcs/85 (bounds the differential margin), schematic and extracted (the
+ss.bcs.bcs/85 (bounds the differential margin), schematic and ota_rc (the
 MDAC's rows: schematic);
 `flow/xcheck.tcl` compares each pair with the tolerance of its row in
 spec/xcheck.tsv (which also says why), and fails on a missing, NaN or Inf
