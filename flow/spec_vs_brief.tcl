@@ -265,8 +265,9 @@ set bad 0
 if {$gsim ne "$probe/sim"} { fail "$opt(-makefile): the gate reads '$gsim', not \$(R)/sim"; set bad 1 }
 if {[file normalize $repo/$gspec] ne [file normalize $repo/spec/spec.tsv]} { fail "$opt(-makefile): the gate reads spec table '$gspec', not spec/spec.tsv"; set bad 1 }
 if {[file normalize $repo/$gpend] ne [file normalize $repo/spec/unmet.tsv]} { fail "$opt(-makefile): the gate reads unmet list '$gpend', not spec/unmet.tsv"; set bad 1 }
-# extracted: the block after extraction, where the specification accepts every row
-foreach v {schematic extracted} {
+# ota_rc: the OTA's own R+C extraction; extracted: the block after extraction, where the specification
+# accepts every row
+foreach v {schematic ota_rc extracted} {
     if {$v ni $gviews} { fail "$opt(-makefile): the gate does not read the $v view (views $gviews)"; set bad 1 }
 }
 # the Makefile reads spec/corners.tsv (whatever -corners names): its NAME:TEMP rows are the gate's corners
