@@ -1,8 +1,9 @@
 # oppipe-sg13
 
-A 12-bit, 50 MS/s pipeline ADC on the open IHP SG13G2 kit (1.2 V CMOS), ported from the
-paper in `../shared/reference/` to the customer's brief (`../shared/reference/brief.md`).
-`DESIGN.md` records every change from the paper and why.
+A 12-bit, 50 MS/s pipeline ADC on the open IHP SG13G2 kit (1.2 V CMOS), ported from the paper
+("Design research of 500 MS/s 12 bit pipeline ADC") to the customer's specification; both lie in
+`../shared/reference/`, whose index names them by title. `DESIGN.md` records every change from the
+paper and why.
 
 Block laid out and checked: the stage-1 OTA (`ota/`): fully differential two-stage Miller OTA
 with nulling resistors, class-AB second stage, first-stage reset, CMFB and bias, from sg13_lv_nmos,
@@ -11,16 +12,30 @@ sizes), DRC (two decks) and LVS (two tools) clean, Magic R+C extraction.
 
 In progress: the stage-1 MDAC network at transistor level (`mdac/`): sampling caps, bottom-plate
 CMOS switches, hold-phase DAC, C_F with its 7-bit trim array, around the OTA; settling, noise,
-gain/trim, current and Monte Carlo benches in two views (schematic; extracted = the OTA's R+C
-extraction in the schematic network). DESIGN.md "Milestone 1" fixes the spec table and says how
-each row is measured; the rows not met yet are in the pending list.
+gain/trim, current and Monte Carlo benches. DESIGN.md "Milestone 1" confirms the spec table (it is
+fixed: every binding limit is the specification's figure) and says how each row is measured.
+
+Views the gate reads: `schematic`; `ota_rc`, the OTA's own R+C extraction in the schematic MDAC
+network; `extracted`, the stage-1 MDAC block after extraction, the view in which the specification
+accepts every row.
+
+**Not built yet, so not met** (the unmet list, `spec/unmet.tsv`, which CI prints with the worst figure
+of each entry): the sub-ADC comparators; the MDAC block's layout (capacitor array with its dummy ring,
+trim array, switches, leaf cells) and so every row in the `extracted` view (no row has been measured
+after extraction of the block the specification accepts; the `ota_rc` figures are the OTA's
+extraction only); the array's layout check; the planted fault "opening one stage-1 unit capacitor";
+the INL row (no bench); the hand-over views (symbol, LEF, Verilog-A, datasheet). The current row is
+not judged while the stage has no comparators (its figures print as UNBUILT; the design row
+`stage_current` gates the figure without them). Measured misses: settling and the Monte Carlo
+settling in the `ota_rc` view, and the cells the corner sweep finds (e.g. settling at ss.typ.bcs/85
+in the schematic view). No release is cut while the list holds an entry.
 
 ## Two commands (fresh machine with the chip image: ngspice, Magic, KLayout, the kit in $PDK_ROOT)
 
     make signoff     # main job: OTA layout -> DRC (KLayout and Magic) -> LVS (KLayout and netgen) ->
                      # layout check (rings, dummies) -> twin-net C -> Magic R+C extraction -> benches
-                     # (OTA and MDAC, schematic and extracted, the corners of spec/corners.tsv; MDAC
-                     # Monte Carlo, 40 fixed seeds, tt/27, both views) -> spec table and pending list ->
+                     # (OTA and MDAC, schematic and ota_rc, the corners of spec/corners.tsv; MDAC
+                     # Monte Carlo, 40 fixed seeds, tt/27, both views) -> spec table and unmet list ->
                      # DESIGN.md's generated tables -> cross-checks -> corner sweep (bounds)
     make test        # the tests (what .ci/run runs): flow checks, the sign-off's short form
                      # (make signoff-short CORNERS_SHORT=1 MC_N=6), planted faults, nokit, suites
@@ -51,21 +66,22 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `flow/layout_check.py` | from the GDS: the guard rings present and closed around their devices, the dummies at the ends of the input pair's rows |
 | `flow/net_caps.tcl` | twin nets (x1/x2, z1/z2, OUTP/OUTN, INP/INN, g8p/g8n) within 5 % of each other's extracted C |
 | `flow/extract.sh`, `flow/rc_fix.tcl`, `flow/rc_reduce.tcl` | Magic extraction: C only, or R+C (extresist; C rescaled, rppd heads removed, deterministic, device counts checked), reduced for transients |
-| `spec/spec.tsv` | spec table: every binding row of the brief (its line text, figure, limit in force, unit, valid range, bench) plus design rows; format in `flow/spectab.tcl` |
+| `spec/spec.tsv` | spec table: every binding row of the specification (its line text, figure, limit in force = the specification's figure, unit, valid range, bench) plus design rows; format in `flow/spectab.tcl` |
 | `spec/corners.tsv` | the gated corners: tt, ss, ff and the section combinations that bound a row in the corner sweep (mos/cap/res sections, temperature, why) |
 | `spec/xcheck.tsv` | cross-check pairs (figure, method A, method B, tolerance, why) |
-| `spec/pending.tsv` | the one pending list (rows not yet measured or met; `ID` for every view, `ID@VIEW` for one); CI prints it |
-| `flow/specgate.tcl` | the spec gate: every figure against `spec/spec.tsv` (exit 0 pass, 1 a miss, 2 malformed input: NaN, Inf, impossible figure, bad row or results file) |
-| `flow/spec_vs_brief.tcl` | holds `spec/spec.tsv` against the brief's binding rows, `spec/corners.tsv` against the kit's corner libraries, and the gated views; run by `make gate` |
+| `spec/unmet.tsv` | the one unmet list: rows, corner/view cells (`ID`, `ID@VIEW`, `ID@VIEW@NAME:TEMP`) and deliverables not built or not met, kind `miss` or `unbuilt`, with the reason and best figure; CI prints it |
+| `spec/deliverables.tsv` | every block, layout, check, planted fault and hand-over view the specification names, its words, and the file that proves it built (or `-`) |
+| `flow/specgate.tcl` | the spec gate: every figure against `spec/spec.tsv` (PASS, FAIL, pend-miss, UNBUILT; exit 0 pass, 1 a miss, 2 malformed input: NaN, Inf, impossible figure, bad row or results file), then the unmet list with each entry's worst figure of the run |
+| `flow/spec_vs_brief.tcl` | holds spec/ against the specification (found through `../shared/reference/INDEX.md` by its title): every binding row's sense, unit and limit (equal to the specification's figure), `spec/corners.tsv` against the kit's corner libraries, the gated views, and `spec/deliverables.tsv` against the unmet list; run by `make gate` |
 | `flow/corner_sweep.tcl` | the corner sweep's reporter: the combination that bounds each row (`$(R)/sweep/bounds.tsv`), the check that spec/corners.tsv gates it, and DESIGN.md's generated figures block |
 | `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `spectab.tcl`, `spec_vs_brief.tcl`, `drc.sh` (KLayout) + `magic_drc.sh` (+ `magic_drc.tcl`, Magic drc(full)), `lvs.sh` (+ `lvsdb_check.py`), `lvs_netgen.sh` (+ `lvs_netgen_check.tcl`), `extract.sh`/`extract.tcl` (modes pex and lvs), `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh` |
 | `tests/run.sh` | the test runner (ends with `N passed, N failed`); `bash tests/run.sh SUITE` runs one suite |
-| `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted spec and corner tables in `spec_vs_brief/`, a tiny deck for the bench-parameter checks in `bench/`) |
-| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, short, open, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures; the spec against the brief and the kit's corners), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults nodummy, noring, ringgap, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
+| `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted corner tables in `spec_vs_brief/`, a tiny deck for the bench-parameter checks in `bench/`) |
+| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, short, open, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures, the unmet list's kinds, cells and worst figures; spec/ against the specification (eased or tightened limits fail), the kit's corners and the deliverables), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults nodummy, noring, ringgap, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
 ## Make targets
-`make layout | drc | lvs | layout-check | net-caps | pex | sim-schematic | sim-extracted | sim-mdac | gate | mc | mdac-figures`
+`make layout | drc | lvs | layout-check | net-caps | pex | sim-schematic | sim-ota_rc | sim-mdac | gate | mc | mdac-figures`
 (`make mc MC_N=6`: the short Monte Carlo the tests run; sign-off takes 40 seeds); `CORNERS_SHORT=1` runs
 typical and the bounding corners only (tt/27, ss.bcs.bcs/85, ff/85, ss.bcs.bcs/-40). `make sweep`: every corner-section combination
 (5 MOS x 3 CAP x 3 RES x 3 temperatures, both views) and the combination that bounds each row
