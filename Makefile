@@ -157,7 +157,7 @@ $(foreach v,$(MC_VIEWS),$(eval $(call mcrule,$(v))))
 .PHONY: mc
 mc: $(foreach v,$(MC_VIEWS),mc-$(v))
 
-# gate: the spec table, corner table and views held against the brief and the kit, then every
+# gate: the spec table, corner table, views and deliverables held against the specification and the kit, then every
 # figure against the spec table (specgate.tcl exit 0 pass, 1 a miss, 2 malformed input)
 gate: 
 	tclsh flow/spec_vs_brief.tcl
