@@ -104,7 +104,7 @@ printf '.subckt bad a b\nXQ1 a b 0 sg13_hv_nmos w=1u l=1u\n.ends\n' > "$R/net/ba
 if tclsh flow/spice2cdl.tcl "$R/net/bad.spice" "$R/net/bad.cdl" 2>/dev/null; then bad "spice2cdl accepted a device outside the kit list"
 else ok "spice2cdl: a device outside the allowed list is an error"; fi
 
-# 5 spec gate logic: tests/suite_spec.sh (section 11), with the spec held against the brief
+# 5 spec gate logic: tests/suite_spec.sh (section 11), with spec/ held against the specification
 
 echo "== 6 sign-off of the OTA and the MDAC network, short form (make signoff-short CORNERS_SHORT=1 MC_N=6 EXT_STEPS_SHORT=1)"
 XC_R=$repo/run
@@ -207,7 +207,10 @@ echo "== 11 suites"
 run_suites
 
 echo
-echo "PENDING LIST (spec/pending.tsv):"; grep -v '^#' spec/pending.tsv | sed 's/\t/: /; s/^/  /'
+# the one unmet list (spec/unmet.tsv): every row, cell and deliverable of the specification not built or
+# not met, with its kind and reason (the gate's table in section 6 adds each entry's worst figure of the run)
+echo "UNMET LIST (spec/unmet.tsv; $(grep -vc '^#' spec/unmet.tsv) entries; no release while it holds one):"
+grep -v '^#' spec/unmet.tsv | awk -F'\t' '{ printf "  %s (%s): %s\n", $1, $2, $3 }'
 echo
 echo "$pass passed, $fail failed" | tee "$R/summary.txt"
 [ $fail -eq 0 ]
