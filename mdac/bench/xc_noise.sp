@@ -12,6 +12,14 @@
 * G = 2 |v(out diff)|). Printed besides: B with the switches shorted (OTA alone) and the textbook
 * estimate 2 kT gamma (1 + gm3/gm1) / (beta Cc) of a two-stage Miller OTA in feedback (information;
 * gm3: both first-stage loads, M3 and M3B).
+* The gated hold figure (tb_noise noise_hold_uv) counts the shot noise of the DC leakage into the
+* floating summing nodes at its value for a node reset every cycle (T = 20 ns). B does the same its own
+* way, without the per-generator post-processor: B's leakage is the DC current of its two 1 MH
+* inductors (the OTA's gate current), its output density K/f with K = sqrt(2 q I) |Zd(10 kHz)| / 2 x 10 kHz
+* (Zd: B's differential transimpedance from the summing nodes to the output, by AC); .noise counts
+* K^2 (1/f1 - 1/f2) of it over the band, the reset leaves the closed form 2 pi^2 K^2 T. Hence
+* xc_noise_hold_reset_uv = sqrt(vout^2 - K^2 (1/f1 - 1/f2) + 2 pi^2 K^2 T) / G_B, the hold part of
+* the total noise's second method (with xc_ktc.sp's kT/C: flow/xc_rss.tcl, spec/xcheck.tsv noise_total).
 * PARAM CODE int 0 127 64 C_F trim code
 * PARAM SEG int 1 2 1 sub-ADC segment (decision code) held in the hold phase
 .lib cornerMOSlv.lib @MOS@
@@ -24,7 +32,7 @@
 * same point; run_bench.tcl fails on that warning. Same figures at code 64 with and without it.
 .option rshunt=1e12 noopiter
 .param seg=@SEG@ code=@CODE@
-.param acr=0 aco=0
+.param acr=0 aco=0 acs=0
 VDD vdd 0 1.2
 IB vdd ib 50u
 VCMI vcmi 0 0.35
@@ -63,6 +71,9 @@ LBNB sumnb vcmi 1e6
 * bench AC current into B's outputs (beta of B)
 IOPB 0 outpb dc 0 ac {aco}
 IONB 0 outnb dc 0 ac {-aco}
+* bench AC current into B's summing nodes (transimpedance for the leakage's density)
+ISPB 0 sumpb dc 0 ac {acs}
+ISNB 0 sumnb dc 0 ac {-acs}
 * switch resistances (ohm), set from X1's operating point by alterparam below
 .param p_rdp1p=1e6 p_rdp1n=1e6 p_rdp2p=1e6 p_rdp2n=1e6 p_rdp3p=1e6 p_rdp3n=1e6
 .param p_rdp4=1e6 p_rfbp=1e6 p_rfrp=1e6 p_rtop0=1e6 p_rtvp0=1e6 p_rtop1=1e6
@@ -151,6 +162,10 @@ op
 let scm = (v(sump)+v(sumn))/2
 let scmb = (v(sumpb)+v(sumnb))/2
 echo INFO summing CM: A $&scm V, B $&scmb V
+* B's DC leakage into its summing nodes (the OTA's gate current), through its 1 MH inductors
+let ilkb = abs(i(lbpb)) + abs(i(lbnb))
+set s_ilkb = "$&ilkb"
+echo INFO B: DC leakage into the summing nodes $&ilkb A (sum of both sides)
 * ---- switch conductances of A -> resistors of B
 let gg = max(@n.x1.xdac1.xspp.nsg13_lv_pmos[gds], 1e-15)
 let rr = 1/gg
@@ -369,8 +384,16 @@ meas ac gb10k find gb at=1e4
 meas ac ga10k find ga at=1e4
 set s_gb = "$&gb10k"
 set s_ga = "$&ga10k"
-* ---- B's noise with the switch resistances
+* ---- B's transimpedance from the summing nodes to the output (leakage density)
 alterparam acr=0
+alterparam acs=1
+reset
+ac dec 10 1e3 1e5
+let zdb = mag(v(outpb)-v(outnb))
+meas ac zdb10k find zdb at=1e4
+set s_zdb = "$&zdb10k"
+* ---- B's noise with the switch resistances
+alterparam acs=0
 reset
 noise v(outpb,outnb) vrp dec 50 1e3 1e10
 * the spectrum plot comes just before the totals plot the noise analysis leaves current
@@ -590,6 +613,22 @@ let gm1 = $s_gm1
 let gm3 = $s_gm3
 let gam = $s_gam
 let hold_uv = vout/gb*1e6
+* the leakage's shot noise at its reset value (header): K = output density x f, V
+let zdb = $s_zdb
+let ilkb = $s_ilkb
+let kleak = sqrt(2*1.602176634e-19*ilkb)*zdb/2*1e4
+let lkdot2 = kleak^2*(1/1e3 - 1/1e10)
+let lkres2 = 2*pi^2*kleak^2*20e-9
+let hr2 = vout^2 - lkdot2 + lkres2
+let hold_reset_uv = sqrt(abs(hr2))/gb*1e6
+let lkdot_uv = sqrt(lkdot2)/gb*1e6
+let lkres_uv = sqrt(lkres2)/gb*1e6
+echo RESULT xc_noise_hold_reset_uv $&hold_reset_uv
+echo RESULT xc_noise_leak_dotnoise_uv $&lkdot_uv
+echo RESULT xc_noise_leak_reset_uv $&lkres_uv
+if hr2 le 0
+  echo ERROR: B's hold noise without the leakage's .noise part is not positive ($&hr2 V^2): the leakage estimate exceeds the noise
+end
 let ota_uv = vota/gb*1e6
 let sw_uv = sqrt(abs(vout^2-vota^2))/gb*1e6
 let out_uv = vout*1e6
