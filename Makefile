@@ -220,6 +220,28 @@ $(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_gain,xc_gain,$(word 1,$(su
 $(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_settle,tb_settle,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(XC_SETTLE_ARGS))))
 $(foreach c,$(filter-out $(CORNERS),$(XC_CORNERS)),$(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(eval $(call mdacrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c)))))))) 
 XC_A += $(foreach b,$(MDAC_BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/schematic/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv))
+# MDAC second methods in both views (seconds on the schematic, under a minute on ota_rc): xc_ktc (the
+# charge through the top-plate switches, netlist _tps: flow/xcheck_net.tcl chan) for tb_noise's kT/C,
+# xc_stage_current (every VDD terminal behind a sense source, netlist _vdd: xcheck_net.tcl sensetree)
+# for tb_stage_current; the total noise's method B (schematic: its hold part is xc_noise's), the two
+# parts summed in power by flow/xc_rss.tcl
+$(R)/netlist/mdac_%_tps.spice: $(R)/netlist/mdac_%.spice flow/xcheck_net.tcl
+	tclsh flow/xcheck_net.tcl chan $< $@.tmp mdac VCMI TPP SUMP && tclsh flow/xcheck_net.tcl chan $@.tmp $@ mdac VCMI TPN SUMN; rc=$$?; rm -f $@.tmp; exit $$rc
+$(R)/netlist/mdac_%_vdd.spice: $(R)/netlist/mdac_%.spice flow/xcheck_net.tcl
+	tclsh flow/xcheck_net.tcl sensetree $< $@ mdac VDD ISUM
+define xcmdacvrule
+$(R)/xcheck/$(1)/$(2)-$(3)-$(4)/results.tsv: mdac/bench/$(2).sp $(R)/netlist/mdac_$(1)_$(5).spice flow/run_bench.tcl
+	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_$(1)_$(5).spice $(3) $(4) $$(@D) > /dev/null || { rm -f $$@; echo "xcheck bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
+XC_RUNS += $(R)/xcheck/$(1)/$(2)-$(3)-$(4)/results.tsv
+endef
+$(foreach v,$(MDAC_VIEWS),$(foreach c,$(XC_CORNERS),$(eval $(call xcmdacvrule,$(v),xc_ktc,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),tps))$(eval $(call xcmdacvrule,$(v),xc_stage_current,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),vdd))))
+define xcrssrule
+$(R)/xcheck/schematic/xc_noise_total-$(1)-$(2)/results.tsv: $(R)/xcheck/schematic/xc_noise-$(1)-$(2)/results.tsv $(R)/xcheck/schematic/xc_ktc-$(1)-$(2)/results.tsv flow/xc_rss.tcl
+	@tclsh flow/xc_rss.tcl $$(@D) xc_noise_total_uv $(R)/xcheck/schematic/xc_noise-$(1)-$(2)/results.tsv xc_noise_hold_reset_uv $(R)/xcheck/schematic/xc_ktc-$(1)-$(2)/results.tsv xc_ktc_uv > /dev/null || { rm -f $$@; echo "xcheck xc_noise_total schematic $(1) $(2): FAILED"; exit 1; }
+XC_RUNS += $(R)/xcheck/schematic/xc_noise_total-$(1)-$(2)/results.tsv
+endef
+$(foreach c,$(XC_CORNERS),$(eval $(call xcrssrule,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))
+XC_A += $(foreach b,tb_noise tb_stage_current,$(foreach c,$(XC_CORNERS),$(R)/sim/ota_rc/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv))
 .PHONY: xcheck
 xcheck: $(XC_RUNS) $(XC_A)
 	tclsh flow/xcheck.tcl spec/xcheck.tsv $(R)/sim $(R)/xcheck "$(VIEWS)" "$(XC_CORNERS)"
