@@ -35,7 +35,7 @@ XC_CORNERS := tt:27 ff:85 ss.bcs.bcs:85
 # Miller cap width (um): how probe_split.tcl tells Cc from the other caps
 CC_W := 25.45
 
-.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-ota_rc sim-mdac gate clean print-corners print-benches
+.PHONY: all signoff test kit netlists layout drc lvs pex sim sim-schematic sim-ota_rc sim-mdac gate clean print-corners print-benches print-sweep
 all: signoff
 
 kit:
@@ -163,21 +163,35 @@ gate:
 	tclsh flow/spec_vs_brief.tcl
 	tclsh flow/specgate.tcl $(R)/sim spec/spec.tsv spec/unmet.tsv "$(GATE_VIEWS)" "$(CORNERS)"
 
-# ---- corner sweep (issue 5 item 6): every MOS x CAP x RES section x temperature, both views, one
-# run folder each: $(R)/sweep/VIEW/BENCH-MOS.CAP.RES-TEMP.  flow/corner_sweep.tcl names the
+# ---- corner sweep (issues 5 and 28): every MOS x CAP x RES section x temperature, both views, one
+# run folder each: $(R)/sweep/VIEW/BENCH-MOS.CAP.RES-TEMP, for the OTA's benches and the MDAC's (every
+# row with a bench; the Monte Carlo rows are gated at tt/27 alone). flow/corner_sweep.tcl names the
 # combination that bounds each row (-> $(R)/sweep/bounds.tsv), fails when spec/corners.tsv lacks
-# one, and checks DESIGN.md's generated figures block (`make figures` rewrites it).
+# one or a bound past its limit is not on spec/unmet.tsv, and checks DESIGN.md's generated figures
+# block (`make figures` rewrites it).
+# SWEEP_SKIP (BENCH@VIEW): not swept in that view; these run at the gated corners only (README,
+# DESIGN.md "Measured figures, and the corners that bound them"). In ota_rc tb_settle and tb_trim take
+# ~6 min per corner each (8 transients on the R+C netlist; 135 combinations ~14 CPU-hours each): the
+# settling row already misses over that whole view (spec/unmet.tsv settling@ota_rc); the trim rows are
+# swept in the schematic view (their margins and the views' difference: DESIGN.md).
 SWEEP_MOS := tt ss ff sf fs
 SWEEP_CAP := typ bcs wcs
 SWEEP_RES := typ bcs wcs
 SWEEP_TEMPS := -40 27 85
-SWEEP_GRID := -mos "$(SWEEP_MOS)" -cap "$(SWEEP_CAP)" -res "$(SWEEP_RES)" -temps "$(SWEEP_TEMPS)" -views "$(VIEWS)" -benches "$(BENCHES)"
+SWEEP_BENCHES := $(BENCHES) $(MDAC_BENCHES)
+SWEEP_SKIP := tb_settle@ota_rc tb_trim@ota_rc
+SWEEP_GRID := -mos "$(SWEEP_MOS)" -cap "$(SWEEP_CAP)" -res "$(SWEEP_RES)" -temps "$(SWEEP_TEMPS)" -views "$(VIEWS)" -benches "$(SWEEP_BENCHES)" -skip "$(SWEEP_SKIP)"
+# a bench's deck, netlist and parameters (the MDAC's as at the gated corners, mdac_args, without
+# tb_trim's long-sampling cross-check transients: LSXC=0 everywhere)
+sweep_deck = $(if $(filter $(1),$(MDAC_BENCHES)),mdac/bench,ota/bench)/$(1).sp
+sweep_net = $(R)/netlist/$(if $(filter $(2),$(MDAC_BENCHES)),mdac_$(1),$(1)$(if $(filter tb_loop,$(2)),_probe)).spice
 define sweeprule
-$(R)/sweep/$(1)/$(2)-$(3)-$(4)/results.tsv: ota/bench/$(2).sp $(R)/netlist/$(1)$(if $(filter tb_loop,$(2)),_probe).spice flow/run_bench.tcl
-	@tclsh flow/run_bench.tcl ota/bench/$(2).sp $(R)/netlist/$(1)$(if $(filter tb_loop,$(2)),_probe).spice $(3) $(4) $$(@D) > /dev/null || { rm -f $$@; echo "sweep $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
+$(R)/sweep/$(1)/$(2)-$(3)-$(4)/results.tsv: $(call sweep_deck,$(2)) $(call sweep_net,$(1),$(2)) flow/run_bench.tcl
+	@tclsh flow/run_bench.tcl $(call sweep_deck,$(2)) $(call sweep_net,$(1),$(2)) $(3) $(4) $$(@D) $(if $(filter $(2),$(MDAC_BENCHES)),$(call mdac_args,$(2),sweep,$(1))) > /dev/null || { rm -f $$@; echo "sweep $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
 SWEEP_RUNS += $(R)/sweep/$(1)/$(2)-$(3)-$(4)/results.tsv
 endef
-$(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach m,$(SWEEP_MOS),$(foreach c,$(SWEEP_CAP),$(foreach r,$(SWEEP_RES),$(foreach t,$(SWEEP_TEMPS),$(eval $(call sweeprule,$(v),$(b),$(m).$(c).$(r),$(t)))))))))
+# the slow benches first, so that -jN ends with the short ones
+$(foreach b,$(filter tb_settle tb_trim,$(SWEEP_BENCHES)) $(filter-out tb_settle tb_trim,$(SWEEP_BENCHES)),$(foreach v,$(VIEWS),$(if $(filter $(b)@$(v),$(SWEEP_SKIP)),,$(foreach m,$(SWEEP_MOS),$(foreach c,$(SWEEP_CAP),$(foreach r,$(SWEEP_RES),$(foreach t,$(SWEEP_TEMPS),$(eval $(call sweeprule,$(v),$(b),$(m).$(c).$(r),$(t))))))))))
 .PHONY: sweep sweep-sims figures
 sweep-sims: $(SWEEP_RUNS)
 sweep: sweep-sims
@@ -285,6 +299,9 @@ print-corners:
 	@echo $(CORNERS)
 print-benches:
 	@echo $(BENCHES)
+# the sweep's benches and the BENCH@VIEW pairs it skips (tests/suite_sweep.sh)
+print-sweep:
+	@echo "$(SWEEP_BENCHES)"; echo "$(SWEEP_SKIP)"
 
 clean:
 	rm -rf $(R)

@@ -4,32 +4,40 @@
 #   corner_sweep.tcl ?OPTIONS? report SWEEPDIR
 #       reads SWEEPDIR/VIEW/BENCH-MOS.CAP.RES-TEMP/results.tsv (flow/run_bench.tcl) for every
 #       combination of the grid, prints per row and view the combination that bounds it (the worst
-#       on the limit's side), its value, and the worst of the named corners of spec/corners.tsv
-#       (tt, ss, ff); writes SWEEPDIR/bounds.tsv (only when every figure was read and valid).
+#       on the limit's side), its value and margin to the limit, and the worst of the named corners
+#       of spec/corners.tsv (tt, ss, ff); writes SWEEPDIR/bounds.tsv (only when every figure was
+#       read and valid).
 #   corner_sweep.tcl ?OPTIONS? check SWEEPDIR
 #       report, then fail when the corners gated by spec/corners.tsv do not reach a bound of the
-#       sweep (within the row's rounding): the bounding combination is missing from the table.
+#       sweep (within the row's rounding): the bounding combination is missing from the table; and
+#       when a bound misses its row's limit but the gated corner that reaches it does not miss, or
+#       the unmet list holds no entry for that cell (ROW@VIEW@NAME:TEMP, or ROW@VIEW / ROW).
 #   corner_sweep.tcl ?OPTIONS? design SWEEPDIR DESIGN.md ?-write?
 #       compare (or, with -write, rewrite) the generated figures block of DESIGN.md
 #       (between "<!-- figures: begin" and "<!-- figures: end -->") with the sweep's results.
 #   corner_sweep.tcl ?OPTIONS? design-gated SIMDIR DESIGN.md
 #       compare the block's gated-corner columns only, from a gate run folder
-#       SIMDIR/VIEW/BENCH-NAME-TEMP (make sim); the sweep columns are not checked.
-# OPTIONS: -spec FILE (spec/spec.tsv) -corners FILE (spec/corners.tsv) -views LIST
-#          -mos LIST -cap LIST -res LIST -temps LIST (the grid; default the full kit grid)
-#          -benches LIST (the benches the sweep runs, e.g. the OTA's; default: every row's bench)
-# Rows: every row of the spec table that a bench of -benches measures, plus the differential loop crossover
-# (min; the settling row rests on it).  Rounding (= tolerance of every comparison): one unit of the
-# last digit shown: dB, deg: 0.01; MHz: 0.1; mA: 0.001; mV: 0.01.
+#       SIMDIR/VIEW/BENCH-NAME-TEMP (make sim); the sweep columns are not checked. With -read LIST
+#       only the rows of those benches are read and checked (the others' cells: names only).
+# OPTIONS: -spec FILE (spec/spec.tsv) -corners FILE (spec/corners.tsv) -unmet FILE (spec/unmet.tsv)
+#          -views LIST -mos LIST -cap LIST -res LIST -temps LIST (the grid; default the full kit grid)
+#          -benches LIST (the benches the sweep runs, e.g. the OTA's and the MDAC's; default: every
+#          row's bench) -skip LIST (BENCH@VIEW: a bench of -benches the sweep does not run in that
+#          view; its rows have no bound there and the block names them) -read LIST (design-gated)
+# Rows: every row of the spec table that a bench of -benches measures at every corner (not the Monte
+# Carlo rows, BENCH@NAME:TEMP), plus the differential loop crossover (min; the settling row rests on
+# it).  Rounding (= tolerance of every comparison): one unit of the last digit shown: dB, deg, uVrms:
+# 0.01; MHz: 0.1; mA: 0.001; mV: 0.01, but settling rows (mV, limit 0.49) 0.0001 (the bench's own
+# digit); %: 0.001; code: exact (integers).
 # Exit 0 pass; 1 a check failed, or a results file is missing, lacks a figure, or holds a
 # non-numeric or impossible one (each named with its file); 2 usage or malformed table.
 proc die {code msg} { puts stderr "corner_sweep: $msg"; exit $code }
 set here [file dirname [file normalize [info script]]]
 set repo [file dirname $here]
-set opt [dict create -spec spec/spec.tsv -corners spec/corners.tsv \
+set opt [dict create -spec spec/spec.tsv -corners spec/corners.tsv -unmet spec/unmet.tsv \
     -views {schematic ota_rc} -mos {tt ss ff sf fs} -cap {typ bcs wcs} -res {typ bcs wcs} \
-    -temps {-40 27 85} -benches {}]
-set usage "usage: corner_sweep.tcl ?-spec F? ?-corners F? ?-views L? ?-mos L? ?-cap L? ?-res L? ?-temps L? report|check SWEEPDIR | design SWEEPDIR DESIGN.md ?-write? | design-gated SIMDIR DESIGN.md"
+    -temps {-40 27 85} -benches {} -skip {} -read {}]
+set usage "usage: corner_sweep.tcl ?-spec F? ?-corners F? ?-unmet F? ?-views L? ?-mos L? ?-cap L? ?-res L? ?-temps L? ?-benches L? ?-skip L? ?-read L? report|check SWEEPDIR | design SWEEPDIR DESIGN.md ?-write? | design-gated SIMDIR DESIGN.md"
 while {[llength $argv] && [string index [lindex $argv 0] 0] eq "-"} {
     set o [lindex $argv 0]
     if {![dict exists $opt $o] || [llength $argv] < 2} { die 2 "unknown option or missing value '$o'\n$usage" }
@@ -54,7 +62,7 @@ foreach k {-views -mos -cap -res -temps} {
 foreach t [dict get $opt -temps] { if {![string is integer -strict $t]} { die 2 "option -temps: '$t' is not an integer" } }
 set views [dict get $opt -views]
 # default tables are the repository's (relative names resolve there when not found here)
-foreach k {-spec -corners} {
+foreach k {-spec -corners -unmet} {
     set p [dict get $opt $k]
     if {[file pathtype $p] eq "relative" && ![file exists $p] && [file exists $repo/$p]} { dict set opt $k $repo/$p }
 }
@@ -72,8 +80,11 @@ proc rows {file ncol} {
     }
     close $f; return $out
 }
-# rounding per unit: format and tolerance (one unit of the last digit shown)
-set units {dB {%.2f 0.01} deg {%.2f 0.01} MHz {%.1f 0.1} mA {%.3f 0.001} mV {%.2f 0.01}}
+# rounding per unit: format and tolerance (one unit of the last digit shown; code: integers, exact);
+# per row where the unit's is too coarse for the row's limit (settling: 0.49 mV, the bench prints 0.0001)
+set units {dB {%.2f 0.01} deg {%.2f 0.01} MHz {%.1f 0.1} mA {%.3f 0.001} mV {%.2f 0.01}
+           uVrms {%.2f 0.01} % {%.3f 0.001} code {%.0f 0}}
+set rowround {settling {%.4f 0.0001}}
 # the spec table through the shared reader (flow/spectab.tcl: format and valid ranges)
 source [file join $here spectab.tcl]
 set sfile [dict get $opt -spec]
@@ -82,9 +93,13 @@ set figs {}
 foreach r $spec {
     dict with r {
         if {$bench eq "-"} continue
-        # rows of benches the sweep does not run (the MDAC's: gated at the corners of spec/corners.tsv)
+        # a row gated at named corners only (the Monte Carlo's, BENCH@NAME:TEMP): not a sweep row
+        if {[llength [lindex [spectab::bench_corners $bench] 1]]} continue
+        # rows of benches the sweep does not run
         if {[llength [dict get $opt -benches]] && $bench ni [dict get $opt -benches]} continue
         if {![dict exists $units $unit]} { die 2 "$sfile: row $id: no rounding known for unit '$unit' (add it to corner_sweep.tcl)" }
+        # the unit as the rounding knows it: a row's own rounding under ROW:UNIT
+        if {[dict exists $rowround $id]} { dict set units $id:$unit [dict get $rowround $id]; set unit $id:$unit }
         lappend figs [list $id $sense $unit $bench $result $scale $limit $lo $hi]
     }
 }
@@ -93,6 +108,20 @@ if {![llength $figs]} { die 2 "$sfile: no row measured by a bench" }
 lappend figs [list crossover min MHz tb_loop dm_crossover_hz 1e-6 - 0 Inf]
 foreach fg $figs { dict lappend benchkeys [lindex $fg 3] [lindex $fg 4] }
 set benches [dict keys $benchkeys]
+# benches not swept in a view (BENCH@VIEW); -read: the benches design-gated reads
+set skip {}
+foreach s [dict get $opt -skip] {
+    if {![regexp {^([A-Za-z0-9_]+)@([A-Za-z0-9_]+)$} $s -> sb sv]} { die 2 "option -skip: '$s' is not BENCH@VIEW" }
+    if {$sb ni $benches} { die 2 "option -skip: bench $sb measures no row of the sweep ($benches)" }
+    if {$sv ni [dict get $opt -views]} { die 2 "option -skip: view $sv is not one of -views ([dict get $opt -views])" }
+    lappend skip $sb@$sv
+}
+proc swept {view bench} { expr {"$bench@$view" ni $::skip} }
+set readb [dict get $opt -read]
+foreach b $readb { if {$b ni $benches} { die 2 "option -read: bench $b measures no row of the sweep ($benches)" } }
+if {![llength $readb]} { set readb $benches }
+# a unit as shown in the tables (a row's own rounding is keyed ROW:UNIT)
+proc ushow {unit} { lindex [split $unit :] end }
 
 # gated corners: name mos cap res temp why -> {name temp triple}
 set gated {}
@@ -140,11 +169,13 @@ foreach m [dict get $opt -mos] { foreach c [dict get $opt -cap] { foreach r [dic
     foreach t [dict get $opt -temps] { lappend grid [list $m.$c.$r $t] } } } }
 # val: view,figure-id,corner,temp -> value in the row's unit
 array set val {}
-proc read_runs {base corners} {
+proc read_runs {base corners {benches {}}} {
     # corners: list of {folder-corner-name temp}; every figure is checked: present, a finite
     # number, and (after scale) inside its row's valid range (crossover: above 0)
+    if {![llength $benches]} { set benches $::benches }
     foreach view $::views {
-        foreach b $::benches {
+        foreach b $benches {
+            if {![swept $view $b]} continue
             foreach ct $corners {
                 lassign $ct c t
                 set file $base/$view/$b-$c-$t/results.tsv
@@ -158,7 +189,7 @@ proc read_runs {base corners} {
                     if {![numeric $v]} { lappend ::faults "$file: $key = '$v': [spectab::why_not_num $v]"; continue }
                     set x [expr {$v * $scale}]
                     if {$x < $lo || $x > $hi || ($id eq "crossover" && $x <= 0)} {
-                        lappend ::faults "$file: $key = $v is impossible for row $id ([fmt $unit $x] $unit outside $lo:$hi)"; continue
+                        lappend ::faults "$file: $key = $v is impossible for row $id ([fmt $unit $x] [ushow $unit] outside $lo:$hi)"; continue
                     }
                     set ::val($view,$id,$c,$t) $x
                 }
@@ -210,26 +241,52 @@ proc bound {view id sense} {
 proc bounds {} {
     set out {}
     foreach fg $::figs {
-        lassign $fg id sense unit
+        lassign $fg id sense unit bench key scale lim
         foreach view $::views {
+            if {![swept $view $bench]} continue
             set b [bound $view $id $sense]
             set w [extreme $view $id $sense $::base_tr]
             set g [extreme $view $id $sense $::gated_tr]
-            lappend out [list $id $sense $unit $view $b $w $g]
+            lappend out [list $id $sense $unit $view $b $w $g $lim]
         }
     }
     return $out
 }
+# margin of a value to the row's limit (positive: inside it); "-" for a row without a limit
+proc margin {sense lim v} {
+    if {$lim eq "-"} { return - }
+    expr {$sense eq "min" ? $v - $lim : $lim - $v}
+}
+# the margin as shown (the row's rounding), "-" for a row without a limit
+proc fmargin {unit sense lim v} {
+    set m [margin $sense $lim $v]
+    if {$m eq "-"} { return - }
+    return [fmt $unit $m]
+}
+# a value misses its limit when it lies past it by more than rounding noise (the gate's own comparison)
+proc misses {sense lim v} { expr {$lim ne "-" && [margin $sense $lim $v] < 0} }
+# the rows and views the sweep does not run (-skip), as "row (view)"
+proc unswept {} {
+    set out {}
+    foreach fg $::figs {
+        lassign $fg id - - bench
+        foreach view $::views { if {![swept $view $bench]} { lappend out "$id ($view)" } }
+    }
+    return $out
+}
 proc print_bounds {bl} {
-    puts [format "%-10s %-10s %-5s %-25s %10s  %-25s %10s %8s  %s" row view side "bounding combination" value "worst of named corners" value "beyond" "reached by spec/corners.tsv"]
+    puts [format "%-14s %-10s %-5s %-30s %14s %10s  %-25s %10s %8s  %s" row view side "bounding combination" value "margin" "worst of named corners" value "beyond" "reached by spec/corners.tsv"]
     foreach b $bl {
-        lassign $b id sense unit view bd wd gd
+        lassign $b id sense unit view bd wd gd lim
         lassign $bd bc bt bv; lassign $wd wc wt wv; lassign $gd gc gt gv
         set d [worse $sense $bv $wv]
         set cov [expr {[within [worse $sense $bv $gv] [tol $unit]] ? "yes ([gcname $gc $gt])" : "NO"}]
-        puts [format "%-10s %-10s %-5s %-25s %10s  %-25s %10s %8s  %s" $id $view $sense [gcname $bc $bt] "[fmt $unit $bv] $unit" \
-            [gcname $wc $wt] [fmt $unit $wv] [fmt $unit $d] $cov]
+        set mt [fmargin $unit $sense $lim $bv]
+        if {[misses $sense $lim $bv]} { append mt " MISS" }
+        puts [format "%-14s %-10s %-5s %-30s %14s %10s  %-25s %10s %8s  %s" $id $view $sense [gcname $bc $bt] "[fmt $unit $bv] [ushow $unit]" \
+            $mt [gcname $wc $wt] [fmt $unit $wv] [fmt $unit $d] $cov]
     }
+    foreach u [unswept] { puts "not swept: $u" }
 }
 
 if {$cmd in {report check design}} {
@@ -242,30 +299,53 @@ if {$cmd in {report check}} {
     set tmp $dir/bounds.tsv.tmp
     set f [open $tmp w]
     puts $f "# corner sweep bounds (flow/corner_sweep.tcl): [llength $grid] combinations x views $views"
-    puts $f "# row\tsense\tunit\tview\tbound_corner\tbound_temp\tbound_value\tnamed_worst_corner\tnamed_worst_temp\tnamed_worst_value\tgated_worst_corner\tgated_worst_temp\tgated_worst_value\tgated_reaches_bound"
+    puts $f "# row\tsense\tunit\tview\tbound_corner\tbound_temp\tbound_value\tnamed_worst_corner\tnamed_worst_temp\tnamed_worst_value\tgated_worst_corner\tgated_worst_temp\tgated_worst_value\tgated_reaches_bound\tlimit\tbound_margin"
+    if {[llength [unswept]]} { puts $f "# not swept: [join [unswept] {, }]" }
     foreach b $bl {
-        lassign $b id sense unit view bd wd gd
+        lassign $b id sense unit view bd wd gd lim
         set cov [expr {[within [worse $sense [lindex $bd 2] [lindex $gd 2]] [tol $unit]] ? "yes" : "no"}]
-        puts $f [join [list $id $sense $unit $view {*}$bd {*}$wd {*}$gd $cov] \t]
+        puts $f [join [list $id $sense [ushow $unit] $view {*}$bd {*}$wd {*}$gd $cov $lim [fmargin $unit $sense $lim [lindex $bd 2]]] \t]
     }
     close $f
     file rename -force $tmp $dir/bounds.tsv
     puts "bounds: $dir/bounds.tsv ([llength $bl] rows; [llength $grid] combinations per view)"
 }
 if {$cmd eq "check"} {
-    set bad 0
+    set ufile [dict get $opt -unmet]
+    if {[catch {spectab::read_unmet $ufile} unmet]} { die 2 "MALFORMED $unmet" }
+    set bad 0; set nmiss 0
     foreach b $bl {
-        lassign $b id sense unit view bd wd gd
+        lassign $b id sense unit view bd wd gd lim
         lassign $bd bc bt bv; lassign $gd gc gt gv
+        set u [ushow $unit]
         set d [worse $sense $bv $gv]
-        if {[within $d [tol $unit]]} continue
-        incr bad
-        lassign [split $bc .] m c r
-        puts "FAIL corners: $id ($view) is bounded by [cname $bc $bt] = [fmt $unit $bv] $unit, missing from $cfile; its gated worst [cname $gc $gt] = [fmt $unit $gv] is [fmt $unit [expr {abs($d)}]] $unit short (tolerance [tol $unit])"
-        puts "  append: [join [list $bc mos_$m cap_$c res_$r $bt "bounds $id ($sense) $view"] \t]"
+        if {![within $d [tol $unit]]} {
+            incr bad
+            lassign [split $bc .] m c r
+            puts "FAIL corners: $id ($view) is bounded by [cname $bc $bt] = [fmt $unit $bv] $u, missing from $cfile; its gated worst [cname $gc $gt] = [fmt $unit $gv] is [fmt $unit [expr {abs($d)}]] $u short (tolerance [tol $unit])"
+            puts "  append: [join [list $bc mos_$m cap_$c res_$r $bt "bounds $id ($sense) $view"] \t]"
+            continue
+        }
+        # a bound past the limit: a miss, seen at the gated corner that reaches it and listed there
+        if {![misses $sense $lim $bv]} continue
+        incr nmiss
+        set cell $id@$view@$gname($gc,$gt):$gt
+        if {![misses $sense $lim $gv]} {
+            incr bad
+            puts "FAIL miss: $id ($view) misses at its bound [cname $bc $bt] = [fmt $unit $bv] $u (limit $lim, margin [fmargin $unit $sense $lim $bv]) but the gated corner that reaches it, [gcname $gc $gt] = [fmt $unit $gv] $u, passes: gate the bounding combination itself"
+            continue
+        }
+        set e [spectab::unmet_at $unmet $id $view $gname($gc,$gt):$gt]
+        if {$e eq ""} {
+            incr bad
+            puts "FAIL miss: $id ($view) misses at its bound [gcname $bc $bt] = [fmt $unit $bv] $u (limit $lim, margin [fmargin $unit $sense $lim $bv]); $ufile holds no entry for $cell (nor $id@$view or $id)"
+            puts "  append: $cell\tmiss\t[fmt $unit $bv] $u ..."
+            continue
+        }
+        puts "miss listed: $id ($view) at [gcname $gc $gt] = [fmt $unit $gv] $u (limit $lim): $ufile entry [dict get $e entry] ([dict get $e kind])"
     }
-    if {$bad} { puts "CORNER CHECK: FAIL ($bad bound(s) not gated)"; exit 1 }
-    puts "CORNER CHECK: PASS (every bound of the sweep is reached by a corner of $cfile within its rounding)"
+    if {$bad} { puts "CORNER CHECK: FAIL ($bad bound(s) not gated or a miss not listed)"; exit 1 }
+    puts "CORNER CHECK: PASS (every bound of the sweep is reached by a corner of $cfile within its rounding; [expr {$nmiss ? "$nmiss bound(s) past the limit, each on $ufile" : "no bound past its limit"}])"
 }
 
 # ---- DESIGN.md generated block
@@ -276,22 +356,29 @@ proc block {havesweep} {
     set ng [llength $::gated_tr]
     set L {}
     lappend L [list text "$::BEGIN (generated by flow/corner_sweep.tcl: `make figures` rewrites it; `make signoff` and tests/suite_sweep.sh check it) -->"]
-    lappend L [list text "Measured figures of the stage-1 OTA per view: the range over the gated corners (spec/corners.tsv, $ng corner-temperature pairs) and over the corner sweep ([llength [dict get $::opt -mos]] MOS x [llength [dict get $::opt -cap]] CAP x [llength [dict get $::opt -res]] RES sections x [llength [dict get $::opt -temps]] temperatures = [llength $::grid] combinations), and the sweep combination (MOS.CAP.RES@temperature) that bounds the row on its limit's side. Rounded to the last digit shown; the check allows one unit of that digit."]
+    lappend L [list text "Measured figures of the stage-1 OTA and MDAC per view: the range over the gated corners (spec/corners.tsv, $ng corner-temperature pairs) and over the corner sweep ([llength [dict get $::opt -mos]] MOS x [llength [dict get $::opt -cap]] CAP x [llength [dict get $::opt -res]] RES sections x [llength [dict get $::opt -temps]] temperatures = [llength $::grid] combinations), the sweep combination (MOS.CAP.RES@temperature) that bounds the row on its limit's side and the margin to the limit there (negative: a miss). Rounded to the last digit shown; the check allows one unit of that digit (trim codes: exact)."]
+    if {[llength [unswept]]} { lappend L [list text "Not swept (gated corners only, see the text): [join [unswept] {, }]."] }
     lappend L [list text ""]
-    lappend L [list text "| row | limit | view | gated min | gated max | sweep min | sweep max | bound (sweep) |"]
-    lappend L [list text "|---|---|---|---|---|---|---|---|"]
+    lappend L [list text "| row | limit | view | gated min | gated max | sweep min | sweep max | bound (sweep) | margin at bound |"]
+    lappend L [list text "|---|---|---|---|---|---|---|---|---|"]
     foreach fg $::figs {
         lassign $fg id sense unit bench key scale lim
         set limtxt [expr {$lim eq "-" ? "- (settling row)" : "[expr {$sense eq {min} ? {>=} : {<=}}] $lim"}]
         foreach view $::views {
-            set gmin [extreme $view $id min $::gated_tr]; set gmax [extreme $view $id max $::gated_tr]
-            set cells [list "$id ($unit)" $limtxt $view [fmt $unit [lindex $gmin 2]] [fmt $unit [lindex $gmax 2]]]
+            if {![swept $view $bench]} continue
+            set cells [list "$id ([ushow $unit])" $limtxt $view]
+            # design-gated reads the benches of -read only: the other rows' figures are not checked
+            if {$havesweep || $bench in $::readb} {
+                set gmin [extreme $view $id min $::gated_tr]; set gmax [extreme $view $id max $::gated_tr]
+                lappend cells [fmt $unit [lindex $gmin 2]] [fmt $unit [lindex $gmax 2]]
+            } else { lappend cells "" "" }
             if {$havesweep} {
                 set smin [extreme $view $id min $::grid]; set smax [extreme $view $id max $::grid]
                 set bd [bound $view $id $sense]
-                lappend cells [fmt $unit [lindex $smin 2]] [fmt $unit [lindex $smax 2]] [cname [lindex $bd 0] [lindex $bd 1]]
-            } else { lappend cells "" "" "" }
-            lappend L [list row $cells {key key key num num sweepnum sweepnum bound} $unit $view $id $sense]
+                lappend cells [fmt $unit [lindex $smin 2]] [fmt $unit [lindex $smax 2]] [cname [lindex $bd 0] [lindex $bd 1]] \
+                    [fmargin $unit $sense $lim [lindex $bd 2]]
+            } else { lappend cells "" "" "" "" }
+            lappend L [list row $cells {key key key num num sweepnum sweepnum bound margin} $unit $view $id $sense]
         }
     }
     lappend L [list text $::END]
@@ -317,13 +404,14 @@ if {$cmd in {design design-gated}} {
     if {$cmd eq "design-gated"} {
         set runs {}
         foreach g $gated { lappend runs [list [lindex $g 0] [lindex $g 1]] }
-        read_runs $dir $runs
+        read_runs $dir $runs $readb
         fail_faults
         # the gated columns read under the corner names: alias them to the triples
         foreach g $gated {
             lassign $g name temp tr
             foreach view $views { foreach fg $figs {
-                set id [lindex $fg 0]
+                lassign $fg id - - bench
+                if {$bench ni $readb || ![swept $view $bench]} continue
                 set val($view,$id,$tr,$temp) $val($view,$id,$name,$temp)
             } }
         }
@@ -358,15 +446,19 @@ if {$cmd in {design design-gated}} {
             lassign $l - nc kinds unit view id sense
             set oc [cells $o]
             if {[llength $oc] != [llength $nc]} { miss "$dfile: table line '$o' has [llength $oc] cells, expected [llength $nc]"; continue }
-            set cols {row limit view {gated min} {gated max} {sweep min} {sweep max} bound}
+            set cols {row limit view {gated min} {gated max} {sweep min} {sweep max} bound {margin at bound}}
             foreach a $oc b $nc k $kinds col $cols {
                 if {$b eq ""} continue  ;# not measured here (gated-only check)
                 switch $k {
                     key { if {$a ne $b} { miss "$dfile: $id $view $col: written '$a', expected '$b'" } }
-                    num - sweepnum {
+                    margin - num - sweepnum {
+                        if {$k eq "margin" && ($a eq "-" || $b eq "-")} {
+                            if {$a ne $b} { miss "$dfile: $id $view $col: written '$a', expected '$b'" }
+                            continue
+                        }
                         if {![numeric $a]} { miss "$dfile: $id $view $col: '$a' is not a number"; continue }
                         set d [expr {$a - $b}]
-                        if {![within $d [tol $unit]]} { miss "$dfile: $id $view $col: written $a $unit, the results give $b (off by [fmt $unit [expr {abs($d)}]] > [tol $unit])" }
+                        if {![within $d [tol $unit]]} { miss "$dfile: $id $view $col: written $a [ushow $unit], the results give $b (off by [fmt $unit [expr {abs($d)}]] > [tol $unit])" }
                     }
                     bound {
                         if {$a eq $b} continue
@@ -383,7 +475,7 @@ if {$cmd in {design design-gated}} {
             }
         }
     }
-    set what [expr {$cmd eq "design" ? "gated and sweep columns" : "gated columns only (no sweep)"}]
+    set what [expr {$cmd eq "design" ? "gated and sweep columns" : "gated columns only (no sweep)[expr {[llength $readb] < [llength $benches] ? ", rows of $readb" : ""}]"}]
     if {$bad} { puts "FIGURES CHECK: FAIL ($bad difference(s); $what): `make figures` rewrites the block from a sweep"; exit 1 }
     puts "FIGURES CHECK: PASS ($dfile block matches the results within one unit of the last digit; $what)"
 }
