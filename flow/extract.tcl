@@ -10,8 +10,9 @@
 # Run:  EXTRACT_GDS=x.gds EXTRACT_TOP=cell EXTRACT_RUNDIR=dir [EXTRACT_MODE=pex|lvs|rc] [EXTRACT_FLAT=1] \
 #         PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc flow/extract.tcl
 # Devices come out as X... sg13_lv_nmos / rppd / cap_cmim calls of the kit models (`ext2spice lvs`
-# naming; one X line per MOS finger). pex is hierarchical unless EXTRACT_FLAT=1 (one flat subckt,
-# device names X0..Xn); lvs and rc are always flat. Pins in port order.
+# naming; one X line per MOS finger). pex is hierarchical unless EXTRACT_FLAT=1 (the cell flattened
+# first with `flatten -dotoplabels`, top labels only, one flat subckt, device names X0..Xn); lvs and
+# rc are always flat. Pins in port order.
 # rc: the cell is flattened with `flatten -dotoplabels` (only the top cell's labels: one label per net;
 # generator labels would become extra drive points that extresist ties together, shorting a net's
 # branches), then `extract do capacitance/coupling`, NOT `extract do resistance` (it runs its own
@@ -73,6 +74,17 @@ proc ex_spice_setup {mode flat} {
 if {$mode in {pex lvs}} {
     set out [file join $rundir ${top}_${mode}.spice]
     if {[catch {
+        if {$mode eq "pex" && $flat} {
+            # flat pex: flattened before extraction, top labels only (as mode rc): a hierarchical
+            # extraction spreads the C between parent and leaf cells differently whether the leaf
+            # nets are labelled or not (4 % of z1's C moved when the generator labels went)
+            flatten -dotoplabels ${top}__pexflat
+            load ${top}__pexflat -silent
+            cellname delete $top
+            cellname rename ${top}__pexflat $top
+            load $top -silent
+            select top cell
+        }
         extract style ngspice()
         if {$mode eq "pex"} {
             extract do capacitance
@@ -137,6 +149,31 @@ foreach f [list $raw $cref] {
     if {![file exists $f] || [file size $f] == 0} {ex_fail 2 "no netlist written ($f)"}
 }
 # calibration 1: each rppd cell (a leaf cell) alone, R only
+# The layout's leaf cells carry no labels (flow/layout_lib.tcl ll::write_gds removes the generator's:
+# a flat LVS would join them to the top nets' names), so each head gets its label here as the generator
+# drew it (R1 on the top head, R2 on the bottom one, on metal1 at the centre of the head's poly
+# contacts): extresist measures the head's resistance from the device terminal to that point. Labels
+# the cell already has are replaced. A cell whose halves do not hold one head each stops the run.
+proc rppd_head_labels {c} {
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    erase labels
+    set ym [expr {($y1+$y2)/2.0}]
+    foreach {nm lo hi half} [list R1 $ym $y2 top R2 $y1 $ym bottom] {
+        box ${x1}um ${lo}um ${x2}um ${hi}um
+        select clear
+        select area polycont
+        if {[lsearch -exact [lindex [what -list] 0] polycont] < 0} { error "rppd cell '$c': no poly contact (head $nm) in its $half half" }
+        lassign [select bbox] a b cc d
+        select clear
+        set x [expr {($a+$cc)/2.0}]; set y [expr {($b+$d)/2.0}]
+        box ${x}um ${y}um ${x}um ${y}um
+        # sticky (-metal1): on metal1, not moved to the via above it (that adds the via's R)
+        label $nm s -metal1
+    }
+}
 set cal {}
 set i 0
 foreach c $rcells {
@@ -144,6 +181,7 @@ foreach c $rcells {
     set cf [file join $rundir cal_rppd_$i.spice]
     if {[catch {
         load $c -silent
+        rppd_head_labels $c
         select top cell
         extract style ngspice()
         extract no capacitance

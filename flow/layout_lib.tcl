@@ -386,6 +386,42 @@ proc ll::pin {name layer x1 y1 x2 y2 index} {
     select clear
 }
 
+# ll::write_gds FILE -- write the top cell (the edit cell) and its hierarchy to FILE, after removing
+# every label inside the cells below it. The kit's generators label their cells' terminals (D0 S1 G B
+# on MOS, R1 R2 on rppd heads, C1 C2 on cap_cmim plates) and Magic writes those labels as text on the
+# metal text layers; an LVS that flattens the layout (the kit's KLayout deck in its default flat mode)
+# joins them to the names of the top nets they touch (C2|INP, R1|R2|x1): the block's pins and nets no
+# longer match by name. Only the top cell's labels (pins and net names) stay. Call it last: the
+# terminal finder (ll::terminals) reads the generator labels, from its own dumps in ll_cells/.
+# Returns the number of leaf labels removed.
+proc ll::write_gds {file} {
+    set top [cellname list self]
+    set todo [cellname list children $top]
+    set seen {}
+    set n 0
+    while {[llength $todo]} {
+        set c [lindex $todo 0]; set todo [lrange $todo 1 end]
+        if {$c in $seen} continue
+        lappend seen $c
+        load $c -silent
+        foreach k [cellname list children $c] { lappend todo $k }
+        select top cell
+        lassign [select bbox] x1 y1 x2 y2
+        select clear
+        ll::setbox [expr {$x1-1}] [expr {$y1-1}] [expr {$x2+1}] [expr {$y2+1}]
+        select area labels
+        incr n [llength [lindex [what -list] 1]]
+        select clear
+        erase labels
+    }
+    load $top -silent
+    select top cell
+    edit
+    select clear
+    gds write $file
+    return $n
+}
+
 # ll::guard_ring TYPE X1 Y1 X2 Y2 ?PARAMS? -- contact ring (TYPE ptap: p+ ring on substrate;
 # ntap: n+ ring in nwell) whose inner edge is the rect, using the kit's sg13g2::guard_ring.
 proc ll::guard_ring {type x1 y1 x2 y2 {params {}}} {

@@ -1,17 +1,25 @@
 #!/usr/bin/env bash
-# lvs.sh GDS CDL TOPCELL RUNDIR -- KLayout LVS of the IHP SG13G2 kit (run_lvs.py, deep mode);
-# the verdict is read by flow/lvsdb_check.py (run_lvs.py exits 0 on a mismatch) from the .lvsdb's
-# cross-reference, the database's log entries (port mismatch = pin swap) and run_lvs.py's Status.
-# CDL must be in reference form (M/C/R lines: see flow/spice2cdl.tcl).
-# Prints "LVS TOPCELL: match" or "LVS TOPCELL: MISMATCH" plus the offending items.
-# Exit: 0 clean match, 1 mismatch, 2 tool failure / no lvsdb, 3 no kit (prints nokit), 64 bad usage/input.
+# lvs.sh GDS CDL TOPCELL RUNDIR -- KLayout LVS of the IHP SG13G2 kit (run_lvs.py), run twice: in the
+# deck's default mode, flat (the whole layout flattened: an integrator's flat run of the block), and in
+# deep mode (hierarchical); both must match. Each verdict is read by flow/lvsdb_check.py (run_lvs.py
+# exits 0 on a mismatch) from the .lvsdb's cross-reference, the database's log entries (port mismatch
+# = pin swap) and run_lvs.py's Status. CDL must be in reference form (M/C/R lines: see
+# flow/spice2cdl.tcl).
+# Prints per mode "LVS TOPCELL (flat): match|MISMATCH" (then the offending items), the same for deep,
+# then "LVS TOPCELL: match (flat and deep)" or "LVS TOPCELL: MISMATCH (...)".
+# Output: RUNDIR/flat and RUNDIR/deep (lvs.log, the .lvsdb, the extracted netlist).
+# Exit: 0 both match, 1 a mismatch (no tool failure), 2 tool failure / no lvsdb in either mode,
+# 3 no kit (prints nokit), 64 bad usage/input.
 set -u
 usage() { echo "usage: $0 GDS CDL TOPCELL RUNDIR" >&2; exit 64; }
 [ $# -eq 4 ] || usage
 gds=$1; cdl=$2; top=$3; rundir=$4
 here=$(cd "$(dirname "$0")" && pwd)
+modes="flat deep"
 # results of an earlier call must not stand for this one (bad input below leaves nothing behind)
-[ -d "$rundir" ] && rm -f "$rundir"/*.lvsdb "$rundir"/lvs.log "$rundir"/lvs_run_*.log "$rundir"/*_extracted.cir
+for m in $modes; do
+    [ -d "$rundir/$m" ] && rm -f "$rundir/$m"/*.lvsdb "$rundir/$m"/lvs.log "$rundir/$m"/lvs_run_*.log "$rundir/$m"/*_extracted.cir
+done
 . "$here/kl_common.sh"
 kl_prepare lvs/run_lvs.py "$gds" "$top"
 [ -f "$cdl" ] || { echo "ERROR: netlist '$cdl' not found" >&2; exit 64; }
@@ -25,14 +33,30 @@ fi
 mkdir -p "$rundir" || { echo "ERROR: cannot create run dir '$rundir'" >&2; exit 2; }
 abs() { echo "$(cd "$(dirname "$1")" && pwd)/$(basename "$1")"; }
 gds_abs=$(abs "$gds"); cdl_abs=$(abs "$cdl"); run_abs=$(abs "$rundir")
-db="$run_abs/$(basename "${gds%.*}").lvsdb"
-rm -f "$db"
-"$py" "$deck" --layout="$gds_abs" --netlist="$cdl_abs" --topcell="$top" --run_dir="$run_abs" \
-    --run_mode=deep > "$run_abs/lvs.log" 2>&1
-rc=$?
-if [ ! -f "$db" ]; then
-    echo "LVS $top: TOOL FAILURE (run_lvs.py exit $rc, no $db; see $run_abs/lvs.log)"
-    tail -5 "$run_abs/lvs.log" >&2
-    exit 2
-fi
-"$py" "$here/lvsdb_check.py" "$db" "$top" "$run_abs/lvs.log"
+worst=0; said=""
+for m in $modes; do
+    d=$run_abs/$m
+    mkdir -p "$d" || { echo "ERROR: cannot create run dir '$d'" >&2; exit 2; }
+    db="$d/$(basename "${gds%.*}").lvsdb"
+    rm -f "$db"
+    "$py" "$deck" --layout="$gds_abs" --netlist="$cdl_abs" --topcell="$top" --run_dir="$d" \
+        --run_mode=$m > "$d/lvs.log" 2>&1
+    rc=$?
+    if [ ! -f "$db" ]; then
+        echo "LVS $top ($m): TOOL FAILURE (run_lvs.py exit $rc, no $db; see $d/lvs.log)"
+        tail -5 "$d/lvs.log" >&2
+        r=2
+    else
+        "$py" "$here/lvsdb_check.py" "$db" "$top" "$d/lvs.log" | sed "1s/^LVS $top: /LVS $top ($m): /"
+        r=${PIPESTATUS[0]}
+    fi
+    case $r in 0) v=match;; 1) v=mismatch;; *) v="tool failure (exit $r)"; r=2;; esac
+    said="$said${said:+, }$m: $v"
+    [ $r -gt $worst ] && worst=$r
+done
+case $worst in
+    0) echo "LVS $top: match (flat and deep)" ;;
+    1) echo "LVS $top: MISMATCH ($said)" ;;
+    *) echo "LVS $top: TOOL FAILURE ($said)" ;;
+esac
+exit $worst

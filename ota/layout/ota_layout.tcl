@@ -1187,7 +1187,8 @@ drc style drc(full)
 drc check
 drc catchup
 puts "MAGIC_DRC ota (in session): [drc list count total]"
-gds write $out_gds
+# the generator labels inside the leaf cells go (ll::write_gds): only the pins and net labels stay
+puts "OTA_LEAF_LABELS removed [ll::write_gds $out_gds]"
 puts "WROTE $out_gds"
 } err]} {
     puts "ota_layout.tcl ERROR: $err"

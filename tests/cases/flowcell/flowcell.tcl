@@ -99,7 +99,7 @@ if {[catch {
     drc check
     drc catchup
     puts "MAGIC_DRC flowcell: [drc list count total]"
-    gds write $gds
+    puts "FLOWCELL_LEAF_LABELS removed [ll::write_gds $gds]"
     puts "WROTE $gds"
 } err]} {
     puts "flowcell.tcl ERROR: $err\n$::errorInfo"
