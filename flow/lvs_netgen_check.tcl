@@ -15,6 +15,11 @@
 #    device with a finger fewer but the same total W passes both tools alone. Widths are left to
 #    netgen's property compare (total W per device, 1 %): no exact per-finger width, which the
 #    layout grid may not hold (10 um / 3 fingers).
+#  - pin order: the layout's `.subckt TOP` pin list (Magic's extraction writes the ports in the order
+#    of their port index, `port make INDEX` in the layout script) equals the schematic's `.subckt TOP`
+#    line, name by name and position by position. Neither netgen nor the kit's KLayout deck compares
+#    it (both match pins by name), and every instance of the cell connects by position: INP/INN or
+#    OUTP/OUTN swapped in the schematic's .subckt line alone (device lines unchanged) must fail.
 # Prints "LVS-netgen TOP: match" or "LVS-netgen TOP: MISMATCH" then the reasons (indented).
 # Exit 0 match, 1 mismatch, 2 unreadable/incomplete report (tool failure), 64 usage.
 proc fail {code msg} {puts "LVS-netgen: ERROR $msg"; exit $code}
@@ -114,11 +119,42 @@ if {$subl || $subs} {
     }
 }
 
+# ---- pin order of the .subckt lines
+proc pins_of {f top} {
+    foreach l [read_joined $f] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)\s*(.*)$} $l -> n rest] && [string equal -nocase $n $top]} {
+            set p {}
+            foreach t [regexp -all -inline {\S+} $rest] {
+                if {[string first = $t] >= 0} break
+                lappend p $t
+            }
+            return $p
+        }
+    }
+    return -code error "$f: no .subckt $top line"
+}
+if {[catch {
+    set pl [pins_of $layf $top]
+    set ps [pins_of $schf $top]
+} e]} {fail 2 $e}
+set pinmsg "pin order: layout ($layf) [join $pl { }]; schematic ($schf) [join $ps { }]"
+if {[string tolower $pl] ne [string tolower $ps]} {
+    set diff {}
+    set n [expr {max([llength $pl], [llength $ps])}]
+    for {set k 0} {$k < $n} {incr k} {
+        set a [lindex $pl $k]; set b [lindex $ps $k]
+        if {![string equal -nocase $a $b]} {lappend diff "pin [expr {$k+1}]: layout '$a', schematic '$b'"}
+    }
+    lappend bad "pin order differs ([join $diff {; }])"
+    lappend bad "  layout:    .subckt $top [join $pl { }]"
+    lappend bad "  schematic: .subckt $top [join $ps { }]"
+}
+
 if {[llength $bad]} {
     puts "LVS-netgen $top: MISMATCH"
     foreach b $bad {puts "  $b"}
     exit 1
 }
 set nf 0; dict for {k v} $fl {incr nf $v}
-puts "LVS-netgen $top: match ($nf MOS fingers in [dict size $fl] (model, L) groups agree)"
+puts "LVS-netgen $top: match ($nf MOS fingers in [dict size $fl] (model, L) groups agree; pin order [join $pl { }] in both)"
 exit 0
