@@ -314,7 +314,7 @@ proc ll::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# ll::erase_rect LAYER X1 Y1 X2 Y2 -- erase LAYER in a rectangle (used e.g. to break a wire on purpose).
+# ll::erase_rect LAYER X1 Y1 X2 Y2 -- erase LAYER in a rectangle.
 proc ll::erase_rect {layer x1 y1 x2 y2} {
     ll::setbox $x1 $y1 $x2 $y2
     erase $layer
@@ -1140,22 +1140,10 @@ proc ll::tap_rect {type net x1 y1 x2 y2} {
     ll::rect $c [expr {$x1+0.07}] [expr {$y1+0.07}] [expr {$x2-0.07}] [expr {$y2-0.07}]
     ll::np metal1 $net [expr {$x1+0.02}] [expr {$y1+0.02}] [expr {$x2-0.02}] [expr {$y2-0.02}]
 }
-# ll::tap_ring TYPE NET X1 Y1 X2 Y2 ?W? ?GAP? -- closed tap ring of width W whose OUTER edge is the
-# rectangle; GAP {side x_or_y len} leaves an opening (planted fault)
-proc ll::tap_ring {type net x1 y1 x2 y2 {w 0.64} {gap {}}} {
+# ll::tap_ring TYPE NET X1 Y1 X2 Y2 ?W? -- closed tap ring of width W whose OUTER edge is the rectangle
+proc ll::tap_ring {type net x1 y1 x2 y2 {w 0.64}} {
     set parts [list [list $x1 $y1 $x2 [expr {$y1+$w}]] [list $x1 [expr {$y2-$w}] $x2 $y2] \
                     [list $x1 $y1 [expr {$x1+$w}] $y2] [list [expr {$x2-$w}] $y1 $x2 $y2]]
-    if {[llength $gap]} {
-        lassign $gap side at len
-        set p [lindex $parts [lsearch {bot top left right} $side]]
-        lassign $p a b c d
-        set parts [lreplace $parts [lsearch {bot top left right} $side] [lsearch {bot top left right} $side]]
-        if {$side in {bot top}} {
-            lappend parts [list $a $b [expr {$at-$len/2.0}] $d] [list [expr {$at+$len/2.0}] $b $c $d]
-        } else {
-            lappend parts [list $a $b $c [expr {$at-$len/2.0}]] [list $a [expr {$at+$len/2.0}] $c $d]
-        }
-    }
     # draw the sides without overlapping contact areas at the corners twice (Magic merges them anyway)
     foreach p $parts { ll::tap_rect $type $net {*}$p }
 }

@@ -50,9 +50,6 @@ foreach l $lines {
         lappend devs $l
     } else { die "unexpected line '$l'" }
 }
-# RC_REDUCE_FAULT=nopartner (tests only): the rule above left out, as before the fix; the check at
-# the end must catch the capacitors it leaves on removed nodes
-set nopartner [expr {[info exists env(RC_REDUCE_FAULT)] && $env(RC_REDUCE_FAULT) eq "nopartner"}]
 set r0 [dict size $rs]; set c0 [dict size $cs]
 # nodes that float in the input already (on capacitors only)
 set float0 [dict create]
@@ -102,7 +99,7 @@ while 1 {
         foreach r $rl { if {![dict exists $rs $r]} { set ok 0 } ; lassign [dict get $rs $r] a b v; if {[dict exists $done $a] || [dict exists $done $b]} { set ok 0 } }
         # nor when a capacitor partner changed in this pass: its capacitors moved onto this node are
         # not in this pass's index, and would be left on the removed node (dangling)
-        if {$ok && !$::nopartner && [dict exists $cap $n]} {
+        if {$ok && [dict exists $cap $n]} {
             foreach cn [dict get $cap $n] {
                 if {![dict exists $cs $cn]} { set ok 0; break }
                 lassign [dict get $cs $cn] a b v
@@ -140,7 +137,7 @@ while 1 {
         }
         dict set done $n 1
         foreach m $moves { dict set done [lindex $m 0] 1 }
-        if {!$::nopartner} { foreach pa $partners { dict set done $pa 1 } }
+        foreach pa $partners { dict set done $pa 1 }
         set changed 1
     }
     if {!$changed} break

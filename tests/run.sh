@@ -6,7 +6,11 @@
 #  4 probe_split / spice2cdl on the OTA   7b planted fault: Cc deleted (MDAC)   -> settling gate red
 #                                          8 planted fault: M3.e space - 5 nm   -> DRC red
 #  5 spec gate: tests/suite_spec.sh (11)   9 planted fault: one net opened      -> LVS red
+#    Planted faults are patches (tests/faults/*.patch, applied to a copy by tests/faults/lib.sh; a patch
+#    that does not apply fails); a fault is caught only by a measured figure past its limit (or the
+#    check's own mismatch report): a bench, deck or tool that gives no figure fails the fault test.
 # 10 no kit: every tool wrapper says nokit and fails
+# 10b shared cases: ../shared/cases/CASE/run.sh (beside the repository), exit 0 = PASS
 # 11 the suites tests/suite_*.sh, in name order: each is called as `bash SUITE RUNDIR`, prints one
 #    "PASS ..." or "FAIL ..." line per check (counted here) and exits non-zero if any failed.
 # Ends with "N passed, N failed"; exit 0 only if none failed.
@@ -119,37 +123,69 @@ else
     tail -60 "$R/signoff.log"; bad "signoff"
 fi
 
-echo "== 7 planted fault: OTA second stage (M6, M7, M8) at half width -> phase-margin gate"
+. tests/faults/lib.sh
+# judge LOG ROW "CORNERS": the gate's line for ROW at each corner (schematic view) must hold a measured
+# figure; prints "CORNER VALUE past|within" (past = beyond the row's limit in spec/spec.tsv, and the
+# gate must say FAIL exactly there); exit 1 if a corner has no figure or the gate disagrees
+judge() {
+    local log=$1 row=$2 lim sense c line v st p rc=0
+    read -r lim sense <<< "$(awk -F'\t' -v r="$row" '$1==r {print $5, $6}' spec/spec.tsv)"
+    for c in $3; do
+        line=$(awk -v r="$row" -v c="$c" '$1==r && $2=="schematic" && $3==c' "$log")
+        v=$(echo "$line" | awk '{print $4}'); st=$(echo "$line" | awk '{print $8}')
+        if [ "$(echo "$line" | grep -c .)" -ne 1 ] || ! [[ $v =~ ^[-+]?[0-9]*\.?[0-9]+([eE][-+]?[0-9]+)?$ ]]; then
+            echo "$c no-figure"; rc=1; continue; fi
+        p=$(awk -v v="$v" -v l="$lim" -v s="$sense" 'BEGIN { print ((s == "min" ? v < l : v > l) ? "past" : "within") }')
+        if { [ "$p" = past ] && [ "$st" != FAIL ]; } || { [ "$p" = within ] && [ "$st" != PASS ]; }; then echo "$c $v gate-says-$st"; rc=1; continue; fi
+        echo "$c $v $p"
+    done
+    return $rc
+}
+
+echo "== 7 planted fault: OTA second stage (M6, M7, M8) at half width -> phase-margin gate (tests/faults/fault-pm-second-stage-half.patch)"
 F=$R/fault-pm; mkdir -p "$F/sim/schematic"
-# every second-stage device (M6, M7, M8 of both sides) at half its total width, same finger count
-awk '/^XM[678][PN] / { for (i = 1; i <= NF; i++) if ($i ~ /^w=[0-9.]+u$/) { v = substr($i, 3, length($i) - 3); $i = "w=" v/2 "u" } } { print }' ota/ota.spice > "$F/ota.spice"
-nh=$(diff ota/ota.spice "$F/ota.spice" | grep -c '^> XM[678][PN] ')
-if [ "$nh" -ne 6 ]; then bad "fault-pm: the fault changed $nh second-stage devices, not 6"; else
-    tclsh flow/probe_split.tcl "$F/ota.spice" "$F/ota_probe.spice" ota "$CCW" OUTP=DP OUTN=DN > /dev/null
+if ! o=$(fault_copy fault-pm-second-stage-half "$F/src"); then bad "fault-pm: $o"
+elif nh=$(diff ota/ota.spice "$F/src/ota/ota.spice" | grep -c '^> XM[678][PN] '); [ "$nh" -ne 6 ]; then bad "fault-pm: the patch changed $nh second-stage devices, not 6"
+else
+    (cd "$F/src" && tclsh flow/probe_split.tcl ota/ota.spice "$F/ota_probe.spice" ota "$CCW" OUTP=DP OUTN=DN > /dev/null)
     for c in $CORNERS; do
-        echo "tclsh flow/run_bench.tcl ota/bench/tb_loop.sp $F/ota_probe.spice ${c%:*} ${c#*:} $F/sim/schematic/tb_loop-${c%:*}-${c#*:} > /dev/null"
+        echo "cd $F/src && tclsh flow/run_bench.tcl ota/bench/tb_loop.sp $F/ota_probe.spice ${c%:*} ${c#*:} $F/sim/schematic/tb_loop-${c%:*}-${c#*:} > /dev/null"
     done | xargs -P "$J" -I{} sh -c "{}"
     { sed -n '1,/^# id/p' spec/spec.tsv; grep -P '^pm\t' spec/spec.tsv; } > "$F/spec.tsv"
     : > "$F/pending.tsv"
     tclsh flow/specgate.tcl "$F/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "$CORNERS" > "$F/gate.log" 2>&1; rc=$?
     grep -E "^pm " "$F/gate.log"
-    caught=$(awk '/^pm .* FAIL/{printf "%s%s (%s deg)", sep, $3, $4; sep=", "}' "$F/gate.log")
-    if [ $rc -eq 1 ] && [ -n "$caught" ]; then ok "fault-pm caught by the phase-margin gate (>= 55 deg) at $caught"
-    else bad "fault-pm NOT caught (gate exit $rc)"; fi
+    # caught only by a measured phase margin below the limit, with a figure at every corner
+    j=$(judge "$F/gate.log" pm "$CORNERS"); jrc=$?
+    caught=$(echo "$j" | awk '$3=="past"{printf "%s%s (%s deg)", sep, $1, $2; sep=", "}')
+    if [ $jrc -ne 0 ]; then bad "fault-pm: a corner gave no phase-margin figure (or the gate disagrees): $(echo $j) (gate exit $rc): a fault without figures proves nothing"
+    elif [ $rc -eq 1 ] && [ -n "$caught" ]; then ok "fault-pm caught by the phase-margin gate (>= 55 deg) on measured figures at $caught"
+    else bad "fault-pm NOT caught (gate exit $rc; figures: $(echo $j))"; fi
+    # the judge itself: the same gate with one corner more, whose bench never ran (no results), must
+    # not count as caught although the other corners are past the limit; nor the gate on no results
+    xc=ff:-40; case " $CORNERS " in *" $xc "*) xc=tt:85;; esac
+    tclsh flow/specgate.tcl "$F/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "$CORNERS $xc" > "$F/gate-extra.log" 2>&1
+    mkdir -p "$F/empty/sim/schematic"
+    tclsh flow/specgate.tcl "$F/empty/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "$CORNERS" > "$F/gate-empty.log" 2>&1
+    j1=$(judge "$F/gate-extra.log" pm "$CORNERS $xc"); r1=$?; j2=$(judge "$F/gate-empty.log" pm "$CORNERS"); r2=$?
+    if [ $r1 -ne 0 ] && echo "$j1" | grep -q "^$xc no-figure$" && [ $r2 -ne 0 ] && [ "$(echo "$j2" | grep -c ' no-figure$')" -eq "$(echo $CORNERS | wc -w)" ]; then
+        ok "fault judge: a corner without a figure ($xc, bench not run) fails the fault test though the others are past the limit; a gate on no results at all fails it"
+    else bad "fault judge: a corner without a figure was not refused: '$(echo $j1)' (exit $r1); no results: '$(echo $j2)' (exit $r2)"; fi
 fi
 
-echo "== 7b planted fault: Cc (the Miller caps XCC1A/B, XCC2A/B) deleted -> settling gate, in the MDAC"
+echo "== 7b planted fault: Cc (the Miller caps XCC1A/B, XCC2A/B) deleted -> settling gate, in the MDAC (tests/faults/fault-settling-cc-deleted.patch)"
 # The gate is run here on the settling row alone with an empty pending list (the schematic view, where the
 # row is gated), on the nominal +-0.5 V residue steps. The intact OTA must pass there (so the check can
-# fail), the OTA without Cc must fail it. Without Cc the output still moves at the end of the bench's long
-# hold, which fails the bench's own drift check (20 uV); DRIFT=1000 lets both runs print their figure, so
-# the gate fails the fault on its value.
+# fail), the OTA without Cc must fail it, each on a measured figure at every corner. Without Cc the output
+# still moves at the end of the bench's long hold, which fails the bench's own drift check (20 uV);
+# DRIFT=1000 lets both runs print their figure, so the gate fails the fault on its value.
 F=$R/fault-cc; mkdir -p "$F/ok/sim/schematic" "$F/cut/sim/schematic"
 CC_CORNERS="tt:27 ss:85 ff:-40"
-sed -e '/^XCC[12][AB]* /d' ota/ota.spice > "$F/ota_nocc.spice"
 ncc=$(grep -cE '^XCC[12][AB]* ' ota/ota.spice)
-if [ "$ncc" -lt 2 ] || grep -qE '^XCC[12][AB]* ' "$F/ota_nocc.spice"; then bad "fault-cc: the fault did not remove the Miller caps ($ncc found)"; else
-    cat "$F/ota_nocc.spice" mdac/mdac.spice > "$F/cut/mdac.spice"; cat ota/ota.spice mdac/mdac.spice > "$F/ok/mdac.spice"
+if ! o=$(fault_copy fault-settling-cc-deleted "$F/src"); then bad "fault-cc: $o"
+elif [ "$ncc" -lt 2 ] || grep -qE '^XCC[12][AB]* ' "$F/src/ota/ota.spice"; then bad "fault-cc: the patch did not remove the Miller caps ($ncc in the source)"
+else
+    cat "$F/src/ota/ota.spice" "$F/src/mdac/mdac.spice" > "$F/cut/mdac.spice"; cat ota/ota.spice mdac/mdac.spice > "$F/ok/mdac.spice"
     for v in ok cut; do for c in $CC_CORNERS; do
         echo "tclsh flow/run_bench.tcl mdac/bench/tb_settle.sp $F/$v/mdac.spice ${c%:*} ${c#*:} $F/$v/sim/schematic/tb_settle-${c%:*}-${c#*:} RESID=0.5,-0.5 SEGS=1,2 DRIFT=1000 > /dev/null"
     done; done | xargs -P "$J" -I{} sh -c "{}"
@@ -159,19 +195,24 @@ if [ "$ncc" -lt 2 ] || grep -qE '^XCC[12][AB]* ' "$F/ota_nocc.spice"; then bad "
         tclsh flow/specgate.tcl "$F/$v/sim" "$F/spec.tsv" "$F/pending.tsv" schematic "$CC_CORNERS" > "$F/$v/gate.log" 2>&1; echo $? > "$F/$v/rc"
         grep -E "^settling " "$F/$v/gate.log" | sed "s/^/   $v: /"
     done
-    caught=$(awk '/^settling .* FAIL /{printf "%s%s (%s mV)", sep, $3, $4; sep=", "}' "$F/cut/gate.log")
+    jo=$(judge "$F/ok/gate.log" settling "$CC_CORNERS"); jorc=$?
+    jc=$(judge "$F/cut/gate.log" settling "$CC_CORNERS"); jcrc=$?
+    caught=$(echo "$jc" | awk '$3=="past"{printf "%s%s (%s mV)", sep, $1, $2; sep=", "}')
     nc=$(echo $CC_CORNERS | wc -w)
-    if [ "$(cat $F/ok/rc)" -ne 0 ]; then bad "fault-cc: the intact MDAC does not pass the settling gate on the nominal steps (exit $(cat $F/ok/rc)): the check cannot tell"
-    elif [ "$(cat $F/cut/rc)" -eq 1 ] && [ "$(grep -c '^settling .* FAIL ' "$F/cut/gate.log")" -eq "$nc" ]; then ok "fault-cc (Cc deleted) caught by the settling gate (<= 0.49 mV, nominal +-0.5 V steps) at $caught; intact: pass"
-    else bad "fault-cc NOT caught at every corner (gate exit $(cat $F/cut/rc); caught at: $caught)"; fi
+    if [ $jorc -ne 0 ] || [ $jcrc -ne 0 ]; then bad "fault-cc: a run gave no settling figure (or the gate disagrees): intact $(echo $jo); Cc deleted $(echo $jc): a fault without figures proves nothing"
+    elif [ "$(cat $F/ok/rc)" -ne 0 ] || [ "$(echo "$jo" | grep -c ' within$')" -ne "$nc" ]; then bad "fault-cc: the intact MDAC does not pass the settling gate on the nominal steps (exit $(cat $F/ok/rc); $(echo $jo)): the check cannot tell"
+    elif [ "$(cat $F/cut/rc)" -eq 1 ] && [ "$(echo "$jc" | grep -c ' past$')" -eq "$nc" ]; then ok "fault-cc (Cc deleted) caught by the settling gate (<= 0.49 mV, nominal +-0.5 V steps) on measured figures at $caught; intact: pass ($(echo "$jo" | awk '{printf "%s%s %s mV", sep, $1, $2; sep=", "}'))"
+    else bad "fault-cc NOT caught at every corner (gate exit $(cat $F/cut/rc); figures: $(echo $jc))"; fi
 fi
 
 echo "== 8 planted fault: a wide metal3 wire 0.235 um from its neighbour (M3.e 0.24, rule - 5 nm) -> make drc (KLayout and Magic)"
-# OTA_FAULT=m3space widens e2's channel wire to 0.465 um at 0.235 um from e1 (below the NWell). The gate must
-# fail and both decks' reports must be printed (DESIGN.md "DRC: two decks"). The other DRC cases are in
-# tests/suite_drc.sh.
+# tests/faults/fault-drc-m3e-space.patch widens e2's channel wire to 0.465 um at 0.235 um from e1 (below
+# the NWell), in a copy of the project where make drc runs. The gate must fail on a deck's M3.e report
+# and both decks' reports must be printed (DESIGN.md "DRC: two decks"); a deck that gives no report
+# fails the test. The other DRC cases are in tests/suite_drc.sh.
 F=$R/fault-drc
-OTA_FAULT=m3space make -s R="$F" drc > "$F.out" 2>&1; rc=$?; grep -E "^(DRC|MAGIC_DRC|  )" "$F.out"
+if ! o=$(fault_copy fault-drc-m3e-space "$F-src"); then bad "fault-drc: $o"; else
+make -s -C "$F-src" R="$F" drc > "$F.out" 2>&1; rc=$?; grep -E "^(DRC|MAGIC_DRC|  )" "$F.out"
 kn=$(sed -n 's/^DRC ota: \([0-9]*\) violations.*/\1/p' "$F.out"); mn=$(sed -n 's/^MAGIC_DRC ota: \([0-9]*\) violations.*/\1/p' "$F.out")
 if [ -z "$kn" ] || [ -z "$mn" ]; then tail -5 "$F.out"; bad "fault-drc: a deck's report is missing (KLayout '${kn}', Magic '${mn}', make drc exit $rc)"
 elif ke=$(awk '/^DRC ota:/{s=1;next} /^MAGIC_DRC/{s=0} s && /^  M3\.e:/{print $2}' "$F.out"); \
@@ -179,14 +220,19 @@ elif ke=$(awk '/^DRC ota:/{s=1;next} /^MAGIC_DRC/{s=0} s && /^  M3\.e:/{print $2
      [ $rc -ne 0 ] && grep -q "^DRC-GATE ota: FAILED" "$F.out" && [ $(( ${ke:-0} + ${me:-0} )) -gt 0 ]; then
     ok "fault-drc (M3.e space 0.235 um, 5 nm under 0.24) caught by the DRC gate: M3.e from KLayout ${ke:-0} (of $kn), Magic ${me:-0} (of $mn)"
 else tail -5 "$F.out"; bad "fault-drc NOT caught (make drc exit $rc; KLayout $kn, Magic $mn)"; fi
+fi
 
-echo "== 9 planted fault: the x1 net opened in the layout (its metal4 trunk cut) -> make lvs (KLayout and netgen)"
-# the other LVS cases (pin swaps, short, device parameters, bad input) are in tests/suite_lvs.sh
+echo "== 9 planted fault: the x1 net opened in the layout (its metal4 trunk cut) -> make lvs (KLayout flat and deep, netgen)"
+# tests/faults/fault-lvs-open-x1.patch, in a copy of the project where make lvs runs; caught only by
+# both tools' mismatch reports (a tool failure is not a catch). The other LVS cases (pin swaps, pin
+# order, short, flat-mode labels, device parameters, bad input) are in tests/suite_lvs.sh.
 F=$R/fault-lvs
-OTA_FAULT=open make -s R="$F" lvs > "$F.out" 2>&1; rc=$?; grep -E "^(LVS|circuit|  ota|  netgen)" "$F.out" | head -8
-if [ $rc -ne 0 ] && grep -q "^LVS ota: MISMATCH" "$F.out" && grep -q "^LVS-netgen ota: MISMATCH" "$F.out" \
-   && grep -q "^LVS ota: FAILED (KLayout exit 1, netgen exit 1)" "$F.out"; then ok "fault-lvs caught by both LVS tools (KLayout and netgen mismatch; make lvs fails)"
+if ! o=$(fault_copy fault-lvs-open-x1 "$F-src"); then bad "fault-lvs: $o"; else
+make -s -C "$F-src" R="$F" lvs > "$F.out" 2>&1; rc=$?; grep -E "^(LVS|circuit|  ota|  netgen)" "$F.out" | head -8
+if [ $rc -ne 0 ] && grep -q "^LVS ota: MISMATCH (flat: mismatch, deep: mismatch)" "$F.out" && grep -q "^LVS-netgen ota: MISMATCH" "$F.out" \
+   && grep -q "^LVS ota: FAILED (KLayout exit 1, netgen exit 1)" "$F.out"; then ok "fault-lvs caught by both LVS tools (KLayout mismatch in flat and deep mode, netgen mismatch; make lvs fails)"
 else tail -5 "$F.out"; bad "fault-lvs NOT caught by both tools (make lvs exit $rc)"; fi
+fi
 
 echo "== 10 no kit: each wrapper must say nokit and fail"
 nk=0
@@ -202,6 +248,18 @@ done
 o=$(PDK_ROOT=$R/no-such-kit TESTS_RUN=$R/nokit-runner bash tests/run.sh 2>&1); rc=$?
 if [ $rc -ne 0 ] && echo "$o" | grep -q "^nokit signoff"; then nk=$((nk+1)); else echo "   tests/run.sh without kit: exit $rc"; fi
 [ $nk -eq 10 ] && ok "nokit: 9 wrappers and the test runner say nokit and fail" || bad "nokit: only $nk of 10 said nokit and failed"
+
+echo "== 10b shared cases (../shared/cases/CASE/run.sh, run from the repository's root: exit 0 = PASS)"
+# cases written from the checking side, kept beside the repository; each prints its verdict
+SHARED_CASES="c-lvs-flat c-lvs-header-swap"
+for c in $SHARED_CASES; do
+    f=../shared/cases/$c/run.sh
+    if [ ! -f "$f" ]; then bad "shared case $c: $f not found"; continue; fi
+    bash "$f" > "$R/shared-$c.log" 2>&1 < /dev/null; rc=$?
+    sed 's/^/   /' "$R/shared-$c.log" | tail -6
+    if [ $rc -eq 0 ]; then ok "shared case $c: $(tail -1 "$R/shared-$c.log" | cut -c1-160)"
+    else bad "shared case $c: exit $rc: $(tail -1 "$R/shared-$c.log" | cut -c1-160)"; fi
+done
 
 echo "== 11 suites"
 run_suites

@@ -1,9 +1,11 @@
 #!/usr/bin/env bash
 # suite_layout.sh RUNDIR -- the OTA layout (ota/layout/ota_layout.tcl) against what a layout engineer
 # expects, proved on the GDS, and the checkers on cases just past and at their limits:
-#  A  layouts built once each (make R=RUNDIR/lay-VARIANT layout, in parallel): the unchanged OTA and the
-#     OTA_FAULT variants nodummy (an end dummy of the input pair left out), noring (the input pair's
-#     guard ring left out), ringgap (a 1 um gap in the outer guard ring).
+#  A  layouts built once each (make R=RUNDIR/lay-VARIANT layout, in parallel): the unchanged OTA and
+#     three planted faults, each a patch applied to a copy of the project (tests/faults/lib.sh; a patch
+#     that does not apply fails): fault-layout-no-dummy (an end dummy of the input pair left out),
+#     fault-layout-no-ring (the input pair's guard ring left out), fault-layout-ring-gap (a 1 um gap in
+#     the outer guard ring). A fault is caught only by its own FAIL message on a layout that was built.
 #  B  flow/layout_check.py: the good layout passes (rings closed and tied, every device inside the
 #     outer ring, the input pair alone in its ring, a dummy at both ends of each of its rows); each
 #     fault fails with its own message; bad input (missing GDS, no such cell) exits 2; no kit: nokit.
@@ -11,7 +13,7 @@
 #     (input pair ng not a multiple of 4, a PMOS finger above 10 um, w/ng off the grid, a twin of
 #     another size, a finger below the kit minimum, a cap_cmim just above 30 um on a side (its TopMetal1
 #     plate would need slots: no DRC rule is waived), bias strings of unequal length, a dummy block
-#     that differs from the dummies drawn) and on an unknown OTA_FAULT; caps of exactly 30 um build.
+#     that differs from the dummies drawn); caps of exactly 30 um build.
 #     The edited values are derived from the current ota/ota.spice (its finger counts).
 #  D  DRC of the good layout: both decks clean (make drc), nothing waived.
 #  E  net-pair capacitance (flow/net_caps.tcl) of the good layout's C extraction (flow/extract.sh):
@@ -35,11 +37,22 @@ pass() { echo "PASS layout $*"; }
 fail() { echo "FAIL layout $*"; nf=$((nf+1)); }
 
 # ---------------------------------------------------------------- A: layouts
+. tests/faults/lib.sh
 VARS="base nodummy noring ringgap"
-for v in $VARS; do echo $v; done | xargs -P "$J" -I{} bash -c '
-    v={}; f=$v; [ $v = base ] && f=
-    rm -rf "'"$run"'/lay-$v"
-    OTA_FAULT=$f make -s R="'"$run"'/lay-$v" layout > "'"$run"'/lay-$v.log" 2>&1 || echo "layout $v failed" >> "'"$run"'/lay-$v.log"'
+declare -A FAULT=([nodummy]=fault-layout-no-dummy [noring]=fault-layout-no-ring [ringgap]=fault-layout-ring-gap)
+jobs=$run/build-jobs.txt; : > "$jobs"
+for v in $VARS; do
+    rm -rf "$run/lay-$v" "$run/lay-$v.log"
+    src=$repo
+    if [ $v != base ]; then
+        src=$run/src-$v
+        if ! o=$(fault_copy "${FAULT[$v]}" "$src"); then echo "$o" > "$run/lay-$v.log"; echo "layout $v failed: patch" >> "$run/lay-$v.log"; continue; fi
+    fi
+    echo "$v $src" >> "$jobs"
+done
+xargs -P "$J" -L1 bash -c '
+    v=$0; src=$1
+    make -s -C "$src" R="'"$run"'/lay-$v" layout > "'"$run"'/lay-$v.log" 2>&1 || echo "layout $v failed" >> "'"$run"'/lay-$v.log"' < "$jobs"
 for v in $VARS; do
     g=$run/lay-$v/layout/ota.gds
     if [ -s "$g" ] && ! grep -q "failed" "$run/lay-$v.log"; then
@@ -109,10 +122,6 @@ cap_at|build|/^XCAB[12] /s/w=[0-9.]*u l=[0-9.]*u/w=30u l=30u/;/^XCC[12][AB] /s/w
 string|stop|/^XRAN[0-9]* .* g8n /d|the bias strings differ in length
 dummies|stop|/^XMD5 /d|the dummy block does not match the dummies this layout draws \([0-9]+ expected, [0-9]+ in the netlist\)
 EOF
-d=$run/sizes/fault; mkdir -p "$d"
-(cd "$d" && OTA_FAULT=nosuch OUT_GDS=ota.gds $MAGIC "$repo/ota/layout/ota_layout.tcl" > layout.log 2>&1 < /dev/null); rc=$?
-if [ $rc -ne 0 ] && grep -q "unknown OTA_FAULT 'nosuch' (known: " "$d/layout.log"; then pass "unknown OTA_FAULT: stopped, exit $rc: $(grep -m1 unknown "$d/layout.log" | cut -c1-140)"
-else fail "unknown OTA_FAULT: exit $rc: $(tail -1 "$d/layout.log")"; fi
 
 # ---------------------------------------------------------------- D: DRC
 o=$(make -s R="$run/lay-base" drc DRC_MP="${DRC_MP:-2}" 2>&1); rc=$?

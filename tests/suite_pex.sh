@@ -241,9 +241,14 @@ tclsh flow/rc_reduce.tcl tests/cases/pex/reduce_cap.spice "$RD/cap.spice" 2 > "$
 nb1=$(grep -v '^\*' "$RD/cap.spice" | grep -c 'b\.n1\|a\.n1'); ct=$(awk '/^C/{s+=$4} END{printf "%.6g", s*1e15}' "$RD/cap.spice"); c3=$(awk '/^C/ && (($2=="a.t1" && $3=="b.t1") || ($2=="b.t1" && $3=="a.t1")){print $4}' "$RD/cap.spice")
 if [ $rc -eq 0 ] && [ "$nb1" = 0 ] && [ "$ct" = 3 ] && [ "$c3" = 5e-16 ]; then say PASS "rc_reduce: coupled series nodes: none left on a removed node, C a.t1-b.t1 $c3 F, total $ct fF kept"
 else say FAIL "rc_reduce coupled series nodes: exit $rc, removed-node references $nb1, total C '$ct' fF (expected 3), a.t1-b.t1 '$c3' (expected 5e-16)"; fi
-o=$(RC_REDUCE_FAULT=nopartner tclsh flow/rc_reduce.tcl tests/cases/pex/reduce_cap.spice "$RD/cap2.spice" 2 2>&1); rc=$?
-if [ $rc -eq 2 ] && echo "$o" | grep -q "left held only by capacitors (e.g. b.n1)"; then say PASS "rc_reduce with the pass rule left out (RC_REDUCE_FAULT=nopartner): the floating node is caught: $o"
-else say FAIL "rc_reduce nopartner: expected exit 2 naming b.n1: exit $rc: $o"; fi
+# planted: the pass rule left out (tests/faults/fault-pex-reduce-nopartner.patch on a copy of flow/): the
+# check for nodes held only by capacitors must stop it (exit 2 naming b.n1; a crash is not a catch)
+. tests/faults/lib.sh
+if o=$(fault_copy fault-pex-reduce-nopartner "$RD/src-nopartner" flow); then
+    o=$(tclsh "$RD/src-nopartner/flow/rc_reduce.tcl" tests/cases/pex/reduce_cap.spice "$RD/cap2.spice" 2 2>&1); rc=$?
+    if [ $rc -eq 2 ] && echo "$o" | grep -q "left held only by capacitors (e.g. b.n1)"; then say PASS "rc_reduce with the pass rule left out (fault-pex-reduce-nopartner.patch): the floating node is caught: $o"
+    else say FAIL "rc_reduce nopartner: expected exit 2 naming b.n1: exit $rc: $o"; fi
+else say FAIL "rc_reduce nopartner: $o"; fi
 # on the OTA: every device line kept, every net's total C kept
 tclsh flow/rc_reduce.tcl "$NET" "$RD/ota.spice" 2 > "$RD/ota.log" 2>&1
 n0=$(grep -c '^X' "$NET"); n1=$(grep -c '^X' "$RD/ota.spice")

@@ -3,15 +3,10 @@
 # number of units of the class-AB bias strings RAP/RAN).
 # Run in a fresh run folder (the Makefile's `layout` target does):
 #   OUT_GDS=ota.gds magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc ota_layout.tcl
-# Env: OUT_GDS (default ota.gds); OTA_SPICE (default ota/ota.spice next to this folder); OTA_FAULT, a
-# planted fault for the tests (on a copy, own run folder):
-#   m3space  e2's channel wire widened to 0.465 um at 0.235 um from e1 (M3.e 0.24: the DRC gate fails)
-#   open     the x1 trunk cut (LVS fails in both tools)
-#   swap_in  INP/INN pin labels on each other's shapes    swap_out  the same for OUTP/OUTN
-#   short    a 0.2 um metal3 strip bridges the x1 and tail straps of the input pair
-#   nodummy  the input pair's left end dummy (row IP1) left out      (flow/layout_check.py fails)
-#   noring   the input pair's ntap guard ring left out                (flow/layout_check.py fails)
-#   ringgap  a 1 um gap cut in the outer ptap guard ring              (flow/layout_check.py fails)
+# Env: OUT_GDS (default ota.gds); OTA_SPICE (default ota/ota.spice next to this folder).
+# The GDS holds the top cell's labels only (pins and net names): the generator labels inside the leaf
+# cells are removed when it is written (flow/layout_lib.tcl ll::write_gds).
+# The tests' planted layout faults are patches to a copy of this script (tests/faults/*.patch).
 # A size it cannot draw stops it with the device and the value (exit 1): finger width w/ng off the
 # 5 nm grid, below the kit minimum or 0.5 um, a PMOS finger above 10 um, an ng that does not split into
 # the pattern of its row (input pair: common centroid over 2 rows of 2-finger units), a cap_cmim above
@@ -65,13 +60,6 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. flow layout_lib.tcl]
 set out_gds [expr {[info exists env(OUT_GDS)] && $env(OUT_GDS) ne "" ? $env(OUT_GDS) : "ota.gds"}]
 set spice [expr {[info exists env(OTA_SPICE)] && $env(OTA_SPICE) ne "" ? $env(OTA_SPICE) : [file join $here .. ota.spice]}]
-set fault [expr {[info exists env(OTA_FAULT)] ? $env(OTA_FAULT) : ""}]
-set faults {m3space open swap_in swap_out short nodummy noring ringgap}
-if {$fault ne "" && $fault ni $faults} {
-    puts "ota_layout: ERROR unknown OTA_FAULT '$fault' (known: [join $faults {, }])"
-    flush stdout
-    exit 2
-}
 if {[catch {
 # ---------------------------------------------------------------- 1. the netlist and its sizes
 proc fail {msg} { error "ota_layout: $msg" }
@@ -336,8 +324,6 @@ close $fh
 if {[lsort $want] ne [lsort $have]} {
     fail "$spice: the dummy block does not match the dummies this layout draws ([llength $want] expected, [llength $have] in the netlist). Replace the lines between '* ---- dummies (layout): begin' and '... end' by [file normalize dummies.spice]:\n[join $lines \n]"
 }
-# planted fault nodummy: the input pair's left end dummy left out (the check above used the full plan)
-if {$fault eq "nodummy"} { dict set seqs IP1 [lrange [dict get $seqs IP1] 2 end] }
 ll::start ota
 proc geom {r x0 yc} { return [ll::row_geom [dict get $::type $r] $x0 $yc [dict get $::seqs $r] [dict get $::opts $r]] }
 proc width {r} { return [ll::seq_width [dict get $::seqs $r]] }
@@ -398,8 +384,8 @@ set xcn [expr {$ip_x + 1.2 + 4.6 + $cnpw/2.0}]
 set ntap_bot [expr {min($ip_bot, $ycn - $cnpl/2.0 - 0.4) - 0.5}]
 set nw_bot [expr {$ntap_bot - $RW - 0.5}]
 # channel C1 (e1, e2 across), then the NMOS region in its ptap ring
-# (0.7 um pitch: 0.32 um between the e1 and e2 wires, so that the m3space fault's widened e2 misses
-# only M3.e, the wide-line space, by 5 nm)
+# (0.7 um pitch: 0.32 um between the e1 and e2 wires, so that the planted DRC fault's widened e2,
+# tests/faults/fault-drc-m3e-space.patch, misses only M3.e, the wide-line space, by 5 nm)
 set c1 [list [expr {$nw_bot - 1.0}] [expr {$nw_bot - 1.7}] [expr {$nw_bot - 2.4}]]
 set ptn_top [expr {[lindex $c1 end] - 1.0}]
 set y [expr {$ptn_top - $RW - 0.5}]
@@ -993,16 +979,12 @@ set xnw [expr {$Xc + 0.5 + $RW + 0.5}]
 ll::rect nwell [expr {-$xnw}] $nw_bot $xnw $nw_top
 set rings {}
 lappend rings [list ntap VDD [expr {-($Xc+0.5+$RW)}] [expr {$ntap_bot-$RW}] [expr {$Xc+0.5+$RW}] $ntap_top]
-if {$fault ne "noring"} {
-    lappend rings [list ntap VDD [expr {-$ip_x}] $ip_bot $ip_x $ip_top]
-}
+lappend rings [list ntap VDD [expr {-$ip_x}] $ip_bot $ip_x $ip_top]
 lappend rings [list ptap VSS [expr {-($Xc+0.5+$RW)}] $ptn_bot [expr {$Xc+0.5+$RW}] $ptn_top]
-set gap {}
-if {$fault eq "ringgap"} { set gap [list bot [expr {-$Xc/2.0}] 1.0] }
-lappend rings [list ptap VSS [expr {-$Xh}] $y_bot $Xh $y_edge $gap]
+lappend rings [list ptap VSS [expr {-$Xh}] $y_bot $Xh $y_edge]
 foreach r $rings {
-    lassign $r t n a b c d g
-    ll::tap_ring $t $n $a $b $c $d $RW $g
+    lassign $r t n a b c d
+    ll::tap_ring $t $n $a $b $c $d $RW
 }
 # the input pair's end dummies: outer column tied on metal1 to the guard ring beside it (VDD)
 foreach r {IP1 IP2} {
@@ -1080,10 +1062,10 @@ proc ring_stacks {net x1 y1 x2 y2 rw pitch} {
     return $n
 }
 foreach r $rings {
-    lassign $r t n a b c d g
+    lassign $r t n a b c d
     incr nst [ring_stacks $n $a $b $c $d $RW 2.0]
 }
-# ---------------------------------------------------------------- 7. pins, net labels, planted faults
+# ---------------------------------------------------------------- 7. pins, net labels
 proc label_at {net layer x y} { ll::setbox $x $y $x $y; label $net c $layer }
 set pinr [dict create \
     VDD   [list metal5 [expr {-$xnw}] [expr {$y_edge-2.0}] $xnw $y_edge] \
@@ -1096,13 +1078,11 @@ set pinr [dict create \
     RST   [list metal4 -0.15 [expr {$y_edge-1.0}] 0.15 $y_edge]]
 # the IBIAS wire reaches the left edge
 ll::hwire IBIAS metal3 $yib [expr {-$Xh}] [expr {-$Xh+1.0}]
-# planted faults swap_in / swap_out: a pin's label goes on its twin's shape (same port index)
-set onshape [dict create VDD VDD VSS VSS INP INP INN INN OUTP OUTP OUTN OUTN IBIAS IBIAS RST RST]
-if {$fault eq "swap_in"}  { dict set onshape INP INN; dict set onshape INN INP }
-if {$fault eq "swap_out"} { dict set onshape OUTP OUTN; dict set onshape OUTN OUTP }
+# the port index sets the .subckt pin order of the extracted layout (held against the schematic's by
+# make lvs, flow/lvs_netgen_check.tcl)
 set idx 1
 foreach p {VDD VSS INP INN OUTP OUTN IBIAS RST} {
-    ll::pin $p {*}[dict get $pinr [dict get $onshape $p]] $idx
+    ll::pin $p {*}[dict get $pinr $p] $idx
     incr idx
 }
 # internal nets named for extraction and the net-pair check (twins at mirror positions)
@@ -1123,28 +1103,6 @@ label_at g8n metal4 [expr {-$xg8}] [expr {([lindex $sw_tracks 0]+$y8)/2.0}]
 foreach {c n} {CC1A z1 CC2A z2} {
     lassign [dict get $capx $c] xm ym xp yp
     label_at $n metal4 $xp [expr {$yp + 0.5}]
-}
-switch -- $fault {
-    m3space {
-        # e2's channel wire widened by 0.085 um towards e1 where both run: 0.465 um (a wide line) at
-        # 0.235 um from e1 (0.38 um): M3.e (0.24 um beside a line wider than 0.39 um) missed by 5 nm;
-        # both decks flag a wide line beside a narrow one (DESIGN.md "DRC: two decks")
-        set a [expr {max(min($xj11,$xe1), min($xj7,-$xj7))+0.3}]; set b [expr {min(max($xj11,$xe1), max(-$xj7,$xe2))-0.3}]
-        if {$b - $a < 2.0} { fail "m3space fault: e1 and e2 run side by side for less than 2 um" }
-        set s [expr {$ye1 > $ye2 ? 1 : -1}]
-        ll::rect metal3 $a [expr {$ye2 + $s*0.19}] $b [expr {$ye2 + $s*0.275}]
-    }
-    open {
-        # x1 trunk cut (1 um) between the input pair and the second stage
-        set yc [expr {($nw_bot + [lindex $c1 0])/2.0}]
-        ll::erase_rect metal4 [expr {$xx1-0.3}] [expr {$yc-0.5}] [expr {$xx1+0.3}] [expr {$yc+0.5}]
-    }
-    short {
-        # a 0.2 um metal3 strip bridges the adjacent x1 and tail straps of IP1
-        set y1 [lindex [tys IP1 x1] end]; set y2 [lindex [tys IP1 tail] 0]
-        set xm [expr {$xx1 + 1.0}]
-        ll::rect metal3 [expr {$xm-0.1}] [expr {min($y1,$y2)}] [expr {$xm+0.1}] [expr {max($y1,$y2)}]
-    }
 }
 # ---------------------------------------------------------------- 9. check and write
 select top cell

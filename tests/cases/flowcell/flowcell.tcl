@@ -1,14 +1,13 @@
 # flowcell.tcl -- tiny test cell for the sign-off flow scripts, drawn with flow/layout_lib.tcl.
 # Run (in a fresh run folder):
 #   PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc flowcell.tcl
-# Env: FLOW_DIR (the repo's flow/), FLOWCELL_GDS (output GDS, default flowcell.gds),
-#      FLOWCELL_VARIANT: ok (default) | open (one OUT wire left out) | narrow (an M3 space narrowed).
+# Env: FLOW_DIR (the repo's flow/), FLOWCELL_GDS (output GDS, default flowcell.gds).
+# The faulty variants (OUT opened, an M3 space narrowed) are patches to a copy of this file
+# (tests/faults/fault-flowcell-*.patch), applied by run.sh.
 # Circuit (flowcell.spice): inverter MN/MP (IN -> OUT), rppd R1 A->IN, cap_cmim C1 OUT->VSS.
 if {[catch {
     source [file join $env(FLOW_DIR) layout_lib.tcl]
     set gds [expr {[info exists env(FLOWCELL_GDS)] ? $env(FLOWCELL_GDS) : "flowcell.gds"}]
-    set variant [expr {[info exists env(FLOWCELL_VARIANT)] ? $env(FLOWCELL_VARIANT) : "ok"}]
-    if {$variant ni {ok open narrow}} {error "FLOWCELL_VARIANT must be ok, open or narrow"}
 
     ll::start flowcell
     ll::place MN sg13_lv_nmos 0 0   {w 1 l 0.13 nf 2 m 1 guard 1 conn_gates 1}
@@ -41,13 +40,7 @@ if {[catch {
     ll::wire metal3 0.2 $xd0 $yd0 $xd0 $yb
     ll::wire metal3 0.2 $xd2 $yd2 $xd2 $yb
     ll::wire metal3 0.2 $xd0 $yb $xd2 $yb
-    if {$variant ne "open"} {
-        ll::wire metal3 0.2 $xdp $yb $xdp $ydp
-    }
-    if {$variant eq "narrow"} {
-        # widen the D2 wire towards the S1 wire: M3 space 0.095 um < 0.21 (M3.b)
-        ll::rect metal3 0.2 $yd2 [expr {$xd2-0.1}] $yb
-    }
+    ll::wire metal3 0.2 $xdp $yb $xdp $ydp
     # cap top plate: TopMetal1 strap from the plate to a TopVia1 stack beside the cap
     set xc 2.9; set yc 1.0
     ll::via_stack 3 6 $xc $yc

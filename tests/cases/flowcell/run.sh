@@ -2,7 +2,8 @@
 # run.sh -- end-to-end test of the flow scripts on the tiny cell flowcell:
 # draw (Magic + flow/layout_lib.tcl), DRC (expect 0), spice2cdl + LVS (expect match), C extraction
 # + ngspice OP with the kit's corner libs, then negative checks: LVS must FAIL with one wire left
-# out, DRC must FAIL with a metal space narrowed, scripts must reject bad input.
+# out, DRC must FAIL with a metal space narrowed (planted faults: tests/faults/fault-flowcell-open.patch
+# and fault-flowcell-narrow.patch applied to a copy of this folder), scripts must reject bad input.
 # usage: tests/cases/flowcell/run.sh [RUNDIR]   (default: <repo>/run/flowtest-flowcell, git-ignored)
 # Prints PASS/FAIL per step and "N passed, N failed"; exit 0 only if all pass; 3 + nokit without kit.
 set -u
@@ -18,10 +19,18 @@ npass=0; nfail=0
 step() { # step NAME RESULT(0=pass) DETAIL
     if [ "$2" -eq 0 ]; then echo "PASS $1${3:+: $3}"; npass=$((npass+1)); else echo "FAIL $1${3:+: $3}"; nfail=$((nfail+1)); fi
 }
-draw() { # draw VARIANT -> $run/VARIANT/flowcell.gds
-    local d=$run/$1; mkdir -p "$d"
-    (cd "$d" && FLOW_DIR=$flow FLOWCELL_VARIANT=$1 FLOWCELL_GDS=flowcell.gds PDK=ihp-sg13g2 \
-        magic -dnull -noconsole -rcfile "$rc_file" "$here/flowcell.tcl" > magic.log 2>&1)
+. "$repo/tests/faults/lib.sh"
+draw() { # draw VARIANT -> $run/VARIANT/flowcell.gds; VARIANT ok, or a planted fault: the patch
+         # tests/faults/fault-flowcell-VARIANT.patch applied to a copy of this folder (a patch that does
+         # not apply fails the step)
+    local d=$run/$1 src=$here
+    mkdir -p "$d"
+    if [ "$1" != ok ]; then
+        fault_copy "fault-flowcell-$1" "$run/src-$1" tests/cases/flowcell || return 1
+        src=$run/src-$1/tests/cases/flowcell
+    fi
+    (cd "$d" && FLOW_DIR=$flow FLOWCELL_GDS=flowcell.gds PDK=ihp-sg13g2 \
+        magic -dnull -noconsole -rcfile "$rc_file" "$src/flowcell.tcl" > magic.log 2>&1)
     if grep -q 'technology "minimum"' "$d/magic.log"; then echo "  magic ran with technology minimum (rcfile?)"; return 1; fi
     grep -q "^WROTE flowcell.gds" "$d/magic.log" && [ -s "$d/flowcell.gds" ] && ! grep -q "ERROR" "$d/magic.log"
 }
