@@ -57,8 +57,7 @@ $(R)/netlist/mdac_ota_rc.spice: $(R)/netlist/ota_rc.spice mdac/mdac.spice
 	@mkdir -p $(@D); cat $^ > $@
 
 # ---- layout, DRC, LVS, extraction
-# OTA_FAULT=m3space|open|swap_in|swap_out|short|nodummy|noring|ringgap in the environment plants a CI fault
-# (use with R=<own run folder>)
+# (the tests' planted layout faults are patches applied to a copy of the project: tests/faults/)
 $(R)/layout/$(CELL).gds: ota/layout/ota_layout.tcl flow/layout_lib.tcl ota/$(CELL).spice | kit
 	@rm -rf $(@D); mkdir -p $(@D)
 	cd $(@D) && OUT_GDS=$(CELL).gds $(MAGIC) $(CURDIR)/ota/layout/ota_layout.tcl > layout.log 2>&1 < /dev/null; \
@@ -86,7 +85,8 @@ drc: $(R)/layout/$(CELL).gds
 	  if [ $$k -ne 0 ] || [ $$m -ne 0 ]; then echo "DRC-GATE $(CELL): FAILED (KLayout exit $$k, Magic exit $$m)"; exit 1; fi; \
 	  echo "DRC-GATE $(CELL): clean (KLayout 0, Magic 0)"
 # LVS with two tools, both must match (DESIGN.md "LVS: two tools"): the kit's KLayout deck against
-# the M/C/R reference, then netgen (kit setup) on Magic's extraction against the X-form schematic.
+# the M/C/R reference in its flat mode and in deep mode, then netgen (kit setup) on Magic's extraction
+# against the X-form schematic, with the layout's .subckt pin order held against the schematic's.
 # Both always run; the target fails if either fails.
 lvs: $(R)/layout/$(CELL).gds $(R)/netlist/$(CELL).cdl
 	@flow/lvs.sh $< $(R)/netlist/$(CELL).cdl $(CELL) $(R)/lvs; k=$$?; \

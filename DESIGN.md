@@ -531,7 +531,15 @@ or above 0.45 mV): the nominal steps' settling at tt is 0.36-0.41 mV without mis
 A matched, mirror-symmetric layout drawn by Magic Tcl from the kit's device generators, every size
 read from `ota/ota.spice` (a size it cannot draw stops it, naming the device and the value: finger
 width off grid or above 10 um for PMOS, a finger count that does not fit its row's pattern, a cap
-above 30 um, unequal twins, bias strings of odd length; an unknown `OTA_FAULT` too).
+above 30 um, unequal twins, bias strings of odd length). The script holds no fault switch: the
+tests' planted layout faults are patches to a copy of it (tests/faults/, "Planted faults"). The GDS
+keeps the top cell's labels only: the kit generators label their leaf cells' terminals (C1/C2 on the
+cap_cmim cells, R1/R2 on the rppd cells, on the metal text layers), and an LVS that flattens the
+layout (the kit's KLayout deck in its default flat mode) joins those names to the top nets they touch
+(`C2|INP`, `C1|R1|R2|x1`), so the pins no longer matched; `ll::write_gds` (flow/layout_lib.tcl)
+removes them when the GDS is written. The extraction's rppd head calibration labels each head itself
+("Extraction"). The port index of each pin (`port make`) sets the extracted layout's `.subckt` pin
+order, which `make lvs` holds against the schematic's ("LVS: two tools").
 Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top, VSS at the bottom):
 
     top:   INP RST INN pins; switch row g8p [SAB1] vbp2 [SAB2] g8n
@@ -554,9 +562,11 @@ Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top
   and VDD, away from cms and the outputs; cms beside VDD and OUTP|OUTN, not beside vcmr (the CMFB's
   two inputs). The first order (vcmr, VDD, cms, g3, OUTP|OUTN) coupled g3 to cms by 21.6 fF and to
   each output by 13.4 fF and cost the OTA's extracted CM loop half its margin ("Extraction").
-- Twin nets (flow/net_caps.tcl on a Magic C extraction, limit 5 %): x1/x2 201.3/198.1 fF (1.6 %),
-  z1/z2 14.8/14.6 fF (0.9 %), OUTP/OUTN 181.8/178.2 fF (2.0 %), INP/INN 65.6/65.4 fF (0.3 %),
-  g8p/g8n 46.7/47.1 fF (0.9 %). OUTP/OUTN differ by what lies next to them (M11, the e1 diode, on
+- Twin nets (flow/net_caps.tcl on a flat Magic C extraction, limit 5 %): x1/x2 213.9/210.4 fF
+  (1.6 %), z1/z2 13.1/12.9 fF (1.6 %), OUTP/OUTN 182.4/181.4 fF (0.5 %), INP/INN 66.1/65.4 fF
+  (1.0 %), g8p/g8n 45.3/45.3 fF (0.0 %). The extraction is flattened first (top labels only): the
+  hierarchical one it replaced put 1606 fF in all against the flat 1555 fF, and moved 4 % of z1's C
+  to other nets when the leaf cells lost their generator labels (same geometry). OUTP/OUTN differ by what lies next to them (M11, the e1 diode, on
   the left only; MB6's vbp2 side faces M8N).
 - Supplies: metal5 planes split into straps under 30 um, via3+via4 stacks every 1.2 um on the
   supply straps and via1-via4 stacks on the tap rings; the vbp mirror shares its source strap. The
@@ -568,9 +578,9 @@ Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top
   outer ptap ring (Activ and pSD with Metal1 over it) is one closed ring on VSS and all 362 devices
   lie in its hole; (b) the smallest closed ntap ring around the PMOS fingers gated by INP/INN holds
   the 88 pair fingers and 4 fingers on VDD and nothing else; (c) each of the pair's rows has a
-  dummy (gate on VDD) at both ends. Planted: `OTA_FAULT=nodummy` (a row-end dummy left out),
-  `noring` (the pair's ring left out), `ringgap` (a 1 um gap in the outer ring) each fail it
-  (tests/suite_layout.sh).
+  dummy (gate on VDD) at both ends. Planted (patches, tests/faults/): `fault-layout-no-dummy` (a
+  row-end dummy left out), `fault-layout-no-ring` (the pair's ring left out), `fault-layout-ring-gap`
+  (a 1 um gap in the outer ring) each fail it (tests/suite_layout.sh).
 
 ## Extraction
 
@@ -581,7 +591,10 @@ extresist, recipes 8), post-processed by flow/rc_fix.tcl and reduced by flow/rc_
   spread over the net's nodes in extresist's proportions, and takes the coupling C from that netlist;
   with every R shorted each net's C equals the C-only netlist's (tests/suite_pex.sh).
 - rppd heads: extresist adds the poly-contact resistance that the rppd model already holds (5.0 ohm
-  per head at w = 1 um, 15.0 ohm at w = 0.5 um, measured on each rppd cell extracted alone); rc_fix
+  per head at w = 1 um, 15.0 ohm at w = 0.5 um, measured on each rppd cell extracted alone, from the
+  device terminal to a label that the extraction puts on each head, R1 and R2 at the centre of its
+  poly contacts, on metal1, where the generator had its own: the layout's leaf cells carry no
+  labels, "Layout"); rc_fix
   subtracts it at each rppd terminal and checks, by an ngspice .op with a test current, that every
   rppd's DC resistance between its ends equals the model's within 0.5 ohm (Rz: 850.75 -> 840.75 ohm,
   the model's 840.75).
@@ -608,8 +621,8 @@ extresist, recipes 8), post-processed by flow/rc_fix.tcl and reduced by flow/rc_
   device, floating: on the OTA 10 named nodes (e1, e2, et, g8p, nb, vbp2, ...; vbp2 alone 27 fF of
   coupling to g8p, g8n and RST, in series through the floating node). A node is now removed only
   when none of its capacitor partners changed in the pass (tests/cases/pex/reduce_cap.spice), a
-  check fails the reduction when it leaves a node held only by capacitors (the old rule, kept as
-  RC_REDUCE_FAULT=nopartner, is caught), and integer resistances weigh the moved C as reals (an
+  check fails the reduction when it leaves a node held only by capacitors (the old rule, planted
+  as tests/faults/fault-pex-reduce-nopartner.patch, is caught), and integer resistances weigh the moved C as reals (an
   integer division made them 0 in the test case). The reduced OTA now has 3 693 R and 2 016 C.
 - Floating nodes Magic writes itself (in the C-only netlist too, so the twin-net C includes them):
   each rppd body (54 nodes, 5.4 fF to substrate for a 0.5 x 57.6 um unit, the body C the rppd model
@@ -675,30 +688,50 @@ up to 74 uV to up to 29 uV.
   overshoots less at the hot slow corners (tail current, output stage headroom: the low output
   sits at 0.18-0.19 V during the -0.75 V step's overshoot).
 
-## Planted faults (tests/run.sh, tests/suite_*.sh)
+## Planted faults (tests/faults/, tests/run.sh, tests/suite_*.sh)
 
-- Second stage at half width (M6, M7 and M8 of both sides at half their total width, same finger
-  count): the phase-margin gate (>= 55 deg) must fail; tests/run.sh section 7 names the corners where
-  it does (at the test runner's corners, tt/27, ss.bcs.bcs/85, ff/85).
-- Cc deleted (the four Miller units XCC1A/B, XCC2A/B, in the MDAC): the settling gate fails on the
-  nominal +-0.5 V steps at tt/27, ss/85 and ff/-40 while the intact MDAC passes the same check
-  (section 7b; DRIFT=1000 so that the gate judges the figure).
-- A metal space cut just past its rule: `OTA_FAULT=m3space` widens e2's channel wire to 0.465 um
-  at 0.235 um from e1 (M3.e 0.24 um): both DRC decks report M3.e (section 8).
-- A net opened (`open`: the x1 metal4 trunk cut) and two pins swapped (`swap_in`, `swap_out`): both
-  LVS tools mismatch (section 9, tests/suite_lvs.sh), as does `short`.
-- A dummy removed (`nodummy`), the input pair's guard ring removed (`noring`), a gap in the outer
-  guard ring (`ringgap`): the layout check fails, each with its own message (tests/suite_layout.sh).
-- The layout script refuses an unknown fault name and a size it cannot draw (naming the device and
-  the value); the extraction refuses a GDS without the cell and fails with both counts on a device
-  count that differs from the schematic (tests/suite_pex.sh).
+Each planted fault is a patch, `tests/faults/fault-<check>-<what>.patch`, whose first lines say that it
+is a deliberate test bug, what it breaks and which check must catch it. The product holds no fault
+switch, variable or mode. A test copies the project's sources (`tests/faults/lib.sh`), applies the
+patch there with `patch -p1` (no fuzz: a patch that no longer applies fails the test) and runs make or
+the tool in the copy. A fault counts as caught only on a measured figure past its limit, or on the
+check's own mismatch or violation report: a bench, deck or tool that gives no figure or report fails
+the fault test (a crash proves nothing about the gate).
+
+- `fault-pm-second-stage-half` (M6, M7 and M8 of both sides at half their total width, same finger
+  count): the phase-margin gate (>= 55 deg) must fail on a measured margin, and every corner of the
+  test runner (tt/27, ss.bcs.bcs/85, ff/85, ss.bcs.bcs/-40) must give one; tests/run.sh section 7
+  names the corners and figures where it fails.
+- `fault-settling-cc-deleted` (the four Miller units XCC1A/B, XCC2A/B, in the MDAC): the settling
+  gate fails on the measured figure of the nominal +-0.5 V steps at tt/27, ss/85 and ff/-40 while the
+  intact MDAC passes the same check with a figure at each (section 7b; DRIFT=1000 so that the gate
+  judges the figure).
+- `fault-drc-m3e-space` widens e2's channel wire to 0.465 um at 0.235 um from e1 (M3.e 0.24 um):
+  both DRC decks report M3.e (section 8).
+- `fault-lvs-open-x1` (the x1 metal4 trunk cut), `fault-lvs-swap-inputs` / `-outputs` (two pins'
+  labels swapped), `fault-lvs-short-x1-tail`: both LVS tools mismatch (section 9, tests/suite_lvs.sh).
+  `fault-lvs-flat-generator-labels` (the leaf cells keep the generators' labels): the kit deck fails
+  in flat mode alone, and that fails `make lvs`. `fault-lvs-layout-pin-order` (INN before INP in the
+  layout's port order): the pin-order check fails it.
+- `fault-layout-no-dummy`, `fault-layout-no-ring`, `fault-layout-ring-gap`: the layout check fails,
+  each with its own message (tests/suite_layout.sh).
+- `fault-pex-reduce-nopartner`: the reduction's check for nodes held only by capacitors stops it
+  (tests/suite_pex.sh). `fault-flowcell-open` / `-narrow`: the flow test cell's LVS and DRC fail.
+- The layout script refuses a size it cannot draw (naming the device and the value); the extraction
+  refuses a GDS without the cell and fails with both counts on a device count that differs from the
+  schematic (tests/suite_pex.sh).
 
 ## LVS: two tools
 
 `make lvs` runs both and fails if either fails; both match on the OTA.
 
-- KLayout (`flow/lvs.sh`): the kit's deck (run_lvs.py, deep mode) against
-  the M/C/R reference from `flow/spice2cdl.tcl`. run_lvs.py exits 0 on a
+- KLayout (`flow/lvs.sh`): the kit's deck (run_lvs.py) against the M/C/R
+  reference from `flow/spice2cdl.tcl`, run twice: in the deck's default
+  flat mode (what an integrator's flat run of the block does) and in deep
+  mode; both must match. In flat mode the generators' labels inside the
+  leaf cells used to join the top nets' names and failed the OTA ("Layout":
+  the GDS now keeps the top labels only; a planted patch that keeps them
+  fails flat mode alone, and `make lvs` with it). run_lvs.py exits 0 on a
   mismatch, so `flow/lvsdb_check.py` reads three things and fails on any:
   the cross-reference statuses (anything but Match, including
   MatchWithWarning), the database's log entries (any error or warning;
@@ -727,13 +760,24 @@ up to 74 uV to up to 29 uV.
   drop ng, the wrapper also counts MOS fingers per (model, L) on both
   sides (schematic sum of ng*m against extracted devices): a finger short
   at the same total W fails there.
+- Pin order: neither tool compares it (both match pins by name), and every
+  user of the OTA (the benches, `mdac/mdac.spice`) connects by position. So
+  `flow/lvs_netgen_check.tcl` also holds the layout's `.subckt` pin list
+  (Magic's extraction writes the ports in the order of their `port make`
+  index) against the schematic's `.subckt` line, position by position, and
+  prints both orders on a difference. INP/INN or OUTP/OUTN swapped in the
+  schematic's `.subckt` line alone (device lines unchanged), or INN before
+  INP in the layout's port order, fail `make lvs` (tests/suite_lvs.sh).
 - Measured (tests/suite_lvs.sh): pin swaps in and out, a 0.2 um short, a
-  cut net, a finger short, W, L, cap and rppd +2 %: both tools fail.
+  cut net, a finger short, W, L, cap and rppd +2 %: both tools fail; the
+  generators' labels kept: KLayout's flat mode alone; the pin order
+  swapped (layout or schematic): the pin-order check alone.
   Inside netgen's 1 % (W +0.5 %, +0.01 %, cap area +1.0 %, one chain unit
   +2.1 %): KLayout alone fails them. Finger short at equal W: netgen's
   finger count alone. An equivalent rewrite (the tail device as two
   parallel halves) passes both.
-- Not compared by either: the `.subckt` pin order (recipes 7).
+- Compared by neither tool alone: the `.subckt` pin order (recipes 7); the
+  wrapper's pin-order check above covers it.
 
 ## DRC: two decks
 

@@ -62,7 +62,7 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `mdac/bench/tb_stage_current.sp` | supply current of the clocked stage-1 network with its reference current |
 | `mdac/bench/tb_mc.sp` | one Monte Carlo sample (tt/27, the kit's mismatch sections, fixed SEED): offset, gain error, settling error; `flow/mc_stats.tcl` sums up the seeds |
 | `mdac/bench/xc_*.sp` | second methods for the MDAC figures (noise in a plain-cap network, gain from A0 and beta) |
-| `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators, every size read from `ota/ota.spice`; `OTA_FAULT=m3space|open|swap_in|swap_out|short|nodummy|noring|ringgap` plants the CI faults |
+| `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators, every size read from `ota/ota.spice`; the GDS keeps the top cell's labels only (the generators' leaf-cell labels are removed, so the kit's LVS deck matches in flat and deep mode); its port order is the schematic's pin order (held by `make lvs`) |
 | `flow/layout_check.py` | from the GDS: the guard rings present and closed around their devices, the dummies at the ends of the input pair's rows |
 | `flow/net_caps.tcl` | twin nets (x1/x2, z1/z2, OUTP/OUTN, INP/INN, g8p/g8n) within 5 % of each other's extracted C |
 | `flow/extract.sh`, `flow/rc_fix.tcl`, `flow/rc_reduce.tcl` | Magic extraction: C only, or R+C (extresist; C rescaled, rppd heads removed, deterministic, device counts checked), reduced for transients |
@@ -75,17 +75,26 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `flow/spec_vs_brief.tcl` | holds spec/ against the specification (found through `../shared/reference/INDEX.md` by its title): every binding row's sense, unit and limit (equal to the specification's figure), `spec/corners.tsv` against the kit's corner libraries, the gated views, and `spec/deliverables.tsv` against the unmet list; run by `make gate` |
 | `flow/corner_sweep.tcl` | the corner sweep's reporter: the combination that bounds each row (`$(R)/sweep/bounds.tsv`), the check that spec/corners.tsv gates it, and DESIGN.md's generated figures block |
 | `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `spectab.tcl`, `spec_vs_brief.tcl`, `drc.sh` (KLayout) + `magic_drc.sh` (+ `magic_drc.tcl`, Magic drc(full)), `lvs.sh` (+ `lvsdb_check.py`), `lvs_netgen.sh` (+ `lvs_netgen_check.tcl`), `extract.sh`/`extract.tcl` (modes pex and lvs), `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh` |
-| `tests/run.sh` | the test runner (ends with `N passed, N failed`); `bash tests/run.sh SUITE` runs one suite |
+| `tests/run.sh` | the test runner (ends with `N passed, N failed`); `bash tests/run.sh SUITE` runs one suite; section 10b runs the shared cases `../shared/cases/*/run.sh` |
+| `tests/faults/` | the planted faults, one patch each (`fault-<check>-<what>.patch`, its first lines say it is a deliberate test bug and what must catch it), applied to a copy of the project by `lib.sh`; the product holds no fault switch |
 | `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted corner tables in `spec_vs_brief/`, a tiny deck for the bench-parameter checks in `bench/`) |
-| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, short, open, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures, the unmet list's kinds, cells and worst figures; spec/ against the specification (eased or tightened limits fail), the kit's corners and the deliverables), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults nodummy, noring, ringgap, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
+| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, pin order, short, open, the generators' labels in flat mode, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures, the unmet list's kinds, cells and worst figures; spec/ against the specification (eased or tightened limits fail), the kit's corners and the deliverables), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults no-dummy, no-ring, ring-gap, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
 ## Make targets
 `make layout | drc | lvs | layout-check | net-caps | pex | sim-schematic | sim-ota_rc | sim-mdac | gate | mc | mdac-figures`
 (`make mc MC_N=6`: the short Monte Carlo the tests run; sign-off takes 40 seeds); `CORNERS_SHORT=1` runs
 typical and the bounding corners only (tt/27, ss.bcs.bcs/85, ff/85, ss.bcs.bcs/-40). `make sweep`: every corner-section combination
-(5 MOS x 3 CAP x 3 RES x 3 temperatures, both views) and the combination that bounds each row
-(`flow/corner_sweep.tcl`; fails when spec/corners.tsv lacks one or DESIGN.md's figures block is
-stale); `make figures` rewrites that block. `make xcheck`: the cross-checks. `make signoff` runs
+(5 MOS x 3 CAP x 3 RES x 3 temperatures, both views) for every row with a bench, the OTA's and the
+MDAC's (settling, noise, trim, stage current), and the combination that bounds each row with its
+margin (`flow/corner_sweep.tcl`; fails when spec/corners.tsv lacks one, when a bound past its limit
+is not on spec/unmet.tsv, or when DESIGN.md's figures block is stale); `make figures` rewrites that
+block. Not covered by the sweep (each runs at the gated corners of spec/corners.tsv only): in the
+ota_rc view the settling row and the two trim rows (tb_settle and tb_trim take about 6 min per
+corner each on the OTA's R+C netlist, ~14 CPU-hours each for the 135 combinations; settling already
+misses over that whole view, spec/unmet.tsv settling@ota_rc; the trim rows are swept in the
+schematic view, DESIGN.md "Measured figures, and the corners that bound them"), the Monte Carlo
+rows (40 seeds at tt/27 only), the INL row (no bench) and every row in the extracted view (the
+block is not laid out). `make xcheck`: the cross-checks. `make signoff` runs
 drc, lvs, layout-check, net-caps, sim, gate, mdac-figures-check, xcheck and sweep; `make signoff-short`
 the same without the sweep and the DESIGN.md table checks.
