@@ -198,6 +198,33 @@ foreach c $rcells {
     } e]} {ex_fail 2 "calibration extraction of rppd cell '$c' failed: $e"}
     lappend cal [list rppd $c [file tail $cf]]
 }
+# The plates get the generator's names back (C1 the top plate, at the centre of its contact to
+# TopMetal1; C2 the Metal5 bottom plate, in its margin beside the MIM), so that the netlist names them
+# as before the layout lost its leaf labels (rppd_head_labels above).
+proc cmim_plate_labels {c} {
+    select top cell
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    erase labels
+    foreach {nm lay} {C1 mimcapcontact C2 metal5} {
+        box ${x1}um ${y1}um ${x2}um ${y2}um
+        select clear
+        select area $lay
+        if {[lsearch -exact [lindex [what -list] 0] $lay] < 0} { error "cap_cmim cell '$c': no $lay (plate $nm)" }
+        lassign [select bbox] a b cc d
+        select clear
+        if {$nm eq "C1"} {
+            set x [expr {($a+$cc)/2.0}]; set y [expr {($b+$d)/2.0}]
+            box ${x}um ${y}um ${x}um ${y}um
+            label C1 s -metal6
+        } else {
+            set x [expr {$cc-0.3}]; set y [expr {($b+$d)/2.0}]
+            box ${x}um ${y}um ${x}um ${y}um
+            label C2 s -metal5
+        }
+    }
+}
 # calibration 2: each cap_cmim cell (a leaf cell) alone, C only: its top plate's C to substrate
 # (IHP-Open-PDK issue 802 added the whole MIM C there). `extract do adjust` is needed: without it
 # (e.g. after `extract no all`) Magic 8.3.629 extracts the MIM area as a C1-C2 parasitic (683 fF for
@@ -208,6 +235,7 @@ foreach c $mcells {
     set cf [file join $rundir cal_cmim_$i.spice]
     if {[catch {
         load $c -silent
+        cmim_plate_labels $c
         select top cell
         extract style ngspice()
         extract do adjust

@@ -137,8 +137,10 @@ if flow/extract.sh "$G" ota "$P" > "$run/extract.out" 2>&1; then
     if [ $rc -eq 0 ]; then pass "net caps good layout: $(echo "$o" | tail -1)"; else fail "net caps good layout: exit $rc"; fi
     # planted: x2 made 6 % and 4 % larger than x1 by one extra capacitor to VSS
     c1=$(echo "$o" | awk '$1=="x1"{print $2}'); c2=$(echo "$o" | awk '$1=="x1"{print $4}')
+    # the printed C carry 3 decimals (up to 0.0005 fF off): the at-limit case (5 %) is planted 0.001 fF
+    # under the limit so that the rounding of x1 cannot push it past (5.00 % shown either way)
     for pc in 6 4 5; do
-        add=$(awk -v a="$c1" -v b="$c2" -v p="$pc" 'BEGIN{printf "%.6f", a*(1+p/100) - b}')
+        add=$(awk -v a="$c1" -v b="$c2" -v p="$pc" 'BEGIN{printf "%.6f", a*(1+p/100) - b - (p == 5 ? 0.001 : 0)}')
         sed "s/^\.ends/Cplant x2 VSS ${add}f\n.ends/" "$P/ota_pex.spice" > "$run/planted_$pc.spice"
         o2=$(tclsh flow/net_caps.tcl "$run/planted_$pc.spice"); rc=$?
         line=$(echo "$o2" | awk '$1=="x1"' | sed 's/  */ /g')
