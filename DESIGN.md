@@ -594,7 +594,7 @@ extresist, recipes 8), post-processed by flow/rc_fix.tcl and reduced by flow/rc_
   per head at w = 1 um, 15.0 ohm at w = 0.5 um, measured on each rppd cell extracted alone, from the
   device terminal to a label that the extraction puts on each head, R1 and R2 at the centre of its
   poly contacts, on metal1, where the generator had its own: the layout's leaf cells carry no
-  labels, "Layout"); rc_fix
+  labels, "Layout"; the cap_cmim cells get C1/C2 on their plates likewise); rc_fix
   subtracts it at each rppd terminal and checks, by an ngspice .op with a test current, that every
   rppd's DC resistance between its ends equals the model's within 0.5 ohm (Rz: 850.75 -> 840.75 ohm,
   the model's 840.75).
