@@ -142,6 +142,17 @@ judge() {
     return $rc
 }
 
+# the patch helper itself: on a copy of the sources where one line that a patch edits changed (L of XM6P), the
+# patch must not apply (no fuzz), and it must apply on the unchanged copy
+t=$R/fault-lib; rm -rf "$t"; mkdir -p "$t/ok/tests" "$t/moved/tests"
+for d in ok moved; do cp -r tests/faults "$t/$d/tests/"; cp -r ota "$t/$d/"; done
+sed -i '/^XM6P /s/ l=\([0-9.]*\)u / l=\11u /' "$t/moved/ota/ota.spice"
+(fault_repo=$t/ok; fault_copy fault-pm-second-stage-half "$t/ok-copy" ota) > "$t/ok.out" 2>&1; r1=$?
+(fault_repo=$t/moved; fault_copy fault-pm-second-stage-half "$t/moved-copy" ota) > "$t/moved.out" 2>&1; r2=$?
+if [ $r1 -eq 0 ] && [ $r2 -ne 0 ] && grep -q "does not apply" "$t/moved.out" && ! cmp -s "$t/moved/ota/ota.spice" "$t/ok/ota/ota.spice"; then
+    ok "fault patches: applied to the sources as they are; refused (the test fails) when a line it edits changed: $(cut -c1-120 "$t/moved.out")"
+else bad "fault patches: on the unchanged copy exit $r1, on the changed copy exit $r2: $(cat "$t/ok.out" "$t/moved.out" | tr '\n' ' ' | cut -c1-200)"; fi
+
 echo "== 7 planted fault: OTA second stage (M6, M7, M8) at half width -> phase-margin gate (tests/faults/fault-pm-second-stage-half.patch)"
 F=$R/fault-pm; mkdir -p "$F/sim/schematic"
 if ! o=$(fault_copy fault-pm-second-stage-half "$F/src"); then bad "fault-pm: $o"
@@ -251,14 +262,33 @@ if [ $rc -ne 0 ] && echo "$o" | grep -q "^nokit signoff"; then nk=$((nk+1)); els
 
 echo "== 10b shared cases (../shared/cases/CASE/run.sh, run from the repository's root: exit 0 = PASS)"
 # cases written from the checking side, kept beside the repository; each prints its verdict
-SHARED_CASES="c-lvs-flat c-lvs-header-swap"
-for c in $SHARED_CASES; do
+# A case that measures one row at one corner/view cell (CASE=ROW@VIEW@NAME:TEMP) exits 1 when the row
+# misses there: that passes only while the unmet list holds the cell as a miss (it is printed there with
+# its figure), and exit 0 passes only when the list does not (a stale entry fails); exit 2 always fails.
+SHARED_CASES="c-lvs-flat c-lvs-header-swap c-eased-limit c-settle-corner=settling@schematic@ss.typ.bcs:85"
+for cc in $SHARED_CASES; do
+    c=${cc%%=*}; cell=; [ "$c" != "$cc" ] && cell=${cc#*=}
     f=../shared/cases/$c/run.sh
     if [ ! -f "$f" ]; then bad "shared case $c: $f not found"; continue; fi
     bash "$f" > "$R/shared-$c.log" 2>&1 < /dev/null; rc=$?
     sed 's/^/   /' "$R/shared-$c.log" | tail -6
-    if [ $rc -eq 0 ]; then ok "shared case $c: $(tail -1 "$R/shared-$c.log" | cut -c1-160)"
-    else bad "shared case $c: exit $rc: $(tail -1 "$R/shared-$c.log" | cut -c1-160)"; fi
+    last=$(tail -1 "$R/shared-$c.log" | cut -c1-160)
+    if [ -z "$cell" ]; then
+        if [ $rc -eq 0 ]; then ok "shared case $c: $last"; else bad "shared case $c: exit $rc: $last"; fi
+        continue
+    fi
+    listed=$(tclsh <<TCL
+source flow/spectab.tcl
+regexp {^([^@]+)@([^@]+)@(.+)\$} "$cell" -> id view ct
+set e [spectab::unmet_at [spectab::read_unmet spec/unmet.tsv] \$id \$view \$ct]
+puts [expr {\$e ne "" && [dict get \$e kind] eq "miss" ? [dict get \$e entry] : ""}]
+TCL
+)
+    if [ $rc -eq 1 ] && [ -n "$listed" ]; then ok "shared case $c: the row misses at $cell and the unmet list holds it ($listed): $last"
+    elif [ $rc -eq 0 ] && [ -z "$listed" ]; then ok "shared case $c: the row meets its limit at $cell (not on the unmet list): $last"
+    elif [ $rc -eq 1 ]; then bad "shared case $c: the row misses at $cell and the unmet list does not hold it: $last"
+    elif [ $rc -eq 0 ]; then bad "shared case $c: the row now meets its limit at $cell but the unmet list still holds $listed (stale): $last"
+    else bad "shared case $c: exit $rc (the case did not run): $last"; fi
 done
 
 echo "== 11 suites"
