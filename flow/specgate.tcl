@@ -171,7 +171,7 @@ puts ""
 puts "UNMET ([llength $pend] entries; no release while this list holds one):"
 foreach e $pend {
     dict with e {}
-    set fig ""
+    set fig [expr {[string match *:* $id] && ![regexp {@} $entry] ? "" : " \[this run: no cell of its scope gated\]"}]
     if {[dict exists $escope $entry]} {
         lassign [dict get $escope $entry worst] wv wm wview wct
         set fig [expr {$wv eq "" ? " \[this run: no figure in its scope\]" : " \[this run: worst $wv at $wview $wct, margin $wm\]"}]
