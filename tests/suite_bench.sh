@@ -2,6 +2,8 @@
 # suite_bench: bench parameters and bad stimulus (flow/run_bench.tcl PARAM lines; the MDAC benches'
 # own checks). Each check at its limit must pass and just past it (each side) must fail with a message
 # naming the value. Called as `bash tests/suite_bench.sh RUNDIR`; one PASS/FAIL line per check.
+# Last part (issue 27): the MDAC benches' reductions over steps, codes and samples and their 8 ns time
+# point, on a stand-in MDAC whose residue is known in closed form, with planted faults (tests/faults/).
 set -u
 cd "$(dirname "$0")/.."
 R=${1:-run/tests/suite-bench}; rm -rf "$R"; mkdir -p "$R"
@@ -153,4 +155,85 @@ mv $M/s2/results.tsv $M/s2/results.failed.tsv
 if tclsh flow/mc_stats.tcl $M s 3 $M/st.tsv $M/sum.tsv > $M/f.log 2>&1; then bad "mc_stats: a failed sample passed"; else ok "mc_stats: a failed sample: $(tail -1 $M/f.log)"; fi
 printf 'offset_mv\tnan\nseed\t2\n' > $M/s2/results.tsv
 if tclsh flow/mc_stats.tcl $M s 3 $M/st.tsv $M/sum.tsv > $M/n.log 2>&1; then bad "mc_stats: NaN passed"; else ok "mc_stats: NaN: $(tail -1 $M/n.log)"; fi
+# ---- the benches' own reductions and time points (issue 27), on a stand-in MDAC whose residue is known in
+# closed form (tests/cases/bench/mdac_standin.spice: gain, offset, a 2 ns settling time constant and a
+# 30 ns tail; the hold starts at the middle of the 50 ps P2 edge, 31.025 ns). Each case runs the product's
+# bench and compares every figure with the closed form (errors 1 %, drifts 5 %); the same cases on a copy of
+# the project with one planted fault (tests/faults/*.patch: min for max, 9 ns for 8 ns, signed for |x|, the
+# farther end, the farther code) must differ from it. Unequal inputs, in both orders.
+. tests/faults/lib.sh
+SA=tests/cases/bench/mdac_standin.spice
+S2=$R/sa; mkdir -p $S2
+# sanet NAME PARAMS: a stand-in netlist with its .param line set; prints its path
+sanet() { local f=$S2/$1.spice; shift; sed "s/^\.param sa_eps=.*/.param $*/" $SA > $f; grep -q "^\.param $*\$" $f || { echo "sanet: the .param line was not set" >&2; }; echo $f; }
+# closed forms: lines "key value rel|abs tol"
+# settle RS SEGS EPS OFF A: tb_settle's per-step error at 8 ns, static error and drift, and the three reductions
+cf_settle() { awk -v rs="$1" -v ss="$2" -v eps="$3" -v off="$4" -v a="$5" '
+  function x(t,  d) { d = t - 31.025e-9; return g*(1-exp(-d/2e-9)) + a*g*(1-exp(-d/30e-9)) }
+  BEGIN { n = split(rs, R, ","); em = 0; sm = 0; dm = 0
+    for (k = 1; k <= n; k++) { g = (1+eps)*R[k] + off
+      e = x(39e-9) - x(91e-9); e = (e < 0 ? -e : e)*1000; s = (x(91e-9) - R[k])*1000; d = x(91e-9) - x(71e-9); d = (d < 0 ? -d : d)*1e6
+      printf "err_mv_%d %.8g rel 0.01\nstatic_mv_%d %.8g abs 0.005\ndrift_uv_%d %.8g rel 0.05\n", k-1, e, k-1, s, k-1, d
+      if (e > em) em = e; if ((s < 0 ? -s : s) > sm) sm = (s < 0 ? -s : s); if (d > dm) dm = d }
+    printf "settle_err_mv %.8g rel 0.01\nstatic_err_max_mv %.8g abs 0.005\ndrift_max_uv %.8g rel 0.05\nsteps %d abs 0\n", em, sm, dm, n }'; }
+# trim LO HI C0 CSTAR: 1/G linear (0.25 % per code, crossing 2 at C0) plus a bump zero at the anchors LO, HI that
+# moves the true crossing to CSTAR: the interpolated code round(C0) is one off, its neighbour is the best code
+cf_trim() { awk -v lo="$1" -v hi="$2" -v c0="$3" -v cs="$4" '
+  function G(c,  b) { b = (c >= lo && c <= hi) ? q*(c-lo)*(hi-c) : 0; return 2/(1 + k*(c-c0) + b) }
+  BEGIN { k = 0.0025; q = (c0-cs)*k/((cs-lo)*(hi-cs)); tc = int(c0 + 0.5); nb = (G(tc) > 2) ? tc+1 : tc-1
+    best = ((G(nb)-2)^2 < (G(tc)-2)^2) ? nb : tc; head = (best < 127-best) ? best : 127-best
+    printf "trim_code_needed %.8g abs 0.01\ntrim_code %d abs 0\ntrim_headroom %d abs 0\ngain_err_trimmed_pct %.8g rel 0.01\n", c0, best, head, (G(best)/2-1)*100
+    printf "gain_code0 %.8g rel 1e-4\ngain_code64 %.8g rel 1e-4\ngain_code127 %.8g rel 1e-4\n", G(0), G(64), G(127) }'; }
+# mc OFF: tb_mc's settling error of a sample (the larger of its +0.5 V and -0.5 V steps) and its offset
+cf_mc() { awk -v off="$1" 'BEGIN { e0 = (0.5+off)*exp(-7.975/2); e1 = (0.5-off)*exp(-7.975/2); if (e0 < 0) e0 = -e0; if (e1 < 0) e1 = -e1
+    printf "settle_err_mv %.8g rel 0.01\noffset_mv %.8g abs 0.01\n", (e0 > e1 ? e0 : e1)*1000, off*1000 }'; }
+# sarun DIR TAG DECK NET EXPECT ARGS...: one run; prints "match", "differ: KEY ..." or "failed"
+sarun() { local dir=$1 tag=$2 deck=$3 net=$4 exp=$5; shift 5; local d=$S2/$tag
+    tclsh $dir/flow/run_bench.tcl $dir/$deck $net tt 27 $d "$@" > $d.out 2>&1 || { echo "failed: $(grep -m1 -E 'ERROR|run_bench' $d.out | cut -c1-100)"; return; }
+    awk 'NR==FNR { v[$1] = $2; next } { if (!($1 in v)) { printf "differ: %s missing; ", $1; bad = 1; next }
+        t = ($3 == "rel") ? $4*($2 < 0 ? -$2 : $2) : $4; dd = v[$1] - $2; if (dd < 0) dd = -dd
+        if (dd > t + 1e-12) { printf "differ: %s %s (closed form %s); ", $1, v[$1], $2; bad = 1 } }
+        END { if (!bad) printf "match" }' FS='\t' $d/results.tsv FS=' ' $exp; echo; }
+# the cases: NAME DECK PARAMS | ARGS | closed form
+declare -A CDECK CNET CARGS CEXP CWHAT
+sacase() { CDECK[$1]=$2; CNET[$1]=$(sanet $1 "$3"); CARGS[$1]=$4; CEXP[$1]=$S2/$1.exp; eval "$5" > $S2/$1.exp; CWHAT[$1]=$6; }
+P="sa_k=0 sa_c0=64 sa_q=0 sa_lo=0 sa_hi=64 sa_tf=2n sa_ts=30n"
+sacase settleA mdac/bench/tb_settle.sp "sa_eps=0.01 sa_off=0.002 $P sa_a=1e-4" "RESID=0.5,-0.75 SEGS=1,2" "cf_settle 0.5,-0.75 1,2 0.01 0.002 1e-4" "tb_settle, steps +0.5 V then -0.75 V (the larger error second)"
+sacase settleB mdac/bench/tb_settle.sp "sa_eps=0.01 sa_off=0.002 $P sa_a=1e-4" "RESID=-0.75,0.5 SEGS=2,1" "cf_settle -0.75,0.5 2,1 0.01 0.002 1e-4" "tb_settle, steps -0.75 V then +0.5 V (the larger error first)"
+sacase staticA mdac/bench/tb_settle.sp "sa_eps=0.01 sa_off=-0.004 $P sa_a=1e-4" "RESID=0.5,-0.75 SEGS=1,2" "cf_settle 0.5,-0.75 1,2 0.01 -0.004 1e-4" "tb_settle, the largest static error negative, second"
+sacase staticB mdac/bench/tb_settle.sp "sa_eps=0.01 sa_off=-0.004 $P sa_a=1e-4" "RESID=-0.75,0.5 SEGS=2,1" "cf_settle -0.75,0.5 2,1 0.01 -0.004 1e-4" "tb_settle, the largest static error negative, first"
+sacase trimLow mdac/bench/tb_trim.sp "sa_eps=0 sa_off=0 sa_k=0.0025 sa_c0=40.6 sa_q=$(awk 'BEGIN{printf "%.10g", 0.3*0.0025/(40.3*23.7)}') sa_lo=0 sa_hi=64 sa_tf=2n sa_ts=30n sa_a=0" "" "cf_trim 0 64 40.6 40.3" "tb_trim, calibrated code near the low end (40, headroom 40)"
+sacase trimHigh mdac/bench/tb_trim.sp "sa_eps=0 sa_off=0 sa_k=0.0025 sa_c0=110.6 sa_q=$(awk 'BEGIN{printf "%.10g", 0.3*0.0025/(46.3*16.7)}') sa_lo=64 sa_hi=127 sa_tf=2n sa_ts=30n sa_a=0" "" "cf_trim 64 127 110.6 110.3" "tb_trim, calibrated code near the high end (110, headroom 17)"
+sacase mcPos mdac/bench/tb_mc.sp "sa_eps=0 sa_off=0.01 $P sa_a=0" "SEED=1" "cf_mc 0.01" "tb_mc, the +0.5 V step's error the larger"
+sacase mcNeg mdac/bench/tb_mc.sp "sa_eps=0 sa_off=-0.01 $P sa_a=0" "SEED=1" "cf_mc -0.01" "tb_mc, the -0.5 V step's error the larger"
+for cname in settleA settleB staticA staticB trimLow trimHigh mcPos mcNeg; do
+    r=$(sarun . $cname ${CDECK[$cname]} ${CNET[$cname]} ${CEXP[$cname]} ${CARGS[$cname]})
+    sum=$(awk '{printf "%s%s=%s", s, $1, $2; s=", "}' $S2/$cname/results.tsv 2>/dev/null | cut -c1-230)
+    if [ "$r" = match ]; then ok "stand-in $cname: ${CWHAT[$cname]}: every figure as its closed form ($sum)"; else bad "stand-in $cname: ${CWHAT[$cname]}: $r"; fi
+done
+# mc_stats' worst value (max |x| over the samples) on samples whose largest magnitude is negative, then positive
+mcw() { local dir=$1 tag=$2; shift 2; local M=$S2/mcw-$tag i=0; rm -rf $M; mkdir -p $M
+    for v in "$@"; do i=$((i+1)); mkdir -p $M/s$i; printf 'offset_mv\t%s\nseed\t%s\n' $v $i > $M/s$i/results.tsv; done
+    tclsh $dir/flow/mc_stats.tcl $M s $i $M/st.tsv $M/sum.tsv > $M/log 2>&1 && awk -F'\t' '$1=="offset_mv_worst"{print $2}' $M/sum.tsv; }
+for set in "-5 1 2" "5 -1 -2"; do
+    w=$(mcw . "${set// /_}" $set)
+    if [ "$w" = 5 ]; then ok "mc_stats: samples $set: worst |offset| 5 (the largest magnitude)"; else bad "mc_stats: samples $set: worst '$w', expected 5"; fi
+done
+# the planted faults: each must make every case it names differ from its closed form
+for fc in "fault-settle-min-step:settleA settleB" "fault-settle-9ns:settleA settleB" "fault-mc-9ns:mcPos mcNeg" "fault-settle-static-signed:staticA staticB" \
+          "fault-trim-headroom-far-end:trimLow trimHigh" "fault-trim-neighbour-farther:trimLow trimHigh" "fault-mc-settle-min:mcPos mcNeg"; do
+    fn=${fc%%:*}; F=$R/$fn
+    if ! msg=$(fault_copy $fn $F mdac flow spec); then bad "$fn: $msg"; continue; fi
+    caught=""; missed=""
+    for cname in ${fc#*:}; do
+        r=$(sarun $F $fn-$cname ${CDECK[$cname]} ${CNET[$cname]} ${CEXP[$cname]} ${CARGS[$cname]})
+        if [ "$r" = match ]; then missed="$missed $cname"; else caught="$caught $cname ($(echo "$r" | cut -c1-90))"; fi
+    done
+    if [ -z "$missed" ]; then ok "$fn caught by the stand-in cases:$caught"; else bad "$fn NOT caught by:$missed"; fi
+done
+fn=fault-mc-stats-worst-smaller; F=$R/$fn
+if ! msg=$(fault_copy $fn $F mdac flow spec); then bad "$fn: $msg"; else
+    w1=$(mcw $F f1 -5 1 2); w2=$(mcw $F f2 5 -1 -2)
+    if [ "$w1" != 5 ] && [ "$w2" != 5 ]; then ok "$fn caught: worst '$w1' and '$w2' instead of 5"; else bad "$fn NOT caught: worst '$w1', '$w2'"; fi
+fi
 [ $fails -eq 0 ]

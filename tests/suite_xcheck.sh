@@ -12,6 +12,11 @@
 #  C  the benches' own gates: tb_loop.sp with the old 1e9 ohm DC path (input CM 0.6 V at ff/85) fails
 #     on its input-common-mode check, with the summing nodes 1.95 mV off 0.35 V passes and 2.05 mV
 #     off fails (2 mV limit); xc_gain_dc.sp on an OTA with INP and INN swapped fails on the sign.
+#  D  issue 27's two damaged copies (tests/faults/*.patch, applied to a copy of the project): tb_noise's kT/C
+#     taken single-ended (half the sampled power) and tb_stage_current's row without its 50 uA reference.
+#     The copy's bench runs at the cross-check corners in both views (on part A's netlists) and the copy's
+#     flow/xcheck.tcl holds it against part A's second methods: every pair of the figure it damages must
+#     fail (noise_ktc, noise_total; stage_current), while part A's intact benches pass the same pairs.
 set -u
 cd "$(dirname "$0")/.."
 R=${1:?usage: suite_xcheck.sh RUNDIR}
@@ -127,5 +132,23 @@ if cmp -s ota/bench/xc_outcm_tran.sp "$R/decks/outcm_slow_ramp.sp"; then say FAI
 fi
 awk 'tolower($1)==".subckt" && tolower($2)=="ota" { t=$5; $5=$6; $6=t } {print}' $N/schematic.spice > "$R/decks/ota_swapped_inputs.spice"
 bench gain-dc-swapped-inputs 1 'dc_gain_db|dc_slope' ota/bench/xc_gain_dc.sp "$R/decks/ota_swapped_inputs.spice" tt 27 "INP and INN swapped: DC slope negative"
+
+echo "== D issue 27's damaged copies: the pairs of the figure each damages must fail"
+. tests/faults/lib.sh
+XCC=$(awk '/^XC_CORNERS :=/{$1=$2=""; print}' Makefile)
+for fc in "fault-noise-ktc-single-ended:tb_noise:noise_ktc noise_total" "fault-current-no-reference:tb_stage_current:stage_current"; do
+    fn=${fc%%:*}; rest=${fc#*:}; b=${rest%%:*}; ids=${rest#*:}; F=$R/$fn
+    if ! msg=$(fault_copy $fn $F); then say FAIL "$fn: $msg"; continue; fi
+    for v in schematic ota_rc; do for c in $XCC; do
+        echo "tclsh $F/flow/run_bench.tcl $F/mdac/bench/$b.sp $XR/netlist/mdac_$v.spice ${c%:*} ${c#*:} $F/sim/$v/$b-${c%:*}-${c#*:} > /dev/null 2>&1"
+    done; done | xargs -P "$J" -I{} sh -c "{}"
+    { grep '^#' $F/spec/xcheck.tsv; for id in $ids; do awk -F'\t' -v id=$id '$1==id' $F/spec/xcheck.tsv; done; } > $F/table.tsv
+    tclsh $F/flow/xcheck.tcl $F/table.tsv $F/sim $XR/xcheck "schematic ota_rc" "$XCC" > $F/xcheck.log 2>&1; rc=$?
+    sed 's/^/  /' $F/xcheck.log
+    ne=$(awk -F'\t' '!/^#/ {n += ($2=="*") ? 6 : 3} END {print n+0}' $F/table.tsv)
+    nfl=$(grep -cE ' FAIL \([0-9.e+-]+ x tol\)$' $F/xcheck.log)
+    if [ $rc -eq 1 ] && [ "$nfl" -eq "$ne" ] && [ "$ne" -gt 0 ]; then say PASS "$fn caught by make xcheck's compare: $nfl of $ne pairs ($ids) fail"
+    else say FAIL "$fn: $nfl of $ne pairs ($ids) fail (xcheck exit $rc; see $F/xcheck.log)"; fi
+done
 
 [ $nf -eq 0 ]
