@@ -12,6 +12,8 @@
 #  C  the benches' own gates: tb_loop.sp with the old 1e9 ohm DC path (input CM 0.6 V at ff/85) fails
 #     on its input-common-mode check, with the summing nodes 1.95 mV off 0.35 V passes and 2.05 mV
 #     off fails (2 mV limit); xc_gain_dc.sp on an OTA with INP and INN swapped fails on the sign.
+#  E  the second methods' tools: xcheck_net.tcl chan and sensetree on the MDAC (and a refused instance that
+#     joins VDD to a pin of another name), xc_rss.tcl (3 and 4 give 5; a missing or negative figure fails).
 #  D  issue 27's two damaged copies (tests/faults/*.patch, applied to a copy of the project): tb_noise's kT/C
 #     taken single-ended (half the sampled power) and tb_stage_current's row without its 50 uA reference.
 #     The copy's bench runs at the cross-check corners in both views (on part A's netlists) and the copy's
@@ -132,6 +134,25 @@ if cmp -s ota/bench/xc_outcm_tran.sp "$R/decks/outcm_slow_ramp.sp"; then say FAI
 fi
 awk 'tolower($1)==".subckt" && tolower($2)=="ota" { t=$5; $5=$6; $6=t } {print}' $N/schematic.spice > "$R/decks/ota_swapped_inputs.spice"
 bench gain-dc-swapped-inputs 1 'dc_gain_db|dc_slope' ota/bench/xc_gain_dc.sp "$R/decks/ota_swapped_inputs.spice" tt 27 "INP and INN swapped: DC slope negative"
+
+echo "== E the second methods' netlist transforms and sum (flow/xcheck_net.tcl chan, sensetree; flow/xc_rss.tcl)"
+T=$R/tools; rm -rf $T; mkdir -p $T
+tx() { # WANT(0|1|2) PATTERN WHAT CMD...: exit status and a line of the output
+    local want=$1 pat=$2 what=$3; shift 3; local o; o=$("$@" 2>&1); local rc=$?
+    if [ $rc -eq "$want" ] && echo "$o" | grep -q -- "$pat"; then say PASS "$what: $(rcname $rc) -- $(echo "$o" | grep -m1 -- "$pat" | cut -c1-140)"
+    else say FAIL "$what: exit $rc, expected $want with '$pat': $(echo "$o" | tail -1 | cut -c1-140)"; fi; }
+cat ota/ota.spice mdac/mdac.spice > $T/m.spice
+tx 0 'moved to pin TPP' "chan: the P top-plate switch's VCMI terminal to TPP" tclsh flow/xcheck_net.tcl chan $T/m.spice $T/m1.spice mdac VCMI TPP SUMP
+tx 2 'no MOS of .subckt mdac joins VCMI to OUTP' "chan: no switch between VCMI and OUTP" tclsh flow/xcheck_net.tcl chan $T/m.spice $T/m2.spice mdac VCMI TPX OUTP
+n=$(awk '/^\.subckt mdac /{s=1} s && /^XSTP /{print $4}' $T/m1.spice)
+[ "$n" = TPP ] && say PASS "chan: XSTP now on TPP" || say FAIL "chan: XSTP's terminal is '$n', not TPP"
+tx 0 'behind sense sources in 8 subckt' "sensetree: VDD through the MDAC's hierarchy" tclsh flow/xcheck_net.tcl sensetree $T/m.spice $T/m3.spice mdac VDD ISUM
+sed 's/^XB1A p1b P1 VDD VSS mdac_inv/XB1A p1b VDD P1 VSS mdac_inv/' $T/m.spice > $T/mbad.spice
+tx 2 "joins VDD to pin 'a' of mdac_inv" "sensetree: an instance with VDD on a pin of another name" tclsh flow/xcheck_net.tcl sensetree $T/mbad.spice $T/m4.spice mdac VDD ISUM
+printf 'ha\t3\n' > $T/a.tsv; printf 'hb\t4\n' > $T/b.tsv; printf 'hb\t-4\n' > $T/c.tsv
+tx 0 'tot = 5 ' "xc_rss: 3 and 4 sum in power to 5" tclsh flow/xc_rss.tcl $T/o1 tot $T/a.tsv ha $T/b.tsv hb
+tx 1 'no figure hx' "xc_rss: a missing figure" tclsh flow/xc_rss.tcl $T/o2 tot $T/a.tsv ha $T/b.tsv hx
+tx 1 'is negative' "xc_rss: a negative rms figure" tclsh flow/xc_rss.tcl $T/o3 tot $T/a.tsv ha $T/c.tsv hb
 
 echo "== D issue 27's damaged copies: the pairs of the figure each damages must fail"
 . tests/faults/lib.sh
