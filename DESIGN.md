@@ -873,7 +873,7 @@ figures" above.
 Each figure of the sign-off benches is held against a second bench that
 measures it another way, at tt/27, ff/85 (bounds gain, current and out_cm) and
 ss.bcs.bcs/85 (bounds the differential margin), schematic and ota_rc (the
-MDAC's rows: schematic);
+MDAC's rows: schematic; its kT/C and stage current: both views);
 `flow/xcheck.tcl` compares each pair with the tolerance of its row in
 spec/xcheck.tsv (which also says why), and fails on a missing, NaN or Inf
 figure. Every tolerance fails a factor of 2 and a swapped sign (the suite
@@ -890,6 +890,40 @@ past its tolerance).
 | MDAC settling error (steps +0.5 V and +0.75 V), static error (+0.5 V) | tb_settle | tb_settle itself at reltol 1e-5 (10x tighter) and a 10 ps maximum step (5x smaller), first three steps | 5 %, 5 %, 2 % (schematic) | <= 0.32 %, <= 0.35 %, <= 0.02 % |
 | MDAC hold noise (input referred) as .noise gives it, stage gain | tb_noise: .noise of the MDAC in hold, output density integrated (`noise_hold_dotnoise_uv`; the gated figure weights the leakage's shot noise for the reset, checked inside tb_noise against the shot noise of the measured DC leakage) | xc_noise: the same OTA in a plain cap_cmim network, each switch a resistor of its op gds | 10 %, 0.5 % | see `make xcheck` |
 | MDAC static gain at code 64 | tb_trim: transient slope of the settled residue after 100 ns of sampling | xc_gain: AC in hold, (CS/CF_eff)/(1 + 1/(A0 beta)) with A0 and beta measured, caps from the model formula | 0.2 % (the finite-gain term is 0.7-1.2 %, a factor 2 moves G by >= 0.36 %) | 0.02-0.03 % (0.09 % at ss/-40) |
+| MDAC sampled noise, kT/C (input referred) | tb_noise: sqrt(2 k T Ct)/CS, Ct and CS by AC admittance in the sampling state | xc_ktc: the charge the top-plate switches deliver (their current's .noise density over (2 pi f)^2, integrated 1 MHz-1 THz; each switch's VCMI terminal on its own pin, `xcheck_net.tcl chan`) over CS from the cap models | 16 % (half the power in A: +50 %, double: -22 %) | B +5.9 to +10.6 %, both views (below) |
+| MDAC total noise (the gated figure) | tb_noise: hold (leakage at its reset value) and kT/C summed in power | xc_noise's hold part (its leakage taken out by the closed form of its DC current's shot noise, 2 pi^2 K^2 T at reset) and xc_ktc, summed by `flow/xc_rss.tcl`; schematic (xc_noise reads the OTA's device names) | 8 % (half the kT/C power in A: +13 to +15 %) | B +4.2 to +4.6 % |
+| stage-1 current, with the reference and without | tb_stage_current: average of the supply source's current over the fourth period, plus the reference source's | xc_stage_current: the same period's charge integrated from the sum of every VDD terminal's branch current through the hierarchy (`xcheck_net.tcl sensetree`), plus the current in series with IBIAS, own transient | 0.25 % (the 50 uA reference is 1.7-1.9 %) | <= 0.05 %, both views |
+
+Issue 27: the measured pairs (B - A, A and B), per corner:
+
+| corner | view | kT/C A / B (uV) | total A / B (uV) | stage current A / B (mA) |
+|---|---|---|---|---|
+| tt/27 | schematic | 65.75 / 71.72 (+9.1 %) | 119.57 / 124.53 (+4.2 %) | 2.7417 / 2.7403 (-0.05 %) |
+| ff/85 | schematic | 77.64 / 82.44 (+6.2 %) | 133.60 / 139.72 (+4.6 %) | 2.9229 / 2.9243 (+0.05 %) |
+| ss.bcs.bcs/85 | schematic | 75.03 / 82.96 (+10.6 %) | 135.62 / 141.34 (+4.2 %) | 2.6234 / 2.6239 (+0.02 %) |
+| tt/27 | ota_rc | 66.81 / 72.63 (+8.7 %) | - | 2.7538 / 2.7535 (-0.01 %) |
+| ff/85 | ota_rc | 78.95 / 83.61 (+5.9 %) | - | 2.9296 / 2.9308 (+0.04 %) |
+| ss.bcs.bcs/85 | ota_rc | 76.42 / 84.14 (+10.1 %) | - | 2.6331 / 2.6335 (+0.01 %) |
+
+With the kT/C taken single-ended (half its power) the kT/C pairs read B - A = +50 to +56 % and the
+total pairs +13 to +15 %; with the stage current's 50 uA reference left out the current pairs read
++1.8 to +2.0 %: `make xcheck` fails both (tests/faults/fault-noise-ktc-single-ended.patch,
+fault-current-no-reference.patch; suite xcheck part D).
+Why the sampled charge reads 6-11 % above the formula (both are kept; the gated figure is A): the
+charge is what the kit's models give, the formula assumes each switch's channel noise is 4kT gds. The
+kit's PMOS model scales its channel thermal noise by fnto = 1.85: one transmission gate (the input
+gate's size) at 0.6 V on 5.6 pF leaves 1.44 kT C, its PMOS 1.89 x 4kT gds at vds = 0, its NMOS 1.03 x;
+one NMOS top-plate switch alone leaves 1.04 kT C. The input gates and CF's reset gate carry ~1/3 of
+the sampled charge (the top-plate switches 2/3). The rest is the island's capacitance below 100 MHz,
+where Ct is taken: 5.87 pF at 1 MHz against 5.59 pF at 100 MHz (tt). By the second method the total
+reaches 141.3 uV at ss.bcs.bcs/85 and 139.7 uV at ff/85 in the schematic view (A: 135.6 and 133.6),
+at or over the noise row's 140 uV; ota_rc's A is ~3 uV higher still. The row's measurement is
+"Milestone 1"'s (.noise plus kT/C from Ct); whether the switches' model excess belongs in it is open.
+The benches' own reductions and time points (tb_settle's largest step error, its 8 ns point, the largest
+|static error| and drift; tb_trim's headroom to the nearer end and the code closer to gain 2; tb_mc's
+larger step error and its 8 ns point; mc_stats' largest |x|) are held by tests on a stand-in MDAC whose
+residue is known in closed form (tests/cases/bench/mdac_standin.spice, suite bench), unequal inputs in
+both orders, each with a planted fault in tests/faults/ that the cases must catch.
 
 Issue 7: the loop pairs (xc_loop) are checked in the schematic view only. On the reduced R+C
 netlist (flow/rc_reduce.tcl) the split of e2 at the M7 gates leaves method B no CM loop to measure

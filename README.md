@@ -61,7 +61,7 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `mdac/bench/tb_trim.sp` | static stage gain against the trim code and the code that calibrates it (range check) |
 | `mdac/bench/tb_stage_current.sp` | supply current of the clocked stage-1 network with its reference current |
 | `mdac/bench/tb_mc.sp` | one Monte Carlo sample (tt/27, the kit's mismatch sections, fixed SEED): offset, gain error, settling error; `flow/mc_stats.tcl` sums up the seeds |
-| `mdac/bench/xc_*.sp` | second methods for the MDAC figures (noise in a plain-cap network, gain from A0 and beta) |
+| `mdac/bench/xc_*.sp` | second methods for the MDAC figures (hold noise in a plain-cap network, gain from A0 and beta, kT/C as the charge through the top-plate switches (`xc_ktc`), the stage current as a branch sum of every VDD terminal plus the reference (`xc_stage_current`); the total noise's parts summed by `flow/xc_rss.tcl`) |
 | `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators, every size read from `ota/ota.spice`; the GDS keeps the top cell's labels only (the generators' leaf-cell labels are removed, so the kit's LVS deck matches in flat and deep mode); its port order is the schematic's pin order (held by `make lvs`) |
 | `flow/layout_check.py` | from the GDS: the guard rings present and closed around their devices, the dummies at the ends of the input pair's rows |
 | `flow/net_caps.tcl` | twin nets (x1/x2, z1/z2, OUTP/OUTN, INP/INN, g8p/g8n) within 5 % of each other's extracted C |
@@ -74,10 +74,10 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `flow/specgate.tcl` | the spec gate: every figure against `spec/spec.tsv` (PASS, FAIL, pend-miss, UNBUILT; exit 0 pass, 1 a miss, 2 malformed input: NaN, Inf, impossible figure, bad row or results file), then the unmet list with each entry's worst figure of the run |
 | `flow/spec_vs_brief.tcl` | holds spec/ against the specification (found through `../shared/reference/INDEX.md` by its title): every binding row's sense, unit and limit (equal to the specification's figure), `spec/corners.tsv` against the kit's corner libraries, the gated views, and `spec/deliverables.tsv` against the unmet list; run by `make gate` |
 | `flow/corner_sweep.tcl` | the corner sweep's reporter: the combination that bounds each row (`$(R)/sweep/bounds.tsv`), the check that spec/corners.tsv gates it, and DESIGN.md's generated figures block |
-| `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `spectab.tcl`, `spec_vs_brief.tcl`, `drc.sh` (KLayout) + `magic_drc.sh` (+ `magic_drc.tcl`, Magic drc(full)), `lvs.sh` (+ `lvsdb_check.py`), `lvs_netgen.sh` (+ `lvs_netgen_check.tcl`), `extract.sh`/`extract.tcl` (modes pex and lvs), `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh` |
+| `flow/` | shared flow scripts: `run_bench.tcl`, `specgate.tcl`, `spectab.tcl`, `spec_vs_brief.tcl`, `drc.sh` (KLayout) + `magic_drc.sh` (+ `magic_drc.tcl`, Magic drc(full)), `lvs.sh` (+ `lvsdb_check.py`), `lvs_netgen.sh` (+ `lvs_netgen_check.tcl`), `extract.sh`/`extract.tcl` (modes pex and lvs), `spice2cdl.tcl`, `probe_split.tcl`, `layout_lib.tcl`, `kitcheck.tcl`, `setup.sh`; cross-checks: `xcheck.tcl`, `xcheck_net.tcl` (the second methods' netlists), `xc_rss.tcl` |
 | `tests/run.sh` | the test runner (ends with `N passed, N failed`); `bash tests/run.sh SUITE` runs one suite; section 10b runs the shared cases `../shared/cases/*/run.sh` |
 | `tests/faults/` | the planted faults, one patch each (`fault-<check>-<what>.patch`, its first lines say it is a deliberate test bug and what must catch it), applied to a copy of the project by `lib.sh`; the product holds no fault switch |
-| `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted corner tables in `spec_vs_brief/`, a tiny deck for the bench-parameter checks in `bench/`) |
+| `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted corner tables in `spec_vs_brief/`, a tiny deck for the bench-parameter checks and a stand-in MDAC whose residue is known in closed form, for the benches' reductions and 8 ns point, in `bench/`) |
 | `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, pin order, short, open, the generators' labels in flat mode, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures, the unmet list's kinds, cells and worst figures; spec/ against the specification (eased or tightened limits fail), the kit's corners and the deliverables), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults no-dummy, no-ring, ring-gap, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
