@@ -30,6 +30,14 @@ not judged while the stage has no comparators (its figures print as UNBUILT; the
 settling in the `ota_rc` view, and the cells the corner sweep finds (e.g. settling at ss.typ.bcs/85
 in the schematic view). No release is cut while the list holds an entry.
 
+**Open on the noise row:** the gated figure is the specification's definition, .noise plus kT/C
+(`2 k T Ct / CS^2`, Ct measured). The second method (`mdac/bench/xc_ktc.sp`: the charge the kit's
+switch models actually leave on the summing nodes) reads 6-11 % above the kT/C term, mostly because the
+kit's PMOS model scales its channel thermal noise by 1.85 even at zero drain voltage (thermal
+equilibrium, where a conductance's noise is 4kTG); with that charge the total would be 141.3 uV at
+ss.bcs.bcs/85 and 139.7 uV at ff/85 in the schematic view, at or over the 140 uV row (DESIGN.md
+"Cross-checks").
+
 ## Two commands (fresh machine with the chip image: ngspice, Magic, KLayout, the kit in $PDK_ROOT)
 
     make signoff     # main job: OTA layout -> DRC (KLayout and Magic) -> LVS (KLayout and netgen) ->
