@@ -118,7 +118,7 @@ $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call
 # long-sampling gain (gain_code64_ls, 2 more transients) only where the cross-check reads it (XC_CORNERS).
 # tb_settle and tb_trim in the ota_rc view: DRIFT=1000 uV (the settled value of the OTA's R+C view still
 # moves by up to ~120 uV per 20 ns after the large steps (ff/85): its common-mode loop, DESIGN.md "Extraction"); the
-# figures are printed and the rows held against their limits (pending in that view while they miss)
+# figures are printed and the rows held against their limits (on the unmet list in that view while they miss)
 comma := ,
 # EXT_STEPS_SHORT (the test runner's short form): tb_settle's ota_rc view on the four largest steps only
 # (+-0.75 V inner, -+0.5 V at the full-scale ends), each a minute on the R+C netlist
