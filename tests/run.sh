@@ -29,6 +29,9 @@ R=${TESTS_RUN:-$repo/run/tests}
 XC_R=
 rm -rf "$R"; mkdir -p "$R"
 pass=0; fail=0
+T0=$(date +%s)
+# every section header carries the runner's elapsed wall time (printed only: speed is measured, not asserted)
+hdr() { echo "== $* [$(( $(date +%s) - T0 )) s]"; }
 ok()  { echo "PASS $*"; pass=$((pass+1)); }
 bad() { echo "FAIL $*"; fail=$((fail+1)); }
 
@@ -38,7 +41,7 @@ else for f in tests/suite_*.sh; do [ -f "$f" ] && suites+=("$f"); done; fi
 run_suites() {
     for s in "${suites[@]}"; do
         n=$(basename "$s" .sh); n=${n#suite_}
-        echo "== suite $n ($s)"
+        hdr "suite $n ($s)"
         if [ ! -f "$s" ]; then bad "suite $n: $s not found"; continue; fi
         # the cross-check suite compares in the sign-off's run folder when the sign-off ran (section 6)
         XC_R=$XC_R bash "$s" "$R/suite-$n" > "$R/suite-$n.log" 2>&1; rc=$?
@@ -66,17 +69,17 @@ if [ $# -gt 0 ]; then
     [ $fail -eq 0 ]; exit
 fi
 
-echo "== 1 kit and tools"
+hdr "1 kit and tools"
 if tclsh flow/kitcheck.tcl; then ok "kit: $PDK_ROOT/ihp-sg13g2, ngspice, magic, klayout module"; else bad "kit check"; fi
 
-echo "== 2 flow scripts on the test cell (tests/cases/flowcell)"
+hdr "2 flow scripts on the test cell (tests/cases/flowcell)"
 if bash tests/cases/flowcell/run.sh "$R/flowcell" > "$R/flowcell.log" 2>&1; then
     ok "flowcell: $(tail -1 $R/flowcell.log)"
 else
     sed 's/^/   /' "$R/flowcell.log" | tail -30; bad "flowcell: $(tail -1 $R/flowcell.log)"
 fi
 
-echo "== 3 loop-probe arithmetic (tb_loop.sp formula vs a loop known in closed form)"
+hdr "3 loop-probe arithmetic (tb_loop.sp formula vs a loop known in closed form)"
 mkdir -p "$R/tian"
 dm=$(grep -E '^let (tvd|iwd|tid|tdm) ' ota/bench/tb_loop.sp)
 if [ "$(echo "$dm" | wc -l)" -ne 4 ]; then bad "tian: tb_loop.sp formula lines not found"; else
@@ -88,7 +91,7 @@ if [ "$(echo "$dm" | wc -l)" -ne 4 ]; then bad "tian: tb_loop.sp formula lines n
     else bad "tian: T0 = '$t0', max relative error '$er'"; fi
 fi
 
-echo "== 4 netlist tools on the OTA"
+hdr "4 netlist tools on the OTA"
 mkdir -p "$R/net"
 CCW=$(awk '/^CC_W :=/{print $3}' Makefile)
 # the terminals on OUTP per side: every MOS drain there (M6, M7, M8 and any dummy on it) plus the Cc units
@@ -110,7 +113,7 @@ else ok "spice2cdl: a device outside the allowed list is an error"; fi
 
 # 5 spec gate logic: tests/suite_spec.sh (section 11), with spec/ held against the specification
 
-echo "== 6 sign-off of the OTA and the MDAC network, short form (make signoff-short CORNERS_SHORT=1 MC_N=6 EXT_STEPS_SHORT=1)"
+hdr "6 sign-off of the OTA and the MDAC network, short form (make signoff-short CORNERS_SHORT=1 MC_N=6 EXT_STEPS_SHORT=1)"
 XC_R=$repo/run
 # short form: typical and the bounding corners (Makefile CORNERS_SHORT), both views, the Monte Carlo's
 # first 6 seeds of the sign-off's 40 (same seeds, same numbers); the full `make signoff` is the main job
@@ -153,7 +156,7 @@ if [ $r1 -eq 0 ] && [ $r2 -ne 0 ] && grep -q "does not apply" "$t/moved.out" && 
     ok "fault patches: applied to the sources as they are; refused (the test fails) when a line it edits changed: $(cut -c1-120 "$t/moved.out")"
 else bad "fault patches: on the unchanged copy exit $r1, on the changed copy exit $r2: $(cat "$t/ok.out" "$t/moved.out" | tr '\n' ' ' | cut -c1-200)"; fi
 
-echo "== 7 planted fault: OTA second stage (M6, M7, M8) at half width -> phase-margin gate (tests/faults/fault-pm-second-stage-half.patch)"
+hdr "7 planted fault: OTA second stage (M6, M7, M8) at half width -> phase-margin gate (tests/faults/fault-pm-second-stage-half.patch)"
 F=$R/fault-pm; mkdir -p "$F/sim/schematic"
 if ! o=$(fault_copy fault-pm-second-stage-half "$F/src"); then bad "fault-pm: $o"
 elif nh=$(diff ota/ota.spice "$F/src/ota/ota.spice" | grep -c '^> XM[678][PN] '); [ "$nh" -ne 6 ]; then bad "fault-pm: the patch changed $nh second-stage devices, not 6"
@@ -184,7 +187,7 @@ else
     else bad "fault judge: a corner without a figure was not refused: '$(echo $j1)' (exit $r1); no results: '$(echo $j2)' (exit $r2)"; fi
 fi
 
-echo "== 7b planted fault: Cc (the Miller caps XCC1A/B, XCC2A/B) deleted -> settling gate, in the MDAC (tests/faults/fault-settling-cc-deleted.patch)"
+hdr "7b planted fault: Cc (the Miller caps XCC1A/B, XCC2A/B) deleted -> settling gate, in the MDAC (tests/faults/fault-settling-cc-deleted.patch)"
 # The gate is run here on the settling row alone with an empty pending list (the schematic view, where the
 # row is gated), on the nominal +-0.5 V residue steps. The intact OTA must pass there (so the check can
 # fail), the OTA without Cc must fail it, each on a measured figure at every corner. Without Cc the output
@@ -216,7 +219,7 @@ else
     else bad "fault-cc NOT caught at every corner (gate exit $(cat $F/cut/rc); figures: $(echo $jc))"; fi
 fi
 
-echo "== 8 planted fault: a wide metal3 wire 0.235 um from its neighbour (M3.e 0.24, rule - 5 nm) -> make drc (KLayout and Magic)"
+hdr "8 planted fault: a wide metal3 wire 0.235 um from its neighbour (M3.e 0.24, rule - 5 nm) -> make drc (KLayout and Magic)"
 # tests/faults/fault-drc-m3e-space.patch widens e2's channel wire to 0.465 um at 0.235 um from e1 (below
 # the NWell), in a copy of the project where make drc runs. The gate must fail on a deck's M3.e report
 # and both decks' reports must be printed (DESIGN.md "DRC: two decks"); a deck that gives no report
@@ -233,7 +236,7 @@ elif ke=$(awk '/^DRC ota:/{s=1;next} /^MAGIC_DRC/{s=0} s && /^  M3\.e:/{print $2
 else tail -5 "$F.out"; bad "fault-drc NOT caught (make drc exit $rc; KLayout $kn, Magic $mn)"; fi
 fi
 
-echo "== 9 planted fault: the x1 net opened in the layout (its metal4 trunk cut) -> make lvs (KLayout flat and deep, netgen)"
+hdr "9 planted fault: the x1 net opened in the layout (its metal4 trunk cut) -> make lvs (KLayout flat and deep, netgen)"
 # tests/faults/fault-lvs-open-x1.patch, in a copy of the project where make lvs runs; caught only by
 # both tools' mismatch reports (a tool failure is not a catch). The other LVS cases (pin swaps, pin
 # order, short, flat-mode labels, device parameters, bad input) are in tests/suite_lvs.sh.
@@ -245,7 +248,7 @@ if [ $rc -ne 0 ] && grep -q "^LVS ota: MISMATCH (flat: mismatch, deep: mismatch)
 else tail -5 "$F.out"; bad "fault-lvs NOT caught by both tools (make lvs exit $rc)"; fi
 fi
 
-echo "== 10 no kit: each wrapper must say nokit and fail"
+hdr "10 no kit: each wrapper must say nokit and fail"
 nk=0
 for cmd in "tclsh flow/kitcheck.tcl" \
            "tclsh flow/run_bench.tcl ota/bench/tb_gain.sp ota/ota.spice tt 27 $R/nokit-bench" \
@@ -260,7 +263,7 @@ o=$(PDK_ROOT=$R/no-such-kit TESTS_RUN=$R/nokit-runner bash tests/run.sh 2>&1); r
 if [ $rc -ne 0 ] && echo "$o" | grep -q "^nokit signoff"; then nk=$((nk+1)); else echo "   tests/run.sh without kit: exit $rc"; fi
 [ $nk -eq 10 ] && ok "nokit: 9 wrappers and the test runner say nokit and fail" || bad "nokit: only $nk of 10 said nokit and failed"
 
-echo "== 10b shared cases (../shared/cases/CASE/run.sh, run from the repository's root: exit 0 = PASS)"
+hdr "10b shared cases (../shared/cases/CASE/run.sh, run from the repository's root: exit 0 = PASS)"
 # cases written from the checking side, kept beside the repository; each prints its verdict
 # A case that measures one row at one corner/view cell (CASE=ROW@VIEW@NAME:TEMP) exits 1 when the row
 # misses there: that passes only while the unmet list holds the cell as a miss (it is printed there with
@@ -291,7 +294,7 @@ TCL
     else bad "shared case $c: exit $rc (the case did not run): $last"; fi
 done
 
-echo "== 11 suites"
+hdr "11 suites"
 run_suites
 
 echo
