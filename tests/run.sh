@@ -121,7 +121,7 @@ CORNERS=$(make -s --no-print-directory print-corners CORNERS_SHORT=1)
 if make -s -j"$J" signoff-short CORNERS_SHORT=1 MC_N=6 EXT_STEPS_SHORT=1 > "$R/signoff.log" 2>&1; then
     grep -E "^(DRC|DRC-GATE|MAGIC_DRC|LVS|LVS-netgen|LAYOUT_CHECK|NET_CAPS|RC_REDUCE|extract|SPEC|XCHECK|Monte Carlo)[ :]" "$R/signoff.log"
     sed -n '/^row /,/^SPEC GATE/p' "$R/signoff.log"
-    ok "signoff (short): DRC clean (KLayout, Magic), LVS match (KLayout, netgen), layout check, twin-net C, R+C extracted, spec gate pass (OTA and MDAC in 2 views; $(echo $CORNERS | wc -w) corners: $CORNERS; Monte Carlo 6 seeds), cross-checks"
+    ok "signoff (short): DRC clean (KLayout, Magic), LVS match (KLayout, netgen), layout check, twin-net C, R+C extracted, spec gate pass (OTA and MDAC in the schematic and ota_rc views, the extracted view unbuilt on the unmet list; $(echo $CORNERS | wc -w) corners: $CORNERS; Monte Carlo 6 seeds), cross-checks"
 else
     tail -60 "$R/signoff.log"; bad "signoff"
 fi
