@@ -372,13 +372,16 @@ View schematic:
 | ss.wcs.bcs:85 | 0.359 | 0.257 | 0.7 | 123 | 103 | 66 | 5.74 | 0.320 / 0.284 | 1.9993 | 64 | -0.034 | 2.630 |
 | fs.bcs.wcs:-40 | 0.035 | 0.020 | 1.5 | 116 | 98 | 61 | 5.02 | 0.272 / 0.271 | 1.9969 | 63 | -0.021 | 2.695 |
 | ss.bcs.wcs:-40 | 0.063 | 0.027 | 12.3 | 123 | 109 | 57 | 4.34 | 0.273 / 0.262 | 1.9552 | 49 | -0.067 | 2.532 |
+| ss.typ.bcs:85 | 0.492 | 0.158 | 1.5 | 129 | 108 | 70 | 5.35 | 0.301 / 0.280 | 1.9975 | 63 | +0.005 | 2.627 |
+| ss.bcs.wcs:85 | 0.116 | 0.095 | 2.5 | 137 | 114 | 75 | 4.94 | 0.280 / 0.274 | 1.9950 | 62 | +0.015 | 2.621 |
+| ff.wcs.bcs:85 | 0.106 | 0.057 | 1.2 | 121 | 100 | 69 | 6.27 | 0.306 / 0.284 | 1.9990 | 64 | -0.048 | 2.931 |
 
 View ota_rc:
 
 | corner | settling, worst step (mV) | +0.5 V step at Vin 0 (mV) | static error, worst step (mV) | noise total (uV) | hold (uV) | kT/C (uV) | Ct 100 MHz (pF) | beta lf / hf | G code 64 | trim code | trimmed error (%) | current (mA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt:27 | 0.587 | 0.363 | 3.1 | 125 | 105 | 67 | 5.77 | 0.244 / 0.264 | 1.9946 | 62 | -0.006 | 2.754 |
-| ss:27 | 1.283 | 0.691 | 5.0 | 122 | 106 | 60 | 5.63 | 0.264 / 0.267 | 1.9881 | 60 | -0.062 | 2.600 |
+| ss:27 | 1.282 | 0.691 | 5.0 | 122 | 106 | 60 | 5.63 | 0.264 / 0.267 | 1.9881 | 60 | -0.062 | 2.600 |
 | ff:27 | 0.266 | 0.110 | 5.0 | 129 | 107 | 72 | 5.47 | 0.223 / 0.257 | 1.9897 | 60 | +0.015 | 2.904 |
 | ss:-40 | 1.988 | 0.646 | 22.5 | 118 | 106 | 51 | 5.14 | 0.261 / 0.258 | 1.9225 | 38 | +0.021 | 2.558 |
 | ss:85 | 0.887 | 0.071 | 2.3 | 128 | 109 | 67 | 5.92 | 0.267 / 0.270 | 1.9959 | 62 | +0.056 | 2.640 |
@@ -389,35 +392,38 @@ View ota_rc:
 | ss.wcs.bcs:85 | 0.561 | 0.121 | 2.5 | 126 | 107 | 67 | 5.92 | 0.267 / 0.270 | 1.9956 | 62 | +0.041 | 2.641 |
 | fs.bcs.wcs:-40 | 0.422 | 0.056 | 3.6 | 121 | 104 | 62 | 5.20 | 0.224 / 0.256 | 1.9928 | 61 | +0.039 | 2.709 |
 | ss.bcs.wcs:-40 | 0.585 | 0.081 | 14.0 | 127 | 113 | 58 | 4.54 | 0.225 / 0.248 | 1.9504 | 47 | -0.048 | 2.549 |
+| ss.typ.bcs:85 | 0.272 | 0.231 | 3.6 | 132 | 111 | 71 | 5.53 | 0.249 / 0.265 | 1.9932 | 61 | +0.057 | 2.637 |
+| ss.bcs.wcs:85 | 0.330 | 0.330 | 5.0 | 140 | 118 | 76 | 5.13 | 0.231 / 0.259 | 1.9901 | 60 | +0.036 | 2.632 |
+| ff.wcs.bcs:85 | 0.361 | 0.112 | 3.1 | 126 | 105 | 70 | 6.45 | 0.260 / 0.271 | 1.9952 | 62 | +0.025 | 2.939 |
 
-Noise budget of the hold phase, schematic view, input referred (each device's output density integrated by flow/noise_budget.tcl, leakage shot noise at its reset value; % of the hold-phase power), at tt:27 and at ss.bcs.bcs:85 (the largest total noise):
+Noise budget of the hold phase, schematic view, input referred (each device's output density integrated by flow/noise_budget.tcl, leakage shot noise at its reset value; % of the hold-phase power), at tt:27 and at ss.bcs.wcs:85 (the largest total noise):
 
-| device | tt:27 (uV) | % | ss.bcs.bcs:85 (uV) | % |
+| device | tt:27 (uV) | % | ss.bcs.wcs:85 (uV) | % |
 |---|---|---|---|---|
-| xota.xm1 | 49.1 | 24.2 | 55.6 | 24.2 |
-| xota.xm2 | 49.1 | 24.2 | 55.6 | 24.2 |
-| xota.xm3b | 23.3 | 5.4 | 25.4 | 5.1 |
-| xota.xm4b | 23.3 | 5.4 | 25.4 | 5.1 |
-| xota.xm8p | 19.1 | 3.7 | 22.3 | 3.9 |
-| xota.xm8n | 19.1 | 3.7 | 22.2 | 3.9 |
-| xota.xrz1 | 18.7 | 3.5 | 20.1 | 3.2 |
-| xota.xrz2 | 18.6 | 3.5 | 20.1 | 3.2 |
-| xota.xm6p | 18.1 | 3.3 | 20.6 | 3.3 |
-| xota.xm6n | 18.1 | 3.3 | 20.6 | 3.3 |
-| xota.xm3 | 16.6 | 2.8 | 18.3 | 2.6 |
-| xota.xm4 | 16.6 | 2.8 | 18.2 | 2.6 |
+| xota.xm1 | 49.1 | 24.2 | 56.1 | 24.1 |
+| xota.xm2 | 49.1 | 24.2 | 56.1 | 24.1 |
+| xota.xm3b | 23.3 | 5.4 | 25.7 | 5.1 |
+| xota.xm4b | 23.3 | 5.4 | 25.7 | 5.1 |
+| xota.xm8p | 19.1 | 3.7 | 22.6 | 3.9 |
+| xota.xm8n | 19.1 | 3.7 | 22.5 | 3.9 |
+| xota.xrz1 | 18.7 | 3.5 | 20.8 | 3.3 |
+| xota.xrz2 | 18.6 | 3.5 | 20.7 | 3.3 |
+| xota.xm6p | 18.1 | 3.3 | 20.9 | 3.3 |
+| xota.xm6n | 18.1 | 3.3 | 20.9 | 3.3 |
+| xota.xm3 | 16.6 | 2.8 | 18.4 | 2.6 |
+| xota.xm4 | 16.6 | 2.8 | 18.4 | 2.6 |
 | xsfbp.xp | 12.9 | 1.7 | 15.1 | 1.8 |
-| xsfbn.xp | 12.9 | 1.7 | 15.1 | 1.8 |
-| xota.xm7p | 11.5 | 1.3 | 13.6 | 1.4 |
-| xota.xm7n | 11.5 | 1.3 | 13.6 | 1.4 |
+| xsfbn.xp | 12.9 | 1.7 | 15.1 | 1.7 |
+| xota.xm7p | 11.5 | 1.3 | 13.8 | 1.5 |
+| xota.xm7n | 11.5 | 1.3 | 13.8 | 1.5 |
 | OTA (all its devices) | | 88.6 | | 87.8 |
 | switches and gates of the MDAC | | 11.4 | | 12.2 |
-| hold total / kT/C / total (uV) | 99.9 / 65.8 / 119.6 | | 113.0 / 75.0 / 135.6 | |
+| hold total / kT/C / total (uV) | 99.9 / 65.8 / 119.6 | | 114.2 / 75.0 / 136.6 | |
 
 Figure of merit (issue 7): worst-corner total noise squared times worst-corner OTA current (tb_current, with its reference):
 
-- schematic: 135.6 uV (ss.bcs.bcs:85) x 2.712 mA (ff:85) = 49.9e3 uV^2.mA
-- ota_rc: 138.9 uV (ss.bcs.bcs:85) x 2.719 mA (ff:85) = 52.4e3 uV^2.mA
+- schematic: 136.6 uV (ss.bcs.wcs:85) x 2.712 mA (ff:85) = 50.6e3 uV^2.mA
+- ota_rc: 140.3 uV (ss.bcs.wcs:85) x 2.719 mA (ff:85) = 53.6e3 uV^2.mA
 <!-- mdac figures: end -->
 
 ### What the benches found in issue 6, and the fix of issue 7
@@ -441,30 +447,74 @@ differential margin is lowest with slow MOS and small C and R (ss.bcs.bcs at
 85 C), the common-mode margin at the same sections at -40 C, the crossover
 with slow MOS, large C and small R (ss.wcs.bcs at 85 C). With issue 7's OTA and its R+C
 extraction two more bound the ota_rc view: the differential margin at fs.bcs.wcs/-40 C and
-the common-mode margin at ss.bcs.wcs/-40 C (first layout; after the g3 routing fix the sweep's CM
-bound is ss.bcs.typ/-40 C, 70.87 deg, which the gated ss.bcs.wcs/-40 C reaches within rounding,
-70.88 deg). Those combinations are gated as corners in
-spec/corners.tsv beside tt, ss and ff (12 corner-temperature pairs), and the sweep fails when a
+the common-mode margin at ss.bcs.wcs/-40 C (69.60 deg in issue 28's sweep). Those combinations
+are gated as corners in spec/corners.tsv beside tt, ss and ff, and the sweep fails when a
 bound it finds is missing there. The block below is written from the results
 (`make figures`); `make signoff` fails when it differs from them.
 
-<!-- figures: begin (generated by flow/corner_sweep.tcl: `make figures` rewrites it; `make signoff` and tests/suite_sweep.sh check it) -->
-Measured figures of the stage-1 OTA per view: the range over the gated corners (spec/corners.tsv, 12 corner-temperature pairs) and over the corner sweep (5 MOS x 3 CAP x 3 RES sections x 3 temperatures = 135 combinations), and the sweep combination (MOS.CAP.RES@temperature) that bounds the row on its limit's side. Rounded to the last digit shown; the check allows one unit of that digit.
+The MDAC's rows in the sweep (issue 28). Until then the sweep ran the OTA's benches only, and two
+MDAC rows missed at combinations no gated corner held. Now it runs every row with a bench: in the
+schematic view the MDAC's four benches (tb_settle, tb_noise, tb_trim, tb_stage_current) with the
+OTA's three, in the ota_rc view tb_noise and tb_stage_current with the OTA's three (1620 runs, one
+folder each). What it found, beyond the OTA's bounds above:
+- settling (schematic): bounded at ss.typ.bcs/85 C (slow MOS, typical C, small R), 0.4917 mV on
+  the -0.75 V inner step (+0.75 V: 0.4902), 0.0017 mV past the row: the only one of the 135
+  combinations past 0.49 mV (next: ss/-40 C, 0.4094). A miss, gated and on the unmet list as the cell
+  settling@schematic@ss.typ.bcs:85 (the schematic's thin margin in time at the hot slow corners,
+  "Settling in the ota_rc view").
+- noise: bounded at ss.bcs.wcs/85 C (slow MOS, small C, large R) in both views: 136.65 uV
+  schematic, 140.33 uV ota_rc (hold 117.7 uV, kT/C 76.4 uV), 0.33 uV past the row: the only
+  combination past 140 uV in that view (next: sf.bcs.wcs/85 C, 139.84). A miss, listed as the cell
+  noise@ota_rc@ss.bcs.wcs:85. The named worst is ff/85 C (133.59 and 137.86 uV).
+- stage current (stage_current and current rows, one figure): bounded at ff.wcs.bcs/85 C (fast MOS,
+  large C, small R), 2.931 mA schematic and 2.939 mA ota_rc, 0.009 and 0.001 mA under the design
+  row's 2.94 mA; ff/85 C gives 2.923 and 2.930. Gated since issue 28.
+- trim (schematic): the least headroom 39 codes at ss/-40 C (limit 16), the largest residual after
+  trimming 0.079 % at ss.bcs.bcs/-40 C (limit 0.125 %); both already gated.
+- `flow/corner_sweep.tcl check` also fails when a bound lies past its row's limit but the gated
+  corner that reaches it passes, or the unmet list holds no entry for that cell.
 
-| row | limit | view | gated min | gated max | sweep min | sweep max | bound (sweep) |
-|---|---|---|---|---|---|---|---|
-| gain (dB) | >= 50 | schematic | 50.82 | 53.28 | 50.82 | 53.28 | ff.bcs.bcs@85C |
-| gain (dB) | >= 50 | ota_rc | 50.71 | 53.20 | 50.71 | 53.20 | ff.bcs.bcs@85C |
-| pm (deg) | >= 55 | schematic | 64.46 | 71.52 | 64.46 | 74.04 | ss.bcs.bcs@85C |
-| pm (deg) | >= 55 | ota_rc | 63.56 | 68.40 | 63.56 | 70.55 | fs.bcs.wcs@-40C |
-| cm_pm (deg) | >= 50 | schematic | 84.30 | 94.60 | 84.30 | 95.77 | ss.bcs.bcs@-40C |
-| cm_pm (deg) | >= 50 | ota_rc | 69.60 | 83.05 | 69.60 | 84.76 | ss.bcs.wcs@-40C |
-| out_cm (mV) | <= 30 | schematic | 4.78 | 17.99 | 4.78 | 17.99 | ff.bcs.bcs@85C |
-| out_cm (mV) | <= 30 | ota_rc | 0.85 | 9.47 | 0.35 | 9.47 | ff.bcs.bcs@85C |
-| ota_current (mA) | <= 2.75 | schematic | 2.320 | 2.712 | 2.320 | 2.712 | ff.bcs.bcs@85C |
-| ota_current (mA) | <= 2.75 | ota_rc | 2.327 | 2.719 | 2.327 | 2.719 | ff.bcs.bcs@85C |
-| crossover (MHz) | - (settling row) | schematic | 157.3 | 295.7 | 157.3 | 308.6 | ss.wcs.bcs@85C |
-| crossover (MHz) | - (settling row) | ota_rc | 150.8 | 283.5 | 150.8 | 296.9 | ss.wcs.bcs@85C |
+Not swept (each runs at the gated corners only, and the block names them): the settling and trim
+rows in the ota_rc view. On the OTA's R+C netlist tb_settle and tb_trim take ~6 min per corner each
+(8 transients; at tt/27 C 364 and 378 s, against 82 and 79 s in the schematic view; tb_noise 31 s
+against 8 s, tb_stage_current 41 s against 7 s), ~14 CPU-hours each over the 135 combinations. The
+settling row misses over that whole view already (unmet list, settling@ota_rc); a bound there would
+only name the worst combination of a listed miss. The trim rows hold with wide margins in the
+schematic sweep (above), and at the 15 gated corners the ota_rc view moves them little: its
+calibrating code lies 1-2 codes below the schematic's (least headroom 38 codes at ss/-40 C, against
+39), and the residual stays under half a trim step by the bench's search (steps 0.143-0.159 % per
+code at those corners, 0.121-0.160 % over the schematic sweep: at most 0.080 %; measured at most
+0.063 %, ss/27 C).
+Neither are the Monte Carlo rows swept (40 seeds at tt/27 C), nor any row in the extracted view
+(the block is not laid out).
+
+<!-- figures: begin (generated by flow/corner_sweep.tcl: `make figures` rewrites it; `make signoff` and tests/suite_sweep.sh check it) -->
+Measured figures of the stage-1 OTA and MDAC per view: the range over the gated corners (spec/corners.tsv, 15 corner-temperature pairs) and over the corner sweep (5 MOS x 3 CAP x 3 RES sections x 3 temperatures = 135 combinations), the sweep combination (MOS.CAP.RES@temperature) that bounds the row on its limit's side and the margin to the limit there (negative: a miss). Rounded to the last digit shown; the check allows one unit of that digit (trim codes: exact).
+Not swept (gated corners only, see the text): settling (ota_rc), trim_headroom (ota_rc), trim_residual (ota_rc).
+
+| row | limit | view | gated min | gated max | sweep min | sweep max | bound (sweep) | margin at bound |
+|---|---|---|---|---|---|---|---|---|
+| gain (dB) | >= 50 | schematic | 50.82 | 53.28 | 50.82 | 53.28 | ff.bcs.bcs@85C | 0.82 |
+| gain (dB) | >= 50 | ota_rc | 50.71 | 53.20 | 50.71 | 53.20 | ff.bcs.bcs@85C | 0.71 |
+| pm (deg) | >= 55 | schematic | 64.46 | 71.52 | 64.46 | 74.04 | ss.bcs.bcs@85C | 9.46 |
+| pm (deg) | >= 55 | ota_rc | 63.56 | 69.78 | 63.56 | 70.55 | fs.bcs.wcs@-40C | 8.56 |
+| settling (mV) | <= 0.49 | schematic | 0.0100 | 0.4917 | 0.0094 | 0.4917 | ss.typ.bcs@85C | -0.0017 |
+| noise (uVrms) | <= 140 | schematic | 112.04 | 136.65 | 102.27 | 136.65 | ss.bcs.wcs@85C | 3.35 |
+| noise (uVrms) | <= 140 | ota_rc | 117.52 | 140.33 | 108.61 | 140.33 | ss.bcs.wcs@85C | -0.33 |
+| current (mA) | <= 3 | schematic | 2.532 | 2.931 | 2.532 | 2.931 | ff.wcs.bcs@85C | 0.069 |
+| current (mA) | <= 3 | ota_rc | 2.549 | 2.939 | 2.549 | 2.939 | ff.wcs.bcs@85C | 0.061 |
+| stage_current (mA) | <= 2.94 | schematic | 2.532 | 2.931 | 2.532 | 2.931 | ff.wcs.bcs@85C | 0.009 |
+| stage_current (mA) | <= 2.94 | ota_rc | 2.549 | 2.939 | 2.549 | 2.939 | ff.wcs.bcs@85C | 0.001 |
+| cm_pm (deg) | >= 50 | schematic | 84.30 | 95.28 | 84.30 | 95.77 | ss.bcs.bcs@-40C | 34.30 |
+| cm_pm (deg) | >= 50 | ota_rc | 69.60 | 84.60 | 69.60 | 84.76 | ss.bcs.wcs@-40C | 19.60 |
+| out_cm (mV) | <= 30 | schematic | 4.78 | 17.99 | 4.78 | 17.99 | ff.bcs.bcs@85C | 12.01 |
+| out_cm (mV) | <= 30 | ota_rc | 0.85 | 9.47 | 0.35 | 9.47 | ff.bcs.bcs@85C | 20.53 |
+| ota_current (mA) | <= 2.75 | schematic | 2.320 | 2.712 | 2.320 | 2.712 | ff.bcs.bcs@85C | 0.038 |
+| ota_current (mA) | <= 2.75 | ota_rc | 2.327 | 2.719 | 2.327 | 2.719 | ff.bcs.bcs@85C | 0.031 |
+| trim_headroom (code) | >= 16 | schematic | 39 | 63 | 39 | 63 | ss.wcs.wcs@-40C | 23 |
+| trim_residual (%) | <= 0.125 | schematic | 0.000 | 0.079 | 0.000 | 0.079 | ss.bcs.bcs@-40C | 0.046 |
+| crossover (MHz) | - (settling row) | schematic | 157.3 | 295.7 | 157.3 | 308.6 | ss.wcs.bcs@85C | - |
+| crossover (MHz) | - (settling row) | ota_rc | 150.8 | 283.5 | 150.8 | 296.9 | ss.wcs.bcs@85C | - |
 <!-- figures: end -->
 
 ## Design rows beside the binding rows (spec/spec.tsv, kind "design")
