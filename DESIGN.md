@@ -705,7 +705,7 @@ up to 74 uV to up to 29 uV.
 
 ### Settling in the ota_rc view (open: on the unmet list)
 - The OTA's own rows and the MDAC's noise, gain, trim and current hold in the R+C view at every
-  gated corner (figures blocks above). Settling does not: it misses at 6 of the 12 corners, 0.56 mV
+  gated corner (figures blocks above). Settling does not: it misses at 6 of the 15 gated corners, 0.56 mV
   (ss.wcs.bcs/85) to 1.99 mV (ss/-40); tt 0.59 mV; it passes at the ff corners (0.23-0.26 mV),
   ss.bcs.bcs/85 (0.30), ss.bcs.bcs/-40 (0.37) and fs.bcs.wcs/-40 (0.42). The worst step is the
   -0.75 V residue in the inner segment (outputs at 0.6 -/+ 0.375 V). The schematic passes every
