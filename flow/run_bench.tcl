@@ -105,7 +105,10 @@ set f [open $rundir/deck.sp w]; puts -nonewline $f $deck; close $f
 file copy -force $kit/libs.tech/ngspice/.spiceinit $rundir/.spiceinit
 set ::env(PDK) ihp-sg13g2
 set ::env(OMP_NUM_THREADS) 1
+set t0 [clock milliseconds]
 set rc [catch {exec sh -c "cd [list [file normalize $rundir]] && ngspice -b deck.sp > ngspice.log 2>&1"} err]
+# wall time of the ngspice run (seconds), for the benchmark of where CI's time goes (measured, never asserted)
+set f [open $rundir/wall_s.txt w]; puts $f [format %.1f [expr {([clock milliseconds] - $t0) / 1000.0}]]; close $f
 set f [open $rundir/ngspice.log]; set log [read $f]; close $f
 set res {}
 set bad 0
