@@ -7,7 +7,11 @@
 # folder without it (a failed run: results.failed.tsv or nothing) stops the script.
 # Fails (exit 1, a message naming the folder or key) when: a seed folder of 1..N is missing; a
 # sample has no results.tsv; a value is not a finite number; samples print different key sets;
-# a results.tsv holds a "seed" figure different from its folder's seed.
+# a results.tsv holds a "seed" figure different from its folder's seed; the samples are not a Monte
+# Carlo: no drawn parameter (keys draw_*, the bench's reading of its drawn device parameters, e.g.
+# a switch's delvto in mV or a cap's scale in ppm off 1) in a sample, a drawn parameter at its nominal
+# value 0 in a sample (the kit's nominal sections draw nothing), two seeds that drew the same
+# parameters, or a figure that is the same in every sample (sigma 0).
 # Writes OUT.tsv: one line per key (the figure "seed" is not a statistic and is left out):
 #   key  n  mean  sigma  min  max       (sigma: sample standard deviation, n - 1)
 # and SUMMARY.tsv in results.tsv form for the spec gate:
@@ -19,6 +23,8 @@ if {[llength $argv] != 5} { die 2 "usage: mc_stats.tcl RUNROOT PREFIX N OUT.tsv 
 lassign $argv root prefix nexp out summary
 if {![file isdirectory $root]} { die 2 "RUNROOT '$root' is not a folder" }
 if {![string is integer -strict $nexp] || $nexp < 2} { die 2 "N '$nexp' must be an integer >= 2" }
+# no summary of an earlier run may outlive a refused one
+file delete -force $summary $out
 
 # results files and finite numbers: the spec gate's readers (flow/spectab.tcl)
 source [file join [file dirname [file normalize [info script]]] spectab.tcl]
@@ -59,6 +65,28 @@ foreach s $seeds {
     dict for {k v} $got { dict lappend vals $k $v }
 }
 set n [llength $seeds]
+# a Monte Carlo draws: each sample's drawn parameters are off nominal, no two seeds drew the same,
+# and every figure varies over the samples
+set draws [lsearch -all -inline -glob $keys draw_*]
+if {[llength $draws] == 0} { die 1 "$root: the samples print no drawn parameter (draw_*): no proof that mismatch was drawn" }
+set seen [dict create]
+for {set i 0} {$i < $n} {incr i} {
+    set s [lindex $seeds $i]
+    set tuple {}
+    foreach k $draws {
+        set v [lindex [dict get $vals $k] $i]
+        if {$v == 0} { die 1 "[file join $root $prefix$s]: $k = $v: nothing drawn (nominal value): a Monte Carlo without mismatch" }
+        lappend tuple $v
+    }
+    if {[dict exists $seen $tuple]} { die 1 "$root: seeds [dict get $seen $tuple] and $s drew the same parameters ($draws = $tuple): the seed does not reach the draw" }
+    dict set seen $tuple $s
+}
+foreach k $keys {
+    set xs [dict get $vals $k]
+    if {[llength [lsort -unique -real $xs]] == 1} {
+        die 1 "$root: $k = [lindex $xs 0] in every one of the $n samples (sigma 0): the samples do not vary"
+    }
+}
 set rows {}
 foreach k $keys {
     set xs [dict get $vals $k]

@@ -148,13 +148,33 @@ tclsh flow/mdac_figures.tcl $F/sim "tt:27 ss:85" $F/D.md > $F/miss.log 2>&1; rc=
 if [ $rc -eq 2 ] && grep -q "no results" $F/miss.log; then ok "mdac figures: a missing results file is an error"; else bad "mdac figures: a missing results file gave exit $rc"; fi
 
 # ---- flow/mc_stats.tcl on synthetic seed folders: 3 seeds pass; a missing seed, a failed run, NaN fail
-M=$R/mc; for i in 1 2 3; do mkdir -p $M/s$i; printf 'offset_mv\t%s\nseed\t%s\n' $i $i > $M/s$i/results.tsv; done
+M=$R/mc; for i in 1 2 3; do mkdir -p $M/s$i; printf 'offset_mv\t%s\nseed\t%s\ndraw_dvt_mv\t-%s.5\n' $i $i $i > $M/s$i/results.tsv; done
 if tclsh flow/mc_stats.tcl $M s 3 $M/st.tsv $M/sum.tsv > $M/ok.log 2>&1 && grep -qP '^offset_mv_worst\t3$' $M/sum.tsv && grep -qP '^offset_mv_mean\t2$' $M/sum.tsv; then ok "mc_stats: 3 seeds: worst 3, mean 2"; else bad "mc_stats: 3 good seeds ($(tail -1 $M/ok.log))"; fi
 if tclsh flow/mc_stats.tcl $M s 4 $M/st.tsv $M/sum.tsv > $M/m.log 2>&1; then bad "mc_stats: a missing seed folder passed"; else ok "mc_stats: seed 4 of 4 missing: $(tail -1 $M/m.log)"; fi
 mv $M/s2/results.tsv $M/s2/results.failed.tsv
 if tclsh flow/mc_stats.tcl $M s 3 $M/st.tsv $M/sum.tsv > $M/f.log 2>&1; then bad "mc_stats: a failed sample passed"; else ok "mc_stats: a failed sample: $(tail -1 $M/f.log)"; fi
 printf 'offset_mv\tnan\nseed\t2\n' > $M/s2/results.tsv
 if tclsh flow/mc_stats.tcl $M s 3 $M/st.tsv $M/sum.tsv > $M/n.log 2>&1; then bad "mc_stats: NaN passed"; else ok "mc_stats: NaN: $(tail -1 $M/n.log)"; fi
+# ---- a Monte Carlo without mismatch (issue 35): samples must carry drawn parameters (draw_*), each off its
+# nominal value 0, no two seeds the same draw, and no figure the same in every sample. Each case is one
+# change from three good samples (seeds 1-3); the good set passes with its summary written, a refused one
+# leaves no summary (not even an earlier run's).
+mcset() { local d=$1; shift; rm -rf $d; local i=0; for smp in "$@"; do i=$((i+1)); mkdir -p $d/s$i; echo "$smp" | tr ' ,' '\n\t' | sed "s/^seed\t.*/seed\t$i/" > $d/s$i/results.tsv; done; }
+mccase() { local kind=$1 what=$2 pat=$3; shift 3; local d=$R/mcv$((++mcn)); mcset $d "$@"
+    printf 'stale\t1\n' > $d/sum.tsv
+    tclsh flow/mc_stats.tcl $d s $# $d/st.tsv $d/sum.tsv > $d/log 2>&1; local rc=$?
+    if [ $kind = pass ]; then
+        if [ $rc -eq 0 ] && grep -q '^offset_mv_sigma' $d/sum.tsv; then ok "mc_stats: $what: accepted"; else bad "mc_stats: $what: refused (exit $rc: $(tail -1 $d/log))"; fi
+    elif [ $rc -eq 1 ] && [ ! -e $d/sum.tsv ] && grep -q -- "$pat" $d/log; then ok "mc_stats: $what: refused: $(tail -1 $d/log | sed "s|$R/||g" | cut -c1-140)"
+    else bad "mc_stats: $what: exit $rc, summary $([ -e $d/sum.tsv ] && echo left || echo gone) ($(tail -1 $d/log))"; fi; }
+mcn=0
+mccase pass "three samples, each drawn, all different" "" "offset_mv,1 gain,0.1 seed,1 draw_a,-2 draw_b,1e-9" "offset_mv,2 gain,0.2 seed,2 draw_a,3 draw_b,-1e-9" "offset_mv,3 gain,0.1 seed,3 draw_a,1e-9 draw_b,5"
+mccase fail "no drawn parameter printed" "no drawn parameter" "offset_mv,1 seed,1" "offset_mv,2 seed,2" "offset_mv,3 seed,3"
+mccase fail "a drawn parameter at its nominal 0 in the last sample (the others drawn)" "draw_b = 0: nothing drawn" "offset_mv,1 gain,0.1 seed,1 draw_a,-2 draw_b,1e-9" "offset_mv,2 gain,0.2 seed,2 draw_a,3 draw_b,-1e-9" "offset_mv,3 gain,0.1 seed,3 draw_a,1e-9 draw_b,0"
+mccase fail "a drawn parameter at its nominal 0 in the first sample" "draw_a = 0: nothing drawn" "offset_mv,1 gain,0.1 seed,1 draw_a,0 draw_b,1e-9" "offset_mv,2 gain,0.2 seed,2 draw_a,3 draw_b,-1e-9" "offset_mv,3 gain,0.1 seed,3 draw_a,1e-9 draw_b,5"
+mccase fail "two seeds (1 and 3) drew the same parameters" "seeds 1 and 3 drew the same" "offset_mv,1 gain,0.1 seed,1 draw_a,-2 draw_b,1e-9" "offset_mv,2 gain,0.2 seed,2 draw_a,3 draw_b,-1e-9" "offset_mv,3 gain,0.1 seed,3 draw_a,-2 draw_b,1e-9"
+mccase fail "one figure the same in every sample (sigma 0), the draws varying" "gain = 0.1 in every one of the 3 samples" "offset_mv,1 gain,0.1 seed,1 draw_a,-2 draw_b,1e-9" "offset_mv,2 gain,0.1 seed,2 draw_a,3 draw_b,-1e-9" "offset_mv,3 gain,0.1 seed,3 draw_a,1e-9 draw_b,5"
+mccase pass "one figure differs in one sample by 1e-6 of itself (not sigma 0)" "" "offset_mv,1 gain,0.1 seed,1 draw_a,-2 draw_b,1e-9" "offset_mv,2 gain,0.1 seed,2 draw_a,3 draw_b,-1e-9" "offset_mv,3 gain,0.1000001 seed,3 draw_a,1e-9 draw_b,5"
 # ---- the benches' own reductions and time points (issue 27), on a stand-in MDAC whose residue is known in
 # closed form (tests/cases/bench/mdac_standin.spice: gain, offset, a 2 ns settling time constant and a
 # 30 ns tail; the hold starts at the middle of the 50 ps P2 edge, 31.025 ns). Each case runs the product's
@@ -213,7 +233,7 @@ for cname in settleA settleB staticA staticB trimLow trimHigh mcPos mcNeg; do
 done
 # mc_stats' worst value (max |x| over the samples) on samples whose largest magnitude is negative, then positive
 mcw() { local dir=$1 tag=$2; shift 2; local M=$S2/mcw-$tag i=0; rm -rf $M; mkdir -p $M
-    for v in "$@"; do i=$((i+1)); mkdir -p $M/s$i; printf 'offset_mv\t%s\nseed\t%s\n' $v $i > $M/s$i/results.tsv; done
+    for v in "$@"; do i=$((i+1)); mkdir -p $M/s$i; printf 'offset_mv\t%s\nseed\t%s\ndraw_dvt_mv\t%s.25\n' $v $i $i > $M/s$i/results.tsv; done
     tclsh $dir/flow/mc_stats.tcl $M s $i $M/st.tsv $M/sum.tsv > $M/log 2>&1 && awk -F'\t' '$1=="offset_mv_worst"{print $2}' $M/sum.tsv; }
 for set in "-5 1 2" "5 -1 -2"; do
     w=$(mcw . "${set// /_}" $set)
@@ -235,5 +255,19 @@ fn=fault-mc-stats-worst-smaller; F=$R/$fn
 if ! msg=$(fault_copy $fn $F mdac flow spec); then bad "$fn: $msg"; else
     w1=$(mcw $F f1 -5 1 2); w2=$(mcw $F f2 5 -1 -2)
     if [ "$w1" != 5 ] && [ "$w2" != 5 ]; then ok "$fn caught: worst '$w1' and '$w2' instead of 5"; else bad "$fn NOT caught: worst '$w1', '$w2'"; fi
+fi
+# tb_mc on the kit's nominal sections (issue 35): the drawn parameters are at their nominal values, so the
+# run must fail naming that, for two seeds; the product's deck on the same stand-in draws (mcPos above)
+fn=fault-mc-nominal-sections; F=$R/$fn
+if ! msg=$(fault_copy $fn $F mdac flow spec); then bad "$fn: $msg"; else
+    res=""; nref=0
+    for sd in 1 2; do
+        o=$(tclsh $F/flow/run_bench.tcl $F/mdac/bench/tb_mc.sp ${CNET[mcPos]} tt 27 $S2/$fn-s$sd SEED=$sd 2>&1); rc=$?
+        if [ $rc -ne 0 ] && [ ! -f $S2/$fn-s$sd/results.tsv ] && echo "$o" | grep -q "no mismatch drawn"; then nref=$((nref+1)); fi
+        res="$res seed $sd: exit $rc;"
+    done
+    drawn=$(awk -F'\t' '$1 ~ /^draw_/ && $2 != 0 {n++} END {print n+0}' $S2/mcPos/results.tsv 2>/dev/null)
+    if [ $nref -eq 2 ] && [ "$drawn" -eq 3 ]; then ok "$fn caught: tb_mc refuses both seeds ($(echo "$o" | grep -m1 -o 'no mismatch drawn.*nominal)')); the product's deck drew all 3 parameters"
+    else bad "$fn NOT caught:$res refused $nref of 2; the product's deck drew $drawn of 3 parameters"; fi
 fi
 [ $fails -eq 0 ]

@@ -92,6 +92,13 @@ else
   let dvt2 = @n.x1.xstn.nsg13_lv_nmos[delvto]
   let ccs = @c.x1.xcsp1.c1[scale]
   echo MCDRAW seed @SEED@ dvt_xstp $&dvt1 dvt_xstn $&dvt2 scale_xcsp1 $&ccs
+  * a sample without mismatch is no sample: each drawn parameter must differ from its nominal value
+  * (delvto 0, cap scale 1), which is what the kit's nominal sections give every instance; then no
+  * transient runs (flow/mc_stats.tcl also refuses samples that do not vary from seed to seed)
+  let nodraw = (abs(dvt1) lt 1e-12) + (abs(dvt2) lt 1e-12) + (abs(ccs - 1) lt 1e-9)
+  if nodraw > 0
+    echo ERROR: tb_mc: no mismatch drawn (dvt_xstp $&dvt1 V, dvt_xstn $&dvt2 V, scale_xcsp1 $&ccs: nominal): the deck must load the *_mismatch sections of the kit
+  else
   * the four transients: cycle-1 input and segment
   compose vinv values (0) (0) (-0.125) (0.125)
   compose segv values (1) (2) (1) (1)
@@ -157,6 +164,14 @@ else
   echo RESULT settle_err_mv $&serr
   echo RESULT seg_step_err_mv $&segerr
   echo RESULT seed $&sd
+  * the drawn parameters, as figures: mc_stats.tcl requires them non-nominal and varying from seed to seed
+  let dvt1mv = dvt1*1000
+  let dvt2mv = dvt2*1000
+  let ccsppm = (ccs - 1)*1e6
+  echo RESULT draw_dvt_xstp_mv $&dvt1mv
+  echo RESULT draw_dvt_xstn_mv $&dvt2mv
+  echo RESULT draw_scale_xcsp1_ppm $&ccsppm
+  end
 end
 .endc
 .end
