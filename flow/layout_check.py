@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Guard rings and dummies of an OTA layout, proved from the GDS alone (run with $PYTHON_EXE).
+"""Guard rings, dummies and the input pair's common centroid of an OTA layout, proved from the GDS alone
+(run with $PYTHON_EXE).
 
 usage: layout_check.py GDS [TOPCELL]          (TOPCELL default: ota)
 
@@ -20,12 +21,28 @@ Checks (each prints what it found):
  (c) dummies: in every row of PMOS gate fingers inside that ring that holds an input-pair finger (a
      row = the fingers on one diffusion strip), the outermost fingers at both ends have their gate on
      VDD and are not INP/INN fingers; the number of dummy fingers at each end is printed.
-Exit: 0 all pass, 1 a ring missing / open / not tied, or a dummy missing (a FAIL line says which),
+ (d) the input pair's common centroid (its rows: the diffusion strips holding INP/INN fingers,
+     numbered from the top): INP and INN have equal finger counts and equal gate area (exactly, in
+     database units); their gate-area weighted centroids coincide in x and in y within CC_TOL = 1 % of
+     the finger pitch (the median spacing of neighbouring pair fingers in a row: 0.56 um in the OTA,
+     so 5.6 nm); each row is drawn in 2-finger units in the order ABBA ABBA... / BAAB BAAB...: every
+     run of one device is an even number of fingers, at most 2 units (4 fingers), and no run inside the
+     row is a single unit (ABAB...). Both centroids, their difference and each row's unit sequence are
+     printed. The tolerance: the script draws the pair exact (difference 0); the smallest misplacement
+     of whole units, one unit exchanged with its neighbour, parts the centroids by 8 pitches / ng
+     (ng fingers per device: 0.18 of the pitch at ng = 44), so 1 % catches it up to ng = 800 and
+     still passes rounding to the 5 nm grid (one finger off by 5 nm moves a centroid by 5 nm / ng,
+     a whole device off by 5 nm, 5 nm: under 5.6 nm).
+     The verdict is centroid_verdict(), which the tests also call on finger lists of their own.
+Exit: 0 all pass, 1 a ring missing / open / not tied, a dummy missing, or the input pair not a common
+centroid (unequal sides, centroids apart, units not alternating as ABBA) (a FAIL line says which),
 2 bad input (GDS unreadable, cell missing, layer table unreadable), 3 no kit (prints nokit).
 """
 import os
 import re
 import sys
+from fractions import Fraction
+from statistics import median_low
 
 import klayout.db as kdb
 
@@ -69,6 +86,104 @@ def kit_layers():
 
 def fmt_box(b):
     return f"({b.left:.2f}, {b.bottom:.2f}) - ({b.right:.2f}, {b.top:.2f}) um"
+
+
+# ---- (d) common centroid: a pure verdict on a list of fingers (also called by the tests directly)
+# tolerance of the centroid check, as a fraction of the finger pitch (see the docstring, (d))
+CC_TOL = Fraction(1, 100)
+
+
+def runs_of(seq):
+    """run-length list [(item, count), ...] of SEQ."""
+    out = []
+    for s in seq:
+        if out and out[-1][0] == s:
+            out[-1][1] += 1
+        else:
+            out.append([s, 1])
+    return [(s, n) for s, n in out]
+
+
+def centroid_verdict(tag, a, b, fingers, dbu, pattern):
+    """Common-centroid verdict of the devices A and B (net or device names) from FINGERS, a list of
+    (name, x, y, row, area): the gate centre x, y in database units (int or Fraction), the row key (rows
+    are reported in sorted key order), the gate area in dbu^2. DBU in um.
+    Checks: A and B have equal finger counts and equal gate area; their gate-area weighted centroids
+    coincide in x and in y within CC_TOL of the finger pitch (the median_low spacing of neighbouring
+    A/B fingers within a row); if PATTERN, each row is drawn in 2-finger units in the order ABBA ABBA...
+    (or BAAB...): every run of one device is an even number of fingers, no run is longer than 2 units
+    (4 fingers), and no run inside the row (not at its ends) is a single unit (that would be ABAB).
+    Returns (lines, fails): what it found, and one FAIL text per violation."""
+    lines, fails = [], []
+    um = lambda v: float(v) * dbu  # noqa: E731
+    fa = [f for f in fingers if f[0] == a]
+    fb = [f for f in fingers if f[0] == b]
+    na, nb = len(fa), len(fb)
+    aa, ab = sum(f[4] for f in fa), sum(f[4] for f in fb)
+    lines.append(f"{tag}: {a} {na} fingers, gate area {aa * dbu * dbu:.4f} um^2; {b} {nb} fingers, "
+                 f"gate area {ab * dbu * dbu:.4f} um^2")
+    if na == 0 or nb == 0:
+        fails.append(f"{tag}: CENTROID not measurable: {a} has {na}, {b} has {nb} fingers")
+        return lines, fails
+    if na != nb:
+        fails.append(f"{tag}: UNEQUAL finger counts: {a} {na}, {b} {nb}")
+    if aa != ab:
+        fails.append(f"{tag}: UNEQUAL gate area: {a} {aa * dbu * dbu:.6f} um^2, {b} {ab * dbu * dbu:.6f} um^2 "
+                     f"(difference {(aa - ab) * dbu * dbu:+.6f} um^2)")
+    rows = {}
+    for f in fa + fb:
+        rows.setdefault(f[3], []).append(f)
+    gaps = []
+    for key in rows:
+        xs = sorted(Fraction(f[1]) for f in rows[key])
+        gaps += [q - p for p, q in zip(xs, xs[1:])]
+    if not gaps or median_low(gaps) <= 0:
+        fails.append(f"{tag}: CENTROID not measurable: no two fingers side by side in a row (no finger pitch)")
+        return lines, fails
+    pitch = median_low(gaps)
+    tol = pitch * CC_TOL
+
+    def cen(fs):
+        s = sum(f[4] for f in fs)
+        return (sum(Fraction(f[1]) * f[4] for f in fs) / s, sum(Fraction(f[2]) * f[4] for f in fs) / s)
+    (xa, ya), (xb, yb) = cen(fa), cen(fb)
+    dx, dy = xa - xb, ya - yb
+    lines.append(f"{tag}: gate-area centroids {a} ({um(xa):.4f}, {um(ya):.4f}) um, {b} ({um(xb):.4f}, "
+                 f"{um(yb):.4f}) um; difference {a}-{b} x {um(dx):+.4f} um, y {um(dy):+.4f} um; tolerance "
+                 f"{um(tol):.4f} um ({float(CC_TOL) * 100:g} % of the finger pitch {um(pitch):.3f} um)")
+    for ax, d in (("x", dx), ("y", dy)):
+        if abs(d) > tol:
+            fails.append(f"{tag}: CENTROID OFF in {ax}: {a} minus {b} = {um(d):+.4f} um, more than the tolerance "
+                         f"{um(tol):.4f} um ({float(CC_TOL) * 100:g} % of the finger pitch {um(pitch):.3f} um)")
+    letter = {a: "A", b: "B"}
+    for i, key in enumerate(sorted(rows), 1):
+        seq = [f[0] for f in sorted(rows[key], key=lambda f: Fraction(f[1]))]
+        rl = runs_of(seq)
+        even = all(n % 2 == 0 for _, n in rl)
+        txt = ("".join(letter[s] * (n // 2) for s, n in rl) + " (one letter per 2-finger unit)" if even
+               else " ".join(f"{letter[s]}{n}" for s, n in rl) + " (fingers per run)")
+        nra = sum(1 for s in seq if s == a)
+        lines.append(f"{tag}: row {i} (y {um(median_low([Fraction(f[2]) for f in rows[key]])):.3f} um, {nra} {a}, "
+                     f"{len(seq) - nra} {b}; "
+                     f"A = {a}, B = {b}): {txt}")
+        if not pattern:
+            continue
+        odd = [(j, s, n) for j, (s, n) in enumerate(rl) if n % 2]
+        long_ = [(j, s, n) for j, (s, n) in enumerate(rl) if n > 4]
+        single = [(j, s, n) for j, (s, n) in enumerate(rl) if n == 2 and 0 < j < len(rl) - 1]
+        if odd:
+            j, s, n = odd[0]
+            fails.append(f"{tag}: ALTERNATION row {i}: run {j + 1} is {n} finger(s) of {s}: not 2-finger units "
+                         f"({len(odd)} odd run(s) in the row)")
+        if long_:
+            j, s, n = max(long_, key=lambda t: t[2])
+            fails.append(f"{tag}: ALTERNATION row {i}: {n} consecutive fingers ({n / 2:g} units) of {s} (run {j + 1}): "
+                         f"more than 2 units (4 fingers) of one device in a row, not ABBA")
+        if single:
+            j, s, n = single[0]
+            fails.append(f"{tag}: ALTERNATION row {i}: a single unit of {s} inside the row (run {j + 1}; "
+                         f"{len(single)} such run(s)): ABAB..., not ABBA (inner runs are 2 units)")
+    return lines, fails
 
 
 def main(argv):
@@ -284,6 +399,21 @@ def main(argv):
                                      f"{side} end: its outermost finger has gate '{first}'")
             if nrow == 0:
                 fails.append("(c) no row of the input pair found inside its ring")
+
+    # ---- (d) the input pair's common centroid, from its gate fingers (rows = diffusion strips,
+    # numbered from the top as in (c))
+    prow = {}
+    for p in ip:
+        b = p.bbox()
+        prow.setdefault((b.bottom, b.top), []).append(p)
+    keys = sorted(prow, key=lambda k: -k[0])
+    fing = [(net_at(pc, p), Fraction(p.bbox().left + p.bbox().right, 2), Fraction(p.bbox().bottom + p.bbox().top, 2),
+             keys.index((p.bbox().bottom, p.bbox().top)), p.area()) for p in ip]
+    if ip:
+        lines, cf = centroid_verdict("(d) input pair", "INP", "INN", fing, dbu, True)
+        for s in lines:
+            print(s)
+        fails += cf
 
     if fails:
         for f in fails:
