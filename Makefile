@@ -66,7 +66,8 @@ $(R)/layout/$(CELL).gds: ota/layout/ota_layout.tcl flow/layout_lib.tcl ota/$(CEL
 layout: $(R)/layout/$(CELL).gds
 
 # layout check from the GDS (flow/layout_check.py): the outer ptap guard ring and the input pair's ntap
-# ring present and closed around their devices, the dummy fingers at both ends of the matched rows;
+# ring present and closed around their devices, the dummy fingers at both ends of the matched rows, the
+# input pair's common centroid (centroids within 1 % of the finger pitch, rows ABBA../BAAB..);
 # twin-net capacitance (flow/net_caps.tcl, Magic C extraction): each pair within 5 % of its twin
 .PHONY: layout-check net-caps
 layout-check: $(R)/layout/$(CELL).gds

@@ -602,8 +602,9 @@ Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top
     bottom: channel (vcmr, IBIAS, g3, VDD, cms, OUTP|OUTN, x1|x2); pins OUTP, VSS, OUTN
     all of it inside a closed ptap ring on VSS
 
-- Matching: the input pair is a 2-D common centroid (rows ABBA.../BAAB..., 2-finger units) with a
-  dummy finger at each row end, inside its own closed ntap guard ring; loads, second stage, M8/MB6
+- Matching: the input pair is a 2-D common centroid (rows ABBA.../BAAB..., 2-finger units; the
+  layout check holds it from the GDS, below) with a dummy finger at each row end, inside its own
+  closed ntap guard ring; loads, second stage, M8/MB6
   and the CMFB loads are mirrored pairs with dummies at the row ends. Dummies are off transistors
   sharing their row's end diffusion: gate, source and bulk on the supply, drain on the row-end net
   (the kit's KLayout deck drops a device whose every terminal is on one net, netgen keeps it; both
@@ -628,9 +629,31 @@ Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top
   outer ptap ring (Activ and pSD with Metal1 over it) is one closed ring on VSS and all 362 devices
   lie in its hole; (b) the smallest closed ntap ring around the PMOS fingers gated by INP/INN holds
   the 88 pair fingers and 4 fingers on VDD and nothing else; (c) each of the pair's rows has a
-  dummy (gate on VDD) at both ends. Planted (patches, tests/faults/): `fault-layout-no-dummy` (a
-  row-end dummy left out), `fault-layout-no-ring` (the pair's ring left out), `fault-layout-ring-gap`
-  (a 1 um gap in the outer ring) each fail it (tests/suite_layout.sh).
+  dummy (gate on VDD) at both ends; (d) the input pair is a common centroid: INP and INN have equal
+  finger counts and gate area (44 fingers, 79.2 um^2 each), their gate-area weighted centroids
+  coincide in x and in y within 1 % of the finger pitch (0.56 um: 5.6 nm; measured 0.0000 um apart
+  in both), and each row is drawn in 2-finger units in the order ABBA.../BAAB... (runs of at most 2
+  units, no single unit inside a row; measured ABBAABBA..AB over BAABBAAB..BA, 22 units a row). The
+  tolerance: the script draws the pair exact, and the smallest misplacement of whole units (one unit
+  exchanged with its neighbour) parts the centroids by 8 pitches / ng, 0.10 um at ng = 44 per
+  device, 18 times the tolerance; 1 % still catches it up to ng = 800, and passes a 5 nm grid step.
+  The order is held as well as the centroid: a checkerboard ABAB.../BABA... also has its centroids
+  together but is not the order drawn (each of its rows has its two centroids a unit apart, undone
+  only by the other row). Planted (patches, tests/faults/): `fault-layout-no-dummy` (a row-end
+  dummy left out), `fault-layout-no-ring` (the pair's ring left out), `fault-layout-ring-gap` (a 1 um
+  gap in the outer ring), and the pair's unit pattern: `fault-layout-pair-aabb` (all M1 units, then
+  all M2, in both rows: centroids 12.32 um apart in x, runs of 11 units), `-abab` (the checkerboard:
+  centroids together, caught by its single units), `-noswap` (both rows ABBA..AB: 0.102 um apart in
+  x), `-shift` (BBAA../AABB..: 10 and 12 units of M1 in the two rows, 1.045 um apart in y) each fail
+  it, each in its own term, and each measured difference equals the one computed from the unit
+  pattern alone (tests/suite_layout.sh). Not held by the check: the loads M3/M4 ("mirrored common
+  centroid" around MB7 in the floorplan above). Measured the same way on the current GDS (fingers of
+  gate g3 with drain x1 or x2) their centroids are 0.223 um apart in x (-0.112 and +0.112 um from the
+  axis, 19 % of their 1.18 um finger pitch): the units balance by their position numbers from the
+  axis (M3: 3 on one side against 1 and 2 on the other), but with MB7 between the halves the unit
+  numbered k lies 2.36 k - 0.34 um from the axis, not in proportion to k, and each device has one
+  unit on one side and two on the other, so the 0.34 um does not cancel (0.34 / 3 = 0.11 um each);
+  the loads are a mirrored pair, not a common centroid within the input pair's tolerance.
 
 ## Extraction
 
@@ -764,7 +787,10 @@ the fault test (a crash proves nothing about the gate).
   in flat mode alone, and that fails `make lvs`. `fault-lvs-layout-pin-order` (INN before INP in the
   layout's port order): the pin-order check fails it.
 - `fault-layout-no-dummy`, `fault-layout-no-ring`, `fault-layout-ring-gap`: the layout check fails,
-  each with its own message (tests/suite_layout.sh).
+  each with its own message (tests/suite_layout.sh). `fault-layout-pair-aabb`, `-abab`, `-noswap`,
+  `-shift` (the input pair's unit pattern): the layout check's common-centroid term (d) fails: on the
+  centroid in x and the alternation (aabb), the alternation alone (abab), the centroid in x alone
+  (noswap), the centroid in y alone (shift) ("Layout").
 - `fault-pex-reduce-nopartner`: the reduction's check for nodes held only by capacitors stops it
   (tests/suite_pex.sh). `fault-flowcell-open` / `-narrow`: the flow test cell's LVS and DRC fail.
 - The layout script refuses a size it cannot draw (naming the device and the value); the extraction

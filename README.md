@@ -8,7 +8,8 @@ paper and why.
 Block laid out and checked: the stage-1 OTA (`ota/`): fully differential two-stage Miller OTA
 with nulling resistors, class-AB second stage, first-stage reset, CMFB and bias, from sg13_lv_nmos,
 sg13_lv_pmos, cap_cmim and rppd only; matched mirror-symmetric layout (Magic Tcl from the netlist's
-sizes), DRC (two decks) and LVS (two tools) clean, Magic R+C extraction.
+sizes; the input pair a 2-D common centroid, held from the GDS by the layout check), DRC (two decks)
+and LVS (two tools) clean, Magic R+C extraction.
 
 In progress: the stage-1 MDAC network at transistor level (`mdac/`): sampling caps, bottom-plate
 CMOS switches, hold-phase DAC, C_F with its 7-bit trim array, around the OTA; settling, noise,
@@ -41,7 +42,7 @@ ss.bcs.bcs/85 and 139.7 uV at ff/85 in the schematic view, at or over the 140 uV
 ## Two commands (fresh machine with the chip image: ngspice, Magic, KLayout, the kit in $PDK_ROOT)
 
     make signoff     # main job: OTA layout -> DRC (KLayout and Magic) -> LVS (KLayout and netgen) ->
-                     # layout check (rings, dummies) -> twin-net C -> Magic R+C extraction -> benches
+                     # layout check (rings, dummies, input-pair centroid) -> twin-net C -> Magic R+C extraction -> benches
                      # (OTA and MDAC, schematic and ota_rc, the corners of spec/corners.tsv; MDAC
                      # Monte Carlo, 40 fixed seeds, tt/27, both views) -> spec table and unmet list ->
                      # DESIGN.md's generated tables -> cross-checks -> corner sweep (bounds)
@@ -71,7 +72,7 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `mdac/bench/tb_mc.sp` | one Monte Carlo sample (tt/27, the kit's mismatch sections, fixed SEED): offset, gain error, settling error; `flow/mc_stats.tcl` sums up the seeds |
 | `mdac/bench/xc_*.sp` | second methods for the MDAC figures (hold noise in a plain-cap network, gain from A0 and beta, kT/C as the charge through the top-plate switches (`xc_ktc`), the stage current as a branch sum of every VDD terminal plus the reference (`xc_stage_current`); the total noise's parts summed by `flow/xc_rss.tcl`) |
 | `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators, every size read from `ota/ota.spice`; the GDS keeps the top cell's labels only (the generators' leaf-cell labels are removed, so the kit's LVS deck matches in flat and deep mode); its port order is the schematic's pin order (held by `make lvs`) |
-| `flow/layout_check.py` | from the GDS: the guard rings present and closed around their devices, the dummies at the ends of the input pair's rows |
+| `flow/layout_check.py` | from the GDS: the guard rings present and closed around their devices, the dummies at the ends of the input pair's rows, the input pair's common centroid (equal finger counts and gate area; the gate-area centroids of the INP and INN fingers within 1 % of the finger pitch of each other in x and in y, 5.6 nm on the OTA, where they coincide; each row in 2-finger units ABBA../BAAB..: no run over 2 units, no single unit inside a row); DESIGN.md "Layout" |
 | `flow/net_caps.tcl` | twin nets (x1/x2, z1/z2, OUTP/OUTN, INP/INN, g8p/g8n) within 5 % of each other's extracted C |
 | `flow/extract.sh`, `flow/rc_fix.tcl`, `flow/rc_reduce.tcl` | Magic extraction: C only, or R+C (extresist; C rescaled, rppd heads removed, deterministic, device counts checked), reduced for transients |
 | `spec/spec.tsv` | spec table: every binding row of the specification (its line text, figure, limit in force = the specification's figure, unit, valid range, bench) plus design rows; format in `flow/spectab.tcl` |
@@ -86,7 +87,7 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `tests/run.sh` | the test runner (ends with `N passed, N failed`); `bash tests/run.sh SUITE` runs one suite; section 10b runs the shared cases `../shared/cases/*/run.sh` |
 | `tests/faults/` | the planted faults, one patch each (`fault-<check>-<what>.patch`, its first lines say it is a deliberate test bug and what must catch it), applied to a copy of the project by `lib.sh`; the product holds no fault switch |
 | `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted corner tables in `spec_vs_brief/`, a tiny deck for the bench-parameter checks and a stand-in MDAC whose residue is known in closed form, for the benches' reductions and 8 ns point, in `bench/`) |
-| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, pin order, short, open, the generators' labels in flat mode, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures, the unmet list's kinds, cells and worst figures; spec/ against the specification (eased or tightened limits fail), the kit's corners and the deliverables), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults no-dummy, no-ring, ring-gap, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
+| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, pin order, short, open, the generators' labels in flat mode, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures, the unmet list's kinds, cells and worst figures; spec/ against the specification (eased or tightened limits fail), the kit's corners and the deliverables), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults no-dummy, no-ring, ring-gap and the input pair's unit pattern (AA..BB, ABAB, no row swapped, shifted by one unit), the centroid verdict at and just past its tolerance, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
 ## Make targets
