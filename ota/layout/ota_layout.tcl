@@ -45,7 +45,9 @@
 # their drain, units sharing the source tail) with a dummy finger at each row end in its own closed
 # ntap guard ring; the vbp mirror (M0 MB3 MB5 M0) shares its diffusion and source straps, so MB3, M0 and
 # MB5 see one VDD; the vbp2 mirror likewise (MB6 between M8P and M8N, one diffusion); the loads M3/M4
-# are a mirrored common centroid of 2-finger units around MB7 (which copies their current density);
+# are mirrored 2-finger units around MB7 (which copies their current density), placed to balance their
+# position numbers: not a common centroid (MB7 between the halves leaves their centroids ~0.22 um apart
+# in x, DESIGN.md "Layout"; the layout check holds the input pair's centroid only);
 # second stage, loads and CMFB loads are mirrored pairs with dummies at the row ends; every twin net
 # (x1/x2, z1/z2, OUTP/OUTN, INP/INN, g8p/g8n) is routed as a mirror image, the crossing neutralisation
 # caps CN1 (x2-INP) and CN2 (x1-INN) sit beside the input pair's ring and take their nets straight off
@@ -243,7 +245,7 @@ for {set r 0} {$r < $NR_IP} {incr r} {
 set p7 [end_off_supply [ll::seq_resolve [list M11 [mos M11 ng] M7P [mos M7P ng]] e1] VDD]
 dict set seqs P7L [ll::seq_dummies $p7 $ND VDD]
 dict set seqs P7R [ll::seq_dummies [ll::seq_mirror $p7 $twin] $ND VDD]
-# second stage M6P | loads M3/M4 (mirrored common centroid of 2-finger units) with MB7 on the axis | M6N
+# second stage M6P | loads M3/M4 (mirrored 2-finger units balanced by position, not a common centroid) with MB7 on the axis | M6N
 set ng3 [mos M3 ng]
 if {$ng3 % 2 == 0} {
     set left [concat [list M6P [mos M6P ng]] [cc_half M3 M4 [expr {$ng3/2}]]]
@@ -257,7 +259,7 @@ if {$n3b < 2} { fail "XM3B/XM4B ng=$n3b: the loads are drawn in two rows (ng >= 
 set n3b2 [expr {$n3b/2}]
 dict set seqs NL2 [ll::seq_dummies [end_off_supply [mirror_row [list M3B $n3b2] [list MR [mos MR ng]] x1] VSS] $ND VSS]
 dict set seqs NL [ll::seq_dummies [end_off_supply [mirror_row [list M3B [expr {$n3b-$n3b2}]] [list MB4 [mos MB4 ng]] x1] VSS] $ND VSS]
-# bias bank: MB2 | M13 | MB1 | M13 | MB2 (IBIAS mirror, common centroid); a device with an odd finger
+# bias bank: MB2 | M13 | MB1 | M13 | MB2 (IBIAS mirror, symmetric about MB1; its centroids are not checked); a device with an odd finger
 # count goes whole to the centre beside MB1
 set nbside {}; set nbc [list MB1 [mos MB1 ng]]
 foreach dv {MB2 M13} {
