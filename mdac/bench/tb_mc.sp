@@ -30,7 +30,10 @@
 .lib cornerRES.lib @RES@_mismatch
 .include @NETLIST@
 .temp @TEMP@
-.option rshunt=1e12 reltol=@RELTOL@ noopiter
+* klu: the KLU sparse solver (ngspice's own), ~1.4x faster on the R+C netlist than the default one
+* (measured on tb_stage_current, ota_rc, tt/27: 98 s against 136 s, figures equal to 5 digits); the
+* Monte Carlo is CI's largest cost (issue 33)
+.option klu rshunt=1e12 reltol=@RELTOL@ noopiter
 .param code=@CODE@
 .param tedge=50p
 VDD vdd 0 1.2
