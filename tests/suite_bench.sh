@@ -175,6 +175,46 @@ mccase fail "a drawn parameter at its nominal 0 in the first sample" "draw_a = 0
 mccase fail "two seeds (1 and 3) drew the same parameters" "seeds 1 and 3 drew the same" "offset_mv,1 gain,0.1 seed,1 draw_a,-2 draw_b,1e-9" "offset_mv,2 gain,0.2 seed,2 draw_a,3 draw_b,-1e-9" "offset_mv,3 gain,0.1 seed,3 draw_a,-2 draw_b,1e-9"
 mccase fail "one figure the same in every sample (sigma 0), the draws varying" "gain = 0.1 in every one of the 3 samples" "offset_mv,1 gain,0.1 seed,1 draw_a,-2 draw_b,1e-9" "offset_mv,2 gain,0.1 seed,2 draw_a,3 draw_b,-1e-9" "offset_mv,3 gain,0.1 seed,3 draw_a,1e-9 draw_b,5"
 mccase pass "one figure differs in one sample by 1e-6 of itself (not sigma 0)" "" "offset_mv,1 gain,0.1 seed,1 draw_a,-2 draw_b,1e-9" "offset_mv,2 gain,0.1 seed,2 draw_a,3 draw_b,-1e-9" "offset_mv,3 gain,0.1000001 seed,3 draw_a,1e-9 draw_b,5"
+# ---- DESIGN.md's Monte Carlo tables (flow/mc_figures.tcl, issue 37) on synthetic seed folders (both views):
+# written for 3 and 5 seeds, the run's statistics of 5 (and of 3) check; a sample moved by one unit of a
+# printed digit calls the table stale; a run of 4 seeds finds no table; the min, max and worst cells
+# follow the samples in both orders (largest magnitude negative, then positive)
+MF=$R/mcfig
+mfrun() { # VIEW SEED offset: one seed's results with every figure and draw of tb_mc
+    local d=$MF/sim/$1/tb_mc-tt-27/s$2; mkdir -p $d
+    printf 'offset_mv\t%s\noffset_in_mv\t%s\ngain_err_pct\t-0.1%s\nsettle_err_mv\t0.01%s\nseg_step_err_mv\t-1.%s\nseed\t%s\ndraw_dvt_xstp_mv\t%s.5\ndraw_dvt_xstn_mv\t-%s.5\ndraw_scale_xcsp1_ppm\t%s00\n' \
+        $3 $3 $2 $2 $2 $2 $2 $2 $2 > $d/results.tsv; }
+mfstats() { for v in schematic ota_rc; do tclsh flow/mc_stats.tcl $MF/sim/$v/tb_mc-tt-27 s $1 $MF/sim/$v/tb_mc-tt-27/mc_stats.tsv $MF/sim/$v/tb_mc-tt-27/results.tsv > /dev/null || echo "mc_stats failed"; done; }
+rm -rf $MF; for v in schematic ota_rc; do i=0; for o in -5 1 2 3 4; do i=$((i+1)); mfrun $v $i $o; done; done
+printf 'x\n<!-- mc figures: begin -->\n<!-- mc figures: end -->\ny\n' > $MF/D.md
+tclsh flow/mc_figures.tcl $MF/sim $MF/D.md -write -seeds "3 5" > $MF/w.log 2>&1; rcw=$?
+mfstats 5; tclsh flow/mc_figures.tcl $MF/sim $MF/D.md > $MF/c5.log 2>&1; rc5=$?
+mfstats 3; tclsh flow/mc_figures.tcl $MF/sim $MF/D.md > $MF/c3.log 2>&1; rc3=$?
+if [ $rcw -eq 0 ] && [ $rc5 -eq 0 ] && [ $rc3 -eq 0 ] && [ "$(grep -c '^Seeds 1\.\.' $MF/D.md)" -eq 2 ]; then ok "mc figures: the tables written for 3 and 5 seeds check against runs of 3 and of 5 seeds"
+else bad "mc figures: write exit $rcw, check of 5 seeds exit $rc5, of 3 exit $rc3 ($(cat $MF/w.log $MF/c5.log $MF/c3.log | tail -2 | tr '\n' ' '))"; fi
+row=$(awk '/^Seeds 1\.\.5:/{s=1} s && /^\| output offset/{print; exit}' $MF/D.md)
+if [ "$row" = "| output offset (mV) | 1.00 / 3.54 / -5.00 / 4.00 / -5.00 | 1.00 / 3.54 / -5.00 / 4.00 / -5.00 |" ]; then ok "mc figures: offsets -5 1 2 3 4: mean 1.00, sigma 3.54, min -5.00, max 4.00, worst -5.00 ($row)"
+else bad "mc figures: offset row of -5 1 2 3 4 reads '$row'"; fi
+# the other order: the largest magnitude positive
+MF0=$MF; MF=$R/mcfig2; rm -rf $MF; for v in schematic ota_rc; do i=0; for o in 5 -1 -2 -3 -4; do i=$((i+1)); mfrun $v $i $o; done; done
+printf '<!-- mc figures: begin -->\n<!-- mc figures: end -->\n' > $MF/D.md
+tclsh flow/mc_figures.tcl $MF/sim $MF/D.md -write -seeds 5 > /dev/null 2>&1
+row=$(grep '^| output offset' $MF/D.md)
+if [ "$row" = "| output offset (mV) | -1.00 / 3.54 / -4.00 / 5.00 / 5.00 | -1.00 / 3.54 / -4.00 / 5.00 / 5.00 |" ]; then ok "mc figures: offsets 5 -1 -2 -3 -4: min -4.00, max 5.00, worst 5.00 ($row)"
+else bad "mc figures: offset row of 5 -1 -2 -3 -4 reads '$row'"; fi
+MF=$MF0
+# one sample moved by one unit of the printed digit (settling 0.015 -> 0.016 mV in seed 5 of ota_rc: the mean moves 0.0002)
+sed -i 's/^settle_err_mv\t0.015$/settle_err_mv\t0.0165/' $MF/sim/ota_rc/tb_mc-tt-27/s5/results.tsv
+mfstats 5; tclsh flow/mc_figures.tcl $MF/sim $MF/D.md > $MF/st.log 2>&1; rc=$?
+if [ $rc -eq 1 ] && grep -q "STALE" $MF/st.log; then ok "mc figures: one sample's settling moved by 1.5 uV, the table is stale: $(grep -A2 STALE $MF/st.log | tail -1 | cut -c1-110)"
+else bad "mc figures: a moved sample was not caught (exit $rc: $(tail -1 $MF/st.log))"; fi
+mfstats 4; tclsh flow/mc_figures.tcl $MF/sim $MF/D.md > $MF/n4.log 2>&1; rc=$?
+if [ $rc -eq 1 ] && grep -q "no table for seeds 1..4" $MF/n4.log; then ok "mc figures: a run of 4 seeds finds no table of 4 in the block: stale"
+else bad "mc figures: a run of 4 seeds gave exit $rc ($(tail -1 $MF/n4.log))"; fi
+printf 'no markers\n' > $MF/E.md
+tclsh flow/mc_figures.tcl $MF/sim $MF/E.md > $MF/e.log 2>&1; rc=$?
+if [ $rc -eq 2 ] && grep -q "markers" $MF/e.log; then ok "mc figures: a DESIGN.md without the markers is an error"; else bad "mc figures: no markers gave exit $rc"; fi
+
 # ---- the benches' own reductions and time points (issue 27), on a stand-in MDAC whose residue is known in
 # closed form (tests/cases/bench/mdac_standin.spice: gain, offset, a 2 ns settling time constant and a
 # 30 ns tail; the hold starts at the middle of the 50 ps P2 edge, 31.025 ns). Each case runs the product's
