@@ -140,8 +140,11 @@ sim: sim-schematic sim-ota_rc sim-mdac mc
 # (ota_rc: the OTA's R+C netlist, whose device instances draw their mismatch as the schematic's do):
 # one run folder per seed, $(R)/sim/VIEW/tb_mc-tt-27/s<SEED>; flow/mc_stats.tcl sums up seeds 1..MC_N into
 # that folder's results.tsv (KEY_worst, KEY_mean, KEY_sigma), which the gate reads for the rows whose
-# bench is tb_mc@tt:27. MC_N = 40 for sign-off; the test runner's short form uses 8 (same seeds, same numbers).
+# bench is tb_mc@tt:27. MC_N = 40 for sign-off; the test runner's short form uses MC_N_SHORT = 6 (the same
+# seeds 1..6, the same numbers). tb_mc refuses a sample whose drawn parameters are nominal and mc_stats.tcl
+# a set of samples that do not vary (a Monte Carlo without mismatch, DESIGN.md "Monte Carlo").
 MC_N ?= 40
+MC_N_SHORT := 6
 MC_SEEDS := $(shell seq 1 $(MC_N))
 define mcrule
 $(R)/sim/$(1)/tb_mc-tt-27/s%/results.tsv: mdac/bench/tb_mc.sp $(R)/netlist/mdac_$(1).spice flow/run_bench.tcl
@@ -155,8 +158,17 @@ endef
 # OTA's R+C view: settled values move by up to ~20 uV per 20 ns at tt, DESIGN.md "Extraction")
 MC_VIEWS := schematic ota_rc
 $(foreach v,$(MC_VIEWS),$(eval $(call mcrule,$(v))))
-.PHONY: mc
+.PHONY: mc mc-figures mc-figures-check print-mc-short
 mc: $(foreach v,$(MC_VIEWS),mc-$(v))
+# DESIGN.md's Monte Carlo tables (flow/mc_figures.tcl): `make mc-figures` runs seeds 1..MC_N (40) and writes
+# the tables of MC_N_SHORT and MC_N seeds; `make mc-figures-check` holds the table of the run's own sample
+# count (40 in the sign-off, 6 in its short form) against the run
+mc-figures: mc
+	tclsh flow/mc_figures.tcl $(R)/sim DESIGN.md -write -views "$(MC_VIEWS)" -seeds "$(MC_N_SHORT) $(MC_N)"
+mc-figures-check: mc
+	tclsh flow/mc_figures.tcl $(R)/sim DESIGN.md -views "$(MC_VIEWS)"
+print-mc-short:
+	@echo $(MC_N_SHORT)
 
 # gate: the spec table, corner table, views and deliverables held against the specification and the kit, then every
 # figure against the spec table (specgate.tcl exit 0 pass, 1 a miss, 2 malformed input)
@@ -278,20 +290,23 @@ signoff: kit
 	$(MAKE) sim
 	$(MAKE) gate
 	$(MAKE) mdac-figures-check
+	$(MAKE) mc-figures-check
 	$(MAKE) xcheck
 	$(MAKE) sweep
-# the test runner's short form (CI, 2 cores, < 60 min): make signoff-short CORNERS_SHORT=1 MC_N=6:
-# the same checks at typical and the two bounding corners, without the corner sweep and the check of
-# DESIGN.md's generated tables (both need every corner; `make signoff` runs them)
-.PHONY: signoff-short
+# the test runner's short form (CI, 2 cores, < 60 min): make signoff-short CORNERS_SHORT=1 MC_N=$(MC_N_SHORT):
+# the same checks at typical and the bounding corners, without the corner sweep and the check of
+# DESIGN.md's per-corner tables (both need every corner; `make signoff` runs them); the Monte Carlo
+# table of MC_N_SHORT seeds is checked
+.PHONY: signoff-short signoff-short-runs
 signoff-short: kit
-	$(MAKE) drc
-	$(MAKE) lvs
-	$(MAKE) layout-check
-	$(MAKE) net-caps
-	$(MAKE) sim
+	$(MAKE) -Otarget signoff-short-runs
 	$(MAKE) gate
+	$(MAKE) mc-figures-check
 	$(MAKE) xcheck
+# every run of the short form in one graph, so that make -jN keeps every core busy (issue 33): the
+# extraction first (the ota_rc benches wait for it), then the benches, with DRC, LVS and the layout
+# checks among them (each target's output kept together: -Otarget)
+signoff-short-runs: pex sim drc lvs layout-check net-caps $(XC_RUNS) $(XC_A)
 
 test:
 	bash tests/run.sh

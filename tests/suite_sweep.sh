@@ -260,7 +260,10 @@ if [ $rc1 -eq 0 ] && [ $rc2 -eq 1 ] && grep -q "tb_settle-ss-27/results.tsv: mis
 else cat "$RUN/g1.log" "$RUN/g2.log" "$RUN/g3.log" | head -20; bad "design-gated -read: exit $rc1, $rc2, $rc3"; fi
 
 echo "== 7 DESIGN.md's figures against the OTA as it stands (gated corners of spec/corners.tsv, make sim)"
-X=$RUN/ota
+# SIGNOFF_R: the sign-off's run folder (the test runner passes it after its section 6): its netlists and
+# the short-form corners' results are reused there, the other gated corners are added; alone: a folder of
+# its own
+X=${SIGNOFF_R:-$RUN/ota}
 OTA_BENCHES=$(make -s --no-print-directory print-benches)
 SW_BENCHES=$(make -s --no-print-directory print-sweep | sed -n 1p)
 SW_SKIP=$(make -s --no-print-directory print-sweep | sed -n 2p)
