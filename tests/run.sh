@@ -144,6 +144,9 @@ sec_signoff() {
     # short form: typical and the bounding corners (Makefile CORNERS_SHORT), both views, the Monte Carlo's
     # first MC_N_SHORT seeds of the sign-off's 40 (same seeds, same numbers); the full `make signoff` is the main job
     CORNERS=$CORNERS_SHORT
+    # what the short form must keep (issue 33): typical and two extremes (flow/short_corners.tcl), the Monte Carlo
+    if o=$(tclsh flow/short_corners.tcl "$CORNERS_SHORT" 2>&1); then ok "short form's corners: $(echo "$o" | tail -1)"; else echo "$o"; bad "short form's corners ($CORNERS_SHORT)"; fi
+    if [ "$MC_N_SHORT" -ge 2 ] 2>/dev/null; then ok "short form's Monte Carlo: seeds 1..$MC_N_SHORT in both views"; else bad "short form's Monte Carlo: MC_N_SHORT = '$MC_N_SHORT' (at least 2 seeds)"; fi
     if make -s -j"$J" signoff-short CORNERS_SHORT=1 MC_N=$MC_N_SHORT EXT_STEPS_SHORT=1 > "$R/signoff.log" 2>&1; then
         grep -E "^(DRC|DRC-GATE|MAGIC_DRC|LVS|LVS-netgen|LAYOUT_CHECK|NET_CAPS|RC_REDUCE|extract|SPEC|XCHECK|Monte Carlo|MC FIGURES)[ :]" "$R/signoff.log"
         sed -n '/^row /,/^SPEC GATE/p' "$R/signoff.log"

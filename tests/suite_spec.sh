@@ -257,4 +257,23 @@ bcase holds_cur    planted deliverables 1 "^FAIL .*'block:comparators': not buil
 n=$((n+1)); o=$(PDK_ROOT=$R/no-such-kit tclsh flow/spec_vs_brief.tcl 2>&1); rc=$?
 [ $rc -eq 3 ] && echo "$o" | grep -q '^nokit' && say PASS "spec_vs_brief nokit [no kit]: expected nokit, got $(rcname $rc): without \$PDK_ROOT/ihp-sg13g2 it says nokit and fails" \
     || say FAIL "spec_vs_brief nokit: exit $rc: $o"
+echo "== C the short form's corners (Makefile CORNERS_SHORT, flow/short_corners.tcl): typical and two extremes"
+# the Makefile's own list, read as the test runner reads it, then planted lists: each one change from a
+# list that passes at the limit (typical, one slow, one fast extreme)
+sc() { local kind=$1 what=$2 pat=$3 list=$4 o rc; n=$((n+1)); o=$(tclsh flow/short_corners.tcl "$list" 2>&1); rc=$?
+    if [ "$kind" = pass ]; then [ $rc -eq 0 ] && say PASS "short corners: $what: $(echo "$o" | tail -1)" || say FAIL "short corners: $what: exit $rc: $o"
+    else [ $rc -eq 1 ] && echo "$o" | grep -q -- "$pat" && say PASS "short corners: $what: refused: $(echo "$o" | grep -m1 -- "$pat")" || say FAIL "short corners: $what: exit $rc: $o"; fi; }
+sc pass "the Makefile's CORNERS_SHORT ($(make -s --no-print-directory print-corners CORNERS_SHORT=1))" "" "$(make -s --no-print-directory print-corners CORNERS_SHORT=1)"
+sc pass "at the limit: typical, one slow and one fast extreme" "" "tt:27 ss:85 ff:-40"
+sc fail "typical left out" "typical (tt:27" "ss:85 ff:-40 ss.bcs.bcs:85"
+sc fail "the fast extreme left out" "no fast extreme" "tt:27 ss:85 ss.bcs.bcs:-40"
+sc fail "the slow extreme left out" "no slow extreme" "tt:27 ff:85 ff.wcs.bcs:85"
+sc fail "typical at another temperature (tt:85, not gated)" "tt:85 is not a gated corner" "tt:85 ss:85 ff:-40"
+sc fail "a corner outside the corner table (ss:100)" "ss:100 is not a gated corner" "tt:27 ss:100 ff:-40"
+sc fail "a corner twice instead of the fast extreme" "listed twice" "tt:27 ss:85 ss:85"
+# the Makefile's list damaged in a copy: its fast extreme removed -> the runner's list fails the check
+n=$((n+1)); mkdir -p "$R/sc"; sed 's/^CORNERS := tt:27 ss.bcs.bcs:85 ff:85 ss.bcs.bcs:-40$/CORNERS := tt:27 ss.bcs.bcs:85 ss.bcs.bcs:-40/' Makefile > "$R/sc/Makefile"
+if cmp -s Makefile "$R/sc/Makefile"; then say FAIL "short corners: the Makefile's CORNERS_SHORT line was not found to damage"
+else l=$(make -s --no-print-directory -f "$R/sc/Makefile" print-corners CORNERS_SHORT=1); o=$(tclsh flow/short_corners.tcl "$l" 2>&1); rc=$?
+    [ $rc -eq 1 ] && say PASS "short corners: a Makefile whose CORNERS_SHORT lost ff:85 ($l) fails: $(echo "$o" | head -1)" || say FAIL "short corners: the damaged Makefile's list ($l) gave exit $rc"; fi
 [ $nf -eq 0 ]
