@@ -13,11 +13,12 @@ CELL := ota
 # corners held against the spec: spec/corners.tsv (typical, the extremes at both temperatures, and
 # the combinations that bound a row in the corner sweep), as NAME:TEMP
 CORNERS := $(shell awk -F'\t' '!/^\#/ && NF==6 {print $$1":"$$5}' spec/corners.tsv)
-# short form (the test runner's, CI): typical and the corners that bound the MDAC's rows: ss.bcs.bcs/85
-# (noise, phase margin), ff/85 (current, gain), ss.bcs.bcs/-40 (the ota_rc CM margin);
-# the cross-check corners are the first three
+# short form (the test runner's, CI): typical and two extremes, the slow one hot (ss.bcs.bcs/85: noise,
+# phase margin) and the fast one hot (ff/85: current, gain); they are the cross-check corners too.
+# flow/short_corners.tcl holds this list to typical plus a slow and a fast extreme (issue 33: CI ends
+# within 60 minutes on 2 cores; the full sign-off runs every corner of spec/corners.tsv)
 ifdef CORNERS_SHORT
-CORNERS := tt:27 ss.bcs.bcs:85 ff:85 ss.bcs.bcs:-40
+CORNERS := tt:27 ss.bcs.bcs:85 ff:85
 endif
 # VIEWS: the netlist views the benches run on: schematic, and ota_rc = the OTA's own R+C extraction (its
 # layout) in the schematic MDAC network. GATE_VIEWS adds extracted = the stage-1 MDAC block after

@@ -271,9 +271,9 @@ sc fail "the slow extreme left out" "no slow extreme" "tt:27 ff:85 ff.wcs.bcs:85
 sc fail "typical at another temperature (tt:85, not gated)" "tt:85 is not a gated corner" "tt:85 ss:85 ff:-40"
 sc fail "a corner outside the corner table (ss:100)" "ss:100 is not a gated corner" "tt:27 ss:100 ff:-40"
 sc fail "a corner twice instead of the fast extreme" "listed twice" "tt:27 ss:85 ss:85"
-# the Makefile's list damaged in a copy: its fast extreme removed -> the runner's list fails the check
-n=$((n+1)); mkdir -p "$R/sc"; sed 's/^CORNERS := tt:27 ss.bcs.bcs:85 ff:85 ss.bcs.bcs:-40$/CORNERS := tt:27 ss.bcs.bcs:85 ss.bcs.bcs:-40/' Makefile > "$R/sc/Makefile"
+# the Makefile's list damaged in a copy: its fast extreme replaced by a second slow one -> the runner's list fails the check
+n=$((n+1)); mkdir -p "$R/sc"; sed 's/^CORNERS := tt:27 ss.bcs.bcs:85 ff:85$/CORNERS := tt:27 ss.bcs.bcs:85 ss.bcs.bcs:-40/' Makefile > "$R/sc/Makefile"
 if cmp -s Makefile "$R/sc/Makefile"; then say FAIL "short corners: the Makefile's CORNERS_SHORT line was not found to damage"
 else l=$(make -s --no-print-directory -f "$R/sc/Makefile" print-corners CORNERS_SHORT=1); o=$(tclsh flow/short_corners.tcl "$l" 2>&1); rc=$?
-    [ $rc -eq 1 ] && say PASS "short corners: a Makefile whose CORNERS_SHORT lost ff:85 ($l) fails: $(echo "$o" | head -1)" || say FAIL "short corners: the damaged Makefile's list ($l) gave exit $rc"; fi
+    [ $rc -eq 1 ] && say PASS "short corners: a Makefile whose CORNERS_SHORT has ss.bcs.bcs:-40 for ff:85 ($l) fails: $(echo "$o" | head -1)" || say FAIL "short corners: the damaged Makefile's list ($l) gave exit $rc"; fi
 [ $nf -eq 0 ]
