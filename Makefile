@@ -235,9 +235,9 @@ $(foreach v,$(VIEWS),$(foreach b,$(if $(filter ota_rc,$(v)),$(filter-out xc_loop
 $(foreach c,$(filter-out $(CORNERS),$(XC_CORNERS)),$(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(eval $(call simrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
 XC_A := $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/$(v)/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv)))
 # MDAC cross-checks (schematic view): xc_noise (the same OTA in a plain cap_cmim network, switches as
-# resistors at their op), xc_gain (static gain from A0 and beta by AC), xc_settle (tb_settle itself
-# at a 10x tighter reltol and a 5x smaller maximum step, on its first three steps)
-XC_SETTLE_ARGS := RELTOL=1e-5 TMAX=1e-11 RESID=0.5,-0.5,0.75 SEGS=1,2,1
+# resistors at their op), xc_gain (static gain from A0 and beta by AC), xc_settle (the settling figure by
+# its own deck: the MDAC netlist with its own clocks and data, load, 8 ns point found on its P2 waveform,
+# settled value and reduction, tb_settle's eight steps in another order; nothing of tb_settle.sp)
 define xcmdacrule
 $(R)/xcheck/schematic/$(1)-$(3)-$(4)/results.tsv: mdac/bench/$(2).sp $(R)/netlist/mdac_schematic.spice flow/run_bench.tcl
 	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_schematic.spice $(3) $(4) $$(@D) $(5) > /dev/null || { rm -f $$@; echo "xcheck bench $(1) schematic $(3) $(4): FAILED (see $$(@D))"; exit 1; }
@@ -245,7 +245,7 @@ XC_RUNS += $(R)/xcheck/schematic/$(1)-$(3)-$(4)/results.tsv
 endef
 $(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_noise,xc_noise,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),)))
 $(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_gain,xc_gain,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),)))
-$(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_settle,tb_settle,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(XC_SETTLE_ARGS))))
+$(foreach c,$(XC_CORNERS),$(eval $(call xcmdacrule,xc_settle,xc_settle,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),)))
 $(foreach c,$(filter-out $(CORNERS),$(XC_CORNERS)),$(foreach v,$(MDAC_VIEWS),$(foreach b,$(MDAC_BENCHES),$(eval $(call mdacrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c)))))))) 
 XC_A += $(foreach b,$(MDAC_BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/schematic/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv))
 # MDAC second methods in both views (seconds on the schematic, under a minute on ota_rc): xc_ktc (the
@@ -270,9 +270,24 @@ XC_RUNS += $(R)/xcheck/schematic/xc_noise_total-$(1)-$(2)/results.tsv
 endef
 $(foreach c,$(XC_CORNERS),$(eval $(call xcrssrule,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))
 XC_A += $(foreach b,tb_noise tb_stage_current,$(foreach c,$(XC_CORNERS),$(R)/sim/ota_rc/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv))
-.PHONY: xcheck
+.PHONY: xcheck xcheck-rc
 xcheck: $(XC_RUNS) $(XC_A)
 	tclsh flow/xcheck.tcl spec/xcheck.tsv $(R)/sim $(R)/xcheck "$(VIEWS)" "$(XC_CORNERS)"
+# the settling pairs in the ota_rc view, at XC_RC_CORNERS only, in the full sign-off only (not in signoff-short,
+# the test runner's): xc_settle takes ~9 min per corner on the OTA's R+C netlist (as tb_settle; DRIFT 1000 uV as
+# tb_settle's there), and the test runner's tb_settle runs other steps there (EXT_STEPS_SHORT). The rows are
+# spec/xcheck.tsv's tb_settle rows with their tolerances, held in the ota_rc view
+XC_RC_CORNERS := tt:27
+define xcrcrule
+$(R)/xcheck/ota_rc/xc_settle-$(1)-$(2)/results.tsv: mdac/bench/xc_settle.sp $(R)/netlist/mdac_ota_rc.spice flow/run_bench.tcl
+	@tclsh flow/run_bench.tcl mdac/bench/xc_settle.sp $(R)/netlist/mdac_ota_rc.spice $(1) $(2) $$(@D) DRIFT=1000 > /dev/null || { rm -f $$@; echo "xcheck bench xc_settle ota_rc $(1) $(2): FAILED (see $$(@D))"; exit 1; }
+XC_RC_RUNS += $(R)/xcheck/ota_rc/xc_settle-$(1)-$(2)/results.tsv $(R)/sim/ota_rc/tb_settle-$(1)-$(2)/results.tsv
+endef
+$(foreach c,$(XC_RC_CORNERS),$(eval $(call xcrcrule,$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))
+xcheck-rc: $(XC_RC_RUNS)
+	@mkdir -p $(R)/xcheck
+	awk -F'\t' -v OFS='\t' '/^#/ {print; next} NF==10 && $$3=="tb_settle" {$$2="ota_rc"; print}' spec/xcheck.tsv > $(R)/xcheck/settle_ota_rc.tsv
+	tclsh flow/xcheck.tcl $(R)/xcheck/settle_ota_rc.tsv $(R)/sim $(R)/xcheck ota_rc "$(XC_RC_CORNERS)"
 
 # ---- DESIGN.md's table of the MDAC's figures per corner (flow/mdac_figures.tcl): written by
 # `make mdac-figures`, checked against the results by `make mdac-figures-check` (in signoff)
@@ -293,6 +308,7 @@ signoff: kit
 	$(MAKE) mdac-figures-check
 	$(MAKE) mc-figures-check
 	$(MAKE) xcheck
+	$(MAKE) xcheck-rc
 	$(MAKE) sweep
 # the test runner's short form (CI, 2 cores, < 60 min): make signoff-short CORNERS_SHORT=1 MC_N=$(MC_N_SHORT):
 # the same checks at typical and the bounding corners, without the corner sweep and the check of
