@@ -236,6 +236,18 @@ cf_settle() { awk -v rs="$1" -v ss="$2" -v eps="$3" -v off="$4" -v a="$5" '
       printf "err_mv_%d %.8g rel 0.01\nstatic_mv_%d %.8g abs 0.005\ndrift_uv_%d %.8g rel 0.05\n", k-1, e, k-1, s, k-1, d
       if (e > em) em = e; if ((s < 0 ? -s : s) > sm) sm = (s < 0 ? -s : s); if (d > dm) dm = d }
     printf "settle_err_mv %.8g rel 0.01\nstatic_err_max_mv %.8g abs 0.005\ndrift_max_uv %.8g rel 0.05\nsteps %d abs 0\n", em, sm, dm, n }'; }
+# xcsettle RS SEGS EPS OFF A: xc_settle (the settling figure's second method) on the same closed form: its hold edge
+# starts at 31.5 ns (the stand-in's hold at the ramp's middle, 31.525 ns), its 8 ns point 8 ns after the ramp's start,
+# its settled value the mean over 55-65 ns after it, its drift that mean against the mean over 35-45 ns
+cf_xcsettle() { awk -v rs="$1" -v ss="$2" -v eps="$3" -v off="$4" -v a="$5" '
+  function x(d) { return g*(1-exp(-d/2e-9)) + a*g*(1-exp(-d/30e-9)) }
+  function m(d1, d2) { return g*(1 - 2e-9*(exp(-d1/2e-9)-exp(-d2/2e-9))/(d2-d1)) + a*g*(1 - 30e-9*(exp(-d1/30e-9)-exp(-d2/30e-9))/(d2-d1)) }
+  BEGIN { n = split(rs, R, ","); em = 0; sm = 0; dm = 0; h = 0.025e-9
+    for (k = 1; k <= n; k++) { g = (1+eps)*R[k] + off; m60 = m(55e-9-h, 65e-9-h); m40 = m(35e-9-h, 45e-9-h)
+      e = x(8e-9-h) - m60; e = (e < 0 ? -e : e)*1000; s = (m60 - R[k])*1000; d = m60 - m40; d = (d < 0 ? -d : d)*1e6
+      printf "err_mv_%d %.8g rel 0.01\nstatic_mv_%d %.8g abs 0.005\ndrift_uv_%d %.8g rel 0.05\n", k-1, e, k-1, s, k-1, d
+      if (e > em) em = e; if ((s < 0 ? -s : s) > sm) sm = (s < 0 ? -s : s); if (d > dm) dm = d }
+    printf "xc_settle_err_mv %.8g rel 0.01\nxc_static_err_max_mv %.8g abs 0.005\nxc_drift_max_uv %.8g rel 0.05\nxc_steps %d abs 0\n", em, sm, dm, n }'; }
 # trim LO HI C0 CSTAR: 1/G linear (0.25 % per code, crossing 2 at C0) plus a bump zero at the anchors LO, HI that
 # moves the true crossing to CSTAR: the interpolated code round(C0) is one off, its neighbour is the best code
 cf_trim() { awk -v lo="$1" -v hi="$2" -v c0="$3" -v cs="$4" '
@@ -262,15 +274,45 @@ sacase settleA mdac/bench/tb_settle.sp "sa_eps=0.01 sa_off=0.002 $P sa_a=1e-4" "
 sacase settleB mdac/bench/tb_settle.sp "sa_eps=0.01 sa_off=0.002 $P sa_a=1e-4" "RESID=-0.75,0.5 SEGS=2,1" "cf_settle -0.75,0.5 2,1 0.01 0.002 1e-4" "tb_settle, steps -0.75 V then +0.5 V (the larger error first)"
 sacase staticA mdac/bench/tb_settle.sp "sa_eps=0.01 sa_off=-0.004 $P sa_a=1e-4" "RESID=0.5,-0.75 SEGS=1,2" "cf_settle 0.5,-0.75 1,2 0.01 -0.004 1e-4" "tb_settle, the largest static error negative, second"
 sacase staticB mdac/bench/tb_settle.sp "sa_eps=0.01 sa_off=-0.004 $P sa_a=1e-4" "RESID=-0.75,0.5 SEGS=2,1" "cf_settle -0.75,0.5 2,1 0.01 -0.004 1e-4" "tb_settle, the largest static error negative, first"
+sacase xsettleA mdac/bench/xc_settle.sp "sa_eps=0.01 sa_off=0.002 $P sa_a=1e-4" "RESID=0.5,-0.75 SEGS=1,2" "cf_xcsettle 0.5,-0.75 1,2 0.01 0.002 1e-4" "xc_settle, steps +0.5 V then -0.75 V (the larger error second)"
+sacase xsettleB mdac/bench/xc_settle.sp "sa_eps=0.01 sa_off=0.002 $P sa_a=1e-4" "RESID=-0.75,0.5 SEGS=2,1" "cf_xcsettle -0.75,0.5 2,1 0.01 0.002 1e-4" "xc_settle, steps -0.75 V then +0.5 V (the larger error first)"
+sacase xstaticA mdac/bench/xc_settle.sp "sa_eps=0.01 sa_off=-0.004 $P sa_a=1e-4" "RESID=0.5,-0.75 SEGS=1,2" "cf_xcsettle 0.5,-0.75 1,2 0.01 -0.004 1e-4" "xc_settle, the largest static error negative, second"
+sacase xstaticB mdac/bench/xc_settle.sp "sa_eps=0.01 sa_off=-0.004 $P sa_a=1e-4" "RESID=-0.75,0.5 SEGS=2,1" "cf_xcsettle -0.75,0.5 2,1 0.01 -0.004 1e-4" "xc_settle, the largest static error negative, first"
 sacase trimLow mdac/bench/tb_trim.sp "sa_eps=0 sa_off=0 sa_k=0.0025 sa_c0=40.6 sa_q=$(awk 'BEGIN{printf "%.10g", 0.3*0.0025/(40.3*23.7)}') sa_lo=0 sa_hi=64 sa_tf=2n sa_ts=30n sa_a=0" "" "cf_trim 0 64 40.6 40.3" "tb_trim, calibrated code near the low end (40, headroom 40)"
 sacase trimHigh mdac/bench/tb_trim.sp "sa_eps=0 sa_off=0 sa_k=0.0025 sa_c0=110.6 sa_q=$(awk 'BEGIN{printf "%.10g", 0.3*0.0025/(46.3*16.7)}') sa_lo=64 sa_hi=127 sa_tf=2n sa_ts=30n sa_a=0" "" "cf_trim 64 127 110.6 110.3" "tb_trim, calibrated code near the high end (110, headroom 17)"
 sacase mcPos mdac/bench/tb_mc.sp "sa_eps=0 sa_off=0.01 $P sa_a=0" "SEED=1" "cf_mc 0.01" "tb_mc, the +0.5 V step's error the larger"
 sacase mcNeg mdac/bench/tb_mc.sp "sa_eps=0 sa_off=-0.01 $P sa_a=0" "SEED=1" "cf_mc -0.01" "tb_mc, the -0.5 V step's error the larger"
-for cname in settleA settleB staticA staticB trimLow trimHigh mcPos mcNeg; do
+for cname in settleA settleB staticA staticB xsettleA xsettleB xstaticA xstaticB trimLow trimHigh mcPos mcNeg; do
     r=$(sarun . $cname ${CDECK[$cname]} ${CNET[$cname]} ${CEXP[$cname]} ${CARGS[$cname]})
     sum=$(awk '{printf "%s%s=%s", s, $1, $2; s=", "}' $S2/$cname/results.tsv 2>/dev/null | cut -c1-230)
     if [ "$r" = match ]; then ok "stand-in $cname: ${CWHAT[$cname]}: every figure as its closed form ($sum)"; else bad "stand-in $cname: ${CWHAT[$cname]}: $r"; fi
 done
+# xc_settle's own refusals, on the stand-in (xsettleA's netlist): a transient cut before its last window, the step's
+# P2 edge moved 1 ns from where the bench expects it, no second P2 edge, a step outside the full scale, lists of
+# two lengths; its drift limit 2 % above and below the larger drift it measures
+X=mdac/bench/xc_settle.sp; XN=${CNET[xsettleA]}
+xd() { local name=$1 from=$2 to=$3; sed "s/$from/$to/" $X > $S2/$name.sp; if cmp -s $X $S2/$name.sp; then echo "-"; else echo $S2/$name.sp; fi; }
+d=$(xd xc_short '^    tran 20p \$&tstop 0 @TMAX@$' '    tran 20p 90n 0 @TMAX@')
+[ "$d" = - ] && bad "xc_settle cut short: the tran line was not found" || c fail "xc_settle: a transient cut at 90 ns (its last window ends 96.5 ns after the start)" "the transient stopped at" $d $XN RESID=0.5 SEGS=1
+d=$(xd xc_edge '31.5e-9 0 31.55e-9 1.2$' '32.5e-9 0 32.55e-9 1.2')
+[ "$d" = - ] && bad "xc_settle edge moved: the P2 line was not found" || c fail "xc_settle: the step's P2 edge 1 ns later than the bench's hold edge" "the P2 edge found at" $d $XN RESID=0.5 SEGS=1
+d=$(xd xc_noedge '31.5e-9 0 31.55e-9 1.2$' '31.5e-9 0 31.55e-9 0')
+[ "$d" = - ] && bad "xc_settle no edge: the P2 line was not found" || c fail "xc_settle: no P2 edge for the step's hold" "measure  *t10" $d $XN RESID=0.5 SEGS=1
+c fail "xc_settle: a step past the full scale (+0.75 V in segment 3: Vin = +1.125 V)" "needs the input 1.125 V outside the full scale" $X $XN RESID=0.75 SEGS=3
+c fail "xc_settle: steps and segments of different counts" "RESID and SEGS have different counts" $X $XN RESID=0.5,-0.5 SEGS=1
+dr=$(awk -F'\t' '$1=="xc_drift_max_uv"{print $2}' $S2/xsettleA/results.tsv 2>/dev/null)
+if [ -z "$dr" ]; then bad "xc_settle drift: no drift figure from the stand-in case xsettleA"; else
+    c pass "xc_settle drift ${dr} uV (the larger step's) against DRIFT 2 % above it" '^xc_drift_max_uv' $X $XN RESID=0.5,-0.75 SEGS=1,2 DRIFT=$(awk -v x="$dr" 'BEGIN{printf "%.4g", x*1.02}')
+    c fail "xc_settle drift ${dr} uV (the larger step's) against DRIFT 2 % below it" "the settled value moves by" $X $XN RESID=0.5,-0.75 SEGS=1,2 DRIFT=$(awk -v x="$dr" 'BEGIN{printf "%.4g", x*0.98}')
+fi
+# xc_settle runs tb_settle's default steps (residue, segment), each once, in another order: its first and last
+# step are not tb_settle's
+dl() { awk '/^\* PARAM RESID /{r=$7} /^\* PARAM SEGS /{g=$7} END{n=split(r,a,","); split(g,b,","); for(i=1;i<=n;i++) print a[i]+0 ":" b[i]}' $1; }
+la=$(dl mdac/bench/tb_settle.sp | tr '\n' ' '); lb=$(dl $X | tr '\n' ' ')
+if [ -n "$la" ] && [ "$(echo $la | tr ' ' '\n' | sort | tr '\n' ' ')" = "$(echo $lb | tr ' ' '\n' | sort | tr '\n' ' ')" ] \
+   && [ "$(echo $la | cut -d' ' -f1)" != "$(echo $lb | cut -d' ' -f1)" ] && [ "$(echo $la | awk '{print $NF}')" != "$(echo $lb | awk '{print $NF}')" ]; then
+    ok "xc_settle's default steps are tb_settle's, in another order (tb_settle: $la; xc_settle: $lb)"
+else bad "xc_settle's default steps ($lb) are not tb_settle's ($la) in another order with other first and last steps"; fi
 # mc_stats' worst value (max |x| over the samples) on samples whose largest magnitude is negative, then positive
 mcw() { local dir=$1 tag=$2; shift 2; local M=$S2/mcw-$tag i=0; rm -rf $M; mkdir -p $M
     for v in "$@"; do i=$((i+1)); mkdir -p $M/s$i; printf 'offset_mv\t%s\nseed\t%s\ndraw_dvt_mv\t%s.25\n' $v $i $i > $M/s$i/results.tsv; done
@@ -281,6 +323,7 @@ for set in "-5 1 2" "5 -1 -2"; do
 done
 # the planted faults: each must make every case it names differ from its closed form
 for fc in "fault-settle-min-step:settleA settleB" "fault-settle-9ns:settleA settleB" "fault-mc-9ns:mcPos mcNeg" "fault-settle-static-signed:staticA staticB" \
+          "fault-xcsettle-least-step:xsettleA xsettleB" "fault-xcsettle-static-signed:xstaticA xstaticB" "fault-xcsettle-9ns:xsettleA xsettleB" \
           "fault-trim-headroom-far-end:trimLow trimHigh" "fault-trim-neighbour-farther:trimLow trimHigh" "fault-mc-settle-min:mcPos mcNeg"; do
     fn=${fc%%:*}; F=$R/$fn
     if ! msg=$(fault_copy $fn $F mdac flow spec); then bad "$fn: $msg"; continue; fi
