@@ -19,6 +19,9 @@
 #     The copy's bench runs at the cross-check corners in both views (on part A's netlists) and the copy's
 #     flow/xcheck.tcl holds it against part A's second methods: every pair of the figure it damages must
 #     fail (noise_ktc, noise_total; stage_current), while part A's intact benches pass the same pairs.
+#  F  issue 34's three damaged copies of tb_settle (half the load, the 8 ns point after P1's falling edge, the least
+#     step read for the largest), each at tt/27 against part A's xc_settle (the settling figure by its own deck):
+#     the named settling pairs must fail on measured figures; the intact tb_settle passes the same rows.
 set -u
 cd "$(dirname "$0")/.."
 R=${1:?usage: suite_xcheck.sh RUNDIR}
@@ -170,6 +173,37 @@ for fc in "fault-noise-ktc-single-ended:tb_noise:noise_ktc noise_total" "fault-c
     nfl=$(grep -cE ' FAIL \([0-9.e+-]+ x tol\)$' $F/xcheck.log)
     if [ $rc -eq 1 ] && [ "$nfl" -eq "$ne" ] && [ "$ne" -gt 0 ]; then say PASS "$fn caught by make xcheck's compare: $nfl of $ne pairs ($ids) fail"
     else say FAIL "$fn: $nfl of $ne pairs ($ids) fail (xcheck exit $rc; see $F/xcheck.log)"; fi
+done
+
+echo "== F issue 34: damaged copies of tb_settle against the settling pairs (method B: xc_settle, its own deck)"
+# Three planted faults of tb_settle (tests/faults/*.patch, applied to a copy): half the stage-2 load, the 8 ns point
+# taken after P1's falling edge, the least step's error read for the largest. Each copy's tb_settle runs at tt/27
+# (schematic, part A's netlist: three runs, ~2.5 min each, two at a time) and the copy's flow/xcheck.tcl holds it,
+# on the rows whose method A is tb_settle, against part A's xc_settle. Each must fail the pairs named here on
+# measured figures (a "FAIL (N x tol)" line), while part A's intact tb_settle passes the same rows at tt/27.
+{ grep '^#' spec/xcheck.tsv; awk -F'\t' '!/^#/ && NF==10 && $3=="tb_settle"' spec/xcheck.tsv; } > $R/settle_rows.tsv
+ns=$(grep -vc '^#' $R/settle_rows.tsv)
+tclsh flow/xcheck.tcl $R/settle_rows.tsv $XR/sim $XR/xcheck schematic tt:27 > $R/settle_intact.log 2>&1; rc=$?
+sed 's/^/  /' $R/settle_intact.log
+if [ $rc -eq 0 ] && [ "$ns" -ge 4 ]; then say PASS "settling rows ($ns, method A tb_settle) at tt/27: the intact tb_settle against xc_settle passes"
+else say FAIL "settling rows ($ns) at tt/27: the intact tb_settle gives exit $rc (see $R/settle_intact.log)"; fi
+FS="fault-settle-half-load:settle_err settle_err2 settle_err3 settle_err0 fault-settle-p1-edge:settle_err settle_err2 settle_err3 settle_err0 fault-settle-least-step:settle_err"
+fl=""; for fc in $(echo "$FS" | tr ' ' '\n' | grep : | cut -d: -f1); do fl="$fl $fc"; done
+t0=$(date +%s)
+for fn in $fl; do
+    if ! msg=$(fault_copy $fn $R/$fn); then say FAIL "$fn: $msg"; continue; fi
+    echo "tclsh $R/$fn/flow/run_bench.tcl $R/$fn/mdac/bench/tb_settle.sp $XR/netlist/mdac_schematic.spice tt 27 $R/$fn/sim/schematic/tb_settle-tt-27 > /dev/null 2>&1"
+done | xargs -P "$J" -I{} sh -c "{}"
+echo "  (the damaged copies' tb_settle runs: $(( $(date +%s) - t0 )) s)"
+for fn in $fl; do
+    F=$R/$fn; [ -d $F ] || continue
+    ids=$(echo "$FS" | sed "s/.*$fn://; s/ fault-.*//")
+    tclsh $F/flow/xcheck.tcl $R/settle_rows.tsv $F/sim $XR/xcheck schematic tt:27 > $F/xcheck.log 2>&1; rc=$?
+    sed 's/^/  /' $F/xcheck.log
+    a=$(awk -F'\t' '$1=="settle_err_mv"{print $2}' $F/sim/schematic/tb_settle-tt-27/results.tsv 2>/dev/null)
+    missed=""; for id in $ids; do grep -qE "^$id +schematic +tt:27 .* FAIL \([0-9.e+-]+ x tol\)$" $F/xcheck.log || missed="$missed $id"; done
+    if [ $rc -eq 1 ] && [ -n "$a" ] && [ -z "$missed" ]; then say PASS "$fn caught at tt/27 on measured figures (settle_err_mv ${a} mV): pairs$( for id in $ids; do echo -n " $id"; done) fail"
+    else say FAIL "$fn: xcheck exit $rc, settle_err_mv '${a}', pairs not failing on a measured figure:${missed:- none} (see $F/xcheck.log)"; fi
 done
 
 [ $nf -eq 0 ]
