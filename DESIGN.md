@@ -779,6 +779,11 @@ the fault test (a crash proves nothing about the gate).
   gate fails on the measured figure of the nominal +-0.5 V steps at tt/27, ss/85 and ff/-40 while the
   intact MDAC passes the same check with a figure at each (section 7b; DRIFT=1000 so that the gate
   judges the figure).
+- `fault-settle-half-load`, `fault-settle-p1-edge`, `fault-settle-least-step` (tb_settle with half the
+  stage-2 load, its 8 ns point after P1's falling edge, the least step read for the largest): the
+  settling cross-check pairs against xc_settle fail on measured figures at tt/27 (suite xcheck part F,
+  "Cross-checks"). `fault-settle-min-step`, `-9ns`, `-static-signed`, `fault-xcsettle-least-step`,
+  `-9ns`, `-static-signed`: the stand-in MDAC's closed forms catch them (suite bench).
 - `fault-drc-m3e-space` widens e2's channel wire to 0.465 um at 0.235 um from e1 (M3.e 0.24 um):
   both DRC decks report M3.e (section 8).
 - `fault-lvs-open-x1` (the x1 metal4 trunk cut), `fault-lvs-swap-inputs` / `-outputs` (two pins'
@@ -949,7 +954,8 @@ figures" above.
 Each figure of the sign-off benches is held against a second bench that
 measures it another way, at tt/27, ff/85 (bounds gain, current and out_cm) and
 ss.bcs.bcs/85 (bounds the differential margin), schematic and ota_rc (the
-MDAC's rows: schematic; its kT/C and stage current: both views);
+MDAC's rows: schematic; its kT/C and stage current: both views; its settling
+also ota_rc at tt/27, in the full sign-off);
 `flow/xcheck.tcl` compares each pair with the tolerance of its row in
 spec/xcheck.tsv (which also says why), and fails on a missing, NaN or Inf
 figure. Every tolerance fails a factor of 2 and a swapped sign (the suite
@@ -963,7 +969,7 @@ past its tolerance).
 | output CM and its error | tb_gain: .op | xc_outcm_tran: end of a 12 us power-up transient (must have settled to 50 uV; 3 us until issue 7, too short for the class-AB load's bias, ~1 us per e-fold) | 0.5 mV | < 0.1 mV |
 | differential loop gain, crossover, PM | tb_loop: Tian at the second-stage drains | xc_loop: double injection at the OTA inputs (plain netlist) | 0.2 dB, 2 %, 0.5 deg | 0 dB, 0.026 %, 0.008 deg (schematic) |
 | CM loop gain, crossover, PM | tb_loop: Tian at the drains, symmetric | xc_loop: (1+Ta)(1+Tb) - 1, Ta at the M7 gates (`xcheck_net.tcl gate`), Tb (CM path through CF and the input pair, -20 dB, positive feedback) at the inputs with the M7 gates at AC ground | 0.1 dB; 2 %, 0.75 deg schematic; 7 %, 2.5 deg extracted | 0.0001 dB; 0.75 %, 0.40 deg; 4.4 %, 1.75 deg |
-| MDAC settling error (steps +0.5 V and +0.75 V), static error (+0.5 V) | tb_settle | tb_settle itself at reltol 1e-5 (10x tighter) and a 10 ps maximum step (5x smaller), first three steps | 5 %, 5 %, 2 % (schematic) | <= 0.32 %, <= 0.35 %, <= 0.02 % |
+| MDAC settling error: the gated figure (largest step), the two inner +-0.75 V steps that bound it, the +0.5 V step at Vin 0; static error: the largest and the +0.5 V step's (signed) | tb_settle | xc_settle: its own deck on the MDAC netlist, sharing no line with tb_settle.sp (below) | 5 %, 5 %, 10 %; 1 %, 1 % (schematic; ota_rc at tt/27 in the full sign-off) | <= 1.7 %, <= 1.7 %, <= 2.6 %; <= 0.21 %, <= 0.06 % |
 | MDAC hold noise (input referred) as .noise gives it, stage gain | tb_noise: .noise of the MDAC in hold, output density integrated (`noise_hold_dotnoise_uv`; the gated figure weights the leakage's shot noise for the reset, checked inside tb_noise against the shot noise of the measured DC leakage) | xc_noise: the same OTA in a plain cap_cmim network, each switch a resistor of its op gds | 10 %, 0.5 % | see `make xcheck` |
 | MDAC static gain at code 64 | tb_trim: transient slope of the settled residue after 100 ns of sampling | xc_gain: AC in hold, (CS/CF_eff)/(1 + 1/(A0 beta)) with A0 and beta measured, caps from the model formula | 0.2 % (the finite-gain term is 0.7-1.2 %, a factor 2 moves G by >= 0.36 %) | 0.02-0.03 % (0.09 % at ss/-40) |
 | MDAC sampled noise, kT/C (input referred) | tb_noise: sqrt(2 k T Ct)/CS, Ct and CS by AC admittance in the sampling state | xc_ktc: the charge the top-plate switches deliver (their current's .noise density over (2 pi f)^2, integrated 1 MHz-1 THz; each switch's VCMI terminal on its own pin, `xcheck_net.tcl chan`) over CS from the cap models | 16 % (half the power in A: +50 %, double: -22 %) | B +5.9 to +10.6 %, both views (below) |
@@ -996,10 +1002,78 @@ reaches 141.3 uV at ss.bcs.bcs/85 and 139.7 uV at ff/85 in the schematic view (A
 at or over the noise row's 140 uV; ota_rc's A is ~3 uV higher still. The row's measurement is
 "Milestone 1"'s (.noise plus kT/C from Ct); whether the switches' model excess belongs in it is open.
 The benches' own reductions and time points (tb_settle's largest step error, its 8 ns point, the largest
-|static error| and drift; tb_trim's headroom to the nearer end and the code closer to gain 2; tb_mc's
-larger step error and its 8 ns point; mc_stats' largest |x|) are held by tests on a stand-in MDAC whose
-residue is known in closed form (tests/cases/bench/mdac_standin.spice, suite bench), unequal inputs in
-both orders, each with a planted fault in tests/faults/ that the cases must catch.
+|static error| and drift; xc_settle's the same; tb_trim's headroom to the nearer end and the code closer
+to gain 2; tb_mc's larger step error and its 8 ns point; mc_stats' largest |x|) are held by tests on a
+stand-in MDAC whose residue is known in closed form (tests/cases/bench/mdac_standin.spice, suite bench),
+unequal inputs in both orders, each with a planted fault in tests/faults/ that the cases must catch.
+
+Issue 34: the settling pairs' second method. Until issue 34 method B was tb_settle itself at a tighter
+reltol and time step: it checked the integration, not the bench. With half the stage-2 load in
+tb_settle.sp (the shared case c-settle-load) the gated figure fell from 0.0472 to 0.0196 mV at tt/27
+and every pair still passed, since both sides ran the damaged deck; the stand-in tests of the
+reductions drive the outputs ideally and never see the load either. Method B is now
+`mdac/bench/xc_settle.sp`: the same figure (the definition of "Milestone 1": the previous cycle holds
+the opposite residue, then the step; error = |V(8 ns after the P2 edge) - settled|, static = settled -
+ideal) measured by a deck that shares nothing with tb_settle.sp but the MDAC netlist:
+- its own stimulus: per step one transient from the operating point in the sampling state, clocks and
+  data as piecewise-linear vectors set by its control script (period 20 ns, P1E 10.5 ns, P1 0.2 ns
+  longer, 1 ns gap, P2 8 ns, 0.5 ns gap, 50 ps edges; the hold edge at 31.5 ns, tb_settle's at 31 ns);
+  the input changes in the middle of the opposite cycle's hold and the decisions in the 1 ns gap before
+  the step's hold edge, where a sub-ADC's would (tb_settle changes both in the 0.5 ns gap before the
+  sampling phase);
+- its own stage-2 load: 4 cap_cmim 13.49 um square per side, 1.5 fF/um^2 x 13.49^2 + 0.04 fF/um x
+  4 x 13.49 = 0.2751 pF each, 1.1005 pF per side at cap_typ (tb_settle: one 27.08 um cap, 1.1043 pF);
+  the cap corner scales both;
+- its own time point: the start of the step's P2 ramp, found on the P2 waveform it drives (10 % and 90 %
+  crossings extrapolated to the ramp's start; an edge more than 1 ps from where its stimulus put it is
+  an error), the residue read where time - edge = 8 ns;
+- its own settled value: the mean over 55-65 ns after the edge; drift = its move from the mean over
+  35-45 ns (limit 20 uV, 1000 uV in ota_rc as tb_settle's);
+- its own reduction: vecmax over vectors of the per-step figures, the eight steps of tb_settle's list in
+  another order (its first step is tb_settle's last, its last tb_settle's first).
+It fails when the transient stops early, the edge is not found where it belongs, or a settled value
+drifts. Its integration: reltol 1e-4 and a 50 ps maximum step, within 1.2 % of reltol 1e-5 and 10 ps at
+tt/27 per step (the figure 0.05 %, 149 s against 523 s); a 100 ps step would halve the time (73 s) but
+moved the +-0.5 V steps at Vin 0 by 4 %.
+
+Measured, schematic view (A = tb_settle, B = xc_settle; B - A relative to A; the static errors signed):
+
+| corner | largest step A / B (mV) | +0.75 V inner A / B | -0.75 V inner A / B | +0.5 V at Vin 0 A / B | largest static A / B (mV) | +0.5 V static A / B |
+|---|---|---|---|---|---|---|
+| tt/27 | 0.0472 / 0.04678 (-0.9 %) | 0.0472 / 0.04678 (-0.9 %) | 0.0471 / 0.04662 (-1.0 %) | 0.0102 / 0.01004 (-1.6 %) | 1.082 / 1.0823 (+0.02 %) | -0.4629 / -0.4630 |
+| ff/85 | 0.1217 / 0.1220 (+0.2 %) | 0.1217 / 0.1220 (+0.2 %) | 0.1211 / 0.1214 (+0.25 %) | 0.0695 / 0.06913 (-0.5 %) | 3.6391 / 3.6394 (+0.01 %) | -1.9619 / -1.9621 |
+| ss.bcs.bcs/85 | 0.3692 / 0.3628 (-1.7 %) | 0.3674 / 0.3619 (-1.5 %) | 0.3692 / 0.3628 (-1.7 %) | 0.0377 / 0.03870 (+2.6 %) | 2.6576 / 2.6522 (-0.2 %) | -1.4488 / -1.4480 |
+| tt/27, ota_rc | 0.5871 / 0.5898 (+0.5 %) | 0.4851 / 0.4884 (+0.7 %) | 0.5871 / 0.5898 (+0.5 %) | 0.3629 / 0.3634 (+0.1 %) | 3.0624 / 3.0628 (+0.01 %) | -1.8482 / -1.8484 |
+
+Every other step agrees as well (schematic: within 1.6 % at tt/27 and 0.6 % at ff/85; at ss.bcs.bcs/85
+the outer +-0.75 V steps, whose errors are small there (0.022-0.024 mV), read 6.6 and 8.2 % lower in B, the other
+steps within 2.7 %). B's load is 0.35 % smaller than A's: tb_settle with xc_settle's load reads 0.0467,
+0.0465 and 0.0100 mV for the two inner steps and the +0.5 V step at tt/27, within 0.4 % of xc_settle.
+What the pairs catch (planted in tb_settle, tests/faults/, suite xcheck part F at tt/27; the other
+corners run by hand):
+
+| fault in tb_settle | largest step A (mV) and the pairs' verdict |
+|---|---|
+| half the stage-2 load (19.15 um caps, ~0.55 pF per side) | tt/27 0.0196 (B/A - 1 = +139 %), ff/85 0.0993 (+23 %), ss.bcs.bcs/85 0.0839 (+332 %): the figure and both inner steps fail at all three, the +0.5 V step too (+672 %, +117 %, -28 %) |
+| the 8 ns point after P1's falling edge (38.2 ns instead of 39 ns) | tt/27 0.0711 (-34 %); the inner steps 0.0602 (-22 %), the +0.5 V step 0.0366 (-73 %): all fail |
+| the least step read for the largest | tt/27 0.0101 (+363 %): the figure's pair fails; the per-step pairs pass (the steps are right) |
+
+The least step would read 43 % (ff/85) to 94 % (ss.bcs.bcs/85) under the largest at the three corners,
+so a min read for max fails the 5 % pair at each; a factor 2 or a swapped sign of a static error fails
+its 1 % pair. The static pairs do not see the load (half the load moves them by <= 0.5 %).
+What the definition leaves open, found on the way: the figure depends on the cycle before the opposite
+cycle. Run as one sequence at tt/27 (each step's opposite cycle following another step's 66 ns hold
+instead of the operating point), the +0.5 V step at Vin 0 read 21 % higher than tb_settle's and the two
+inner 0.75 V steps 1.5 and 2.6 % lower. And changing the input and the decisions 0.25 ns after P2's
+falling edge at the pin (before the buffered P2 inside has fallen: 50 % at 0.19 ns, 10 % at 0.31 ns)
+moved the +0.5 V step at Vin 1 V by 6 % and its static error by 13 uV. Both benches start each step
+from the operating point and change their data while the switches they drive are open.
+Cost (one core, wall time from the run folder's wall_s.txt): tb_settle 122-159 s, xc_settle 133-152 s per
+corner in the schematic view (the rerun of tb_settle it replaces took 201 s at tt/27 for three steps);
+in the ota_rc view 568 s and 536 s at tt/27. So xc_settle runs at the three cross-check corners in the
+schematic view in `make xcheck` (CI's too), and in the ota_rc view at tt/27 only in the full sign-off
+(`make xcheck-rc`): in the test run it would add ~9 CPU-min to a budget of 60 minutes on 2 cores, and
+the test runner's tb_settle runs four other steps in that view (EXT_STEPS_SHORT), so no pair would line up.
 
 Issue 7: the loop pairs (xc_loop) are checked in the schematic view only. On the reduced R+C
 netlist (flow/rc_reduce.tcl) the split of e2 at the M7 gates leaves method B no CM loop to measure

@@ -70,7 +70,7 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `mdac/bench/tb_trim.sp` | static stage gain against the trim code and the code that calibrates it (range check) |
 | `mdac/bench/tb_stage_current.sp` | supply current of the clocked stage-1 network with its reference current |
 | `mdac/bench/tb_mc.sp` | one Monte Carlo sample (tt/27, the kit's mismatch sections, fixed SEED): offset, gain error, settling error; `flow/mc_stats.tcl` sums up the seeds |
-| `mdac/bench/xc_*.sp` | second methods for the MDAC figures (hold noise in a plain-cap network, gain from A0 and beta, kT/C as the charge through the top-plate switches (`xc_ktc`), the stage current as a branch sum of every VDD terminal plus the reference (`xc_stage_current`); the total noise's parts summed by `flow/xc_rss.tcl`) |
+| `mdac/bench/xc_*.sp` | second methods for the MDAC figures (hold noise in a plain-cap network, gain from A0 and beta, kT/C as the charge through the top-plate switches (`xc_ktc`), the stage current as a branch sum of every VDD terminal plus the reference (`xc_stage_current`); the total noise's parts summed by `flow/xc_rss.tcl`; the settling figure by its own deck, `xc_settle`: the MDAC netlist with its own clocks and data, its own 1.1 pF load, the 8 ns point found on its own P2 waveform, its own settled value and reduction, tb_settle's steps in another order, sharing no line with tb_settle.sp (within 1.7 % of tb_settle's figure at the cross-check corners, DESIGN.md "Cross-checks")) |
 | `ota/layout/ota_layout.tcl` | Magic Tcl layout from the kit's device generators, every size read from `ota/ota.spice`; the GDS keeps the top cell's labels only (the generators' leaf-cell labels are removed, so the kit's LVS deck matches in flat and deep mode); its port order is the schematic's pin order (held by `make lvs`) |
 | `flow/layout_check.py` | from the GDS: the guard rings present and closed around their devices, the dummies at the ends of the input pair's rows, the input pair's common centroid (equal finger counts and gate area; the gate-area centroids of the INP and INN fingers within 1 % of the finger pitch of each other in x and in y, 5.6 nm on the OTA, where they coincide; each row in 2-finger units ABBA../BAAB..: no run over 2 units, no single unit inside a row); DESIGN.md "Layout" |
 | `flow/net_caps.tcl` | twin nets (x1/x2, z1/z2, OUTP/OUTN, INP/INN, g8p/g8n) within 5 % of each other's extracted C |
@@ -87,7 +87,7 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `tests/run.sh` | the test runner (ends with `N passed, N failed`); `bash tests/run.sh SUITE` runs one suite; section 10b runs the shared cases `../shared/cases/*/run.sh` |
 | `tests/faults/` | the planted faults, one patch each (`fault-<check>-<what>.patch`, its first lines say it is a deliberate test bug and what must catch it), applied to a copy of the project by `lib.sh`; the product holds no fault switch |
 | `tests/cases/` | test inputs the project writes itself (flow test cell, loop-probe check, spec-gate cases, planted corner tables in `spec_vs_brief/`, a tiny deck for the bench-parameter checks and a stand-in MDAC whose residue is known in closed form, for the benches' reductions and 8 ns point, in `bench/`) |
-| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, pin order, short, open, the generators' labels in flat mode, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures, the unmet list's kinds, cells and worst figures; spec/ against the specification (eased or tightened limits fail), the kit's corners and the deliverables), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults no-dummy, no-ring, ring-gap and the input pair's unit pattern (AA..BB, ABAB, no row swapped, shifted by one unit), the centroid verdict at and just past its tolerance, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
+| `tests/suite_*.sh` | one suite per gate: `drc` (each rule at and 5 nm past its limit, both decks), `lvs` (pin swaps, pin order, short, open, the generators' labels in flat mode, device sizes against both tools), `spec` (spec gate at and just past each limit, malformed figures, the unmet list's kinds, cells and worst figures; spec/ against the specification (eased or tightened limits fail), the kit's corners and the deliverables), `sweep` (corner-sweep reporter, DESIGN.md figures), `xcheck` (cross-checks and their tolerances; tb_settle with half its load, its 8 ns point on P1's edge or its least step for the largest must fail the settling pairs), `bench` (bench parameters and bad stimulus: trim code, DAC select, residue step outside the full scale, a truncated transient; the noise post-processor), `layout` (layout check and twin-net C, faults no-dummy, no-ring, ring-gap and the input pair's unit pattern (AA..BB, ABAB, no row swapped, shifted by one unit), the centroid verdict at and just past its tolerance, undrawable sizes), `pex` (R+C extraction checks and the reduction) |
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
 ## Make targets
@@ -104,6 +104,6 @@ corner each on the OTA's R+C netlist, ~14 CPU-hours each for the 135 combination
 misses over that whole view, spec/unmet.tsv settling@ota_rc; the trim rows are swept in the
 schematic view, DESIGN.md "Measured figures, and the corners that bound them"), the Monte Carlo
 rows (40 seeds at tt/27 only), the INL row (no bench) and every row in the extracted view (the
-block is not laid out). `make xcheck`: the cross-checks. `make signoff` runs
-drc, lvs, layout-check, net-caps, sim, gate, mdac-figures-check, xcheck and sweep; `make signoff-short`
-the same without the sweep and the DESIGN.md table checks.
+block is not laid out). `make xcheck`: the cross-checks (`make xcheck-rc`: the settling pairs in the ota_rc view at tt/27, ~9 min, in the full sign-off only). `make signoff` runs
+drc, lvs, layout-check, net-caps, sim, gate, mdac-figures-check, xcheck, xcheck-rc and sweep; `make signoff-short`
+the same without the sweep, xcheck-rc and the DESIGN.md table checks.
