@@ -551,30 +551,41 @@ Not swept (gated corners only, see the text): settling (ota_rc), trim_headroom (
 One sample per run folder (`$(R)/sim/VIEW/tb_mc-tt-27/s<SEED>`), in both views, `setseed SEED`
 then `mc_source`; the inputs and decisions are changed between the four transients
 with `alter`, because `alterparam` + `reset` re-reads the deck and draws a new circuit
-(measured: a drain current moved from 19.139 to 18.906 uA). The bench prints the drawn threshold
+(measured: a drain current moved from 19.139 to 18.906 uA). The bench reads the drawn threshold
 shifts of the two top-plate switches and the area scale of one sampling cap (devices of the MDAC
 network, named alike in both views) before and after its transients and fails if they moved. The
-same seed gives the same numbers, bit for bit; the no-mismatch run gives the means.
+same seed gives the same numbers, bit for bit.
+
+A Monte Carlo that draws nothing is refused by two checks of its own (issue 35). The kit draws
+mismatch (`agauss` per instance: MOS `delvto` and `factuo`, the cap_cmim area, the rppd sheet
+resistance) only in its `*_mismatch` sections; its nominal sections give every instance its nominal
+value. tb_mc therefore fails a sample, before any transient, when a drawn parameter it reads sits at
+its nominal value (a threshold shift of 0, a cap scale of 1: measured with the nominal sections, and
+with the nominal CAP section alone, whose cap scale stays 1), and prints the draws as figures
+(`draw_*`). `flow/mc_stats.tcl` then refuses a set of samples that prints no draw, holds a nominal
+draw, has two seeds with the same draws, or gives any figure the same value in every sample (sigma
+0), and leaves no summary behind, so the gate finds no Monte Carlo figure and fails. Both are tested
+on synthetic samples (each side) and by the planted patch `fault-mc-nominal-sections` (suite bench);
+the shared case `c-mc-mismatch` plants the same damage in a copy of the project.
+
 `flow/mc_stats.tcl` reads exactly seeds 1..N and fails on a missing or failed sample. In the
 ota_rc view each OTA finger is its own instance and draws its own mismatch, so a seed is not the
-same circuit in the two views (seed 1: dvt of XSTP -3.3 mV in the schematic, +2.7 mV ota_rc);
-the statistics are what compare. The settling steps' drift limit is 20 uV in the schematic view and
-100 uV in the ota_rc one (its settled values move by up to ~20 uV per 20 ns at tt).
+same circuit in the two views, and a new extraction (another node numbering, another order of the
+instances) changes which instance draws which value: the statistics are what compare. The settling
+steps' drift limit is 20 uV in the schematic view and 100 uV in the ota_rc one (its settled values
+move by up to ~20 uV per 20 ns at tt).
 
-Measured (40 seeds, tt/27, code 64, issue 7's OTA):
+The tables below are written by `make mc-figures` from the Monte Carlo's own statistics and held
+against the run by `make mc-figures-check` (issue 37: a table typed in by hand had gone stale after
+an extraction change); the sign-off checks the 40-seed table, CI's short form the 6-seed one.
 
-| figure | schematic mean / sigma / worst | ota_rc mean / sigma / worst |
-|---|---|---|
-| output offset (mV) | -0.07 / 2.52 / 5.56 | -0.28 / 1.64 / 3.09 |
-| gain error at code 64 (%) | -0.17 / 0.07 / -0.31 | -0.39 / 0.07 / -0.55 |
-| settling, nominal +-0.5 V steps (mV) | 0.016 / 0.008 / 0.037 | 0.432 / 0.037 / 0.506 |
-| segment step error (mV) | -1.06 / 0.69 / -2.45 | -3.04 / 0.75 / -4.42 |
+<!-- mc figures: begin -->
+<!-- mc figures: end -->
 
-Offsets are output referred (input referred: half). mc_offset (30 mV) holds in both views with a
-5x margin. mc_settle holds in
-the schematic view (0.037 mV) and misses in the ota_rc one (worst 0.506 mV, 14 of 40 seeds at
-or above 0.45 mV): the nominal steps' settling at tt is 0.36-0.41 mV without mismatch in that view
-("Extraction"); it stays on the unmet list there.
+mc_offset (30 mV) holds in both views with a wide margin (worst in the table). mc_settle holds in
+the schematic view and misses in the ota_rc one: the nominal steps' settling at tt is already close
+to the row without mismatch in that view ("Extraction", "Settling in the ota_rc view"); it stays on
+the unmet list there.
 
 ## Layout (ota/layout/ota_layout.tcl)
 
@@ -598,7 +609,7 @@ Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top
     core (NWell): CB | PM8: M8P MB6 M8N | CB ;  PM: M0 MB3 MB5 M0 (vbp mirror, shared sources)
            P7 [ntap ring: input pair rows IP1 ABBA.. / IP2 BAAB.., dummy finger at each row end] P7
            CN1/CN2 crossing to the pair's gates
-    core (ptap): N6: M6P | M3/M4 common centroid, MB7 on the axis | M6N ;  M3B MR M4B ; NB | MB4 | EA
+    core (ptap): N6: M6P | M3/M4 mirrored units (not a common centroid), MB7 on the axis | M6N ;  M3B MR M4B ; NB | MB4 | EA
     bottom: channel (vcmr, IBIAS, g3, VDD, cms, OUTP|OUTN, x1|x2); pins OUTP, VSS, OUTN
     all of it inside a closed ptap ring on VSS
 
@@ -646,8 +657,8 @@ Floorplan (x = 0 is the mirror axis; P side left, N side right; VDD plane on top
   centroids together, caught by its single units), `-noswap` (both rows ABBA..AB: 0.102 um apart in
   x), `-shift` (BBAA../AABB..: 10 and 12 units of M1 in the two rows, 1.045 um apart in y) each fail
   it, each in its own term, and each measured difference equals the one computed from the unit
-  pattern alone (tests/suite_layout.sh). Not held by the check: the loads M3/M4 ("mirrored common
-  centroid" around MB7 in the floorplan above). Measured the same way on the current GDS (fingers of
+  pattern alone (tests/suite_layout.sh). Not held by the check: the loads M3/M4 (mirrored units
+  around MB7 in the floorplan above; the layout script called them a common centroid until issue 36). Measured the same way on the current GDS (fingers of
   gate g3 with drain x1 or x2) their centroids are 0.223 um apart in x (-0.112 and +0.112 um from the
   axis, 19 % of their 1.18 um finger pitch): the units balance by their position numbers from the
   axis (M3: 3 on one side against 1 and 2 on the other), but with MB7 between the halves the unit
@@ -773,7 +784,7 @@ the fault test (a crash proves nothing about the gate).
 
 - `fault-pm-second-stage-half` (M6, M7 and M8 of both sides at half their total width, same finger
   count): the phase-margin gate (>= 55 deg) must fail on a measured margin, and every corner of the
-  test runner (tt/27, ss.bcs.bcs/85, ff/85, ss.bcs.bcs/-40) must give one; tests/run.sh section 7
+  test runner's short form (tt/27, ss.bcs.bcs/85, ff/85) must give one; tests/run.sh section 7
   names the corners and figures where it fails.
 - `fault-settling-cc-deleted` (the four Miller units XCC1A/B, XCC2A/B, in the MDAC): the settling
   gate fails on the measured figure of the nominal +-0.5 V steps at tt/27, ss/85 and ff/-40 while the
@@ -796,6 +807,8 @@ the fault test (a crash proves nothing about the gate).
   `-shift` (the input pair's unit pattern): the layout check's common-centroid term (d) fails: on the
   centroid in x and the alternation (aabb), the alternation alone (abab), the centroid in x alone
   (noswap), the centroid in y alone (shift) ("Layout").
+- `fault-mc-nominal-sections` (tb_mc loads the kit's nominal sections, not the `*_mismatch` ones):
+  tb_mc refuses every seed (no mismatch drawn), suite bench ("Monte Carlo").
 - `fault-pex-reduce-nopartner`: the reduction's check for nodes held only by capacitors stops it
   (tests/suite_pex.sh). `fault-flowcell-open` / `-narrow`: the flow test cell's LVS and DRC fail.
 - The layout script refuses a size it cannot draw (naming the device and the value); the extraction

@@ -47,7 +47,8 @@ ss.bcs.bcs/85 and 139.7 uV at ff/85 in the schematic view, at or over the 140 uV
                      # Monte Carlo, 40 fixed seeds, tt/27, both views) -> spec table and unmet list ->
                      # DESIGN.md's generated tables -> cross-checks -> corner sweep (bounds)
     make test        # the tests (what .ci/run runs): flow checks, the sign-off's short form
-                     # (make signoff-short CORNERS_SHORT=1 MC_N=6), planted faults, nokit, suites
+                     # (make signoff-short CORNERS_SHORT=1 MC_N=6), planted faults, nokit, shared
+                     # cases, suites; the sign-off's short form on all cores, the rest beside it
 
 Both install what they need: `flow/setup.sh` uses `$PYTHON_EXE` when it has the klayout
 module, else makes `.venv` with the pinned `requirements.txt`; `flow/kitcheck.tcl` checks the
@@ -91,9 +92,12 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 | `tests/fixtures/` | files taken from elsewhere (none yet) |
 
 ## Make targets
-`make layout | drc | lvs | layout-check | net-caps | pex | sim-schematic | sim-ota_rc | sim-mdac | gate | mc | mdac-figures`
-(`make mc MC_N=6`: the short Monte Carlo the tests run; sign-off takes 40 seeds); `CORNERS_SHORT=1` runs
-typical and the bounding corners only (tt/27, ss.bcs.bcs/85, ff/85, ss.bcs.bcs/-40). `make sweep`: every corner-section combination
+`make layout | drc | lvs | layout-check | net-caps | pex | sim-schematic | sim-ota_rc | sim-mdac | gate | mc | mdac-figures | mc-figures`
+(`make mc MC_N=6`: the short Monte Carlo the tests run, seeds 1..6 (MC_N_SHORT); sign-off takes 40
+seeds; `make mc-figures` writes DESIGN.md's Monte Carlo tables of 6 and 40 seeds, `make
+mc-figures-check` holds the run's against them); `CORNERS_SHORT=1` runs typical and two extremes only
+(tt/27, ss.bcs.bcs/85, ff/85; `flow/short_corners.tcl` and suite spec hold the list to typical plus a
+slow and a fast extreme). `make sweep`: every corner-section combination
 (5 MOS x 3 CAP x 3 RES x 3 temperatures, both views) for every row with a bench, the OTA's and the
 MDAC's (settling, noise, trim, stage current), and the combination that bounds each row with its
 margin (`flow/corner_sweep.tcl`; fails when spec/corners.tsv lacks one, when a bound past its limit
@@ -104,6 +108,8 @@ corner each on the OTA's R+C netlist, ~14 CPU-hours each for the 135 combination
 misses over that whole view, spec/unmet.tsv settling@ota_rc; the trim rows are swept in the
 schematic view, DESIGN.md "Measured figures, and the corners that bound them"), the Monte Carlo
 rows (40 seeds at tt/27 only), the INL row (no bench) and every row in the extracted view (the
-block is not laid out). `make xcheck`: the cross-checks (`make xcheck-rc`: the settling pairs in the ota_rc view at tt/27, ~9 min, in the full sign-off only). `make signoff` runs
-drc, lvs, layout-check, net-caps, sim, gate, mdac-figures-check, xcheck, xcheck-rc and sweep; `make signoff-short`
-the same without the sweep, xcheck-rc and the DESIGN.md table checks.
+block is not laid out). `make xcheck`: the cross-checks (`make xcheck-rc`: the settling pairs in the
+ota_rc view at tt/27, ~9 min, in the full sign-off only). `make signoff` runs drc, lvs, layout-check,
+net-caps, sim, gate, mdac-figures-check, mc-figures-check, xcheck, xcheck-rc and sweep; `make
+signoff-short` the same at the short form's corners, as one make graph (every run at once), without
+the sweep, xcheck-rc and the per-corner table check.
