@@ -123,8 +123,10 @@ $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(CORNERS),$(eval $(call
 # figures are printed and the rows held against their limits (on the unmet list in that view while they miss)
 comma := ,
 # EXT_STEPS_SHORT (the test runner's short form): tb_settle's ota_rc view on the four largest steps only
-# (+-0.75 V inner, -+0.5 V at the full-scale ends), each a minute on the R+C netlist
-mdac_args = $(if $(filter tb_trim,$(1)),LSXC=$(if $(filter $(2):$(3),$(addsuffix :schematic,$(XC_CORNERS))),1,0)) $(if $(filter tb_trim:ota_rc,$(1):$(3)),DRIFT=1000) $(if $(filter tb_settle:ota_rc,$(1):$(3)),DRIFT=1000 $(if $(EXT_STEPS_SHORT),RESID=0.75$(comma)-0.75$(comma)-0.5$(comma)0.5 SEGS=1$(comma)2$(comma)0$(comma)3))
+# (+-0.75 V inner, -+0.5 V at the full-scale ends), each a minute on the R+C netlist; tb_trim (both views)
+# measures code 64 first and then only the end (code 0 or 127) that brackets gain 2 with it (ANCHORS=2:
+# the same code, gain and headroom, two transients fewer; issue 33)
+mdac_args = $(if $(filter tb_trim,$(1)),LSXC=$(if $(filter $(2):$(3),$(addsuffix :schematic,$(XC_CORNERS))),1,0) $(if $(EXT_STEPS_SHORT),ANCHORS=2)) $(if $(filter tb_trim:ota_rc,$(1):$(3)),DRIFT=1000) $(if $(filter tb_settle:ota_rc,$(1):$(3)),DRIFT=1000 $(if $(EXT_STEPS_SHORT),RESID=0.75$(comma)-0.75$(comma)-0.5$(comma)0.5 SEGS=1$(comma)2$(comma)0$(comma)3))
 define mdacrule
 $(R)/sim/$(1)/$(2)-$(3)-$(4)/results.tsv: mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice flow/run_bench.tcl
 	@tclsh flow/run_bench.tcl mdac/bench/$(2).sp $(R)/netlist/mdac_$(1).spice $(3) $(4) $$(@D) $(call mdac_args,$(2),$(3):$(4),$(1)) > /dev/null || { echo "bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }

@@ -280,12 +280,23 @@ sacase xstaticA mdac/bench/xc_settle.sp "sa_eps=0.01 sa_off=-0.004 $P sa_a=1e-4"
 sacase xstaticB mdac/bench/xc_settle.sp "sa_eps=0.01 sa_off=-0.004 $P sa_a=1e-4" "RESID=-0.75,0.5 SEGS=2,1" "cf_xcsettle -0.75,0.5 2,1 0.01 -0.004 1e-4" "xc_settle, the largest static error negative, first"
 sacase trimLow mdac/bench/tb_trim.sp "sa_eps=0 sa_off=0 sa_k=0.0025 sa_c0=40.6 sa_q=$(awk 'BEGIN{printf "%.10g", 0.3*0.0025/(40.3*23.7)}') sa_lo=0 sa_hi=64 sa_tf=2n sa_ts=30n sa_a=0" "" "cf_trim 0 64 40.6 40.3" "tb_trim, calibrated code near the low end (40, headroom 40)"
 sacase trimHigh mdac/bench/tb_trim.sp "sa_eps=0 sa_off=0 sa_k=0.0025 sa_c0=110.6 sa_q=$(awk 'BEGIN{printf "%.10g", 0.3*0.0025/(46.3*16.7)}') sa_lo=64 sa_hi=127 sa_tf=2n sa_ts=30n sa_a=0" "" "cf_trim 64 127 110.6 110.3" "tb_trim, calibrated code near the high end (110, headroom 17)"
+# the short form (ANCHORS=2, the test runner's): code 64 first, then only the end that brackets gain 2 with it:
+# the same figures, the other end's gain not printed, two transients fewer
+sacase trimLow2 mdac/bench/tb_trim.sp "sa_eps=0 sa_off=0 sa_k=0.0025 sa_c0=40.6 sa_q=$(awk 'BEGIN{printf "%.10g", 0.3*0.0025/(40.3*23.7)}') sa_lo=0 sa_hi=64 sa_tf=2n sa_ts=30n sa_a=0" "ANCHORS=2" "cf_trim 0 64 40.6 40.3 | grep -v '^gain_code127 '" "tb_trim short form, code near the low end (anchors 64 and 0)"
+sacase trimHigh2 mdac/bench/tb_trim.sp "sa_eps=0 sa_off=0 sa_k=0.0025 sa_c0=110.6 sa_q=$(awk 'BEGIN{printf "%.10g", 0.3*0.0025/(46.3*16.7)}') sa_lo=64 sa_hi=127 sa_tf=2n sa_ts=30n sa_a=0" "ANCHORS=2" "cf_trim 64 127 110.6 110.3 | grep -v '^gain_code0 '" "tb_trim short form, code near the high end (anchors 64 and 127)"
 sacase mcPos mdac/bench/tb_mc.sp "sa_eps=0 sa_off=0.01 $P sa_a=0" "SEED=1" "cf_mc 0.01" "tb_mc, the +0.5 V step's error the larger"
 sacase mcNeg mdac/bench/tb_mc.sp "sa_eps=0 sa_off=-0.01 $P sa_a=0" "SEED=1" "cf_mc -0.01" "tb_mc, the -0.5 V step's error the larger"
-for cname in settleA settleB staticA staticB xsettleA xsettleB xstaticA xstaticB trimLow trimHigh mcPos mcNeg; do
+for cname in settleA settleB staticA staticB xsettleA xsettleB xstaticA xstaticB trimLow trimHigh trimLow2 trimHigh2 mcPos mcNeg; do
     r=$(sarun . $cname ${CDECK[$cname]} ${CNET[$cname]} ${CEXP[$cname]} ${CARGS[$cname]})
     sum=$(awk '{printf "%s%s=%s", s, $1, $2; s=", "}' $S2/$cname/results.tsv 2>/dev/null | cut -c1-230)
     if [ "$r" = match ]; then ok "stand-in $cname: ${CWHAT[$cname]}: every figure as its closed form ($sum)"; else bad "stand-in $cname: ${CWHAT[$cname]}: $r"; fi
+done
+# the short form skips exactly the end that does not bracket gain 2, and only it (each side)
+for pr in "trimLow trimLow2 gain_code127" "trimHigh trimHigh2 gain_code0"; do
+    set -- $pr
+    n3=$(awk -F'\t' '$1=="n_tran"{print $2}' $S2/$1/results.tsv 2>/dev/null); n2=$(awk -F'\t' '$1=="n_tran"{print $2}' $S2/$2/results.tsv 2>/dev/null)
+    if [ -n "$n3" ] && [ -n "$n2" ] && [ $((n3 - n2)) -eq 2 ] && ! grep -q "^$3	" $S2/$2/results.tsv && grep -q "^$3	" $S2/$1/results.tsv; then ok "tb_trim short form ($2): $n2 transients against $n3, $3 not measured"
+    else bad "tb_trim short form ($2): $n2 transients against $n3; $3 $(grep -c "^$3	" $S2/$2/results.tsv 2>/dev/null) time(s) in its results"; fi
 done
 # xc_settle's own refusals, on the stand-in (xsettleA's netlist): a transient cut before its last window, the step's
 # P2 edge moved 1 ns from where the bench expects it, no second P2 edge, a step outside the full scale, lists of
@@ -324,7 +335,7 @@ done
 # the planted faults: each must make every case it names differ from its closed form
 for fc in "fault-settle-min-step:settleA settleB" "fault-settle-9ns:settleA settleB" "fault-mc-9ns:mcPos mcNeg" "fault-settle-static-signed:staticA staticB" \
           "fault-xcsettle-least-step:xsettleA xsettleB" "fault-xcsettle-static-signed:xstaticA xstaticB" "fault-xcsettle-9ns:xsettleA xsettleB" \
-          "fault-trim-headroom-far-end:trimLow trimHigh" "fault-trim-neighbour-farther:trimLow trimHigh" "fault-mc-settle-min:mcPos mcNeg"; do
+          "fault-trim-headroom-far-end:trimLow trimHigh" "fault-trim-neighbour-farther:trimLow trimHigh" "fault-trim-short-wrong-end:trimLow2 trimHigh2" "fault-mc-settle-min:mcPos mcNeg"; do
     fn=${fc%%:*}; F=$R/$fn
     if ! msg=$(fault_copy $fn $F mdac flow spec); then bad "$fn: $msg"; continue; fi
     caught=""; missed=""

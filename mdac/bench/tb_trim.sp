@@ -21,6 +21,7 @@
 * PARAM RLO real -0.5 0.5 -0.25 lower residue (V differential; input = (R + SEG - 1.5)/2)
 * PARAM RHI real -0.5 0.5 0.25 upper residue (V differential)
 * PARAM LSXC int 0 1 1 1: also measure gain_code64_ls (100 ns sampling) for the cross-check
+* PARAM ANCHORS int 2 3 3 3: the anchors at codes 0, 64 and 127 are all measured; 2: code 64 first, then only the end (0 or 127) that brackets gain 2 with it (the test runner's short form: the same code, gain and headroom, two transients fewer; gain_code0 or gain_code127 is then not printed)
 * PARAM DRIFT real 0.1 1000 20 limit on the move of each settled value over its last 20 ns (uV)
 * DRIFT: one trim step is ~1.2 mV of residue over the 0.5 V span; 20 uV in 20 ns bounds what a slow
 * tail (time constant up to ~100 ns) still holds to ~0.1 mV, a tenth of a step (ss/-40 moves 11 uV).
@@ -98,9 +99,13 @@ let codes[2] = 64
 let codes[3] = 127
 let gains = vector(6)
 let njob = 4
-let job = 1
+* jobs run in the order 0 (LSXC), 2 (code 64), 1 (code 0), 3 (code 127), 4, 5: code 64 first, so that the
+* short form (ANCHORS = 2) knows which end brackets gain 2 before it runs the ends
+compose jord values 0 2 1 3 4 5
+let anchors = @ANCHORS@
+let k = 1
 if lsxc > 0
-  let job = 0
+  let k = 0
 end
 if bad > 0
   let njob = 0
@@ -120,8 +125,19 @@ let clo = 0
 let chi = 0
 let glo = 0
 let ghi = 0
-dowhile job < njob
+dowhile k < njob
+  let job = jord[k]
   let cj = codes[job]
+* the short form skips the end that does not bracket gain 2 with code 64 (G above 2 at code 64: a higher
+* code lowers it, so the bracket is 64..127, and code 0 is not needed; else 0..64, and code 127 is not)
+  let skip = 0
+  if anchors = 2 & job = 1 & gains[2] > 2
+    let skip = 1
+  end
+  if anchors = 2 & job = 3 & gains[2] <= 2
+    let skip = 1
+  end
+  if skip = 0
   let tsj = tsv[job]
   let tstop = 91e-9 + tsj - 10.5e-9
   alterparam code = $&cj
@@ -165,18 +181,21 @@ dowhile job < njob
   if gj < 1 | gj > 3
     echo ERROR: code $&cj: gain $&gj is not a plausible stage gain (residues $&rlov V and $&rhiv V)
   end
+  else
+    echo job $&job code $&cj: not measured (ANCHORS = 2: this end does not bracket gain 2)
+  end
   if job = 3
-* the three anchors are measured: interpolate 1/G = 0.5 between the bracketing pair
-    let y0 = 1/gains[1]
+* the anchors are measured: interpolate 1/G = 0.5 between the bracketing pair
     let y1 = 1/gains[2]
-    let y2 = 1/gains[3]
     if y1 >= 0.5
+      let y0 = 1/gains[1]
       let clo = 0
       let chi = 64
       let glo = gains[1]
       let ghi = gains[2]
       let cneed = 64*(0.5 - y0)/(y1 - y0)
     else
+      let y2 = 1/gains[3]
       let clo = 64
       let chi = 127
       let glo = gains[2]
@@ -218,7 +237,7 @@ dowhile job < njob
       let csel = nb
     end
   end
-  let job = job + 1
+  let k = k + 1
 end
 if njob > 4
   let g0 = gains[1]
@@ -227,10 +246,14 @@ if njob > 4
   let e64 = (g64/2 - 1)*100
   let esel = (gsel/2 - 1)*100
   let head = min(csel, 127 - csel)
-  echo RESULT gain_code0 $&g0
+  if anchors = 3 | g64 <= 2
+    echo RESULT gain_code0 $&g0
+  end
   echo RESULT gain_code64 $&g64
   echo RESULT gain_err_code64_pct $&e64
-  echo RESULT gain_code127 $&g127
+  if anchors = 3 | g64 > 2
+    echo RESULT gain_code127 $&g127
+  end
   echo RESULT trim_code_needed $&cneed
   echo RESULT trim_code $&csel
   echo RESULT gain_trimmed $&gsel
