@@ -118,12 +118,15 @@ sec_net() {
     hdr "4 netlist tools on the OTA"
     mkdir -p "$R/net"
     CCW=$(awk '/^CC_W :=/{print $3}' Makefile)
-    # the terminals on OUTP per side: every MOS drain there (M6, M7, M8 and any dummy on it) plus the Cc units
+    # the terminals on OUTP per side: inside the break every MOS drain there (M6, M7, M8 and any dummy on it) and
+    # the Cc units; moved outside, to the pin, the other devices on it (the CM sense: rppd and cap_cmim)
     nterm=$(awk -v w="w=${CCW}u" '/^X/ && $2=="OUTP" && / sg13_lv_[np]mos /{n++} /^X/ && / cap_cmim / && ($2=="OUTP" || $3=="OUTP") && index($0, " " w " "){n++} END{print n}' ota/ota.spice)
+    nout=$(awk -v w="w=${CCW}u" '/^X/ && (/ rppd / || (/ cap_cmim / && !index($0, " " w " "))) && ($2=="OUTP" || $3=="OUTP"){n++} END{print n+0}' ota/ota.spice)
     out=$(tclsh flow/probe_split.tcl ota/ota.spice "$R/net/p.spice" ota "$CCW" OUTP=DP OUTN=DN 2>&1)
-    if echo "$out" | grep -q "outp: $nterm terminal" && echo "$out" | grep -q "outn: $nterm terminal" \
-       && grep -q '^\.subckt ota .* DP DN' "$R/net/p.spice"; then ok "probe_split: the second-stage drains and Cc moved per side ($nterm terminals)"
-    else bad "probe_split: $out (expected $nterm terminals per side)"; fi
+    if echo "$out" | grep -q "outp: $nterm terminal(s) inside on DP, $nout terminal(s) moved outside to OUTP" \
+       && echo "$out" | grep -q "outn: $nterm terminal(s) inside on DN, $nout terminal(s) moved outside to OUTN" \
+       && grep -q '^\.subckt ota .* DP DN' "$R/net/p.spice"; then ok "probe_split: the break at the output pins, per side $nterm terminals inside (drains, Cc), $nout outside (CM sense)"
+    else bad "probe_split: $out (expected per side $nterm terminals inside, $nout outside)"; fi
     if tclsh flow/probe_split.tcl ota/ota.spice "$R/net/q.spice" ota "$CCW" NOSUCH=X > /dev/null 2>&1; then bad "probe_split accepted a net with nothing on it"
     else ok "probe_split: a net with nothing to move is an error"; fi
     # one M/C/R line per X device line of the schematic, by model

@@ -18,7 +18,8 @@
 #     cell bound, and with the whole MIM C on it (IHP-Open-PDK issue 802: 1.5 fF/um2)
 #  F  C rescale: every net's C of the R+C netlist with R shorted against the flat C-only netlist
 #     within 1 % (the raw extresist netlist must fail it); tb_loop (flow/probe_split.tcl probe) on both:
-#     PM within 0.1 deg and crossover within 1 % (the raw netlist must miss)
+#     PM within 0.1 deg and crossover within 1 % (the raw netlist must miss); the probe on the R+C netlist
+#     keeps the output route (only the CM sense terminals move), the route-shorting probe of issue 7 fails it
 # Overrides for a layout or schematic in transition: PEX_GDS (skip the layout build), PEX_SCH
 # (default ota/ota.spice), PEX_BENCH (the tb_loop deck, default ota/bench/tb_loop.sp).
 # Prints PASS/FAIL per check; exit 1 if any failed; prints nokit and fails without the kit.
@@ -205,6 +206,46 @@ o=$(cmp_loop short c); rc=$?
 if [ $rc -eq 0 ]; then say PASS "tb_loop tt/27, R+C with R shorted vs C-only: $o"; else say FAIL "tb_loop R shorted vs C-only: $o"; fi
 o=$(cmp_loop raw_short c); rc=$?
 if [ $rc -eq 1 ]; then say PASS "tb_loop, the raw extresist netlist (R shorted) misses the C-only figures: $o"; else say FAIL "tb_loop raw vs C-only: expected a miss: $o"; fi
+# the loop probe on the R+C netlist (issue 34): the break at the output pins keeps the output route. Line by
+# line against the input, with DP/DN read as OUTP/OUTN, only the CM sense devices' terminals (rppd, the
+# cap_cmim that are not Miller caps) may differ, each moved from a node of OUTP/OUTN to the pin itself; every
+# R, parasitic C, drain and Miller cap stays on its node. The probe as it was before issue 34 (it moved the
+# drains and Miller caps onto DP/DN and left the route off them; tests/faults/fault-probe-route-shorted.patch)
+# must fail the same check.
+probe_keeps_route() {  # IN OUT -> "N lines, K terminals moved" ; exit 1 at the first other difference
+    awk -v ccw="w=${CCW}u" '
+        function base(t) { sub(/\.[tnh][0-9]+$/, "", t); return t }
+        FNR == NR { a[FNR] = $0; if (NF) na = FNR; next }
+        { if (NF) nb = FNR
+          if (tolower($1) == ".subckt") next
+          n = split(a[FNR], x, " "); m = NF
+          if (n != m) { print "line " FNR ": token count differs: " $0; bad = 1; exit 1 }
+          d = 0; sense = ($0 ~ / rppd / || ($0 ~ / cap_cmim / && index($0, " " ccw " ") == 0))
+          for (i = 1; i <= m; i++) {
+              y = $i; if (y == "DP") y = "OUTP"; if (y == "DN") y = "OUTN"
+              if (y == x[i]) continue
+              if (sense && (y == "OUTP" || y == "OUTN") && base(x[i]) == y) { d++; continue }
+              print "line " FNR ": " x[i] " -> " $i " in: " $0; bad = 1; exit 1
+          }
+          if (d) moved += d }
+        END { if (bad) exit 1
+              if (na != nb) { print "line count " na " -> " nb; exit 1 }
+              printf "%d lines compared, %d sense terminal(s) moved to the pins\n", nb, moved }' "$1" "$2"
+}
+tclsh flow/probe_split.tcl "$NET" "$R/loop/rc_probe.spice" ota "$CCW" OUTP=DP OUTN=DN > "$R/loop/rc_probe.log" 2>&1
+o=$(probe_keeps_route "$NET" "$R/loop/rc_probe.spice"); rc=$?
+nr=$(awk '$1 ~ /^R/ && ($2 ~ /^D[PN]$/ || $3 ~ /^D[PN]$/) {n++} END {print n+0}' "$R/loop/rc_probe.spice")
+if [ $rc -eq 0 ] && [ "$nr" -gt 0 ] && grep -q '^\.subckt ota .* DP DN$' "$R/loop/rc_probe.spice"; then
+    say PASS "probe_split on the R+C netlist keeps the output route ($nr R on DP/DN, drains and Miller caps on their nodes): $o; $(tr '\n' ' ' < "$R/loop/rc_probe.log" | cut -c1-200)"
+else say FAIL "probe_split on the R+C netlist: $o (exit $rc, $nr R on DP/DN; see $R/loop/rc_probe.log)"; fi
+. tests/faults/lib.sh
+if ! msg=$(fault_copy fault-probe-route-shorted "$R/fault-probe" flow); then say FAIL "fault-probe-route-shorted: $msg"
+else
+    tclsh "$R/fault-probe/flow/probe_split.tcl" "$NET" "$R/loop/rc_probe_old.spice" ota "$CCW" OUTP=DP OUTN=DN > /dev/null 2>&1
+    o=$(probe_keeps_route "$NET" "$R/loop/rc_probe_old.spice"); rc=$?
+    if [ $rc -eq 1 ] && [ -s "$R/loop/rc_probe_old.spice" ]; then say PASS "the route-shorting probe (fault-probe-route-shorted) fails the same check: $o"
+    else say FAIL "the route-shorting probe passed the route check (exit $rc): $o"; fi
+fi
 
 # ---------------------------------------------------------------- G: the reduction for transients
 echo "== G rc_reduce (flow/rc_reduce.tcl): tests/cases/pex/reduce_chain.spice"

@@ -1,8 +1,10 @@
 * tb_loop: loop gain of the OTA in its MDAC hold-phase network at beta = 1/3,
-* Tian double injection (voltage and current) at the second-stage drains.
-* The probe netlist (flow/probe_split.tcl) moves the MOS drains and the Miller
-* cap off OUTP/OUTN onto new pins DP/DN, so every loop (differential, CMFB,
-* common mode through CF) passes the break while the DC point is unchanged.
+* Tian double injection (voltage and current) at the OTA's output pins.
+* The probe netlist (flow/probe_split.tcl) puts each output's own node, with the
+* second-stage drains, the Miller caps and (R+C netlist) the output route, on new
+* pins DP/DN inside the break, and the CMFB's sense devices on OUTP/OUTN outside,
+* so every loop (differential, CMFB, common mode through CF) passes the break
+* while the DC point is unchanged.
 * Antisymmetric injection -> differential loop; symmetric -> common-mode loop.
 * Network per side: CF = 1.62 pF (2 units), CS = 3.25 pF (4 units), CL = 1.1 pF, all cap_cmim (the MDAC's CS, DESIGN.md).
 .lib cornerMOSlv.lib @MOS@
