@@ -230,9 +230,9 @@ $(R)/xcheck/$(1)/$(2)-$(3)-$(4)/results.tsv: ota/bench/$(2).sp $(R)/netlist/$(1)
 	@tclsh flow/run_bench.tcl ota/bench/$(2).sp $(R)/netlist/$(1)$(5).spice $(3) $(4) $$(@D) > /dev/null || { rm -f $$@; echo "xcheck bench $(2) $(1) $(3) $(4): FAILED (see $$(@D))"; exit 1; }
 XC_RUNS += $(R)/xcheck/$(1)/$(2)-$(3)-$(4)/results.tsv
 endef
-# xc_loop (its CM break at the M7 gates) runs on the schematic only: on the reduced R+C netlist the gate split
-# leaves no CM loop to measure (DESIGN.md "Cross-checks"); the ota_rc view's loop rows have no second method
-$(foreach v,$(VIEWS),$(foreach b,$(if $(filter ota_rc,$(v)),$(filter-out xc_loop:%,$(XC_BENCHES)),$(XC_BENCHES)),$(foreach c,$(XC_CORNERS),$(eval $(call xcrule,$(v),$(word 1,$(subst :, ,$(b))),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(b))))))))
+# every view runs every second method here, xc_loop too (issue 34: its double injection at the OTA's input
+# pins holds tb_loop's Tian break at the output pins in the ota_rc view as in the schematic)
+$(foreach v,$(VIEWS),$(foreach b,$(XC_BENCHES),$(foreach c,$(XC_CORNERS),$(eval $(call xcrule,$(v),$(word 1,$(subst :, ,$(b))),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(b))))))))
 # method A: the sign-off runs; corners outside CORNERS (CORNERS_SHORT) get their rules here
 $(foreach c,$(filter-out $(CORNERS),$(XC_CORNERS)),$(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(eval $(call simrule,$(v),$(b),$(word 1,$(subst :, ,$(c))),$(word 2,$(subst :, ,$(c))))))))
 XC_A := $(foreach v,$(VIEWS),$(foreach b,$(BENCHES),$(foreach c,$(XC_CORNERS),$(R)/sim/$(v)/$(b)-$(word 1,$(subst :, ,$(c)))-$(word 2,$(subst :, ,$(c)))/results.tsv)))

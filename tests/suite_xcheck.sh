@@ -9,11 +9,19 @@
 #     doubled and a sign-swapped value fail (in A and in B); B exactly at +-tol passes and 1 % past
 #     it fails, for an abs row (dm_pm) and a rel row (idd); a missing figure, NaN and Inf fail; a
 #     malformed table row and a relative tolerance that would pass a factor of 2 are malformed (2).
+#     The loop rows of the ota_rc view (issue 34: dm_t0, dm_fc, dm_pm, cm_t0, cm_fc, cm_pm), each from
+#     part A's ota_rc figures at tt/27: the true pair passes, A or B doubled or sign-swapped fails, B at
+#     +-tol passes and 1 % past it fails.
 #  C  the benches' own gates: tb_loop.sp with the old 1e9 ohm DC path (input CM 0.6 V at ff/85) fails
 #     on its input-common-mode check, with the summing nodes 1.95 mV off 0.35 V passes and 2.05 mV
 #     off fails (2 mV limit); xc_gain_dc.sp on an OTA with INP and INN swapped fails on the sign.
 #  E  the second methods' tools: xcheck_net.tcl chan and sensetree on the MDAC (and a refused instance that
 #     joins VDD to a pin of another name), xc_rss.tcl (3 and 4 give 5; a missing or negative figure fails).
+#  F  issue 34's damaged copy (tests/faults/fault-probe-route-shorted.patch): the loop probe as it was,
+#     moving the drains and Miller caps onto the break's pin and so shorting the output route of the
+#     R+C netlist. Its tb_loop at the cross-check corners in the ota_rc view (on part A's netlist) against
+#     part A's xc_loop: at every corner at least one differential pair (dm_t0, dm_fc, dm_pm) must fail;
+#     in the schematic view the damaged probe writes the same netlist (one node per net).
 #  D  issue 27's two damaged copies (tests/faults/*.patch, applied to a copy of the project): tb_noise's kT/C
 #     taken single-ended (half the sampled power) and tb_stage_current's row without its 50 uA reference.
 #     The copy's bench runs at the cross-check corners in both views (on part A's netlists) and the copy's
@@ -108,6 +116,39 @@ else
     awk -F'\t' -v OFS='\t' '$1=="idd"{$8=0.5} {print}' "$T/table.tsv" > "$T/bad_tol.tsv"
     case_ "table-rel-tol-0.5" "bad input" 2 "$A_pm" "$B_pm" "$A_id" "$B_id" "$T/bad_tol.tsv" 'would pass a factor of 2'
 fi
+# the loop rows that hold the ota_rc view (view * or ota_rc), each alone, from part A's ota_rc figures at tt/27
+ocase() { # ID NAME WANT A B: the row's table (ota_rc view), result trees at tt:27, the gate's exit
+    local id=$1 name=$2 want=$3 a=$4 b=$5; k=$((k+1)); local d=$T/o$k
+    mkdir -p $d/a/ota_rc/tb_loop-tt-27 $d/b/ota_rc/xc_loop-tt-27
+    awk -F'\t' -v id=$id '/^#/ || ($1==id && ($2=="*" || $2=="ota_rc"))' spec/xcheck.tsv > $d/table.tsv
+    local ka kb; ka=$(awk -F'\t' '!/^#/{print $4}' $d/table.tsv); kb=$(awk -F'\t' '!/^#/{print $6}' $d/table.tsv)
+    printf '%s\t%s\n' "$ka" "$a" > $d/a/ota_rc/tb_loop-tt-27/results.tsv
+    printf '%s\t%s\n' "$kb" "$b" > $d/b/ota_rc/xc_loop-tt-27/results.tsv
+    tclsh flow/xcheck.tcl $d/table.tsv $d/a $d/b ota_rc tt:27 > $d/log 2>&1; local rc=$?
+    local line; line=$(grep -m1 -E "^$id +ota_rc" $d/log | tr -s ' ' | cut -c1-140); [ -z "$line" ] && line=$(head -1 $d/log)
+    local res="gate $id@ota_rc $name: expected $(rcname $want), got $(rcname $rc)"
+    if [ $rc -eq "$want" ] && [ "$(awk -F'\t' '!/^#/' $d/table.tsv | wc -l)" -eq 1 ]; then say PASS "$res -- $line"; else say FAIL "$res -- $line (see $d/log)"; fi
+}
+for id in dm_t0 dm_fc dm_pm cm_t0 cm_fc cm_pm; do
+    row=$(awk -F'\t' -v id=$id '!/^#/ && $1==id && ($2=="*" || $2=="ota_rc")' spec/xcheck.tsv)
+    if [ "$(echo "$row" | grep -c .)" -ne 1 ]; then say FAIL "gate $id@ota_rc: $(echo "$row" | grep -c .) rows hold the ota_rc view, expected 1"; continue; fi
+    kind=$(echo "$row" | cut -f7); tol=$(echo "$row" | cut -f8)
+    a=$(av "$XR/sim/ota_rc/tb_loop-tt-27/results.tsv" "$(echo "$row" | cut -f4)")
+    b=$(av "$XR/xcheck/ota_rc/xc_loop-tt-27/results.tsv" "$(echo "$row" | cut -f6)")
+    if [ -z "$a" ] || [ -z "$b" ]; then say FAIL "gate $id@ota_rc: no real figures from part A (ota_rc, tt/27) to plant from"; continue; fi
+    # B at s x tol from A: abs A + s tol, rel A (1 + s tol); full precision, the gate's own slack is 1e-9 of tol
+    at() { if [ "$kind" = abs ]; then awk -v a="$a" -v s="$1" -v t="$tol" 'BEGIN{printf "%.17g", a + s*t}'
+           else awk -v a="$a" -v s="$1" -v t="$tol" 'BEGIN{printf "%.17g", a*(1 + s*t)}'; fi; }
+    ocase $id "true pair" 0 "$a" "$b"
+    ocase $id "A doubled" 1 "$(awk -v x=$a 'BEGIN{printf "%.17g", 2*x}')" "$b"
+    ocase $id "B doubled" 1 "$a" "$(awk -v x=$b 'BEGIN{printf "%.17g", 2*x}')"
+    ocase $id "A sign-swapped" 1 "$(awk -v x=$a 'BEGIN{printf "%.17g", -x}')" "$b"
+    ocase $id "B sign-swapped" 1 "$a" "$(awk -v x=$b 'BEGIN{printf "%.17g", -x}')"
+    for sg in 1 -1; do
+        ocase $id "B at $sg x tol ($kind $tol)" 0 "$a" "$(at $sg)"
+        ocase $id "B 1 % past $sg x tol" 1 "$a" "$(at $(awk -v s=$sg 'BEGIN{print 1.01*s}'))"
+    done
+done
 
 echo "== C the benches' own gates"
 N=$XR/netlist
@@ -156,6 +197,32 @@ printf 'ha\t3\n' > $T/a.tsv; printf 'hb\t4\n' > $T/b.tsv; printf 'hb\t-4\n' > $T
 tx 0 'tot = 5 ' "xc_rss: 3 and 4 sum in power to 5" tclsh flow/xc_rss.tcl $T/o1 tot $T/a.tsv ha $T/b.tsv hb
 tx 1 'no figure hx' "xc_rss: a missing figure" tclsh flow/xc_rss.tcl $T/o2 tot $T/a.tsv ha $T/b.tsv hx
 tx 1 'is negative' "xc_rss: a negative rms figure" tclsh flow/xc_rss.tcl $T/o3 tot $T/a.tsv ha $T/c.tsv hb
+
+echo "== F issue 34's damaged copy: the loop probe that shorts the output route (fault-probe-route-shorted)"
+. tests/faults/lib.sh
+XCC=$(awk '/^XC_CORNERS :=/{$1=$2=""; print}' Makefile)
+F=$R/fault-probe-route-shorted
+if ! msg=$(fault_copy fault-probe-route-shorted $F); then say FAIL "fault-probe-route-shorted: $msg"; else
+    tclsh $F/flow/probe_split.tcl $XR/netlist/ota_rc.spice $F/ota_rc_probe.spice ota "$(awk '/^CC_W :=/{print $3}' Makefile)" OUTP=DP OUTN=DN > /dev/null 2>&1
+    tclsh $F/flow/probe_split.tcl $XR/netlist/schematic.spice $F/schematic_probe.spice ota "$(awk '/^CC_W :=/{print $3}' Makefile)" OUTP=DP OUTN=DN > /dev/null 2>&1
+    if cmp -s $F/schematic_probe.spice $XR/netlist/schematic_probe.spice; then say PASS "fault-probe-route-shorted: the same probe netlist as the product's in the schematic view (one node per net): only the ota_rc view can catch it"
+    else say FAIL "fault-probe-route-shorted: its schematic probe netlist differs from the product's"; fi
+    for c in $XCC; do
+        echo "tclsh $F/flow/run_bench.tcl $F/ota/bench/tb_loop.sp $F/ota_rc_probe.spice ${c%:*} ${c#*:} $F/sim/ota_rc/tb_loop-${c%:*}-${c#*:} > /dev/null 2>&1"
+    done | xargs -P "$J" -I{} sh -c "{}"
+    { grep '^#' $F/spec/xcheck.tsv; awk -F'\t' '!/^#/ && ($1=="dm_t0" || $1=="dm_fc" || $1=="dm_pm")' $F/spec/xcheck.tsv; } > $F/table.tsv
+    tclsh $F/flow/xcheck.tcl $F/table.tsv $F/sim $XR/xcheck ota_rc "$XCC" > $F/xcheck.log 2>&1; rc=$?
+    sed 's/^/  /' $F/xcheck.log
+    nc=0; nmiss=""
+    for c in $XCC; do
+        nfc=$(awk -v c="$c" '$2=="ota_rc" && $3==c' $F/xcheck.log | grep -cE ' FAIL \([0-9.e+-]+ x tol\)$')
+        nok=$(awk -v c="$c" '$2=="ota_rc" && $3==c' $F/xcheck.log | grep -c ' PASS$')
+        if [ "$nfc" -ge 1 ] && [ $((nfc + nok)) -eq 3 ]; then nc=$((nc+1)); else nmiss="$nmiss $c"; fi
+    done
+    nxc=$(echo $XCC | wc -w)
+    if [ $rc -eq 1 ] && [ $nc -eq "$nxc" ]; then say PASS "fault-probe-route-shorted caught by make xcheck's compare in the ota_rc view: $(grep -cE ' FAIL \(' $F/xcheck.log) of $((3*nxc)) differential pairs fail, at least one at each of the $nxc corners"
+    else say FAIL "fault-probe-route-shorted: caught at $nc of $nxc corners (not at:$nmiss; xcheck exit $rc; see $F/xcheck.log)"; fi
+fi
 
 echo "== D issue 27's damaged copies: the pairs of the figure each damages must fail"
 . tests/faults/lib.sh
