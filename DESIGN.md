@@ -447,7 +447,11 @@ differential margin is lowest with slow MOS and small C and R (ss.bcs.bcs at
 85 C), the common-mode margin at the same sections at -40 C, the crossover
 with slow MOS, large C and small R (ss.wcs.bcs at 85 C). With issue 7's OTA and its R+C
 extraction two more bound the ota_rc view: the differential margin at fs.bcs.wcs/-40 C and
-the common-mode margin at ss.bcs.wcs/-40 C (69.60 deg in issue 28's sweep). Those combinations
+the common-mode margin at ss.bcs.wcs/-40 C (69.60 deg in issue 28's sweep). Issue 34's loop probe
+(the break at the output pins, "Loop probe") moved the ota_rc differential bound to ff.wcs.wcs/-40 C
+(60.20 deg; fs.bcs.wcs/-40 C 60.47) and the common-mode one stays at ss.bcs.wcs/-40 C (68.13 deg),
+by a sweep of tb_loop alone in that view; the block below still holds the figures of issue 28's
+full sweep, taken with the old probe, until `make figures` rewrites it. Those combinations
 are gated as corners in spec/corners.tsv beside tt, ss and ff, and the sweep fails when a
 bound it finds is missing there. The block below is written from the results
 (`make figures`); `make signoff` fails when it differs from them.
@@ -715,7 +719,8 @@ extresist, recipes 8), post-processed by flow/rc_fix.tcl and reduced by flow/rc_
   off between a cap's hole and the plane's edge (not traced further): 350 fF in all, kept (they load nothing; benches run with rshunt = 1e12) and allowed by
   the check. The island is a layout defect to remove with the plane's next change.
 - What R adds (tt/27, full R+C against the schematic): the differential loop loses 2 deg of PM
-  (68.4 vs 70.7) and 3 % of crossover; the supply current +0.8 %; per net the R from the pin to the
+  (68.4 vs 70.7; by the probe of that time, which shorted the output route: with issue 34's break at
+  the output pins the reduced netlist gives 67.25 vs 70.73 deg, "Loop probe") and 3 % of crossover; the supply current +0.8 %; per net the R from the pin to the
   farthest node is 73 ohm on x1/x2, 55 ohm on OUTP/OUTN, ~60 ohm on INP/INN (the summing nodes), the
   tail net's 2 400 resistors degenerate the pair slightly. The common-mode loop lost most in the
   first layout (PM 90 -> 53 deg at tt, 38.7 deg at ss.bcs.wcs/-40): a routing coupling, next.
@@ -934,15 +939,40 @@ assigns each marker to its case's region.
 
 `ota/bench/tb_loop.sp` breaks the loop with Tian's double injection
 (a series voltage source and a shunt current source, two AC runs each) at the
-second-stage drains: `flow/probe_split.tcl` moves the MOS drains and the Miller
-caps of OUTP/OUTN onto new pins, on the schematic and on the extracted
-netlist alike (by device model and size, not by instance name). Every loop of
-the OTA passes that point: antisymmetric injection gives the differential loop
-gain, symmetric injection the whole common-mode loop (CMFB plus the common-mode
-path through CF and the input pair). T = (Tv*Ti - 1)/(Tv + Ti + 2) with
+OTA's output pins: `flow/probe_split.tcl` puts each output's own node on a new
+pin (DP/DN) inside the break, with everything on it as the netlist has it (the
+second-stage drains, the Miller caps and, in the R+C netlist, the output route:
+its resistors and parasitic C), and moves the other devices on the output net,
+the CMFB's sense resistor and cap, to the pin outside the break, where CF and CL
+hang. It works on the schematic and on the extracted netlist alike (by device
+model and size, not by instance name). Every loop of the OTA through the MDAC
+network or the CMFB passes that point: antisymmetric injection gives the
+differential loop gain, symmetric injection the whole common-mode loop (CMFB
+plus the common-mode path through CF and the input pair). T = (Tv*Ti - 1)/(Tv + Ti + 2) with
 Tv = -v(A)/v(B), Ti = -i(A->B)/i(into B); the DC point is untouched.
 `tests/` checks the formula against a circuit whose loop gain is known in
 closed form.
+
+Issue 34: until then the probe moved the drains and Miller caps themselves onto
+the new pin. On the schematic that is the same netlist (one node per net); on the
+R+C netlist the drains and Cc plates sit on the output route's sub-nodes, and
+moving them onto one pin left the route (up to 55 ohm from the pin, the load's
+side) hanging off the outer pin: the bench measured a circuit without the route
+between the drains, the Miller caps and the load. Its margins were off by -0.5
+to +4.4 deg in the ota_rc view (63.56 deg at fs.bcs.wcs/-40 where the circuit
+has 60.47; 65.24 at ss/-40 against 61.80; 64.62 at ff.wcs.wcs/-40 against 60.20,
+the sweep's bound now; hot corners read up to 0.5 deg low),
+and the second method (double injection at the OTA's input pins, `xc_loop`)
+read the crossover 2.3-5.5 % higher (16 gated corners). Found by what-ifs at fs.bcs.wcs/-40 on the
+reduced netlist: with the OUTP/OUTN route's R shorted in the netlist both
+methods read 63.48 and 63.60 deg; with the break at the output pin and the route
+kept, Tian reads 60.47 deg and the input break 60.61. The sense devices lose
+their route R (up to 55 ohm against their ~15 kOhm and ~200 fF), which the
+cross-check bounds: the two methods now agree within 0.0007 dB, 0.26 % and
+0.18 deg at every gated corner (Cross-checks). In the schematic view the figures
+are unchanged. `tests/suite_pex.sh` holds the probe on the R+C netlist to "every
+R, drain and Miller cap on its node", and the old probe is a planted fault
+(tests/faults/fault-probe-route-shorted.patch) that it and `make xcheck` catch.
 
 The floating summing nodes get their DC through 1 MH to vcmi (0.35 V): a short
 at DC, so the input pair's gate current cannot move them. The 1e9 ohm path
@@ -954,7 +984,8 @@ highest), i.e. the margins were measured at a bias the MDAC never has. With
 gain point < 0.01 %. The bench prints the input common mode it ran at
 (`in_cm_v`, `in_cm_err_mv`) and fails when it is more than 2 mV off 0.35 V
 (tests/suite_xcheck.sh: 1.95 mV passes, 2.05 mV and the old 1e9 ohm path
-fail). Re-measured at the seven tt/ss/ff corners (before -> after the fix):
+fail). Re-measured at the seven tt/ss/ff corners (before -> after the fix; ota_rc by
+the probe of that time, which issue 34 replaced):
 differential phase margin 67.4-72.2 -> 68.5-72.4 deg schematic, 62.5-66.6 ->
 63.6-66.8 deg ota_rc; crossover 182-311 -> 182-313 MHz schematic, 164-274
 -> 164-276 MHz ota_rc; common-mode margin 69.6-81.5 -> 73.3-81.9 deg
@@ -966,7 +997,7 @@ figures" above.
 
 Each figure of the sign-off benches is held against a second bench that
 measures it another way, at tt/27, ff/85 (bounds gain, current and out_cm) and
-ss.bcs.bcs/85 (bounds the differential margin), schematic and ota_rc (the
+ss.bcs.bcs/85 (bounds the differential margin in the schematic), schematic and ota_rc (the
 MDAC's rows: schematic; its kT/C and stage current: both views; its settling
 also ota_rc at tt/27, in the full sign-off);
 `flow/xcheck.tcl` compares each pair with the tolerance of its row in
@@ -980,8 +1011,8 @@ past its tolerance).
 | DC gain | tb_gain: AC at 1 Hz | xc_gain_dc: slope of a +-200 uV DC sweep at zero input (signed: a negative slope fails) | 0.1 dB | < 0.001 dB |
 | supply current, with the reference | tb_current: current out of the sources | xc_current: sum of every VDD terminal's current through 0 V sense sources (`flow/xcheck_net.tcl sense`) plus the IBIAS current | 0.1 % | < 1e-5 |
 | output CM and its error | tb_gain: .op | xc_outcm_tran: end of a 12 us power-up transient (must have settled to 50 uV; 3 us until issue 7, too short for the class-AB load's bias, ~1 us per e-fold) | 0.5 mV | < 0.1 mV |
-| differential loop gain, crossover, PM | tb_loop: Tian at the second-stage drains | xc_loop: double injection at the OTA inputs (plain netlist) | 0.2 dB, 2 %, 0.5 deg | 0 dB, 0.026 %, 0.008 deg (schematic) |
-| CM loop gain, crossover, PM | tb_loop: Tian at the drains, symmetric | xc_loop: (1+Ta)(1+Tb) - 1, Ta at the M7 gates (`xcheck_net.tcl gate`), Tb (CM path through CF and the input pair, -20 dB, positive feedback) at the inputs with the M7 gates at AC ground | 0.1 dB; 2 %, 0.75 deg schematic; 7 %, 2.5 deg extracted | 0.0001 dB; 0.75 %, 0.40 deg; 4.4 %, 1.75 deg |
+| differential loop gain, crossover, PM | tb_loop: Tian at the OTA's output pins (the route inside the break, the CM sense outside: `flow/probe_split.tcl`) | xc_loop: double injection at the OTA inputs (plain netlist) | 0.2 dB, 2 %, 0.5 deg (both views) | < 0.0001 dB, <= 0.026 %, <= 0.011 deg schematic; <= 0.0007 dB, <= 0.26 %, 0.12-0.18 deg ota_rc (16 gated corners) |
+| CM loop gain, crossover, PM | tb_loop: Tian at the output pins, symmetric | xc_loop: (1+Ta)(1+Tb) - 1, Ta at the M7 gates (`xcheck_net.tcl gate`), Tb (CM path through CF and the input pair, -20 dB, positive feedback) at the inputs with the M7 gates at AC ground | 0.1 dB; 2 %, 0.75 deg schematic; 7 %, 3 deg ota_rc | < 0.0001 dB, 0.5-1.2 %, 0.02-0.25 deg schematic; 0.031-0.039 dB, 3.8-5.2 %, 1.7-2.4 deg ota_rc (B lower) |
 | MDAC settling error: the gated figure (largest step), the two inner +-0.75 V steps that bound it, the +0.5 V step at Vin 0; static error: the largest and the +0.5 V step's (signed) | tb_settle | xc_settle: its own deck on the MDAC netlist, sharing no line with tb_settle.sp (below) | 5 %, 5 %, 10 %; 1 %, 1 % (schematic; ota_rc at tt/27 in the full sign-off) | <= 1.7 %, <= 1.7 %, <= 2.6 %; <= 0.21 %, <= 0.06 % |
 | MDAC hold noise (input referred) as .noise gives it, stage gain | tb_noise: .noise of the MDAC in hold, output density integrated (`noise_hold_dotnoise_uv`; the gated figure weights the leakage's shot noise for the reset, checked inside tb_noise against the shot noise of the measured DC leakage) | xc_noise: the same OTA in a plain cap_cmim network, each switch a resistor of its op gds | 10 %, 0.5 % | see `make xcheck` |
 | MDAC static gain at code 64 | tb_trim: transient slope of the settled residue after 100 ns of sampling | xc_gain: AC in hold, (CS/CF_eff)/(1 + 1/(A0 beta)) with A0 and beta measured, caps from the model formula | 0.2 % (the finite-gain term is 0.7-1.2 %, a factor 2 moves G by >= 0.36 %) | 0.02-0.03 % (0.09 % at ss/-40) |
@@ -1088,25 +1119,50 @@ schematic view in `make xcheck` (CI's too), and in the ota_rc view at tt/27 only
 (`make xcheck-rc`): in the test run it would add ~9 CPU-min to a budget of 60 minutes on 2 cores, and
 the test runner's tb_settle runs four other steps in that view (EXT_STEPS_SHORT), so no pair would line up.
 
-Issue 7: the loop pairs (xc_loop) are checked in the schematic view only. On the reduced R+C
-netlist (flow/rc_reduce.tcl) the split of e2 at the M7 gates leaves method B no CM loop to measure
-(its CM loop gain stays at -25 dB, no crossover; still so after the g3 routing fix, "Extraction").
-Its differential break (at the OTA's pins, no change to the netlist) does run on the R+C view, and
-there it reads lower than tb_loop: loop gain -1.8 to -2.1 dB, crossover -1.3 to -2.1 %, PM -0.4 to
--1.7 deg (tt 66.6 vs 68.3, ff/85 66.3 vs 66.8, ss.bcs.bcs/85 63.8 vs 64.3 deg), past the pair's
-tolerances. The cause is not found yet: it is not the OUTP route's R, which the probe
-(flow/probe_split.tcl, every drain and Cc terminal on OUTP/OUTN onto one new pin) shorts between
-the drains and the Cc plates: with that R shorted in the netlist the two methods still read 40.02
-and 38.11 dB at tt. On the schematic they agree to 0.03 %. Until it is found the lower figures are
-the ones to trust: the PM row holds by either method (63.8 deg lowest of these three corners,
-limit 55). Issue 6's text on the extracted CM pair follows.
+Issue 34: the loop pairs in both views. Until then xc_loop ran in the schematic view only, and its
+input break read the ota_rc view's margin up to 3.3 deg below the gated figure (63.56 against 60.61 deg
+at fs.bcs.wcs/-40, 65.24 against 61.95 at ss/-40): the probe then shorted the output route ("Loop
+probe"). With the break at the output pins the differential pairs agree in both views, and
+`make xcheck` holds them in ota_rc as in the schematic (same tolerances: 0.2 dB, 2 %, 0.5 deg).
+xc_loop's CM part also measures a CM loop on the reduced R+C netlist now (issue 7 found none there,
+before the reduction's floating-capacitor fix and before `xcheck_net.tcl gate` put the e2 pin on the
+node the moved gates sat on; which of the two changed it was not traced), so the CM pairs run in ota_rc too,
+with their own tolerances (7 % and 3 deg, below). Per gated corner (one run of each bench at the 16
+corners of spec/corners.tsv, ota_rc; A = tb_loop, the gated figure; B = xc_loop; the lower PM in bold):
 
-The extracted CM loop is the one pair that differs by more than rounding:
-route couplings from OUTP/OUTN to vbp (21 fF each), g3 and tail close loops
-through the output break that neither gate break cuts, so Bode's
-factorisation leaves them out (removing the vbp couplings alone takes 0.5 deg
-of the 1.7 deg). Method B gives the lower margin (64.4 deg at ff/85 against
-66.2), still 14 deg above the cm_pm row.
+| corner | dm PM A / B (deg) | A by the old probe | crossover A / B (MHz) | CM PM A / B (deg) |
+|---|---|---|---|---|
+| tt/27 | **67.25** / 67.41 | 68.32 | 211.3 / 211.5 | 76.69 / **74.59** |
+| ss/27 | **66.89** / 67.06 | 68.40 | 201.1 / 201.4 | 77.98 / **75.86** |
+| ff/27 | **67.13** / 67.30 | 67.77 | 222.4 / 222.7 | 74.55 / **72.48** |
+| ss/-40 | **61.80** / 61.95 | 65.24 | 261.9 / 262.5 | 75.62 / **73.48** |
+| ss/85 | **68.02** / 68.19 | 68.35 | 165.8 / 165.9 | 81.23 / **79.10** |
+| ff/-40 | **64.46** / 64.63 | 66.91 | 286.3 / 286.8 | 71.48 / **69.30** |
+| ff/85 | **67.00** / 67.16 | 66.79 | 185.3 / 185.4 | 78.84 / **76.86** |
+| ss.bcs.bcs/85 | **64.77** / 64.92 | 64.26 | 170.8 / 170.8 | 75.65 / **73.71** |
+| ss.bcs.bcs/-40 | **63.85** / 64.03 | 65.30 | 255.8 / 256.2 | 68.85 / **66.89** |
+| ss.wcs.bcs/85 | **67.70** / 67.87 | 67.22 | 155.5 / 155.6 | 82.84 / **81.13** |
+| fs.bcs.wcs/-40 | **60.47** / 60.61 | 63.56 | 296.2 / 296.7 | 68.88 / **66.52** |
+| ss.bcs.wcs/-40 | **61.33** / 61.49 | 63.88 | 276.1 / 276.6 | 68.13 / **65.81** |
+| ss.typ.bcs/85 | **66.28** / 66.45 | 65.80 | 162.8 / 162.8 | 79.47 / **77.64** |
+| ss.bcs.wcs/85 | **65.36** / 65.52 | 65.45 | 179.9 / 180.0 | 73.65 / **71.29** |
+| ff.wcs.bcs/85 | **69.84** / 70.02 | 69.79 | 170.3 / 170.4 | 84.19 / **82.47** |
+| ff.wcs.wcs/-40 | **60.20** / 60.32 | 64.62 | 296.7 / 297.5 | 77.56 / **75.30** |
+
+The differential margin the gate judges (A) is the lower of the two methods at every gated corner,
+by 0.12-0.18 deg; lowest 60.20 deg at ff.wcs.wcs/-40 (row 55), the bound of the corner sweep in
+this view since the probe's fix (it was fs.bcs.wcs/-40; ff.wcs.wcs/-40 is gated since issue 34,
+spec/corners.tsv; sweep range 60.20-69.84 deg). In the schematic view the two agree
+within 0.011 deg (A again the lower or equal). The CM margin reads 1.7-2.4 deg lower by the second
+method in ota_rc (0.02-0.25 deg in the schematic): the gated figure there is A, the higher; both
+stay 15 deg or more above the cm_pm row (50 deg; lowest B 65.81 deg at ss.bcs.wcs/-40). Issue 6
+traced that difference to route couplings from OUTP/OUTN to vbp (21 fF each), g3 and tail, which
+close CM loops that neither of the two breaks cuts alone, so Bode's factorisation and the single
+break count them differently (removing the vbp couplings alone took 0.5 deg of the then 1.7 deg);
+not re-traced with the new probe. The pair's tolerances (7 % crossover, 3 deg) cover it and still
+fail a factor of 2 and a swapped sign (suite xcheck plants both, and each side of the tolerance,
+for each loop row of the ota_rc view). The old probe, planted as a fault, fails the
+differential pairs at each cross-check corner (crossover 2.3-4.6 % low, PM 0.37-0.91 deg off).
 
 The MDAC's static gain is taken after 100 ns of sampling for the comparison (issue 6: with 10 ns
 the previous OTA had not recovered from the previous conversion; issue 7's OTA is reset during

@@ -20,6 +20,23 @@ Views the gate reads: `schematic`; `ota_rc`, the OTA's own R+C extraction in the
 network; `extracted`, the stage-1 MDAC block after extraction, the view in which the specification
 accepts every row.
 
+**Which phase margin is gated:** in both views the pm row (and the design row cm_pm) judges
+`tb_loop`'s figure: Tian's double injection at the OTA's output pins (`flow/probe_split.tcl`: the
+output node with the second-stage drains, the Miller caps and, in `ota_rc`, the extracted output
+route inside the break; the CMFB's sense devices outside). `make xcheck` holds it in both views
+against a second method, `xc_loop`: double injection at the OTA's input pins on the plain netlist
+(0.5 deg, at the cross-check corners tt/27, ff/85 and ss.bcs.bcs/85). Measured once at all 16
+gated corners, the gated differential margin is the lower of the two at each: by at most
+0.011 deg in the schematic view, by 0.12-0.18 deg in `ota_rc` (lowest 60.20 deg at
+ff.wcs.wcs/-40, the second method 60.32; row 55 deg), so no corner needs the second method's
+figure in its place. Until issue 34 the probe moved the drains and Miller caps themselves onto the
+break, which on the R+C netlist shorted the output route: the `ota_rc` margin read up to 4.4 deg
+high (up to 3.4 deg at the corners gated then) and the second method, not run in that view,
+did not compare it (DESIGN.md "Loop probe"). The common-mode margin reads 1.7-2.4 deg lower by its
+second method in `ota_rc` (lowest 65.81 deg against the gated 68.13 at ss.bcs.wcs/-40; row 50 deg):
+there the gated figure is the higher one, within the pair's 3 deg tolerance, whose reason
+spec/xcheck.tsv gives (DESIGN.md "Cross-checks").
+
 **Not built yet, so not met** (the unmet list, `spec/unmet.tsv`, which CI prints with the worst figure
 of each entry): the sub-ADC comparators; the MDAC block's layout (capacitor array with its dummy ring,
 trim array, switches, leaf cells) and so every row in the `extracted` view (no row has been measured
@@ -62,7 +79,7 @@ Everything built (GDS, extraction, waveforms, logs) goes under `run/` (git-ignor
 |---|---|
 | `ota/ota.spice` | the OTA schematic, the one source: simulation netlist; `flow/spice2cdl.tcl` makes the LVS reference from it |
 | `ota/bench/tb_gain.sp` | open-loop differential DC gain, CMFB closed; output common mode |
-| `ota/bench/tb_loop.sp` | loop gain and phase margin at beta = 1/3 (cap_cmim CF/CS/CL), Tian double injection, differential and common-mode loops |
+| `ota/bench/tb_loop.sp` | loop gain and phase margin at beta = 1/3 (cap_cmim CF/CS/CL), Tian double injection at the OTA's output pins (`flow/probe_split.tcl`), differential and common-mode loops |
 | `ota/bench/tb_current.sp` | supply current (with the reference current) |
 | `ota/bench/xc_*.sp` | second methods for each figure (DC-sweep gain, branch-sum current, transient output CM, loop gain broken at other nodes); `flow/xcheck.tcl` holds each pair to `spec/xcheck.tsv` |
 | `mdac/mdac.spice` | the stage-1 MDAC network (schematic, one source): CS units, bottom-plate CMOS switches, DAC, CF and its 7-bit trim array, clock buffers, the OTA |
