@@ -143,6 +143,29 @@ grep -v 'figures: end' "$D" > "$RUN/dn.md"
 cs -corners $C/corners_full.tsv design "$S" "$RUN/dn.md" > "$RUN/dn.log" 2>&1; rc=$?
 [ $rc -eq 1 ] && grep -q "no single figures block" "$RUN/dn.log" && ok "figures: a block without its end marker -> fail" || bad "figures: missing marker (exit $rc)"
 
+# design-update (a change that re-ran some benches only): S2 = the sweep with tb_loop's figures changed at a
+# gated corner (ss@85, the extracted pm's gated min) and an ungated one (its sweep bound); the block rewritten
+# from S2's gated corners (every bench, under the corner names) and tb_loop's grid alone (-read tb_loop) must
+# equal the block a whole design -write on S2 gives; the other rows' sweep columns are kept as written
+S2=$RUN/syn2; rm -rf "$S2"; cp -r "$S" "$S2"
+sed -i 's/^dm_pm_deg\t.*/dm_pm_deg\t59.5/' "$S2/extracted/tb_loop-ss.typ.typ-85/results.tsv"
+sed -i 's/^dm_pm_deg\t.*/dm_pm_deg\t58.25/' "$S2/extracted/tb_loop-tt.bcs.typ-27/results.tsv"
+GSU=$RUN/gsim-u; rm -rf "$GSU"
+awk -F'\t' '!/^#/ && NF==6 {print $1, $2, $3, $4, $5}' $C/corners_full.tsv | while read -r nm m c r t; do
+    tr=${m#mos_}.${c#cap_}.${r#res_}
+    for d in "$S2"/*/*-"$tr"-"$t"; do v=$(basename "$(dirname "$d")"); b=$(basename "$d"); b=${b%-$tr-$t}; mkdir -p "$GSU/$v/$b-$nm-$t"; cp "$d/results.tsv" "$GSU/$v/$b-$nm-$t/"; done
+done
+S3=$RUN/syn3; rm -rf "$S3"; mkdir -p "$S3"; for v in "$S2"/*/; do mkdir -p "$S3/$(basename "$v")"; cp -r "$v"/tb_loop-* "$S3/$(basename "$v")/"; done
+cp "$D" "$RUN/du-ref.md"; cs -corners $C/corners_full.tsv design "$S2" "$RUN/du-ref.md" -write > /dev/null 2>&1
+cp "$D" "$RUN/du.md"; cs -corners $C/corners_full.tsv -read tb_loop design-update "$GSU" "$S3" "$RUN/du.md" > "$RUN/du.log" 2>&1; rc=$?
+if [ $rc -eq 0 ] && cmp -s "$RUN/du.md" "$RUN/du-ref.md" && ! cmp -s "$RUN/du.md" "$D" && grep -q '^| pm (deg) | >= 55 | extracted | 59.50 | 65.00 | 58.25 | 65.00 | tt.bcs.typ@27C | 3.25 |$' "$RUN/du.md"; then
+    ok "figures design-update: tb_loop re-run (a gated and an ungated pm changed), the other benches' sweep folders absent: the block equals a whole rewrite from the changed sweep"
+else diff "$RUN/du.md" "$RUN/du-ref.md" | head -6; cat "$RUN/du.log"; bad "figures design-update: exit $rc, or the block differs from the whole rewrite"; fi
+cs -corners $C/corners_full.tsv design-update "$GSU" "$S3" "$RUN/du.md" > "$RUN/du2.log" 2>&1; rc=$?
+[ $rc -eq 2 ] && grep -q "\-read LIST" "$RUN/du2.log" && ok "figures design-update without -read (which benches were re-run) -> usage error" || bad "figures design-update without -read: exit $rc"
+cs -corners $C/corners_full.tsv -read "tb_loop tb_gain" design-update "$GSU" "$S3" "$RUN/du.md" > "$RUN/du3.log" 2>&1; rc=$?
+[ $rc -eq 1 ] && grep -q "tb_gain-.*missing" "$RUN/du3.log" && ok "figures design-update: a -read bench without its sweep folders -> fail, nothing written" || bad "figures design-update with tb_gain unswept: exit $rc"
+
 echo "== 6 the MDAC's rows on a synthetic sweep ($C/spec_mdac.tsv: the table with the MDAC's rows, frozen)"
 GM=(-spec $C/spec_mdac.tsv -unmet $C/unmet.tsv -views "schematic extracted" -mos "tt ss sf" -cap "typ bcs" -res typ -temps "27 85")
 csm() { tclsh flow/corner_sweep.tcl "${GM[@]}" "$@"; }
