@@ -584,6 +584,32 @@ against the run by `make mc-figures-check` (issue 37: a table typed in by hand h
 an extraction change); the sign-off checks the 40-seed table, CI's short form the 6-seed one.
 
 <!-- mc figures: begin -->
+The Monte Carlo's statistics (tt/27, trim code 64; offsets output referred, input referred half; worst = the value of largest magnitude), per view (ota_rc: the R+C netlist that `make pex` extracts from this commit's layout; each OTA finger there draws its own mismatch, so a seed is not the same circuit in the two views). `make mc-figures` runs seeds 1..40 and rewrites this block; `make mc-figures-check` (in the sign-off and its short form) holds the table of the run's sample count against the run.
+
+Seeds 1..6:
+
+| figure | schematic mean / sigma / min / max / worst | ota_rc mean / sigma / min / max / worst |
+|---|---|---|
+| output offset (mV) | 0.47 / 2.46 / -2.34 / 4.17 / 4.17 | 0.69 / 1.88 / -1.38 / 3.11 / 3.11 |
+| gain error at code 64 (%) | -0.176 / 0.068 / -0.300 / -0.104 / -0.300 | -0.417 / 0.097 / -0.551 / -0.293 / -0.551 |
+| settling, nominal +-0.5 V steps (mV) | 0.014 / 0.007 / 0.004 / 0.023 / 0.023 | 0.427 / 0.045 / 0.364 / 0.494 / 0.494 |
+| segment step error (mV) | -1.13 / 0.67 / -2.36 / -0.45 / -2.36 | -3.21 / 0.93 / -4.43 / -2.04 / -4.43 |
+| drawn: XSTP threshold shift (mV) | -2.54 / 1.51 / -4.13 / -0.05 / -4.13 | 0.50 / 1.89 / -1.99 / 2.68 / 2.68 |
+| drawn: XSTN threshold shift (mV) | -0.29 / 2.09 / -2.90 / 2.60 / -2.90 | -1.10 / 1.26 / -2.51 / 0.76 / -2.51 |
+| drawn: XCSP1 capacitance (ppm off nominal) | -333 / 353 / -738 / 128 / -738 | -199 / 236 / -483 / 179 / -483 |
+
+Seeds 1..40:
+
+| figure | schematic mean / sigma / min / max / worst | ota_rc mean / sigma / min / max / worst |
+|---|---|---|
+| output offset (mV) | -0.07 / 2.52 / -5.56 / 4.94 / -5.56 | 0.09 / 1.64 / -3.40 / 4.31 / 4.31 |
+| gain error at code 64 (%) | -0.169 / 0.068 / -0.309 / -0.011 / -0.309 | -0.389 / 0.071 / -0.551 / -0.244 / -0.551 |
+| settling, nominal +-0.5 V steps (mV) | 0.016 / 0.008 / 0.004 / 0.037 / 0.037 | 0.431 / 0.037 / 0.332 / 0.505 / 0.505 |
+| segment step error (mV) | -1.06 / 0.69 / -2.45 / 0.34 / -2.45 | -3.03 / 0.75 / -4.43 / -1.62 / -4.43 |
+| drawn: XSTP threshold shift (mV) | -0.39 / 2.49 / -6.11 / 4.33 / -6.11 | -0.54 / 2.25 / -6.03 / 3.66 / -6.03 |
+| drawn: XSTN threshold shift (mV) | 0.46 / 2.30 / -3.59 / 4.86 / 4.86 | -0.10 / 2.22 / -3.96 / 5.29 / 5.29 |
+| drawn: XCSP1 capacitance (ppm off nominal) | -63 / 500 / -973 / 1300 / 1300 | -93 / 336 / -824 / 831 / 831 |
+
 <!-- mc figures: end -->
 
 mc_offset (30 mV) holds in both views with a wide margin (worst in the table). mc_settle holds in
