@@ -17,8 +17,11 @@ kl_prepare drc/run_drc.py "$gds" "$top"
 mkdir -p "$rundir" || { echo "ERROR: cannot create run dir '$rundir'" >&2; exit 2; }
 rm -f "$rundir"/*.lyrdb
 gds_abs=$(cd "$(dirname "$gds")" && pwd)/$(basename "$gds")
+# --density_thr=1: run_drc.py hands it to the deck as its thread count (default: every core of the machine,
+# whatever share this run has: on 2 shared cores 2 workers x 8 threads ran the flow cell's DRC 5x slower);
+# the --mp workers are the parallelism
 "$py" "$deck" --path="$gds_abs" --topcell="$top" --run_dir="$rundir" --no_density --run_mode=flat --mp="$mp" \
-    > "$rundir/drc.log" 2>&1
+    --density_thr=1 > "$rundir/drc.log" 2>&1
 rc=$?
 shopt -s nullglob
 dbs=("$rundir"/*.lyrdb)
