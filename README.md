@@ -56,6 +56,23 @@ equilibrium, where a conductance's noise is 4kTG); with that charge the total wo
 ss.bcs.bcs/85 and 139.7 uV at ff/85 in the schematic view, at or over the 140 uV row (DESIGN.md
 "Cross-checks").
 
+**CI's time on 2 cores is over its 60 minutes (issue 33, not mended):** the specification's CI
+rule and the project's own ask `.ci/run` to end within 60 minutes on 2 cores; it does not. Measured
+(`CI=true taskset -c 0,1 bash .ci/run` on a clean clone, the other six cores busy with other runs):
+before issue 33, 4119-4551 s; after its changes, 35 minutes into the run the short sign-off had
+finished its schematic view and the queue beside it its faults and two shared cases, with the
+short sign-off's ota_rc view (the Monte Carlo's 6 seeds, tb_settle and tb_trim on the OTA's R+C
+netlist, ~4000 CPU-s) still to run: well over 60 minutes in all. Issue 33's changes: the short
+form's corners are typical and two extremes (tt/27, ss.bcs.bcs/85, ff/85; ss.bcs.bcs/-40 stays in
+the full sign-off), held by a test; tb_trim's short form measures one end of its code range; the
+Monte Carlo bench uses ngspice's KLU solver (figures equal to the table's digits); the short sign-off
+runs as one make graph and the independent sections run beside it; the KLayout DRC runs one thread
+per worker. What remains costly: every bench of the MDAC in the ota_rc view (each transient ~75 s
+on the R+C netlist) and each run of the kit's KLayout DRC deck (416 CPU-s measured on the OTA, ~50
+rule tables each started anew; the tests run it several times: the flow cell twice, the sign-off,
+the planted DRC fault, the DRC suite). Nothing was dropped to gain time: every gate, planted
+fault, shared case and the short Monte Carlo still run. The runner prints each job's wall time.
+
 ## Two commands (fresh machine with the chip image: ngspice, Magic, KLayout, the kit in $PDK_ROOT)
 
     make signoff     # main job: OTA layout -> DRC (KLayout and Magic) -> LVS (KLayout and netgen) ->
