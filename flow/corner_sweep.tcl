@@ -413,44 +413,35 @@ proc cells {line} {
     foreach c [split [string range $s 1 end-1] |] { lappend out [string trim $c] }
     return $out
 }
+# the gated columns from a gate run folder SIMDIR/VIEW/BENCH-NAME-TEMP (make sim): the BENCHES' figures
+# at every gated corner, read under the corner names and aliased to the triples the block uses
+proc read_gated {simdir benches} {
+    set runs {}
+    foreach g $::gated { lappend runs [list [lindex $g 0] [lindex $g 1]] }
+    read_runs $simdir $runs $benches
+    fail_faults
+    foreach g $::gated {
+        lassign $g name temp tr
+        foreach view $::views { foreach fg $::figs {
+            lassign $fg id - - bench
+            if {$bench ni $benches || ![swept $view $bench]} continue
+            set ::val($view,$id,$tr,$temp) $::val($view,$id,$name,$temp)
+        } }
+    }
+}
 if {$cmd in {design design-gated design-update}} {
     set dfile [lindex $argv [expr {$cmd eq "design-update" ? 3 : 2}]]
     if {![file readable $dfile]} { die 2 "$dfile: cannot read" }
     if {$cmd eq "design-update"} {
-        # gated columns: every bench at the gated corners (SIMDIR, read under the corner names)
-        set runs {}
-        foreach g $gated { lappend runs [list [lindex $g 0] [lindex $g 1]] }
-        read_runs $dir $runs $benches
-        fail_faults
-        foreach g $gated {
-            lassign $g name temp tr
-            foreach view $views { foreach fg $figs {
-                lassign $fg id - - bench
-                if {![swept $view $bench]} continue
-                set val($view,$id,$tr,$temp) $val($view,$id,$name,$temp)
-            } }
-        }
+        # gated columns: every bench at the gated corners
+        read_gated $dir $benches
         # sweep columns of the -read benches: their whole grid
         set sdir [lindex $argv 2]
         if {![file isdirectory $sdir]} { die 1 "$sdir: no such folder" }
         read_runs $sdir $grid $readb
         fail_faults
     }
-    if {$cmd eq "design-gated"} {
-        set runs {}
-        foreach g $gated { lappend runs [list [lindex $g 0] [lindex $g 1]] }
-        read_runs $dir $runs $readb
-        fail_faults
-        # the gated columns read under the corner names: alias them to the triples
-        foreach g $gated {
-            lassign $g name temp tr
-            foreach view $views { foreach fg $figs {
-                lassign $fg id - - bench
-                if {$bench ni $readb || ![swept $view $bench]} continue
-                set val($view,$id,$tr,$temp) $val($view,$id,$name,$temp)
-            } }
-        }
-    }
+    if {$cmd eq "design-gated"} { read_gated $dir $readb }
     set f [open $dfile]; set text [read $f]; close $f
     set lines [split $text \n]
     set bi [lsearch -all -glob $lines "$BEGIN*"]; set ei [lsearch -all -exact $lines $END]
